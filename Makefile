@@ -1,0 +1,40 @@
+PYTHON ?= python3
+DESIGN ?= designs/class_e_pa.toml
+BUILD ?= build
+PDK_ROOT ?= /opt/pdk
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+FLOW = PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.build --design $(DESIGN) --out $(BUILD)
+SIGNOFF ?= signoff
+
+.PHONY: all schematics layout test signoff lock clean
+
+all: schematics layout
+
+schematics:
+	$(FLOW) schematics
+
+# Magic draws the cells in the order that the flow prints, children first.
+# A cell's old .mag would be loaded and drawn over, so every run starts from none.
+layout:
+	rm -rf $(BUILD)/magic
+	$(FLOW) tcl
+	cells="$$($(FLOW) cells)" && test -n "$$cells" && cd $(BUILD)/magic && for cell in $$cells; do \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.log 2>&1 < /dev/null \
+			|| { tail -20 $$cell.log; exit 1; }; \
+		grep -q '^aquastack:' $$cell.log && { grep '^aquastack:' $$cell.log; exit 1; }; \
+		test -s $$cell.gds || { echo "Magic wrote no $$cell.gds"; exit 1; }; \
+	done
+	$(FLOW) finish
+
+test: all
+	$(PYTHON) -m pytest -q
+	$(SIGNOFF) run signoff/class_e_pa.toml
+
+signoff: all
+	$(SIGNOFF) run signoff/class_e_pa.toml
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,165 @@
+"""Reading a block's design description, the one file that holds every size."""
+
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+UNITS = {
+    "length": {"nm": 1e-9, "um": 1e-6, "mm": 1e-3, "m": 1.0},
+    "resistance": {"ohm": 1.0, "kohm": 1e3, "Mohm": 1e6},
+    "capacitance": {"fF": 1e-15, "pF": 1e-12, "nF": 1e-9},
+    "inductance": {"pH": 1e-12, "nH": 1e-9},
+    "frequency": {"MHz": 1e6, "GHz": 1e9},
+    "voltage": {"mV": 1e-3, "V": 1.0},
+}
+
+_QUANTITY = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([A-Za-z]+)\s*")
+
+
+class DescriptionError(ValueError):
+    """A design description that can't be used, with the key that is wrong."""
+
+
+def quantity(text, kind, key):
+    """SI value of a string such as '0.13 um'. A bare number, a foreign unit or a negative size fails."""
+    if isinstance(text, bool) or isinstance(text, (int, float)):
+        raise DescriptionError(f"{key}: {text!r} has no unit; write it as a string with one of {', '.join(UNITS[kind])}")
+    if not isinstance(text, str):
+        raise DescriptionError(f"{key}: expected a {kind} such as '1 {next(iter(UNITS[kind]))}', got {text!r}")
+    match = _QUANTITY.fullmatch(text)
+    if not match:
+        raise DescriptionError(f"{key}: cannot read {text!r} as a {kind}")
+    number, unit = float(match.group(1)), match.group(2)
+    if unit not in UNITS[kind]:
+        raise DescriptionError(f"{key}: {unit!r} is no {kind} unit; use one of {', '.join(UNITS[kind])}")
+    if number <= 0:
+        raise DescriptionError(f"{key}: a {kind} must be positive, got {text!r}")
+    return number * UNITS[kind][unit]
+
+
+def count(value, key, least=1):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise DescriptionError(f"{key}: expected a whole number, got {value!r}")
+    if value < least:
+        raise DescriptionError(f"{key}: must be at least {least}, got {value}")
+    return value
+
+
+def microns(text, key):
+    """A length in um, rounded to the 5 nm grid that Magic and the kit share."""
+    value = quantity(text, "length", key) * 1e6
+    snapped = round(value / 0.005) * 0.005
+    if abs(snapped - value) > 1e-9:
+        raise DescriptionError(f"{key}: {text!r} is off the 5 nm grid")
+    return round(snapped, 3)
+
+
+@dataclass(frozen=True)
+class Switch:
+    name: str
+    finger_width: float   # um
+    fingers: int
+    length: float         # um
+    strap_width: float    # um, Metal2 source and drain straps
+
+    @property
+    def width(self):
+        return round(self.finger_width * self.fingers, 3)
+
+
+@dataclass(frozen=True)
+class BodyResistor:
+    width: float          # um
+    length: float         # um
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    primitive: str
+    parts: dict           # role: Switch
+
+
+@dataclass(frozen=True)
+class Description:
+    block: str
+    path: Path
+    switches: dict
+    body_resistor: BodyResistor
+    isolation_gap: float  # um, body ring to the isolation ring
+    guard_gap: float      # um, isolation ring to the guard ring
+    cells: list
+
+    def cell(self, name):
+        for one in self.cells:
+            if one.name == name:
+                return one
+        raise DescriptionError(f"cell: {name!r} is not described in {self.path}")
+
+
+PRIMITIVES = {"isolated_switch": ("switch",), "stacked_pair": ("bottom", "top")}
+
+
+def _take(table, key, where):
+    if not isinstance(table, dict):
+        raise DescriptionError(f"{where}: expected a table")
+    if key not in table:
+        raise DescriptionError(f"{where}.{key}: missing")
+    return table[key]
+
+
+def _switch(name, table):
+    where = f"switch.{name}"
+    unknown = set(table) - {"finger_width", "fingers", "length", "strap_width"}
+    if unknown:
+        raise DescriptionError(f"{where}: unknown key {sorted(unknown)[0]!r}")
+    switch = Switch(name, microns(_take(table, "finger_width", where), f"{where}.finger_width"),
+                    count(_take(table, "fingers", where), f"{where}.fingers"),
+                    microns(_take(table, "length", where), f"{where}.length"),
+                    microns(_take(table, "strap_width", where), f"{where}.strap_width"))
+    # Below 0.15 um the kit has no device, and the straps share the finger with a 0.5 um gap.
+    if switch.finger_width < 0.15:
+        raise DescriptionError(f"{where}.finger_width: {switch.finger_width} um is under the kit's 0.15 um")
+    if switch.length < 0.13:
+        raise DescriptionError(f"{where}.length: {switch.length} um is under the kit's 0.13 um")
+    if 2 * switch.strap_width + 0.5 > switch.finger_width:
+        raise DescriptionError(f"{where}.strap_width: two straps of {switch.strap_width} um do not fit a "
+                               f"{switch.finger_width} um finger")
+    return switch
+
+
+def parse(data, path=Path("<text>")):
+    block = _take(data, "block", "description")
+    switches = {name: _switch(name, table) for name, table in _take(data, "switch", "description").items()}
+    body = _take(data, "body_resistor", "description")
+    resistor = BodyResistor(microns(_take(body, "width", "body_resistor"), "body_resistor.width"),
+                            microns(_take(body, "length", "body_resistor"), "body_resistor.length"))
+    spacing = _take(data, "spacing", "description")
+    cells = []
+    for n, table in enumerate(_take(data, "cell", "description")):
+        where = f"cell[{n}]"
+        name, primitive = _take(table, "name", where), _take(table, "primitive", where)
+        if primitive not in PRIMITIVES:
+            raise DescriptionError(f"{where}.primitive: {primitive!r} is none of {', '.join(PRIMITIVES)}")
+        parts = {}
+        for role in PRIMITIVES[primitive]:
+            chosen = _take(table, role, where)
+            if chosen not in switches:
+                raise DescriptionError(f"{where}.{role}: no [switch.{chosen}]")
+            parts[role] = switches[chosen]
+        cells.append(Cell(name, primitive, parts))
+    return Description(_take(block, "name", "block"), Path(path), switches, resistor,
+                       microns(_take(spacing, "isolation_gap", "spacing"), "spacing.isolation_gap"),
+                       microns(_take(spacing, "guard_gap", "spacing"), "spacing.guard_gap"), cells)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DescriptionError(f"{path}: no such design description") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DescriptionError(f"{path}: {error}") from None
+    return parse(data, path)
