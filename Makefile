@@ -6,7 +6,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 FLOW = PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.build --design $(DESIGN) --out $(BUILD)
 SIGNOFF ?= signoff
 
-.PHONY: all schematics layout test signoff lock clean
+.PHONY: all schematics layout own-lvs test signoff lock clean
 
 all: schematics layout
 
@@ -26,8 +26,13 @@ layout:
 	done
 	$(FLOW) finish
 
+# The kit's deck with the isolbox taken care of, where signoff can't take these cells (signoff/pending)
+own-lvs: all
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.lvs $$($(FLOW) cells)
+
 test: all
 	$(PYTHON) -m pytest -q
+	$(MAKE) own-lvs
 	$(SIGNOFF) run signoff/class_e_pa.toml
 
 signoff: all

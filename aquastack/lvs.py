@@ -8,6 +8,7 @@ well_ties() traces each NWell ring to the net that the schematic names.
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from collections import defaultdict
@@ -208,8 +209,10 @@ def well_ties(gds, top, circuits):
 
 def run_deck(gds, view, top, folder):
     """Compare with the kit's deck; True on a match. Raises when the deck did not run or said nothing."""
+    # The runner reads every log left in its folder, so each run starts in an empty one.
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
     script = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
     if not script.is_file():
         raise LvsError(f"the kit's LVS runner {script} is missing")
@@ -221,9 +224,12 @@ def run_deck(gds, view, top, folder):
         raise LvsError(f"the kit's deck took over 600 s on {top}") from None
     said = done.stdout + done.stderr
     (folder / "deck.log").write_text(said)
-    verdicts = set(re.findall(r"Comparison mode: (PASS|FAIL) \(netlists (?:match|do not match)\)", said))
-    if len(verdicts) == 1:
-        return verdicts == {"PASS"}
+    # run_lvs.py's closing summary can say PASS after the deck's own "Netlists don't match", so only the deck's
+    # lines are read.
+    matched = "Congratulations! Netlists match." in said
+    differs = "ERROR : Netlists don't match" in said
+    if matched != differs:
+        return matched
     raise LvsError(f"the kit's deck gave no verdict on {top}; see {folder / 'deck.log'}")
 
 
