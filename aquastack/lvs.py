@@ -224,13 +224,18 @@ def run_deck(gds, view, top, folder):
         raise LvsError(f"the kit's deck took over 600 s on {top}") from None
     said = done.stdout + done.stderr
     (folder / "deck.log").write_text(said)
-    # run_lvs.py's closing summary can say PASS after the deck's own "Netlists don't match", so only the deck's
-    # lines are read.
+    verdict = deck_verdict(said)
+    if verdict is None:
+        raise LvsError(f"the kit's deck gave no verdict on {top}; see {folder / 'deck.log'}")
+    return verdict
+
+
+def deck_verdict(said):
+    """True or False by the deck's own lines, None where they say neither or both."""
+    # run_lvs.py's closing summary can say PASS after the deck's own "Netlists don't match", so it is not read.
     matched = "Congratulations! Netlists match." in said
     differs = "ERROR : Netlists don't match" in said
-    if matched != differs:
-        return matched
-    raise LvsError(f"the kit's deck gave no verdict on {top}; see {folder / 'deck.log'}")
+    return matched if matched != differs else None
 
 
 def top_labels_only(gds, top, target):

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The review of the plan found nine failing cases (DR1 to DR9), and a second reading of the plan and the
+specification added five more (R2-1 to R2-5). Each row names the fix and the test or run of this project
+that covers it. Where the part is not built yet, the row says so and names the step that builds it, and
+the rule it must follow is also on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - The choke PCell's leads and crossover are on TopMetal1, so a TopMetal1 ring moved down from the
+       same PCell shorts d to int and vdd_main to mid, or breaks TM1.b.
+     - blocks the block
+     - The choke stays the kit's PCell; the intermediary winding is our own TopMetal1 octagon that dives
+       to Metal5 through TopVia1 under the choke's TopMetal1.
+     - Not built yet (stacked_transformer, with its clearance check and DRC).
+   * - DR2
+     - K lines name inductors inside transformer cells that the flat extraction does not have, so every
+       row errors after extraction; winding capacitance could be counted twice.
+     - blocks the block
+     - The four windings are instances of class_e_pa itself; K lines in the benches, winding capacitance
+       in the extracted netlist only.
+     - Not built yet (class_e_pa schematic and power bench).
+   * - DR3
+     - With the top switch's isolation well on vg_top, its body is a capacitive divider and M2 sees about
+       3.0 V from drain to body.
+     - blocks the block
+     - The top switch's well is tied to its own source, int; the bottom switch's well to vg_top. The
+       isolbox is in the schematic.
+     - ``tests/test_netlist.py`` (stacked pair wells), ``make own-lvs`` (each NWell ring traced to int and
+       vg_top), ``tests/test_lvs.py`` (swapped wells and a cut well route are caught). The stress figure
+       needs the power bench, not built yet.
+   * - DR4
+     - vdd_drv has no on-chip decoupling behind its 1 nH bond wire, so M1's gate droops or rings.
+     - misses a row
+     - At least 25 pF of cmim on vdd_drv with 6 ohm in series with half of it; vdd_main and vg_top the
+       same way.
+     - Not built yet (cmim_array, pa_core, power bench figure vdd_drv_min_v).
+   * - DR5
+     - A fault patched into one view only makes the extraction differ from the schematic, so signoff
+       errors instead of catching it.
+     - weakens verification
+     - One design description (``designs/class_e_pa.toml``) drives schematic and layout. The layout-only
+       fault built so far is a patch of the layout generator, caught by LVS.
+     - ``[[fault]] body_resistor_bypassed`` in ``signoff/class_e_pa.toml``.
+   * - DR6
+     - A quarter-width bottom switch may leave drain efficiency above 30 %, so that fault is not caught.
+     - weakens verification
+     - Show the faulted efficiency at three corners first, and add a tighter own row if needed.
+     - Not built yet (sizing report and power bench).
+   * - DR7
+     - The second harmonic is common mode on both loads, cancels in the differential FFT but burns power;
+       pout_check reads 6 to 18 %.
+     - misses a row
+     - pout_check compares each load's v times i with its FFT power over all harmonics, common mode
+       included; the class-E is sized against the real package network.
+     - Not built yet (power bench and its measurement tests).
+   * - DR8
+     - With Li = 0.6 nH, M2 takes 55 % of the drain peak and fails for k below about 0.65, while CI runs
+       only k = 0.7.
+     - misses a row
+     - Li near 0.75 nH for r near 0.5; own rows at k = 0.6 and 0.8.
+     - Not built yet (sizing, k rows).
+   * - DR9
+     - A start with one M1 gate high overstresses M1 at the first edge, and stress over the last cycles
+       hides it.
+     - weakens verification
+     - The driver's enable holds both M1 gates low; every bench starts idle; stress over the whole
+       transient.
+     - Not built yet (driver, power bench, static-drive case).
+   * - R2-1
+     - No check covers the winding direction, so a transformer drawn with its windings in opposite senses
+       passes every row while M2 sees the whole drain peak on silicon.
+     - blocks the block
+     - The winding check derives each winding's direction from la to lb and compares the pair with the K
+       line's sign; a planted reversed winding.
+     - Not built yet (winding check).
+   * - R2-2
+     - en is not timed to the carrier, so the first M1 pulse can last up to a half-cycle (about 182 mA in
+       a 1.6 nH choke at 1.4 V) and the first drain peak can exceed the steady one.
+     - misses a row
+     - Run the start-up with en at eight or more phases of a carrier period at every corner and report the
+       worst as stress_v; retime en if it fails.
+     - Not built yet (power bench).
+   * - R2-3
+     - k is assumed, not computed from the drawn windings; at k = 0.5 M2 takes about 62 % of a 4.2 V peak.
+     - misses a row
+     - Mutual inductance from the traced winding shapes by a filament sum; that k in every bench and the k
+       rows spanning its uncertainty.
+     - Not built yet (winding model and k rows).
+   * - R2-4
+     - The k rows run only at typical, while the stress budget is set at fast_cold.
+     - misses a row
+     - Run the k = 0.6 and 0.8 rows at fast_cold as well as typical.
+     - Not built yet (k rows).
+   * - R2-5
+     - The am bench sets no number of supply steps, and two or three steps always fit a line, so a bent
+       curve can pass am_range.
+     - weakens verification
+     - Sign-off am steps at most 1 dB of supply apart, from V_main,max to at least 12 dB below it; a
+       missing step fails the measurement.
+     - Not built yet (am bench).

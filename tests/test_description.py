@@ -1,0 +1,93 @@
+import copy
+import tomllib
+
+import pytest
+
+from aquastack import description
+from aquastack.description import DescriptionError
+from conftest import DESIGN
+
+
+@pytest.fixture
+def data():
+    return tomllib.loads(DESIGN.read_text())
+
+
+def test_design_reads():
+    design = description.load(DESIGN)
+    assert design.switches["pa"].width == 400.0
+    assert design.switches["small"].width == 20.0
+    assert [cell.name for cell in design.cells] == ["isolated_switch_pa", "isolated_switch_small", "stacked_pair"]
+
+
+@pytest.mark.parametrize("path, key", [
+    (("switch", "pa", "fingers"), "switch.pa.fingers"),
+    (("body_resistor", "length"), "body_resistor.length"),
+    (("spacing", "guard_gap"), "spacing.guard_gap"),
+])
+def test_missing_key_names_it(data, path, key):
+    table = data
+    for step in path[:-1]:
+        table = table[step]
+    del table[path[-1]]
+    with pytest.raises(DescriptionError, match=key.replace(".", r"\.") + ": missing"):
+        description.parse(data)
+
+
+@pytest.mark.parametrize("value, words", [
+    ("five um", "cannot read"),
+    ("5 uu", "no length unit"),
+    ("5", "cannot read"),
+    (5.0, "has no unit"),
+    ("-5 um", "must be positive"),
+    ("0 um", "must be positive"),
+    ("5.002 um", "off the 5 nm grid"),
+])
+def test_bad_size_names_key(data, value, words):
+    data["switch"]["pa"]["finger_width"] = value
+    with pytest.raises(DescriptionError, match=r"switch\.pa\.finger_width: .*" + words):
+        description.parse(data)
+
+
+@pytest.mark.parametrize("value", ["80", 80.0, True, 0])
+def test_finger_count_must_be_whole(data, value):
+    data["switch"]["pa"]["fingers"] = value
+    with pytest.raises(DescriptionError, match=r"switch\.pa\.fingers"):
+        description.parse(data)
+
+
+def test_finger_width_limit(data):
+    small = data["switch"]["small"]
+    small.update(finger_width="0.15 um", strap_width="0.15 um")
+    with pytest.raises(DescriptionError, match="strap_width"):
+        description.parse(copy.deepcopy(data))
+    small.update(finger_width="0.145 um")
+    with pytest.raises(DescriptionError, match="under the kit's 0.15 um"):
+        description.parse(data)
+
+
+def test_straps_just_fit_and_just_fail(data):
+    data["switch"]["pa"]["strap_width"] = "2.25 um"
+    assert description.parse(copy.deepcopy(data)).switches["pa"].strap_width == 2.25
+    data["switch"]["pa"]["strap_width"] = "2.255 um"
+    with pytest.raises(DescriptionError, match=r"switch\.pa\.strap_width"):
+        description.parse(data)
+
+
+def test_unknown_primitive_and_switch(data):
+    bad = copy.deepcopy(data)
+    bad["cell"][0]["primitive"] = "nokit_switch"
+    with pytest.raises(DescriptionError, match=r"cell\[0\]\.primitive"):
+        description.parse(bad)
+    data["cell"][2]["top"] = "huge"
+    with pytest.raises(DescriptionError, match=r"cell\[2\]\.top: no \[switch\.huge\]"):
+        description.parse(data)
+
+
+def test_garbled_file(tmp_path):
+    broken = tmp_path / "broken.toml"
+    broken.write_text("[block\nname = 1\n")
+    with pytest.raises(DescriptionError, match="broken.toml"):
+        description.load(broken)
+    with pytest.raises(DescriptionError, match="no such design description"):
+        description.load(tmp_path / "absent.toml")

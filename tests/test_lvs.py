@@ -1,0 +1,105 @@
+import klayout.db as db
+import pytest
+
+from aquastack import lvs
+from aquastack.lvs import LvsError
+
+
+@pytest.fixture
+def circuits(built):
+    return lvs.read_subcircuits([built("schematics", f"{name}.spice")
+                                 for name in ("isolated_switch_pa", "isolated_switch_small", "stacked_pair")])
+
+
+def test_deck_view_gives_each_isolbox_its_own_well(circuits):
+    text = lvs.deck_view(circuits, "stacked_pair")
+    lines = text.splitlines()
+    assert lines[1] == ".subckt stacked_pair d int g vg_top vss"
+    assert "MXbottom_XM1 int g vss Xbottom.b sg13_lv_nmos w=400.0u l=0.13u ng=80" in lines
+    wells = [line.split()[2] for line in lines if line.startswith("D")]
+    assert len(wells) == 2 and len(set(wells)) == 2 and all(well.startswith("isolbox_nwell_") for well in wells)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("+ w=1u\n", "continuation"),
+    (".ends x\n", ".ends without .subckt"),
+    (".subckt x a\nX1 a nokit_fet\n.ends x\n", "neither a subcircuit nor a kit device"),
+    (".subckt x a\nX1 a b isolbox\n", "ends inside x"),
+    (".subckt x a\nR1 a b 1k\n.ends x\n", "unexpected line"),
+])
+def test_garbled_schematic_fails(tmp_path, text, words):
+    path = tmp_path / "x.spice"
+    path.write_text(text)
+    with pytest.raises(LvsError, match=words):
+        lvs.flatten(lvs.read_subcircuits([path]), "x")
+
+
+def test_missing_schematic_and_layout(tmp_path, circuits):
+    with pytest.raises(LvsError, match="no schematic"):
+        lvs.read_subcircuits([tmp_path / "absent.spice"])
+    with pytest.raises(LvsError, match="no layout"):
+        lvs.check(tmp_path / "absent.gds", [], "stacked_pair", tmp_path)
+
+
+@pytest.mark.parametrize("said, verdict", [
+    ("INFO : Congratulations! Netlists match.\n", True),
+    ("ERROR : Netlists don't match\n| Outcome | Comparison mode: PASS (netlists match). |", False),
+    ("Comparison mode: PASS (netlists match).", None),
+    ("INFO : Congratulations! Netlists match.\nERROR : Netlists don't match\n", None),
+    ("ERROR : Netlists don't match\nINFO : Congratulations! Netlists match.\n", None),
+    ("", None),
+])
+def test_deck_verdict(said, verdict):
+    assert lvs.deck_verdict(said) is verdict
+
+
+@pytest.fixture
+def flat_pair(built, tmp_path):
+    return lvs.top_labels_only(built("gds", "stacked_pair.gds"), "stacked_pair", tmp_path / "pair.gds")
+
+
+def test_well_ties_hold(flat_pair, circuits):
+    assert lvs.well_ties(flat_pair, "stacked_pair", circuits) == []
+
+
+def test_swapped_wells_in_the_schematic_are_caught(flat_pair, circuits):
+    ports, instances = circuits["stacked_pair"]
+    swapped = dict(circuits)
+    swapped["stacked_pair"] = (ports, [(name, [*nets[:3], "int" if nets[3] == "vg_top" else "vg_top", nets[4]], model, values)
+                                       for name, nets, model, values in instances])
+    lines = lvs.well_ties(flat_pair, "stacked_pair", swapped)
+    assert len(lines) == 2
+    assert any("Xtop.XD1" in line and "on int, not on vg_top" in line for line in lines)
+
+
+def test_cut_well_route_is_caught(flat_pair, circuits, tmp_path):
+    # a planted case: Metal2 taken away over the top switch's well tap, so its ring reaches no label
+    layout = db.Layout()
+    layout.read(str(flat_pair))
+    cell = layout.cell("stacked_pair")
+    metal2 = cell.shapes(layout.layer(10, 0))
+    rings = db.Region(cell.shapes(layout.layer(32, 0)))
+    left = sorted(rings.each(), key=lambda polygon: polygon.bbox().left)[0].bbox()
+    strip = db.Box(left.left, left.top, left.right, left.top + 2000)
+    kept = db.Region(metal2) - db.Region(strip)
+    metal2.clear()
+    metal2.insert(kept)
+    cut = tmp_path / "cut.gds"
+    layout.write(str(cut))
+    lines = lvs.well_ties(cut, "stacked_pair", circuits)
+    assert any("Xtop.XD1" in line and "not on int" in line for line in lines)
+
+
+def test_deck_passes_a_clean_cell_and_catches_a_bypassed_resistor(built, tmp_path):
+    schematic = [built("schematics", "isolated_switch_small.spice")]
+    assert lvs.check(built("gds", "isolated_switch_small.gds"), schematic, "isolated_switch_small", tmp_path / "clean") == (True, [])
+
+    layout = db.Layout()
+    layout.read(str(built("gds", "isolated_switch_small.gds")))
+    cell = layout.cell("isolated_switch_small")
+    rhigh = db.Region(cell.begin_shapes_rec(layout.layer(128, 0))).bbox()
+    cell.shapes(layout.layer(10, 0)).insert(db.Box(rhigh.left - 500, rhigh.center().y - 150,
+                                                    rhigh.right + 500, rhigh.center().y + 150))
+    layout.write(str(tmp_path / "small.gds"))
+    passed, lines = lvs.check(tmp_path / "small.gds", schematic, "isolated_switch_small", tmp_path / "run")
+    assert not passed and "unlike its schematic" in lines[0]

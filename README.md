@@ -1,0 +1,60 @@
+# aqua-stack
+
+aqua-stack is a fully integrated, differential, 2-stacked class-E power amplifier for 2.4 GHz on IHP SG13G2,
+with transformer-based charging acceleration, its complementary class-D driver, and the Python package
+`aquastack` that draws its power cells. One design description (`designs/class_e_pa.toml`) holds every size;
+Jinja2 templates write the schematics from it, and Python writes the Magic Tcl that places the kit's devices
+with Magic's own IHP generators and routes them.
+
+So far the power stage's central cells are built: the isolated switch at the PA size and at a small size, and
+the stacked pair. Everything else of the specification is listed in `signoff/pending`.
+
+## Setting up
+
+The machine must have Magic, KLayout, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT`
+(`/opt/pdk` by default). Then:
+
+    python3 -m pip install -e ".[test]"
+    make          # schematics and layouts of every cell, under build/
+    make test     # pytest, the own LVS, then `signoff run signoff/class_e_pa.toml`
+
+`make test` fails when signoff's verdict is FAIL or ERROR. CI runs the same through `.ci/run`.
+
+## Sign-off
+
+`signoff` is a required tool, and only a run whose last line is `SIGNOFF PASS` is signed off. A verdict of
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason; no release is
+cut while that file holds a row. `signoff/class_e_pa.limits.toml` is a locked copy of the specification's limits.
+It is never edited; `make lock` copies it again.
+
+A whole `signoff run signoff/class_e_pa.toml` took 33 s on this machine (8 cores), with the verdict OPEN.
+The whole `make test` took 59 s.
+
+## Cells
+
+| Cell | Ports | Contents |
+|---|---|---|
+| isolated_switch_pa | d g s w sub | sg13_lv_nmos, 80 fingers of 5 um, L = 0.13 um, in an isolbox, with a closed ptap body ring, an rhigh from body to source and a closed substrate guard ring |
+| isolated_switch_small | d g s w sub | the same at 4 fingers of 5 um |
+| stacked_pair | d int g vg_top vss | a bottom and a top isolated_switch_pa joined at int; the top switch's well on int, the bottom's on vg_top |
+
+The isolated switch's isolbox is the NWell ring over nBuLay. Its `w` and `l` in the schematic are the ring's
+outer size, which is how the kit's deck measures it.
+
+## Flow
+
+| Target | What it does |
+|---|---|
+| `make schematics` | writes `build/schematics/CELL.spice` |
+| `make layout` | writes `build/magic/CELL.tcl`, runs Magic in batch, and finishes `build/gds/CELL.gds` with KLayout (nSD and EXTBlock over each rhigh, the isolbox's recognition layer and text) |
+| `make own-lvs` | LVS of each cell with the kit's KLayout deck (see below) |
+| `make signoff` | the whole sign-off |
+
+signoff can't run LVS on a cell whose schematic holds an isolbox, and the kit's KLayout deck never joins an
+isolbox's nBuLay terminal to the NWell ring above it. `make own-lvs` stands in until that is mended: it compares
+each cell with the kit's deck after giving each isolbox a private well net, and traces every NWell ring, on its
+own, to the net that the schematic gives the isolbox. The LVS rows in `signoff/pending` say the same.
+
+## Packages
+
+Python 3.11 with Jinja2, NumPy, klayout and pytest, all from PyPI.
