@@ -22,7 +22,7 @@ def drawings(description):
                 if child not in made:
                     raise described.DescriptionError(f"{cell.name}.{role}: needs the cell {child}, which is not described")
                 children.append(made[child])
-            made[cell.name] = layout.stacked_pair(description, cell.name, cell.parts["bottom"], cell.parts["top"], children)
+            made[cell.name] = layout.stacked_pair(cell.name, *children)
     return made
 
 

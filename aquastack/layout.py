@@ -254,13 +254,11 @@ def isolated_switch(description, name, switch):
         x, y = d.pads[port].centre
         d.labels.append(Label(port, "m2", x, y))
     d.labels.append(Label("sub", "m1", gx1, snap((gy1 + gy2) / 2)))
-    d.plan = p
     return d
 
 
-def stacked_pair(description, name, bottom_switch, top_switch, children):
+def stacked_pair(name, top, bottom):
     """The top switch on the left, the bottom one on the right, joined at int between them."""
-    top, bottom = children
     d = Drawing(name)
     gap = 2.0
     tx1, ty1, tx2, ty2 = top.box

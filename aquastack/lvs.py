@@ -1,10 +1,4 @@
-"""LVS of cells that hold an isolbox, with the kit's KLayout deck, where signoff can't take them.
-
-Two things stand in the way, and both are dealt with here. signoff's schematic reader knows no isolbox,
-and the kit's deck joins an isolbox's nBuLay terminal to no NWell, so the NWell ring over it is never the
-isolbox's net. The deck therefore compares a schematic in which each isolbox has a private NWell net, and
-well_ties() traces each NWell ring to the net that the schematic names.
-"""
+"""LVS with the kit's KLayout deck of cells that hold an isolbox, which signoff can't take."""
 
 import os
 import re
@@ -102,6 +96,8 @@ def flatten(circuits, top):
 
 def deck_view(circuits, top):
     """The schematic as the kit's deck reads it: one flat subcircuit, kit devices by letter, isolbox wells private."""
+    # The deck joins an isolbox's nBuLay terminal to no NWell, so the ring over it never carries the isolbox's
+    # well net. Each isolbox gets a net of its own here, and well_ties() traces the rings instead.
     ports, devices = flatten(circuits, top)
     lines = [f"* {top} for the kit's LVS deck, written by aquastack.lvs", f".subckt {top} {' '.join(ports)}"]
     for n, (path, nets, model, parameters) in enumerate(devices):

@@ -58,3 +58,12 @@ def test_stacked_pair_places_both(design):
 def test_empty_rectangle_fails():
     with pytest.raises(ValueError, match="empty m2"):
         layout.Rect("m2", 1.0, 0.0, 1.0, 2.0)
+
+
+def test_source_column_takes_the_farther_of_ring_and_resistor(design):
+    # small switch: the resistor's end (10.24 um) lies beyond the isolation ring plus half the gap (4.67 um)
+    small = layout.plan(design, design.switches["small"])
+    assert small.source_column == small.resistor_end == 10.24
+    # PA switch: the ring plus half the gap (23.3 + 0.75 um) lies beyond the resistor's end
+    pa = layout.plan(design, design.switches["pa"])
+    assert pa.source_column == round(pa.isolation[2] + 0.75, 3) == 24.05
