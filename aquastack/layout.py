@@ -206,7 +206,11 @@ def isolated_switch(description, name, switch):
     for k, x in enumerate(p.contact_x):
         y1, y2 = (dy1, dy2) if k % 2 == 0 else (sy1, sy2)
         d.add(rect("via1", x - 0.13 + 0.005, y1 + VIA_INSET, x + 0.13 - 0.005, y2 - VIA_INSET))
-    d.add(rect("m2", gx1 - edge, dy1, p.half + 0.13, dy2), rect("m2", -p.half - 0.13, sy1, gx2 + edge, sy2))
+    # Metal3 doubles each strap, out to its pad, to halve its resistance
+    for metal in ("m2", "m3"):
+        d.add(rect(metal, gx1 - edge, dy1, p.half + 0.13, dy2), rect(metal, -p.half - 0.13, sy1, gx2 + edge, sy2))
+    for y1, y2 in p.straps:
+        d.add(via("m2", "m3", -p.half - 0.13, y1, p.half + 0.13, y2))
     d.pads["d"] = rect("m2", gx1 - edge, dy1, gx1 - edge + ROUTE, dy2)
     d.pads["s"] = rect("m2", gx2 + edge - ROUTE, sy1, gx2 + edge, sy2)
 
@@ -279,8 +283,8 @@ def stacked_pair(name, top, bottom):
     # int: top source to bottom drain, in the gap
     ts, bd = pad(top, top_at, "s"), pad(bottom, bottom_at, "d")
     xi = snap(tx2 + gap / 2)
-    d.add(rect("m2", ts.x2 - 0.01, ts.y1, xi + r, ts.y2), rect("m2", xi - r, bd.y1, bd.x1 + 0.01, bd.y2),
-          rect("m2", xi - r, min(ts.y1, bd.y1), xi + r, max(ts.y2, bd.y2)))
+    for metal in ("m2", "m3"):
+        d.add(rect(metal, ts.x2 - 0.01, min(ts.y1, bd.y1), bd.x1 + 0.01, max(ts.y2, bd.y2)))
 
     # top well to int, over the top of the gap
     tw = pad(top, top_at, "w")
