@@ -118,11 +118,14 @@ def _switch(name, table):
                     count(_take(table, "fingers", where), f"{where}.fingers"),
                     microns(_take(table, "length", where), f"{where}.length"),
                     microns(_take(table, "strap_width", where), f"{where}.strap_width"))
-    # Below 0.15 um the kit has no device, and the straps share the finger with a 0.5 um gap.
-    if switch.finger_width < 0.15:
-        raise DescriptionError(f"{where}.finger_width: {switch.finger_width} um is under the kit's 0.15 um")
+    # Below 1.5 um a finger's contact stripe has no room for a Via1 cut under each strap.
+    if switch.finger_width < 1.5:
+        raise DescriptionError(f"{where}.finger_width: {switch.finger_width} um is under 1.5 um")
     if switch.length < 0.13:
         raise DescriptionError(f"{where}.length: {switch.length} um is under the kit's 0.13 um")
+    # A strap under 0.4 um leaves its via area too small for one Via1 cut.
+    if switch.strap_width < 0.4:
+        raise DescriptionError(f"{where}.strap_width: {switch.strap_width} um is under 0.4 um")
     if 2 * switch.strap_width + 0.5 > switch.finger_width:
         raise DescriptionError(f"{where}.strap_width: two straps of {switch.strap_width} um do not fit a "
                                f"{switch.finger_width} um finger")

@@ -203,9 +203,12 @@ def isolated_switch(description, name, switch):
 
     # drain and source straps
     (dy1, dy2), (sy1, sy2) = p.straps
+    # Via1 stays 0.05 um or more inside the end of each contact stripe (V1.c1), which stops 0.07 um short of the
+    # diffusion's end.
+    end = snap(w - 0.07 - 0.125)
     for k, x in enumerate(p.contact_x):
         y1, y2 = (dy1, dy2) if k % 2 == 0 else (sy1, sy2)
-        d.add(rect("via1", x - 0.13 + 0.005, y1 + VIA_INSET, x + 0.13 - 0.005, y2 - VIA_INSET))
+        d.add(rect("via1", x - 0.13 + 0.005, max(y1 + VIA_INSET, -end), x + 0.13 - 0.005, min(y2 - VIA_INSET, end)))
     # Metal3 doubles each strap, out to its pad, to halve its resistance
     for metal in ("m2", "m3"):
         d.add(rect(metal, gx1 - edge, dy1, p.half + 0.13, dy2), rect(metal, -p.half - 0.13, sy1, gx2 + edge, sy2))
@@ -214,10 +217,11 @@ def isolated_switch(description, name, switch):
     d.pads["d"] = rect("m2", gx1 - edge, dy1, gx1 - edge + ROUTE, dy2)
     d.pads["s"] = rect("m2", gx2 + edge - ROUTE, sy1, gx2 + edge, sy2)
 
-    # gate: Metal1 over the top gate bus, up on Metal2
-    d.add(rect("m1", -p.half, w + 0.14, p.half, w + 0.6))
-    d.add(via("m1", "m2", -p.half + 0.05, w + 0.2, p.half - 0.05, w + 0.6))
-    d.add(rect("m2", -ROUTE, w + 0.2, ROUTE, gy2 + edge))
+    # gate: Metal1 over both gate buses, up on Metal2 from the top one
+    d.add(rect("m1", -p.half, -w - 0.45, p.half, -w - 0.14))
+    d.add(rect("m1", -p.half, w + 0.14, p.half, w + 0.7))
+    d.add(via("m1", "m2", -p.half + 0.05, w + 0.3, p.half - 0.05, w + 0.7))
+    d.add(rect("m2", -ROUTE, w + 0.3, ROUTE, gy2 + edge))
     d.pads["g"] = rect("m2", -ROUTE, gy2 + edge - ROUTE, ROUTE, gy2 + edge)
 
     # body ring, isolation ring and guard ring from the kit's generators

@@ -57,12 +57,10 @@ def test_finger_count_must_be_whole(data, value):
 
 
 def test_finger_width_limit(data):
-    small = data["switch"]["small"]
-    small.update(finger_width="0.15 um", strap_width="0.15 um")
-    with pytest.raises(DescriptionError, match="strap_width"):
-        description.parse(copy.deepcopy(data))
-    small.update(finger_width="0.145 um")
-    with pytest.raises(DescriptionError, match="under the kit's 0.15 um"):
+    data["switch"]["small"].update(finger_width="1.5 um", strap_width="0.5 um")
+    assert description.parse(copy.deepcopy(data)).switches["small"].finger_width == 1.5
+    data["switch"]["small"]["finger_width"] = "1.495 um"
+    with pytest.raises(DescriptionError, match=r"switch\.small\.finger_width: 1\.495 um is under 1\.5 um"):
         description.parse(data)
 
 
@@ -91,3 +89,11 @@ def test_garbled_file(tmp_path):
         description.load(broken)
     with pytest.raises(DescriptionError, match="no such design description"):
         description.load(tmp_path / "absent.toml")
+
+
+def test_narrowest_strap(data):
+    data["switch"]["small"].update(finger_width="1.5 um", strap_width="0.4 um")
+    assert description.parse(copy.deepcopy(data)).switches["small"].strap_width == 0.4
+    data["switch"]["small"]["strap_width"] = "0.395 um"
+    with pytest.raises(DescriptionError, match=r"switch\.small\.strap_width: 0\.395 um is under 0\.4 um"):
+        description.parse(data)
