@@ -38,6 +38,11 @@ The whole `make test` took 59 s.
 | isolated_switch_small | d g s w sub | the same at 4 fingers of 5 um |
 | stacked_pair | d int g vg_top vss | a bottom and a top isolated_switch_pa joined at int; the top switch's well on int, the bottom's on vg_top |
 
+The generator also serves other sizes. `tests/cases/switch_sizes.toml` describes a 1.5 um by 3-finger switch, a
+single 2 um finger, 40 fingers of 10 um at L = 0.2 um, and a stacked pair of two unequal switches; pytest builds
+them and runs the own LVS on each. The kit's DRC on those four cells was run once by hand, with
+`signoff run --only drc` on a configuration that lists them, and found no violation. That run is not part of CI.
+
 The isolated switch's isolbox is the NWell ring over nBuLay. Its `w` and `l` in the schematic are the ring's
 outer size, which is how the kit's deck measures it.
 
