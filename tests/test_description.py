@@ -1,4 +1,5 @@
 import copy
+import re
 import tomllib
 
 import pytest
@@ -56,19 +57,17 @@ def test_finger_count_must_be_whole(data, value):
         description.parse(data)
 
 
-def test_finger_width_limit(data):
-    data["switch"]["small"].update(finger_width="1.5 um", strap_width="0.5 um")
-    assert description.parse(copy.deepcopy(data)).switches["small"].finger_width == 1.5
-    data["switch"]["small"]["finger_width"] = "1.495 um"
-    with pytest.raises(DescriptionError, match=r"switch\.small\.finger_width: 1\.495 um is under 1\.5 um"):
-        description.parse(data)
-
-
-def test_straps_just_fit_and_just_fail(data):
-    data["switch"]["pa"]["strap_width"] = "2.25 um"
-    assert description.parse(copy.deepcopy(data)).switches["pa"].strap_width == 2.25
-    data["switch"]["pa"]["strap_width"] = "2.255 um"
-    with pytest.raises(DescriptionError, match=r"switch\.pa\.strap_width"):
+@pytest.mark.parametrize("sizes, key, past, words", [
+    ({"finger_width": "1.5 um", "strap_width": "0.5 um"}, "finger_width", "1.495 um", "1.495 um is under 1.5 um"),
+    ({"finger_width": "1.5 um", "strap_width": "0.4 um"}, "strap_width", "0.395 um", "0.395 um is under 0.4 um"),
+    ({"finger_width": "5 um", "strap_width": "2.25 um"}, "strap_width", "2.255 um", "two straps of 2.255 um"),
+])
+def test_size_limits_hold_and_fail_just_past(data, sizes, key, past, words):
+    data["switch"]["small"].update(sizes)
+    switch = description.parse(copy.deepcopy(data)).switches["small"]
+    assert getattr(switch, key) == float(sizes[key].split()[0])
+    data["switch"]["small"][key] = past
+    with pytest.raises(DescriptionError, match=rf"switch\.small\.{key}: {re.escape(words)}"):
         description.parse(data)
 
 
@@ -90,10 +89,3 @@ def test_garbled_file(tmp_path):
     with pytest.raises(DescriptionError, match="no such design description"):
         description.load(tmp_path / "absent.toml")
 
-
-def test_narrowest_strap(data):
-    data["switch"]["small"].update(finger_width="1.5 um", strap_width="0.4 um")
-    assert description.parse(copy.deepcopy(data)).switches["small"].strap_width == 0.4
-    data["switch"]["small"]["strap_width"] = "0.395 um"
-    with pytest.raises(DescriptionError, match=r"switch\.small\.strap_width: 0\.395 um is under 0\.4 um"):
-        description.parse(data)
