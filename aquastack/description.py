@@ -12,7 +12,12 @@ UNITS = {
     "inductance": {"pH": 1e-12, "nH": 1e-9},
     "frequency": {"MHz": 1e6, "GHz": 1e9},
     "voltage": {"mV": 1e-3, "V": 1.0},
+    "current": {"uA": 1e-6, "mA": 1e-3, "A": 1.0},
 }
+
+# Largest DC current for 11 years at 105 C (SG13G2 Process Specification, section 2.15)
+METAL2_TO_5_MA_PER_UM = 2.0     # a line wider than 0.3 um
+NARROW_LINE_MA = 0.6            # a Metal2 to Metal5 line of 0.2 to 0.3 um
 
 _QUANTITY = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([A-Za-z]+)\s*")
 
@@ -61,7 +66,8 @@ class Switch:
     finger_width: float   # um
     fingers: int
     length: float         # um
-    strap_width: float    # um, Metal2 source and drain straps
+    trunk_width: float    # um, drain and source trunks on Metal2 to Metal5
+    dc_current: float     # mA, the switch's DC current, which its metal must carry
 
     @property
     def width(self):
@@ -111,24 +117,30 @@ def _take(table, key, where):
 
 def _switch(name, table):
     where = f"switch.{name}"
-    unknown = set(table) - {"finger_width", "fingers", "length", "strap_width"}
+    unknown = set(table) - {"finger_width", "fingers", "length", "trunk_width", "dc_current"}
     if unknown:
         raise DescriptionError(f"{where}: unknown key {sorted(unknown)[0]!r}")
     switch = Switch(name, microns(_take(table, "finger_width", where), f"{where}.finger_width"),
                     count(_take(table, "fingers", where), f"{where}.fingers"),
                     microns(_take(table, "length", where), f"{where}.length"),
-                    microns(_take(table, "strap_width", where), f"{where}.strap_width"))
-    # Below 1.5 um a finger's contact stripe has no room for a Via1 cut under each strap.
-    if switch.finger_width < 1.5:
-        raise DescriptionError(f"{where}.finger_width: {switch.finger_width} um is under 1.5 um")
+                    microns(_take(table, "trunk_width", where), f"{where}.trunk_width"),
+                    quantity(_take(table, "dc_current", where), "current", f"{where}.dc_current") * 1e3)
+    # Below 1 um a finger's contact stripe has no room for a Via1 cut.
+    if switch.finger_width < 1.0:
+        raise DescriptionError(f"{where}.finger_width: {switch.finger_width} um is under 1 um")
     if switch.length < 0.13:
         raise DescriptionError(f"{where}.length: {switch.length} um is under the kit's 0.13 um")
-    # A strap under 0.4 um leaves its via area too small for one Via1 cut.
-    if switch.strap_width < 0.4:
-        raise DescriptionError(f"{where}.strap_width: {switch.strap_width} um is under 0.4 um")
-    if 2 * switch.strap_width + 0.5 > switch.finger_width:
-        raise DescriptionError(f"{where}.strap_width: two straps of {switch.strap_width} um do not fit a "
-                               f"{switch.finger_width} um finger")
+    if switch.trunk_width < 1.0:
+        raise DescriptionError(f"{where}.trunk_width: {switch.trunk_width} um is under 1 um")
+    trunk = 4 * METAL2_TO_5_MA_PER_UM * switch.trunk_width
+    if trunk < switch.dc_current:
+        raise DescriptionError(f"{where}.trunk_width: {switch.trunk_width} um of Metal2 to Metal5 carries "
+                               f"{trunk:g} mA, under the dc_current of {switch.dc_current:g} mA")
+    # An inner contact stripe serves two fingers, on a Metal2 and a Metal3 line of 0.26 um.
+    stripe = 2 * switch.dc_current / switch.fingers
+    if stripe > 2 * NARROW_LINE_MA:
+        raise DescriptionError(f"{where}.fingers: {switch.fingers} fingers put {stripe:.3g} mA on a contact stripe, "
+                               f"over the {2 * NARROW_LINE_MA:g} mA of its Metal2 and Metal3")
     return switch
 
 
@@ -138,6 +150,10 @@ def parse(data, path=Path("<text>")):
     body = _take(data, "body_resistor", "description")
     resistor = BodyResistor(microns(_take(body, "width", "body_resistor"), "body_resistor.width"),
                             microns(_take(body, "length", "body_resistor"), "body_resistor.length"))
+    if resistor.width < 0.5:
+        raise DescriptionError(f"body_resistor.width: {resistor.width} um is under the kit's 0.5 um (Rhi.a)")
+    if resistor.length < 0.5:
+        raise DescriptionError(f"body_resistor.length: {resistor.length} um is under the kit's 0.5 um (Rhi.f)")
     spacing = _take(data, "spacing", "description")
     cells = []
     for n, table in enumerate(_take(data, "cell", "description")):
@@ -152,8 +168,11 @@ def parse(data, path=Path("<text>")):
                 raise DescriptionError(f"{where}.{role}: no [switch.{chosen}]")
             parts[role] = switches[chosen]
         cells.append(Cell(name, primitive, parts))
-    return Description(_take(block, "name", "block"), Path(path), switches, resistor,
-                       microns(_take(spacing, "isolation_gap", "spacing"), "spacing.isolation_gap"),
+    isolation_gap = microns(_take(spacing, "isolation_gap", "spacing"), "spacing.isolation_gap")
+    # Closer, the isolation ring breaks nmosi.b
+    if isolation_gap < 1.4:
+        raise DescriptionError(f"spacing.isolation_gap: {isolation_gap} um is under 1.4 um")
+    return Description(_take(block, "name", "block"), Path(path), switches, resistor, isolation_gap,
                        microns(_take(spacing, "guard_gap", "spacing"), "spacing.guard_gap"), cells)
 
 

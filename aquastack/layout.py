@@ -8,6 +8,8 @@ RING = 0.5            # um, square of the Metal1 pad under a via on a thin ring
 VIA_INSET = 0.06      # um, a via area inside its metals
 ISOLATION_RING = 1.05     # um, NWell ring of an isolbox, as the kit's PCell draws it
 ISOLATION_OVERLAP = 0.65  # um, of the ring over nBuLay; nmosi.d asks 0.62
+TRUNK_GAP = 0.8           # um, from the end of a finger to its trunk
+TRUNK_METALS = ("m2", "m3", "m4", "m5")
 
 
 def snap(value):
@@ -44,7 +46,7 @@ def around(layer, x, y, half):
 
 def via(lower, upper, x1, y1, x2, y2):
     """A via area with its two metals. Magic fills the area with cuts on GDS output."""
-    cut = {("m1", "m2"): "via1", ("m2", "m3"): "via2"}[lower, upper]
+    cut = {("m1", "m2"): "via1", ("m2", "m3"): "via2", ("m3", "m4"): "via3", ("m4", "m5"): "via4"}[lower, upper]
     return [rect(lower, x1, y1, x2, y2), rect(upper, x1, y1, x2, y2),
             rect(cut, x1 + VIA_INSET, y1 + VIA_INSET, x2 - VIA_INSET, y2 - VIA_INSET)]
 
@@ -87,7 +89,7 @@ class SwitchPlan:
     finger_width: float
     fingers: int
     length: float
-    strap_width: float
+    trunk_width: float
     resistor_width: float
     resistor_length: float
     isolation_gap: float
@@ -107,10 +109,22 @@ class SwitchPlan:
         return [snap(-self.half + k * self.pitch) for k in range(self.fingers + 1)]
 
     @property
+    def trunks(self):
+        """y ranges of the drain trunk below the transistor and the source trunk above it."""
+        near = snap(self.finger_width / 2 + TRUNK_GAP)
+        far = snap(near + self.trunk_width)
+        return (-far, -near), (near, far)
+
+    @property
+    def gate_via(self):
+        """x range of the gate's Via1, left of the transistor, where no stripe runs."""
+        return snap(-self.half - 1.5), snap(-self.half - 0.6)
+
+    @property
     def body_ring(self):
         """Centre line of the body ring."""
-        w = self.finger_width / 2
-        return snap(-self.half - 1.0), snap(-w - 1.0), snap(self.half + 1.0), snap(w + 1.4)
+        far = self.trunks[1][1]
+        return snap(-self.half - 2.3), snap(-far - 0.8), snap(self.half + 2.3), snap(far + 0.8)
 
     @property
     def buried_layer(self):
@@ -164,15 +178,9 @@ class SwitchPlan:
         bottom = self.resistor_y - 0.45 - g
         return snap(left), snap(bottom), snap(right), snap(y2 + g)
 
-    @property
-    def straps(self):
-        """y ranges of the drain strap (lower half) and the source strap (upper half)."""
-        s = self.strap_width
-        return (snap(-0.25 - s), -0.25), (0.25, snap(0.25 + s))
-
 
 def plan(description, switch):
-    return SwitchPlan(switch.finger_width, switch.fingers, switch.length, switch.strap_width,
+    return SwitchPlan(switch.finger_width, switch.fingers, switch.length, switch.trunk_width,
                       description.body_resistor.width, description.body_resistor.length,
                       description.isolation_gap, description.guard_gap)
 
@@ -201,28 +209,34 @@ def isolated_switch(description, name, switch):
         "identify rbody",
     ]
 
-    # drain and source straps
-    (dy1, dy2), (sy1, sy2) = p.straps
-    # Via1 stays 0.05 um or more inside the end of each contact stripe (V1.c1), which stops 0.07 um short of the
-    # diffusion's end.
+    # Each contact stripe carries its own Metal2 and Metal3 stripe, drains down to the drain trunk and sources
+    # up to the source trunk, so that no strap collects a whole switch's current in the active area. The vias
+    # stay 0.05 um or more inside the ends of the stripes (V1.c1).
+    (dy1, dy2), (sy1, sy2) = p.trunks
     end = snap(w - 0.07 - 0.125)
     for k, x in enumerate(p.contact_x):
-        y1, y2 = (dy1, dy2) if k % 2 == 0 else (sy1, sy2)
-        d.add(rect("via1", x - 0.13 + 0.005, max(y1 + VIA_INSET, -end), x + 0.13 - 0.005, min(y2 - VIA_INSET, end)))
-    # Metal3 doubles each strap, out to its pad, to halve its resistance
-    for metal in ("m2", "m3"):
-        d.add(rect(metal, gx1 - edge, dy1, p.half + 0.13, dy2), rect(metal, -p.half - 0.13, sy1, gx2 + edge, sy2))
-    for y1, y2 in p.straps:
-        d.add(via("m2", "m3", -p.half - 0.13, y1, p.half + 0.13, y2))
+        for cut in ("via1", "via2"):
+            d.add(rect(cut, x - 0.125, -end, x + 0.125, end))
+        y1, y2 = (dy2 - 0.1, w - 0.07) if k % 2 == 0 else (-w + 0.07, sy1 + 0.1)
+        d.add(rect("m2", x - 0.13, y1, x + 0.13, y2), rect("m3", x - 0.13, y1, x + 0.13, y2))
+
+    # trunks on Metal2 to Metal5, each out to its pad
+    span = (snap(-p.half - 0.13), snap(p.half + 0.13))
+    for metal in TRUNK_METALS:
+        d.add(rect(metal, gx1 - edge, dy1, span[1], dy2), rect(metal, span[0], sy1, gx2 + edge, sy2))
+    for y1, y2 in p.trunks:
+        for lower, upper in zip(TRUNK_METALS, TRUNK_METALS[1:]):
+            d.add(via(lower, upper, span[0], y1, span[1], y2))
     d.pads["d"] = rect("m2", gx1 - edge, dy1, gx1 - edge + ROUTE, dy2)
     d.pads["s"] = rect("m2", gx2 + edge - ROUTE, sy1, gx2 + edge, sy2)
 
-    # gate: Metal1 over both gate buses, up on Metal2 from the top one
+    # gate: Metal1 over both gate buses, up on Metal2 left of the source trunk
+    gv1, gv2 = p.gate_via
     d.add(rect("m1", -p.half, -w - 0.45, p.half, -w - 0.14))
-    d.add(rect("m1", -p.half, w + 0.14, p.half, w + 0.7))
-    d.add(via("m1", "m2", -p.half + 0.05, w + 0.3, p.half - 0.05, w + 0.7))
-    d.add(rect("m2", -ROUTE, w + 0.3, ROUTE, gy2 + edge))
-    d.pads["g"] = rect("m2", -ROUTE, gy2 + edge - ROUTE, ROUTE, gy2 + edge)
+    d.add(rect("m1", gv1, w + 0.14, p.half, w + 0.7))
+    d.add(via("m1", "m2", gv1, w + 0.3, gv2, w + 0.7))
+    d.add(rect("m2", gv1, w + 0.3, gv2, gy2 + edge))
+    d.pads["g"] = rect("m2", gv1, gy2 + edge - ROUTE, gv2, gy2 + edge)
 
     # body ring, isolation ring and guard ring from the kit's generators
     bx1, by1, bx2, by2 = p.body_ring
@@ -243,7 +257,7 @@ def isolated_switch(description, name, switch):
           rect("m2", min(xb, -p.resistor_end) - r, p.jog_y - r, max(xb, -p.resistor_end) + r, p.jog_y + r),
           rect("m2", -p.resistor_end - 0.185, p.resistor_y - 0.18, -p.resistor_end + 0.185, p.jog_y + r))
 
-    # resistor's right end to the source strap
+    # resistor's right end to the source trunk
     xs = p.source_column
     d.add(rect("m2", p.resistor_end - 0.185, p.resistor_y - 0.18, p.resistor_end + 0.185, p.jog_y + r),
           rect("m2", p.resistor_end - r, p.jog_y - r, xs + r, p.jog_y + r),
@@ -287,7 +301,7 @@ def stacked_pair(name, top, bottom):
     # int: top source to bottom drain, in the gap
     ts, bd = pad(top, top_at, "s"), pad(bottom, bottom_at, "d")
     xi = snap(tx2 + gap / 2)
-    for metal in ("m2", "m3"):
+    for metal in TRUNK_METALS:
         d.add(rect(metal, ts.x2 - 0.01, min(ts.y1, bd.y1), bd.x1 + 0.01, max(ts.y2, bd.y2)))
 
     # top well to int, over the top of the gap
@@ -303,14 +317,12 @@ def stacked_pair(name, top, bottom):
         d.add(rect("m2", one.x1, one.y1, one.x2, rail + r), via("m2", "m3", one.x1, rail - r, one.x2, rail + r))
     d.add(rect("m3", tg.x1, rail - r, bw.x2, rail + r))
 
-    # substrate: both guard rings and the bottom source on vss
-    tsub, bsub = pad(top, top_at, "sub"), pad(bottom, bottom_at, "sub")
+    # substrate: both guard rings joined, and tied to vss where the bottom source crosses its guard ring
     floor = snap(ty1 + 0.25)
     d.add(rect("m1", tx1 + 0.6, floor - 0.08, bx2 + bottom_at[0] - 0.6, floor + 0.08))
     bs = pad(bottom, bottom_at, "s")
-    # the bottom cell's guard ring lies 0.6 um inside the end of its source pad
-    d.add(around("m1", snap(bs.x2 - 0.6), bs.centre[1], RING / 2),
-          via("m1", "m2", bs.x2 - 0.85, bs.centre[1] - 0.25, bs.x2 - 0.35, bs.centre[1] + 0.25))
+    ring = snap(bs.x2 - 0.6)
+    d.add(via("m1", "m2", ring - 0.4, bs.y1, ring + 0.4, bs.y2))
 
     d.box = (tx1, min(ty1, by1 + bottom_at[1]), bx2 + bottom_at[0], rail + 1.0)
     for port, shape, layer in (("d", pad(top, top_at, "d"), "m2"), ("g", pad(bottom, bottom_at, "g"), "m2"),
@@ -318,7 +330,6 @@ def stacked_pair(name, top, bottom):
                                ("int", rect("m2", xi - r, bd.y1, xi + r, bd.y2), "m2"), ("vss", bs, "m2")):
         x, y = shape.centre
         d.labels.append(Label(port, layer, x, y))
-    d.labels.append(Label("vss", "m1", tsub.centre[0], tsub.centre[1]))
     return d
 
 

@@ -149,8 +149,11 @@ def _trace(gds, top):
         l2n.connect(metal)
         l2n.connect(metal, text)
     l2n.extract_netlist()
-    buried = db.Region(layout.cell(top).begin_shapes_rec(layout.layer(*NBULAY))).merged()
-    return l2n, nwell, ndiff, buried
+    def drawn(spec):
+        return db.Region(layout.cell(top).begin_shapes_rec(layout.layer(*spec))).merged()
+
+    gates = drawn(ACTIV) & drawn(POLY)
+    return l2n, nwell, ndiff, drawn(NBULAY), gates
 
 
 def _names(l2n, net):
@@ -169,37 +172,45 @@ def _net_at(l2n, layer, region):
 
 
 def well_ties(gds, top, circuits):
-    """Lines on each isolbox whose NWell ring is not on the net that the schematic gives it; empty when all are."""
+    """Lines on each isolbox whose NWell ring is not on the net that the schematic gives it, or whose transistor
+    has another number of fingers than the schematic's ng (which the deck does not compare); empty when all hold."""
     _, devices = flatten(circuits, top)
-    mos = defaultdict(set)
-    for _, nets, model, _ in devices:
+    sides, fingers = defaultdict(set), defaultdict(int)
+    for path, nets, model, values in devices:
         if model == "sg13_lv_nmos":
-            mos[nets[3]] |= {nets[0], nets[2]}
+            sides[nets[3]] |= {nets[0], nets[2]}
+            try:
+                fingers[nets[3]] += int(values.get("ng", "1"))
+            except ValueError:
+                raise LvsError(f"{path}: ng={values['ng']} is no whole number") from None
     wanted = []
     for path, nets, model, _ in devices:
         if model == "isolbox":
-            if not mos[nets[0]]:
+            if not sides[nets[0]]:
                 raise LvsError(f"{path}: no sg13_lv_nmos has its body on {nets[0]}")
-            wanted.append((path, frozenset(mos[nets[0]]), nets[1]))
+            wanted.append((path, frozenset(sides[nets[0]]), nets[1], fingers[nets[0]]))
 
-    l2n, nwell, ndiff, buried = _trace(gds, top)
+    l2n, nwell, ndiff, buried, gates = _trace(gds, top)
     lines, drawn = [], []
     for polygon in buried.each():
         area = db.Region(polygon)
         wells = _net_at(l2n, nwell, area)
-        sides = set().union(*(_names(l2n, net) for net in _net_at(l2n, ndiff, area)))
-        drawn.append((polygon.bbox(), frozenset(sides), set().union(*(_names(l2n, net) for net in wells)), len(wells)))
+        around = set().union(*(_names(l2n, net) for net in _net_at(l2n, ndiff, area)))
+        drawn.append((polygon.bbox(), frozenset(around), set().union(*(_names(l2n, net) for net in wells)), len(wells),
+                      (gates & area).count()))
     if len(drawn) != len(wanted):
         lines.append(f"the layout has {len(drawn)} nBuLay regions, the schematic {len(wanted)} isolbox devices")
-    for path, sides, well in wanted:
-        matches = [one for one in drawn if one[1] == sides]
+    for path, nets, well, count in wanted:
+        matches = [one for one in drawn if one[1] == nets]
         if len(matches) != 1:
-            lines.append(f"{path}: {len(matches)} nBuLay regions hold a transistor on {', '.join(sorted(sides))}")
+            lines.append(f"{path}: {len(matches)} nBuLay regions hold a transistor on {', '.join(sorted(nets))}")
             continue
-        box, _, names, count = matches[0]
-        if count != 1 or well not in names:
+        box, _, names, rings, gate_count = matches[0]
+        if rings != 1 or well not in names:
             found = ", ".join(sorted(names)) or "no labelled net"
             lines.append(f"{path}: the NWell ring at {box} is on {found}, not on {well}")
+        if gate_count != count:
+            lines.append(f"{path}: the nBuLay region at {box} holds {gate_count} gate fingers, the schematic {count}")
     return lines
 
 

@@ -57,17 +57,33 @@ def test_finger_count_must_be_whole(data, value):
         description.parse(data)
 
 
-@pytest.mark.parametrize("sizes, key, past, words", [
-    ({"finger_width": "1.5 um", "strap_width": "0.5 um"}, "finger_width", "1.495 um", "1.495 um is under 1.5 um"),
-    ({"finger_width": "1.5 um", "strap_width": "0.4 um"}, "strap_width", "0.395 um", "0.395 um is under 0.4 um"),
-    ({"finger_width": "5 um", "strap_width": "2.25 um"}, "strap_width", "2.255 um", "two straps of 2.255 um"),
+@pytest.mark.parametrize("sizes, change, key, words", [
+    ({"finger_width": "1 um"}, {"finger_width": "0.995 um"}, "finger_width", "0.995 um is under 1 um"),
+    ({"trunk_width": "1 um"}, {"trunk_width": "0.995 um"}, "trunk_width", "0.995 um is under 1 um"),
+    # four layers at 2 mA/um: a 1 um trunk carries 8 mA
+    ({"trunk_width": "1 um", "dc_current": "8 mA", "fingers": 80}, {"dc_current": "8.01 mA"}, "trunk_width",
+     "carries 8 mA, under the dc_current of 8.01 mA"),
+    # an inner stripe serves two of the four fingers and carries 1.2 mA
+    ({"trunk_width": "1 um", "dc_current": "2.4 mA"}, {"dc_current": "2.42 mA"}, "fingers", "put 1.21 mA"),
 ])
-def test_size_limits_hold_and_fail_just_past(data, sizes, key, past, words):
+def test_size_limits_hold_and_fail_just_past(data, sizes, change, key, words):
     data["switch"]["small"].update(sizes)
-    switch = description.parse(copy.deepcopy(data)).switches["small"]
-    assert getattr(switch, key) == float(sizes[key].split()[0])
-    data["switch"]["small"][key] = past
-    with pytest.raises(DescriptionError, match=rf"switch\.small\.{key}: {re.escape(words)}"):
+    assert description.parse(copy.deepcopy(data)).switches["small"]
+    data["switch"]["small"].update(change)
+    with pytest.raises(DescriptionError, match=rf"switch\.small\.{key}: .*{re.escape(words)}"):
+        description.parse(data)
+
+
+@pytest.mark.parametrize("table, key, value, words", [
+    ("spacing", "isolation_gap", "1.395 um", "1.395 um is under 1.4 um"),
+    ("body_resistor", "width", "0.495 um", "0.495 um is under the kit's 0.5 um"),
+    ("body_resistor", "length", "0.495 um", "0.495 um is under the kit's 0.5 um"),
+])
+def test_spacing_and_resistor_limits(data, table, key, value, words):
+    data[table][key] = {"isolation_gap": "1.4 um", "width": "0.5 um", "length": "0.5 um"}[key]
+    assert description.parse(copy.deepcopy(data))
+    data[table][key] = value
+    with pytest.raises(DescriptionError, match=rf"{table}\.{key}: {re.escape(words)}"):
         description.parse(data)
 
 

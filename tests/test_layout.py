@@ -14,10 +14,13 @@ def test_plan_of_small_switch(design):
     p = layout.plan(design, design.switches["small"])
     assert p.pitch == 0.51
     assert p.contact_x == [-1.02, -0.51, 0.0, 0.51, 1.02]
-    # body ring 1 um out, isolation gap 1.5 um, NWell ring 0.4 um past nBuLay
-    assert p.body_ring == (-2.02, -3.5, 2.02, 3.9)
-    assert p.isolation == (-3.92, -5.4, 3.92, 5.8)
-    assert p.isolbox_size == (7.84, 11.2)
+    # trunks 0.8 um past the 5 um fingers, 1 um wide
+    assert p.trunks == ((-4.3, -3.3), (3.3, 4.3))
+    # body ring 2.3 um beside the fingers and 0.8 um past the trunks, isolation gap 1.5 um,
+    # NWell ring 0.4 um past nBuLay
+    assert p.body_ring == (-3.32, -5.1, 3.32, 5.1)
+    assert p.isolation == (-5.22, -7.0, 5.22, 7.0)
+    assert p.isolbox_size == (10.44, 14.0)
 
 
 def test_tcl_of_small_switch(design):
@@ -30,9 +33,12 @@ def test_tcl_of_small_switch(design):
     assert text.count("sg13g2::guard_ring_draw psc psd") == 2
     assert text.count("sg13g2::guard_ring_draw nsc nsd") == 1
     assert "paint dnwell" in text
-    # drains take their vias low, sources high
-    assert "box -1.145um -2.19um -0.895um -0.31um\npaint via1" in text
-    assert "box -0.635um 0.31um -0.385um 2.19um\npaint via1" in text
+    # every contact stripe takes Via1 and Via2 along its length; drains run down on Metal2, sources up
+    assert "box -1.145um -2.305um -0.895um 2.305um\npaint via1" in text
+    assert "box -1.15um -3.4um -0.89um 2.43um\npaint m2" in text
+    assert "box -0.64um -2.43um -0.38um 3.4um\npaint m2" in text
+    for cut in ("via2", "via3", "via4"):
+        assert f"paint {cut}" in text
     for port in ("d", "g", "s", "w", "sub"):
         assert f"label {port} c " in text
     assert text.rstrip().endswith("quit -noprompt")
@@ -61,9 +67,9 @@ def test_empty_rectangle_fails():
 
 
 def test_source_column_takes_the_farther_of_ring_and_resistor(design):
-    # small switch: the resistor's end (10.24 um) lies beyond the isolation ring plus half the gap (4.67 um)
+    # small switch: the resistor's end (10.24 um) lies beyond the isolation ring plus half the gap (5.97 um)
     small = layout.plan(design, design.switches["small"])
     assert small.source_column == small.resistor_end == 10.24
-    # PA switch: the ring plus half the gap (23.3 + 0.75 um) lies beyond the resistor's end
+    # PA switch: the ring plus half the gap (24.6 + 0.75 um) lies beyond the resistor's end
     pa = layout.plan(design, design.switches["pa"])
-    assert pa.source_column == round(pa.isolation[2] + 0.75, 3) == 24.05
+    assert pa.source_column == round(pa.isolation[2] + 0.75, 3) == 25.35

@@ -103,3 +103,14 @@ def test_deck_passes_a_clean_cell_and_catches_a_bypassed_resistor(built, tmp_pat
     layout.write(str(tmp_path / "small.gds"))
     passed, lines = lvs.check(tmp_path / "small.gds", schematic, "isolated_switch_small", tmp_path / "run")
     assert not passed and "unlike its schematic" in lines[0]
+
+
+def test_finger_count_is_compared(built, circuits, tmp_path):
+    flat = lvs.top_labels_only(built("gds", "isolated_switch_small.gds"), "isolated_switch_small", tmp_path / "s.gds")
+    assert lvs.well_ties(flat, "isolated_switch_small", circuits) == []
+    ports, instances = circuits["isolated_switch_small"]
+    fewer = dict(circuits)
+    fewer["isolated_switch_small"] = (ports, [(name, nets, model, values | {"ng": "2"} if model == "sg13_lv_nmos" else values)
+                                              for name, nets, model, values in instances])
+    lines = lvs.well_ties(flat, "isolated_switch_small", fewer)
+    assert lines == [lines[0]] and "holds 4 gate fingers, the schematic 2" in lines[0]

@@ -13,8 +13,8 @@ def test_isolated_switch_schematic():
     assert lines[1] == ".subckt isolated_switch_small d g s w sub"
     assert "XM1 d g s b sg13_lv_nmos w=20.0u l=0.13u ng=4" in lines
     assert "XR1 b s sub rhigh w=0.5u l=20.0u b=0" in lines
-    # the isolbox is the NWell ring's outer size: 7.84 um by 11.2 um for this switch
-    assert "XD1 b w sub isolbox l=7.84u w=11.2u" in lines
+    # the isolbox is the NWell ring's outer size: 10.44 um by 14 um for this switch
+    assert "XD1 b w sub isolbox l=10.44u w=14.0u" in lines
     assert " m=" not in text
 
 

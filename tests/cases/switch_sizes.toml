@@ -5,29 +5,32 @@
 name = "switch_sizes"
 
 [switch.narrow]
-finger_width = "1.5 um"
+finger_width = "1 um"
 fingers = 3
 length = "0.13 um"
-strap_width = "0.4 um"
+trunk_width = "1 um"
+dc_current = "1 mA"
 
 [switch.single]
 finger_width = "2 um"
 fingers = 1
 length = "0.13 um"
-strap_width = "0.5 um"
+trunk_width = "1 um"
+dc_current = "0.5 mA"
 
 [switch.long]
 finger_width = "10 um"
 fingers = 40
 length = "0.2 um"
-strap_width = "4.5 um"
+trunk_width = "2 um"
+dc_current = "12 mA"
 
 [body_resistor]
 width = "0.5 um"
 length = "8 um"
 
 [spacing]
-isolation_gap = "1.5 um"
+isolation_gap = "1.4 um"
 guard_gap = "1.5 um"
 
 [[cell]]

@@ -34,14 +34,12 @@ The whole `make test` took 59 s.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| isolated_switch_pa | d g s w sub | sg13_lv_nmos, 80 fingers of 5 um, L = 0.13 um, in an isolbox, with a closed ptap body ring, an rhigh from body to source and a closed substrate guard ring |
-| isolated_switch_small | d g s w sub | the same at 4 fingers of 5 um |
+| isolated_switch_pa | d g s w sub | sg13_lv_nmos, 80 fingers of 5 um, L = 0.13 um, in an isolbox, with a closed ptap body ring, an rhigh from body to source and a closed substrate guard ring; drain and source on 4 um trunks of Metal2 to Metal5 |
+| isolated_switch_small | d g s w sub | the same at 4 fingers of 5 um, with 1 um trunks |
 | stacked_pair | d int g vg_top vss | a bottom and a top isolated_switch_pa joined at int; the top switch's well on int, the bottom's on vg_top |
 
-The generator also serves other sizes. `tests/cases/switch_sizes.toml` describes a 1.5 um by 3-finger switch, a
-single 2 um finger, 40 fingers of 10 um at L = 0.2 um, and a stacked pair of two unequal switches; pytest builds
-them and runs the own LVS on each. The kit's DRC on those four cells was run once by hand, with
-`signoff run --only drc` on a configuration that lists them, and found no violation. That run is not part of CI.
+`doc/isolated_switch.rst` describes the layout, its current budget and the other sizes that the generator was
+run at.
 
 The isolated switch's isolbox is the NWell ring over nBuLay. Its `w` and `l` in the schematic are the ring's
 outer size, which is how the kit's deck measures it.
@@ -62,4 +60,4 @@ own, to the net that the schematic gives the isolbox. The LVS rows in `signoff/p
 
 ## Packages
 
-Python 3.11 with Jinja2, NumPy, klayout and pytest, all from PyPI.
+Python 3.11 with Jinja2, klayout and pytest, all from PyPI. NumPy is left out until a module imports it.
