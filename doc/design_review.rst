@@ -2,7 +2,8 @@ Design review
 =============
 
 The review of the plan found nine failing cases (DR1 to DR9), and a second reading of the plan and the
-specification added five more (R2-1 to R2-5). Each row names the fix and the test or run of this project
+specification added five more (R2-1 to R2-5). A fresh review of the first cells, the isolated switch and the
+stacked pair with their own LVS, added R3-1 to R3-8. Each row names the fix and the test or run of this project
 that covers it. Where the part is not built yet, the row says so and names the step that builds it, and
 the rule it must follow is also on the pending list (``signoff/pending``).
 
@@ -108,3 +109,47 @@ the rule it must follow is also on the pending list (``signoff/pending``).
      - Sign-off am steps at most 1 dB of supply apart, from V_main,max to at least 12 dB below it; a
        missing step fails the measurement.
      - Not built yet (am bench).
+   * - R3-1
+     - The first switch layout collected each side's 27 mA in a 2 um strap of Metal2 and Metal3 inside the
+       active area, 3.4 times the kit's 2 mA/um.
+     - blocks the block
+     - A Metal2 and Metal3 line per contact stripe, into 4 um trunks of Metal2 to Metal5 outside the active
+       area; the description reader refuses a trunk or finger count over the limits.
+     - ``tests/test_description.py`` (limits just met and just past), ``doc/isolated_switch.rst`` (hand
+       calculation).
+   * - R3-2
+     - Via1 sat on one half of each stripe, so the last cut carried about 0.39 mA against 0.4 mA.
+     - blocks the block
+     - Via1 and Via2 along the whole stripe, 11 cuts at 5 um.
+     - ``tests/test_layout.py`` (via areas), DRC of every cell.
+   * - R3-3
+     - The straps added about 1 ohm per switch, near 5 points of drain efficiency.
+     - misses a row
+     - The trunks bring it to about 0.26 ohm by hand calculation.
+     - Not measured yet: the project's own extraction is not built.
+   * - R3-4
+     - The stacked pair labelled vss twice, and the guard ring reached vss through one Via1 cut.
+     - weakens verification
+     - One vss label on the source trunk; the guard ring tied there through a Via1 array.
+     - ``tests/test_gds.py`` (labels), ``make own-lvs``.
+   * - R3-5
+     - The description accepted an isolation gap under 1.4 um and an rhigh under 0.5 um wide, which fail DRC.
+     - cosmetic
+     - The reader refuses both, and an rhigh shorter than 0.5 um.
+     - ``tests/test_description.py``.
+   * - R3-6
+     - DRC of the other switch sizes runs only by hand.
+     - weakens verification
+     - None yet: signoff's configuration lists the block's own cells, and the sizes are a test case.
+     - One hand run of ``signoff run --only drc``, written down in ``doc/isolated_switch.rst``.
+   * - R3-7
+     - The top switch's nBuLay sits on int and forward-biases into the substrate if int dips below about
+       -0.6 V.
+     - misses a row (watch)
+     - The power bench must print the minimum of int.
+     - Not built yet (power bench).
+   * - R3-8
+     - The kit's deck compares W and L, not the finger count.
+     - weakens verification
+     - The own LVS counts the gate fingers in each nBuLay against ng.
+     - ``tests/test_lvs.py::test_finger_count_is_compared``.
