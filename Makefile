@@ -6,9 +6,17 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 FLOW = PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.build --design $(DESIGN) --out $(BUILD)
 SIGNOFF ?= signoff
 
-.PHONY: all schematics layout own-lvs test signoff lock clean
+CASES = tests/cases/switch_sizes.toml
 
-all: schematics layout
+.PHONY: all cases schematics layout own-lvs test signoff lock clean
+
+all: schematics layout cases
+
+# Other switch sizes, which signoff checks beside the block's own cells
+cases:
+	for case in $(CASES); do \
+		$(MAKE) schematics layout DESIGN=$$case BUILD=$(BUILD)/cases/$$(basename $$case .toml) CASES= || exit 1; \
+	done
 
 schematics:
 	$(FLOW) schematics
@@ -29,6 +37,11 @@ layout:
 # The kit's deck with the isolbox taken care of, where signoff can't take these cells (signoff/pending)
 own-lvs: all
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.lvs $$($(FLOW) cells)
+	for case in $(CASES); do \
+		out=$(BUILD)/cases/$$(basename $$case .toml); \
+		PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.lvs --gds "$$out/gds/{cell}.gds" --schematics $$out/schematics \
+			--out $$out/lvs $$($(PYTHON) -m aquastack.build cells --design $$case) || exit 1; \
+	done
 
 test: all
 	$(PYTHON) -m pytest -q

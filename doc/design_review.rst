@@ -140,8 +140,9 @@ the rule it must follow is also on the pending list (``signoff/pending``).
    * - R3-6
      - DRC of the other switch sizes runs only by hand.
      - weakens verification
-     - None yet: signoff's configuration lists the block's own cells, and the sizes are a test case.
-     - One hand run of ``signoff run --only drc``, written down in ``doc/isolated_switch.rst``.
+     - The sizes of ``tests/cases/switch_sizes.toml`` are built by ``make`` and listed as cells in
+       ``signoff/class_e_pa.toml``.
+     - signoff's drc, and ``make own-lvs``.
    * - R3-7
      - The top switch's nBuLay sits on int and forward-biases into the substrate if int dips below about
        -0.6 V.

@@ -74,8 +74,8 @@ Sizes
 
 The PA size (80 fingers of 5 um, L = 0.13 um) and a small size (4 fingers of 5 um) are cells of the block. The
 test case ``tests/cases/switch_sizes.toml`` adds 3 fingers of 1 um, a single 2 um finger, 40 fingers of 10 um at
-L = 0.2 um and a stacked pair of two unequal switches. pytest builds them and runs the own LVS. Their DRC on the
-kit's deck was run once by hand (``signoff run --only drc`` on a configuration listing them) and was clean.
+L = 0.2 um and a stacked pair of two unequal switches. ``make`` builds them beside the block's cells, signoff
+runs DRC on them as cells of its own, and ``make own-lvs`` compares them.
 
 Open points
 -----------

@@ -27,8 +27,8 @@ The machine must have Magic, KLayout, `signoff` and the IHP SG13G2 kit under `$P
 cut while that file holds a row. `signoff/class_e_pa.limits.toml` is a locked copy of the specification's limits.
 It is never edited; `make lock` copies it again.
 
-A whole `signoff run signoff/class_e_pa.toml` took 33 s on this machine (8 cores), with the verdict OPEN.
-The whole `make test` took 59 s.
+A whole `signoff run signoff/class_e_pa.toml` took 59 s on this machine (8 cores), with the verdict OPEN.
+The whole `make test` took 99 s.
 
 ## Cells
 
