@@ -129,7 +129,7 @@ def _trace(gds, top):
 
     nwell, activ, psd, poly = layer(NWELL, "nwell"), layer(ACTIV, "activ"), layer(PSD, "psd"), layer(POLY, "poly")
     cont = layer(CONT, "cont")
-    ntap = activ & nwell - psd
+    ntap = (activ & nwell) - psd
     ndiff = activ - nwell - psd - poly
     l2n.register(ntap, "ntap")
     l2n.register(ndiff, "ndiff")
