@@ -28,7 +28,7 @@ cut while that file holds a row. `signoff/class_e_pa.limits.toml` is a locked co
 It is never edited; `make lock` copies it again.
 
 A whole `signoff run signoff/class_e_pa.toml` took 59 s on this machine (8 cores), with the verdict OPEN.
-The whole `make test` took 99 s.
+The whole `make test` took 99 s, and `.ci/run` on a clean clone held to two cores (taskset -c 0,1) took 108 s.
 
 ## Cells
 
