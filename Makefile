@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 
 CASES = tests/cases/switch_sizes.toml
 
-.PHONY: all cases schematics layout own-lvs test signoff lock clean
+.PHONY: all cases schematics layout own-lvs compare test signoff lock clean
 
 all: schematics layout cases
 
@@ -36,16 +36,19 @@ layout:
 
 # The kit's deck with the isolbox taken care of, where signoff can't take these cells (signoff/pending)
 own-lvs: all
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.lvs $$($(FLOW) cells)
+	$(MAKE) compare
+
+# own-lvs on cells already built, the block's and each case's
+compare:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.lvs --gds "$(BUILD)/gds/{cell}.gds" --schematics $(BUILD)/schematics \
+		--out $(BUILD)/lvs $$($(FLOW) cells)
 	for case in $(CASES); do \
-		out=$(BUILD)/cases/$$(basename $$case .toml); \
-		PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.lvs --gds "$$out/gds/{cell}.gds" --schematics $$out/schematics \
-			--out $$out/lvs $$($(PYTHON) -m aquastack.build cells --design $$case) || exit 1; \
+		$(MAKE) compare DESIGN=$$case BUILD=$(BUILD)/cases/$$(basename $$case .toml) CASES= || exit 1; \
 	done
 
 test: all
 	$(PYTHON) -m pytest -q
-	$(MAKE) own-lvs
+	$(MAKE) compare
 	$(SIGNOFF) run signoff/class_e_pa.toml
 
 signoff: all

@@ -149,6 +149,7 @@ def _trace(gds, top):
         l2n.connect(metal)
         l2n.connect(metal, text)
     l2n.extract_netlist()
+
     def drawn(spec):
         return db.Region(layout.cell(top).begin_shapes_rec(layout.layer(*spec))).merged()
 
