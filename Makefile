@@ -8,9 +8,25 @@ SIGNOFF ?= signoff
 
 CASES = tests/cases/switch_sizes.toml
 
-.PHONY: all cases schematics layout own-lvs compare test signoff lock clean
+# pip's editable install of the package with its test extras. It is redone when pyproject.toml is newer
+# than the stamp, or when Python can't import these from outside this folder (-P keeps the folder off its path).
+INSTALLED = build/installed.stamp
+IMPORTS = aquastack, jinja2, klayout.db, pytest
+FOUND := $(shell $(PYTHON) -P -c 'import $(IMPORTS)' 2> /dev/null && echo yes)
 
-all: schematics layout cases
+.PHONY: all install cases schematics layout own-lvs compare test signoff lock clean FORCE
+
+# The steps depend on each other's output in the order given
+.NOTPARALLEL:
+
+all: install schematics layout cases
+
+install: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml $(if $(FOUND),,FORCE)
+	$(PYTHON) -m pip install -e ".[test]"
+	mkdir -p $(@D)
+	touch $@
 
 # Other switch sizes, which signoff checks beside the block's own cells
 cases:
@@ -34,8 +50,9 @@ layout:
 	done
 	$(FLOW) finish
 
-# The kit's deck with the isolbox taken care of, where signoff can't take these cells (signoff/pending)
-own-lvs: all
+# The kit's deck with the isolbox taken care of, where signoff can't take these cells (signoff/pending).
+# signoff runs this in its copy of the project, where pip must not install the copy.
+own-lvs: schematics layout cases
 	$(MAKE) compare
 
 # own-lvs on cells already built, the block's and each case's
@@ -56,6 +73,8 @@ signoff: all
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+FORCE:
 
 clean:
 	rm -rf $(BUILD)

@@ -3,9 +3,17 @@ Design review
 
 The review of the plan found nine failing cases (DR1 to DR9), and a second reading of the plan and the
 specification added five more (R2-1 to R2-5). A fresh review of the first cells, the isolated switch and the
-stacked pair with their own LVS, added R3-1 to R3-8. Each row names the fix and the test or run of this project
-that covers it. Where the part is not built yet, the row says so and names the step that builds it, and
-the rule it must follow is also on the pending list (``signoff/pending``).
+stacked pair with their own LVS, added R3-1 to R3-8. The review of the changed plan added R4-1 to R4-5. Each
+row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
+says so and names the step that builds it, and the rule it must follow is also on the pending list
+(``signoff/pending``).
+
+The figures in the rows come from the reviews and were not run again in this project. Those of DR1 to DR9 and
+R4-1 to R4-5 are the plan reviewers' own, from reading with small ngspice and KLayout runs and, in R4-1, two
+filament sums over coaxial rings (Design review of the class_e_pa plan). Those of R2-1 to R2-5 are hand
+arithmetic on the plan, with nothing simulated. Those of R3-1 to R3-8 are hand calculations on the switch
+layout as drawn from commit 36df5e5 to 533684c, and the 0.26 ohm of R3-3 is the hand calculation in
+``doc/isolated_switch.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -154,3 +162,44 @@ the rule it must follow is also on the pending list (``signoff/pending``).
      - weakens verification
      - The own LVS counts the gate fingers in each nBuLay against ng.
      - ``tests/test_lvs.py::test_finger_count_is_compared``.
+   * - R4-1
+     - One TopMetal1 turn under the choke's outer turn reaches k near 0.74 but only 0.52 to 0.68 nH, and a
+       0.75 nH winding falls to k near 0.48, so with Li chosen apart from k M2 sees about 2.6 to 2.7 V.
+     - misses a row
+     - Li is sized at the filament k of its drawn shape, and the top drain peak is set from the k = 0.6
+       end (about 3.9 V, V_main,max near 1.4 V).
+     - Not written yet. The sizing step (``aquastack.design``) brings a pytest of the filament sum against
+       Maxwell's formula for two coaxial rings and a test of both switch shares at k = 0.6 and 0.8; the
+       power bench brings the k rows.
+   * - R4-2
+     - An AM sweep that ends 12 dB below V_main,max in supply reads 9.25 dB on an output that is exactly
+       linear with an offset (A = V + 0.2), which reads 12.1 dB once the sweep runs to 12 dB of amplitude.
+     - misses a row
+     - The steps go on, at most 1 dB of supply apart, until the amplitude is at least 12 dB below the top
+       step's.
+     - Not written yet. The am bench brings a pytest of the range on that curve with both sweep ends, and
+       its runs at three corners.
+   * - R4-3
+     - With signoff's lvs of stacked_pair on a 'tool:' row, a fault aimed at that item fails without the
+       fault too, so it catches nothing.
+     - breaks the flow
+     - The body-resistor fault is a command fault that runs the own LVS.
+     - ``[[fault]] body_resistor_bypassed`` in ``signoff/class_e_pa.toml`` (``make own-lvs`` must say
+       ``FAIL  lvs stacked_pair``), and
+       ``tests/test_lvs.py::test_fault_patch_bypassing_the_pair_body_resistors_is_caught``, which applies
+       that fault's patch to a copy, builds the copy's stacked_pair and runs the own LVS on it.
+   * - R4-4
+     - signoff fails an analog cell whose schematic holds no device, so a guard_ring cell alone fails lvs
+       on every landing.
+     - breaks the flow
+     - Each guard_ring case encloses a small transistor whose body is the ring's net.
+     - Not written yet. The guard_ring primitive brings its signoff cases and the closure check with a
+       planted open ring.
+   * - R4-5
+     - Eight enable phases on every power run is 168 transients, and at 39 s each with one device per
+       10 um finger, simulation alone would take about 61 minutes on 2 cores.
+     - breaks the flow
+     - Start-up windows only at the three corners at the nominal k, each ending once the envelope settles;
+       the own extraction joins the fingers of a switch that share all four nets.
+     - Not written yet. The power bench brings the test that every phase's stress peak lies in its window,
+       the own extraction the joined fingers, and a timed signoff run on 2 cores follows them.

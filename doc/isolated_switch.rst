@@ -40,7 +40,11 @@ values at 105 C (SG13G2 Process Specification, section 2.15): 2 mA/um on Metal2 
 of 0.2 to 0.3 um, 0.4 mA per via. The description reader refuses a trunk or a finger count that would exceed
 them.
 
-.. list-table:: Hand calculation, PA switch (80 fingers of 5 um)
+The table below is a hand calculation from the sizes that commit 6861cc4 draws for isolated_switch_pa, and
+the design description and layout generator have not changed since. Its sheet resistances are the typical
+values of the kit's Magic extraction file.
+
+.. list-table:: Hand calculation, PA switch (80 fingers of 5 um), commit 6861cc4
    :header-rows: 1
 
    * - Path
@@ -65,9 +69,9 @@ them.
      -
      - about 0.015 ohm
 
-So the metal adds roughly 0.13 ohm on each side, or 0.26 ohm to each switch, against an on-resistance near 1.5 ohm. These are hand
-figures from the drawn sizes and the specification's sheet resistances. No extraction has measured them yet,
-because the project's own extracted netlist is not written.
+So the metal adds roughly 0.13 ohm on each side, or 0.26 ohm to each switch, against an on-resistance near
+1.5 ohm (the architecture's 621 ohm um at 1.2 V of gate drive, tt, over 400 um). No extraction has measured
+these yet, because the project's own extracted netlist is not written.
 
 Sizes
 -----
@@ -82,5 +86,6 @@ Open points
 
 - The top switch's nBuLay sits on int. If int swings below about -0.6 V it forward-biases into the substrate,
   and only p+ rings surround it. The power bench, when built, should print the minimum of int.
-- The RF current is larger than the DC current (about 1.5 times, rms). The limits above are DC limits, and
+- The RF current is larger than the DC current. The rms switch current of an ideal class-E stage is about 1.5
+  times its DC current (a textbook figure, not simulated here). The limits above are DC limits, and
   self-heating is not checked.

@@ -1,8 +1,13 @@
+import os
+import shutil
+import subprocess
+
 import klayout.db as db
 import pytest
 
 from aquastack import lvs
 from aquastack.lvs import LvsError
+from conftest import ROOT
 
 
 @pytest.fixture
@@ -114,3 +119,39 @@ def test_finger_count_is_compared(built, circuits, tmp_path):
                                               for name, nets, model, values in instances])
     lines = lvs.well_ties(flat, "isolated_switch_small", fewer)
     assert lines == [lines[0]] and "holds 4 gate fingers, the schematic 2" in lines[0]
+
+
+def test_fault_patch_bypassing_the_pair_body_resistors_is_caught(built, tmp_path):
+    schematic = [built("schematics", f"{name}.spice") for name in ("isolated_switch_pa", "stacked_pair")]
+    assert lvs.check(built("gds", "stacked_pair.gds"), schematic, "stacked_pair", tmp_path / "clean") == (True, [])
+
+    # the [[fault]] entry's own patch, on a copy that builds its own layout
+    copy = tmp_path / "copy"
+    for part in ("aquastack", "designs"):
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "Makefile", copy)
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "body_resistor_bypassed.patch")],
+                   cwd=copy, check=True, capture_output=True)
+    env = {key: value for key, value in os.environ.items() if not key.startswith("MAKE")}
+    subprocess.run(["make", "schematics", "layout"], cwd=copy, env=env, check=True, capture_output=True, timeout=300)
+
+    schematic = [copy / "build" / "schematics" / f"{name}.spice" for name in ("isolated_switch_pa", "stacked_pair")]
+    passed, lines = lvs.check(copy / "build" / "gds" / "stacked_pair.gds", schematic, "stacked_pair", tmp_path / "faulted")
+    assert not passed and "unlike its schematic" in lines[0]
+
+
+@pytest.mark.parametrize("side", ["top", "bottom"])
+def test_one_bypassed_body_resistor_of_the_pair_is_caught(built, tmp_path, side):
+    layout = db.Layout()
+    layout.read(str(built("gds", "stacked_pair.gds")))
+    cell = layout.cell("stacked_pair")
+    resistors = sorted(db.Region(cell.begin_shapes_rec(layout.layer(128, 0))).merged().each(),
+                       key=lambda polygon: polygon.bbox().left)
+    assert len(resistors) == 2
+    rhigh = resistors[0 if side == "top" else 1].bbox()
+    cell.shapes(layout.layer(10, 0)).insert(db.Box(rhigh.left - 500, rhigh.center().y - 150,
+                                                    rhigh.right + 500, rhigh.center().y + 150))
+    layout.write(str(tmp_path / "pair.gds"))
+    schematic = [built("schematics", f"{name}.spice") for name in ("isolated_switch_pa", "stacked_pair")]
+    passed, lines = lvs.check(tmp_path / "pair.gds", schematic, "stacked_pair", tmp_path / "run")
+    assert not passed and "unlike its schematic" in lines[0]
