@@ -11,14 +11,21 @@ the stacked pair. Everything else of the specification is listed in `signoff/pen
 
 ## Setting up
 
-The machine must have Magic, KLayout, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT`
-(`/opt/pdk` by default). Then:
+The machine must have Magic, KLayout, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by
+default). On a fresh clone, two commands set up, build and test everything:
 
-    python3 -m pip install -e ".[test]"
-    make          # schematics and layouts of every cell, under build/
+    make          # installs the package, then writes schematics and layouts of every cell under build/
     make test     # pytest, the own LVS, then `signoff run signoff/class_e_pa.toml`
 
-`make test` fails when signoff's verdict is FAIL or ERROR. CI runs the same through `.ci/run`.
+Both install the package with its test extras (`python3 -m pip install -e ".[test]"`, into the Python that
+`PYTHON` names) when Python can't import it or its requirements, or when `pyproject.toml` is newer than the
+stamp `build/installed.stamp`. A failed install stops make with pip's message. `make test` fails when
+signoff's verdict is FAIL or ERROR. CI runs the same through `.ci/run`.
+
+On a clean clone of commit 6acdf09 with an empty HOME, after `python3 -m pip uninstall -y aquastack pytest`,
+`make` took 13 s (most of it pip) and `make test` took 129 s on this machine's 8 cores, with signoff's verdict
+OPEN. `bash .ci/run` with `CI=true` on another clean clone of the same commit, held to two cores (taskset -c 0,1),
+took 133 s. Of that, the planted fault took 56 s of signoff and pytest 26 s.
 
 ## Sign-off
 
@@ -26,9 +33,6 @@ The machine must have Magic, KLayout, `signoff` and the IHP SG13G2 kit under `$P
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason; no release is
 cut while that file holds a row. `signoff/class_e_pa.limits.toml` is a locked copy of the specification's limits.
 It is never edited; `make lock` copies it again.
-
-A whole `signoff run signoff/class_e_pa.toml` took 59 s on this machine (8 cores), with the verdict OPEN.
-The whole `make test` took 99 s, and `.ci/run` on a clean clone held to two cores (taskset -c 0,1) took 108 s.
 
 ## Cells
 
@@ -48,6 +52,7 @@ outer size, which is how the kit's deck measures it.
 
 | Target | What it does |
 |---|---|
+| `make install` | installs the package with its test extras when it is missing or `pyproject.toml` has changed |
 | `make schematics` | writes `build/schematics/CELL.spice` |
 | `make layout` | writes `build/magic/CELL.tcl`, runs Magic in batch, and finishes `build/gds/CELL.gds` with KLayout (nSD and EXTBlock over each rhigh, the isolbox's recognition layer and text) |
 | `make own-lvs` | LVS of each cell with the kit's KLayout deck (see below) |
@@ -60,4 +65,5 @@ own, to the net that the schematic gives the isolbox. The LVS rows in `signoff/p
 
 ## Packages
 
-Python 3.11 with Jinja2, klayout and pytest, all from PyPI. NumPy is left out until a module imports it.
+Python 3.11 with Jinja2, klayout and pytest, all from PyPI, installed by `make`. NumPy is left out until a
+module imports it. `.ci/run` installs Debian's `patch` and `make` where they are missing.
