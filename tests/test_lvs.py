@@ -95,17 +95,25 @@ def test_cut_well_route_is_caught(flat_pair, circuits, tmp_path):
     assert any("Xtop.XD1" in line and "not on int" in line for line in lines)
 
 
+def bypass_resistor(gds, top, index, target):
+    """A planted case: Metal2 across the index-th rhigh from the left joins its two ends."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(top)
+    resistors = sorted(db.Region(cell.begin_shapes_rec(layout.layer(128, 0))).merged().each(),
+                       key=lambda polygon: polygon.bbox().left)
+    rhigh = resistors[index].bbox()
+    cell.shapes(layout.layer(10, 0)).insert(db.Box(rhigh.left - 500, rhigh.center().y - 150,
+                                                    rhigh.right + 500, rhigh.center().y + 150))
+    layout.write(str(target))
+    return len(resistors)
+
+
 def test_deck_passes_a_clean_cell_and_catches_a_bypassed_resistor(built, tmp_path):
     schematic = [built("schematics", "isolated_switch_small.spice")]
     assert lvs.check(built("gds", "isolated_switch_small.gds"), schematic, "isolated_switch_small", tmp_path / "clean") == (True, [])
 
-    layout = db.Layout()
-    layout.read(str(built("gds", "isolated_switch_small.gds")))
-    cell = layout.cell("isolated_switch_small")
-    rhigh = db.Region(cell.begin_shapes_rec(layout.layer(128, 0))).bbox()
-    cell.shapes(layout.layer(10, 0)).insert(db.Box(rhigh.left - 500, rhigh.center().y - 150,
-                                                    rhigh.right + 500, rhigh.center().y + 150))
-    layout.write(str(tmp_path / "small.gds"))
+    bypass_resistor(built("gds", "isolated_switch_small.gds"), "isolated_switch_small", 0, tmp_path / "small.gds")
     passed, lines = lvs.check(tmp_path / "small.gds", schematic, "isolated_switch_small", tmp_path / "run")
     assert not passed and "unlike its schematic" in lines[0]
 
@@ -121,8 +129,11 @@ def test_finger_count_is_compared(built, circuits, tmp_path):
     assert lines == [lines[0]] and "holds 4 gate fingers, the schematic 2" in lines[0]
 
 
+PAIR = ("isolated_switch_pa", "stacked_pair")
+
+
 def test_fault_patch_bypassing_the_pair_body_resistors_is_caught(built, tmp_path):
-    schematic = [built("schematics", f"{name}.spice") for name in ("isolated_switch_pa", "stacked_pair")]
+    schematic = [built("schematics", f"{name}.spice") for name in PAIR]
     assert lvs.check(built("gds", "stacked_pair.gds"), schematic, "stacked_pair", tmp_path / "clean") == (True, [])
 
     # the [[fault]] entry's own patch, on a copy that builds its own layout
@@ -135,23 +146,14 @@ def test_fault_patch_bypassing_the_pair_body_resistors_is_caught(built, tmp_path
     env = {key: value for key, value in os.environ.items() if not key.startswith("MAKE")}
     subprocess.run(["make", "schematics", "layout"], cwd=copy, env=env, check=True, capture_output=True, timeout=300)
 
-    schematic = [copy / "build" / "schematics" / f"{name}.spice" for name in ("isolated_switch_pa", "stacked_pair")]
+    schematic = [copy / "build" / "schematics" / f"{name}.spice" for name in PAIR]
     passed, lines = lvs.check(copy / "build" / "gds" / "stacked_pair.gds", schematic, "stacked_pair", tmp_path / "faulted")
     assert not passed and "unlike its schematic" in lines[0]
 
 
-@pytest.mark.parametrize("side", ["top", "bottom"])
-def test_one_bypassed_body_resistor_of_the_pair_is_caught(built, tmp_path, side):
-    layout = db.Layout()
-    layout.read(str(built("gds", "stacked_pair.gds")))
-    cell = layout.cell("stacked_pair")
-    resistors = sorted(db.Region(cell.begin_shapes_rec(layout.layer(128, 0))).merged().each(),
-                       key=lambda polygon: polygon.bbox().left)
-    assert len(resistors) == 2
-    rhigh = resistors[0 if side == "top" else 1].bbox()
-    cell.shapes(layout.layer(10, 0)).insert(db.Box(rhigh.left - 500, rhigh.center().y - 150,
-                                                    rhigh.right + 500, rhigh.center().y + 150))
-    layout.write(str(tmp_path / "pair.gds"))
-    schematic = [built("schematics", f"{name}.spice") for name in ("isolated_switch_pa", "stacked_pair")]
+@pytest.mark.parametrize("index", [0, 1], ids=["top", "bottom"])
+def test_one_bypassed_body_resistor_of_the_pair_is_caught(built, tmp_path, index):
+    assert bypass_resistor(built("gds", "stacked_pair.gds"), "stacked_pair", index, tmp_path / "pair.gds") == 2
+    schematic = [built("schematics", f"{name}.spice") for name in PAIR]
     passed, lines = lvs.check(tmp_path / "pair.gds", schematic, "stacked_pair", tmp_path / "run")
     assert not passed and "unlike its schematic" in lines[0]
