@@ -11,15 +11,15 @@ CASES = tests/cases/switch_sizes.toml
 # pip's editable install of the package with its test extras. It is redone when pyproject.toml is newer
 # than the stamp, or when Python can't import these from outside this folder (-P keeps the folder off its path).
 INSTALLED = build/installed.stamp
-IMPORTS = aquastack, jinja2, klayout.db, pytest
+IMPORTS = aquastack, jinja2, klayout.db, numpy, pytest, sympy
 FOUND := $(shell $(PYTHON) -P -c 'import $(IMPORTS)' 2> /dev/null && echo yes)
 
-.PHONY: all install cases schematics layout own-lvs compare test signoff lock clean FORCE
+.PHONY: all install sizing model cases schematics layout own-lvs compare test signoff lock clean FORCE
 
 # The steps depend on each other's output in the order given
 .NOTPARALLEL:
 
-all: install schematics layout cases
+all: install sizing schematics layout cases
 
 install: $(INSTALLED)
 
@@ -27,6 +27,28 @@ $(INSTALLED): pyproject.toml $(if $(FOUND),,FORCE)
 	$(PYTHON) -m pip install -e ".[test]"
 	mkdir -p $(@D)
 	touch $@
+
+# The sizing writes its part of the design description and its report into build/design, and both are
+# copied beside their sources when they differ, so a fresh clone recomputes them and a stale commit shows.
+SIZING_INPUTS = designs/class_e_pa.toml signoff/class_e_pa.limits.toml $(wildcard aquastack/design/*.py) \
+	aquastack/spice.py aquastack/templates/coupling_check.spice.j2 aquastack/templates/device_probe.spice.j2 \
+	aquastack/templates/sizing.rst.j2
+
+sizing: $(BUILD)/design/sizing.stamp model
+
+$(BUILD)/design/sizing.stamp: $(SIZING_INPUTS)
+	rm -rf $(BUILD)/design
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.design.sizing --design designs/class_e_pa.toml \
+		--limits signoff/class_e_pa.limits.toml --out $(BUILD)/design --report $(BUILD)/design/sizing.rst
+	cmp -s $(BUILD)/design/class_e_pa.sizing.toml designs/class_e_pa.sizing.toml \
+		|| cp $(BUILD)/design/class_e_pa.sizing.toml designs/class_e_pa.sizing.toml
+	cmp -s $(BUILD)/design/sizing.rst doc/sizing.rst || cp $(BUILD)/design/sizing.rst doc/sizing.rst
+	touch $@
+
+# The inductor2 model, rendered from the kit's layer stack
+model:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.design.winding model --out $(BUILD)/inductor2.spice
+	cmp -s $(BUILD)/inductor2.spice models/inductor2.spice || cp $(BUILD)/inductor2.spice models/inductor2.spice
 
 # Other switch sizes, which signoff checks beside the block's own cells
 cases:

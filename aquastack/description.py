@@ -176,12 +176,43 @@ def parse(data, path=Path("<text>")):
                        microns(_take(spacing, "guard_gap", "spacing"), "spacing.guard_gap"), cells)
 
 
-def load(path):
+def sizing_path(path):
+    """The sizing's part of a description, written by make sizing beside the hand-written part."""
     path = Path(path)
+    return path.with_name(f"{path.stem}.sizing.toml")
+
+
+def _toml(path):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise DescriptionError(f"{path}: no such design description") from None
     except tomllib.TOMLDecodeError as error:
         raise DescriptionError(f"{path}: {error}") from None
-    return parse(data, path)
+
+
+def merge(data, sized, where=""):
+    """Tables of the sizing added into the description's. A key given in both is an error, never overridden."""
+    for key, value in sized.items():
+        name = f"{where}.{key}" if where else key
+        if key not in data:
+            data[key] = value
+        elif isinstance(data[key], dict) and isinstance(value, dict):
+            merge(data[key], value, name)
+        else:
+            raise DescriptionError(f"{name}: given both by hand and by the sizing")
+    return data
+
+
+def read(path):
+    """The description's data, with the sizing's part merged in where there is one."""
+    path = Path(path)
+    data = _toml(path)
+    sized = sizing_path(path)
+    if sized.is_file():
+        merge(data, _toml(sized))
+    return data
+
+
+def load(path):
+    return parse(read(path), path)

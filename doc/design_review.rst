@@ -64,20 +64,27 @@ layout as drawn from commit 36df5e5 to 533684c, and the 0.26 ohm of R3-3 is the 
      - A quarter-width bottom switch may leave drain efficiency above 30 %, so that fault is not caught.
      - weakens verification
      - Show the faulted efficiency at three corners first, and add a tighter own row if needed.
-     - Not built yet (sizing report and power bench).
+     - The sizing (``make sizing``) puts M1 at a quarter width at the three corners, in the class-E model
+       and on the sizing bench, and ``doc/sizing.rst`` gives both columns. The bench column decides
+       whether the own row is needed. The [[fault]] entry and its run wait for the power bench.
    * - DR7
      - The second harmonic is common mode on both loads, cancels in the differential FFT but burns power;
        pout_check reads 6 to 18 %.
      - misses a row
      - pout_check compares each load's v times i with its FFT power over all harmonics, common mode
        included; the class-E is sized against the real package network.
-     - Not built yet (power bench and its measurement tests).
+     - The sizing solves the class-E stage on the package network (``tests/test_classe.py`` checks the
+       solver against Sokal's high-Q case and against its own energy balance) and compares the stage with
+       a 4.8 GHz trap; ``doc/sizing.rst`` gives the harmonic loss and the outcome. The pout_check
+       measurement and its tests wait for the power bench.
    * - DR8
      - With Li = 0.6 nH, M2 takes 55 % of the drain peak and fails for k below about 0.65, while CI runs
        only k = 0.7.
      - misses a row
-     - Li near 0.75 nH for r near 0.5; own rows at k = 0.6 and 0.8.
-     - Not built yet (sizing, k rows).
+     - Li is taken from the drawn winding (R4-1), and the drain peak is set from the worst k of 0.6 to 0.8;
+       own rows at k = 0.6 and 0.8.
+     - ``tests/test_sizing.py::test_both_shares_times_the_peak_stay_under_the_limit`` at k = 0.6 and 0.8.
+       The k rows wait for the power bench.
    * - DR9
      - A start with one M1 gate high overstresses M1 at the first edge, and stress over the last cycles
        hides it.
@@ -168,9 +175,11 @@ layout as drawn from commit 36df5e5 to 533684c, and the 0.26 ohm of R3-3 is the 
      - misses a row
      - Li is sized at the filament k of its drawn shape, and the top drain peak is set from the k = 0.6
        end (about 3.9 V, V_main,max near 1.4 V).
-     - Not written yet. The sizing step (``aquastack.design``) brings a pytest of the filament sum against
-       Maxwell's formula for two coaxial rings and a test of both switch shares at k = 0.6 and 0.8; the
-       power bench brings the k rows.
+     - ``tests/test_filament.py`` checks the filament sum against Maxwell's formula for two coaxial rings
+       at two spacings and against the thin ring. ``tests/test_sizing.py`` checks both switch shares times
+       the drain peak at k = 0.6 and 0.8 against 2.4 V, and a peak just past it fails. The sizing takes Li
+       and k of each candidate winding from its shape (``doc/sizing.rst``, Transformer). The k rows wait
+       for the power bench.
    * - R4-2
      - An AM sweep that ends 12 dB below V_main,max in supply reads 9.25 dB on an output that is exactly
        linear with an offset (A = V + 0.2), which reads 12.1 dB once the sweep runs to 12 dB of amplitude.

@@ -11,18 +11,19 @@ from conftest import DESIGN
 
 @pytest.fixture
 def data():
-    return tomllib.loads(DESIGN.read_text())
+    return description.read(DESIGN)
 
 
 def test_design_reads():
     design = description.load(DESIGN)
-    assert design.switches["pa"].width == 400.0
+    assert design.switches["bottom"].width == 5.0 * design.switches["bottom"].fingers
     assert design.switches["small"].width == 20.0
-    assert [cell.name for cell in design.cells] == ["isolated_switch_pa", "isolated_switch_small", "stacked_pair"]
+    assert [cell.name for cell in design.cells] == ["isolated_switch_bottom", "isolated_switch_top",
+                                                    "isolated_switch_small", "stacked_pair"]
 
 
 @pytest.mark.parametrize("path, key", [
-    (("switch", "pa", "fingers"), "switch.pa.fingers"),
+    (("switch", "bottom", "fingers"), "switch.bottom.fingers"),
     (("body_resistor", "length"), "body_resistor.length"),
     (("spacing", "guard_gap"), "spacing.guard_gap"),
 ])
@@ -45,15 +46,15 @@ def test_missing_key_names_it(data, path, key):
     ("5.002 um", "off the 5 nm grid"),
 ])
 def test_bad_size_names_key(data, value, words):
-    data["switch"]["pa"]["finger_width"] = value
-    with pytest.raises(DescriptionError, match=r"switch\.pa\.finger_width: .*" + words):
+    data["switch"]["bottom"]["finger_width"] = value
+    with pytest.raises(DescriptionError, match=r"switch\.bottom\.finger_width: .*" + words):
         description.parse(data)
 
 
 @pytest.mark.parametrize("value", ["80", 80.0, True, 0])
 def test_finger_count_must_be_whole(data, value):
-    data["switch"]["pa"]["fingers"] = value
-    with pytest.raises(DescriptionError, match=r"switch\.pa\.fingers"):
+    data["switch"]["bottom"]["fingers"] = value
+    with pytest.raises(DescriptionError, match=r"switch\.bottom\.fingers"):
         description.parse(data)
 
 
@@ -92,8 +93,8 @@ def test_unknown_primitive_and_switch(data):
     bad["cell"][0]["primitive"] = "nokit_switch"
     with pytest.raises(DescriptionError, match=r"cell\[0\]\.primitive"):
         description.parse(bad)
-    data["cell"][2]["top"] = "huge"
-    with pytest.raises(DescriptionError, match=r"cell\[2\]\.top: no \[switch\.huge\]"):
+    data["cell"][3]["top"] = "huge"
+    with pytest.raises(DescriptionError, match=r"cell\[3\]\.top: no \[switch\.huge\]"):
         description.parse(data)
 
 

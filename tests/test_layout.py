@@ -45,7 +45,7 @@ def test_tcl_of_small_switch(design):
 
 
 def test_ports_on_the_edges(design):
-    drawing = drawings(design)["isolated_switch_pa"]
+    drawing = drawings(design)["isolated_switch_bottom"]
     x1, y1, x2, y2 = drawing.box
     assert drawing.pads["d"].x1 == x1 and drawing.pads["s"].x2 == x2
     assert drawing.pads["g"].y2 == y2 and drawing.pads["w"].y2 == y2
@@ -55,8 +55,8 @@ def test_ports_on_the_edges(design):
 
 def test_stacked_pair_places_both(design):
     text = layout.tcl(drawings(design)["stacked_pair"], "stacked_pair.gds")
-    assert "getcell isolated_switch_pa child 0 0\nidentify xtop" in text
-    assert "getcell isolated_switch_pa child 0 0\nidentify xbottom" in text
+    assert "getcell isolated_switch_top child 0 0\nidentify xtop" in text
+    assert "getcell isolated_switch_bottom child 0 0\nidentify xbottom" in text
     for port in ("d", "int", "g", "vg_top", "vss"):
         assert f"label {port} c " in text
 
@@ -70,6 +70,8 @@ def test_source_column_takes_the_farther_of_ring_and_resistor(design):
     # small switch: the resistor's end (10.24 um) lies beyond the isolation ring plus half the gap (5.97 um)
     small = layout.plan(design, design.switches["small"])
     assert small.source_column == small.resistor_end == 10.24
-    # PA switch: the ring plus half the gap (24.6 + 0.75 um) lies beyond the resistor's end
-    pa = layout.plan(design, design.switches["pa"])
-    assert pa.source_column == round(pa.isolation[2] + 0.75, 3) == 25.35
+    # bottom switch: the ring's half width is 4.2 um plus 0.255 um a finger (0.51 um pitch), 34.8 um at 120
+    # fingers, and with half the gap (0.75 um) it lies beyond the resistor's end
+    bottom = layout.plan(design, design.switches["bottom"])
+    assert design.switches["bottom"].fingers == 120, "the hand calculation below is for 120 fingers"
+    assert bottom.source_column == round(bottom.isolation[2] + 0.75, 3) == 35.55

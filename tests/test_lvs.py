@@ -13,14 +13,16 @@ from conftest import ROOT
 @pytest.fixture
 def circuits(built):
     return lvs.read_subcircuits([built("schematics", f"{name}.spice")
-                                 for name in ("isolated_switch_pa", "isolated_switch_small", "stacked_pair")])
+                                 for name in ("isolated_switch_bottom", "isolated_switch_top", "isolated_switch_small",
+                                              "stacked_pair")])
 
 
 def test_deck_view_gives_each_isolbox_its_own_well(circuits):
     text = lvs.deck_view(circuits, "stacked_pair")
     lines = text.splitlines()
     assert lines[1] == ".subckt stacked_pair d int g vg_top vss"
-    assert "MXbottom_XM1 int g vss Xbottom.b sg13_lv_nmos w=400.0u l=0.13u ng=80" in lines
+    assert "MXbottom_XM1 int g vss Xbottom.b sg13_lv_nmos w=600.0u l=0.13u ng=120" in lines
+    assert "MXtop_XM1 d vg_top int Xtop.b sg13_lv_nmos w=1000.0u l=0.13u ng=200" in lines
     wells = [line.split()[2] for line in lines if line.startswith("D")]
     assert len(wells) == 2 and len(set(wells)) == 2 and all(well.startswith("isolbox_nwell_") for well in wells)
 
@@ -129,7 +131,7 @@ def test_finger_count_is_compared(built, circuits, tmp_path):
     assert lines == [lines[0]] and "holds 4 gate fingers, the schematic 2" in lines[0]
 
 
-PAIR = ("isolated_switch_pa", "stacked_pair")
+PAIR = ("isolated_switch_bottom", "isolated_switch_top", "stacked_pair")
 
 
 def test_fault_patch_bypassing_the_pair_body_resistors_is_caught(built, tmp_path):

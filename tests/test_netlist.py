@@ -21,8 +21,8 @@ def test_isolated_switch_schematic():
 def test_stacked_pair_wells():
     design = description.load(DESIGN)
     lines = netlist.render(design, design.cell("stacked_pair")).splitlines()
-    assert "Xbottom int g vss vg_top vss isolated_switch_pa" in lines
-    assert "Xtop d vg_top int int vss isolated_switch_pa" in lines
+    assert "Xbottom int g vss vg_top vss isolated_switch_bottom" in lines
+    assert "Xtop d vg_top int int vss isolated_switch_top" in lines
 
 
 def test_missing_context_fails():

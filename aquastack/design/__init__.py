@@ -1,0 +1,1 @@
+"""Sizing of the class-E stage, its windings and the coupled inductors."""

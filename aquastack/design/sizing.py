@@ -1,0 +1,533 @@
+"""Sizing of class_e_pa from its design description, the specification's limits and the kit's models.
+
+We find the class-E stage of best drain efficiency on the real package network (feed inductance, shunt and
+series capacitors, for ZVS and ZDS), then the switch widths of best total efficiency, then the transformer:
+the choke's diameter is set so that the choke with its coupled intermediary winding feeds the drain like the
+class-E feed (equation (1), with N from an uncoupled ngspice run), and the winding's width is the one whose
+larger switch share over the k rows is least. V_main,max follows from that share and the stress limit.
+"""
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+import numpy
+
+from .. import spice
+from ..description import DescriptionError, quantity
+from . import check, classe, coupled, devices, filament, report
+from . import stack as layer_stack
+from . import winding as windings
+
+CORNERS = ("typical", "slow_hot", "fast_cold")
+
+# Feed inductances of the coarse search, as fractions of R / w
+FEED_SPAN = (0.1, 0.9, 17)
+
+# Diameter search of the choke, and the fixed point of N
+DIAMETER_RANGE = (20e-6, 400e-6)
+DIAMETER_GRID = 0.1e-6
+N_PASSES = 6
+N_SETTLED = 0.01
+N_RELAXATION = 0.75
+
+# Total efficiency given up for fewer fingers
+WIDTH_MARGIN = 0.005
+
+# k points over the rows' span for the shares
+K_POINTS = 21
+
+
+class SizingInputError(ValueError):
+    """A sizing input that is missing or wrong, naming it."""
+
+
+def _table(data, name, where):
+    value = data.get(name)
+    if not isinstance(value, dict):
+        raise SizingInputError(f"{where}: no [{name}] table")
+    return value
+
+
+def _value(table, key, kind, where):
+    if key not in table:
+        raise SizingInputError(f"{where}.{key}: missing")
+    try:
+        return quantity(table[key], kind, f"{where}.{key}")
+    except DescriptionError as error:
+        raise SizingInputError(str(error)) from None
+
+
+def _fraction(table, key, where, low=0.0, high=1.0):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not low < value < high:
+        raise SizingInputError(f"{where}.{key}: expected a number between {low} and {high}, got {value!r}")
+    return float(value)
+
+
+def _limit(limits, name, bound):
+    for row in limits.get("spec", []):
+        if row.get("name") == name and bound in row:
+            return float(row[bound])
+    raise SizingInputError(f"limits: no {bound} of the spec row {name!r}")
+
+
+def read_inputs(design_path, limits_path):
+    """The sizing inputs of the design description, and the package and limits of the specification."""
+    try:
+        design = tomllib.loads(Path(design_path).read_text())
+        limits = tomllib.loads(Path(limits_path).read_text())
+    except FileNotFoundError as error:
+        raise SizingInputError(f"{error.filename}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingInputError(f"cannot read the inputs: {error}") from None
+
+    sizing = _table(design, "sizing", "design")
+    choke = _table(design, "choke", "design")
+    winding = _table(design, "winding", "design")
+    switch = _table(design, "switch", "design")
+    bottom, top = _table(switch, "bottom", "switch"), _table(switch, "top", "switch")
+    if bottom.get("finger_width") != top.get("finger_width"):
+        raise SizingInputError("switch.top.finger_width: must equal the bottom switch's, which the sizing uses")
+    corners = {corner.get("name"): corner for corner in limits.get("corner", [])}
+    if "typical" not in corners or not isinstance(corners["typical"].get("params"), dict):
+        raise SizingInputError("limits: no typical corner with the package parameters")
+    params = corners["typical"]["params"]
+    try:
+        network = classe.Network(cpad=float(params["cpad"]), lbond=float(params["lbond"]),
+                                 rbond=float(params["rbond"]), rload=float(params["rload"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingInputError(f"limits: the typical corner's package parameter {error} is missing or wrong") from None
+
+    fingers = sizing.get("fingers")
+    if (not isinstance(fingers, list) or not fingers
+            or any(isinstance(n, bool) or not isinstance(n, int) or n < 2 or n % 2 for n in fingers)):
+        raise SizingInputError(f"sizing.fingers: expected a list of even finger counts, got {fingers!r}")
+    widths = winding.get("widths")
+    if not isinstance(widths, list) or not widths:
+        raise SizingInputError(f"winding.widths: expected a list of widths, got {widths!r}")
+    turns = choke.get("turns")
+    if isinstance(turns, bool) or not isinstance(turns, int) or turns < 1:
+        raise SizingInputError(f"choke.turns: expected a whole number of at least 1, got {turns!r}")
+
+    k_low, k_high = _fraction(sizing, "k_low", "sizing"), _fraction(sizing, "k_high", "sizing")
+    if k_low >= k_high:
+        raise SizingInputError(f"sizing.k_low: {k_low} is not below k_high {k_high}")
+    return {
+        "frequency": _value(sizing, "frequency", "frequency", "sizing"),
+        "vg_top": _value(sizing, "vg_top", "voltage", "sizing"),
+        "vdd_drv": float(corners["typical"].get("vdd", 0)) or _value(sizing, "vdd_drv", "voltage", "sizing"),
+        "headroom": _value(sizing, "headroom", "voltage", "sizing"),
+        "series_max": _value(sizing, "series_max", "capacitance", "sizing"),
+        "driver_taper": _fraction(sizing, "driver_taper", "sizing", 1.0, 10.0),
+        "k_low": k_low, "k_high": k_high,
+        "fingers": sorted(set(fingers)),
+        "finger_width": _value(bottom, "finger_width", "length", "switch.bottom"),
+        "choke_turns": turns,
+        "choke_width": _value(choke, "width", "length", "choke"),
+        "choke_spacing": _value(choke, "spacing", "length", "choke"),
+        "winding_widths": [quantity(width, "length", "winding.widths") for width in widths],
+        "clearance": _value(winding, "clearance", "length", "winding"),
+        "network": network,
+        "stress": _limit(limits, "stress", "max"),
+        "supply": _limit(limits, "supply", "max"),
+        "pout": _limit(limits, "pout", "min"),
+        "efficiency": _limit(limits, "drain_efficiency", "min"),
+    }
+
+
+def on_resistance(switches, inputs, bottom, top):
+    """The stack's on-resistance with the given finger counts."""
+    return (switches.on_resistance(bottom * inputs["finger_width"], "bottom")
+            + switches.on_resistance(top * inputs["finger_width"], "top"))
+
+
+def drive_power(switches, inputs, bottom):
+    """Power of the driver chain into the bottom gates of one half. A chain tapered by t moves t / (t - 1)
+    times the last gate's charge, counting its own inverters at the same charge per width."""
+    taper = inputs["driver_taper"]
+    charge = switches.gate_charge_c_per_um * bottom * inputs["finger_width"] * 1e6
+    return charge * inputs["vdd_drv"] * inputs["frequency"] * taper / (taper - 1)
+
+
+def _retune(solved, resistance, steps=2):
+    """The stage retuned at another on-resistance, in small steps from a solved one."""
+    stage = solved
+    for fraction in numpy.linspace(0, 1, steps + 1)[1:]:
+        stage = classe.tune(replace(stage, on_resistance=solved.on_resistance
+                                    + fraction * (resistance - solved.on_resistance)))
+    return stage
+
+
+def class_e(inputs, switches, feed_q, bottom, top):
+    """Best ZVS and ZDS stage at 1 V with the given switches and feed Q."""
+    network = inputs["network"]
+    scale = network.rload / (2 * math.pi * inputs["frequency"])
+    feeds = numpy.linspace(FEED_SPAN[0], FEED_SPAN[1], FEED_SPAN[2]) * scale
+    start = classe.Stage(frequency=inputs["frequency"], vdd=1.0, feed=feeds[0],
+                         feed_resistance=2 * math.pi * inputs["frequency"] * feeds[0] / feed_q,
+                         on_resistance=on_resistance(switches, inputs, bottom, top),
+                         shunt=1e-12, series=1e-12, network=network)
+    return classe.best_feed(start, inputs["series_max"], feeds)
+
+
+def choose_widths(inputs, switches, solved):
+    """Finger counts of best total efficiency, each candidate tuned from the reference stage.
+
+    A pair whose top switch alone holds more drain capacitance than the shunt needs is left out."""
+    table = []
+    for bottom in inputs["fingers"]:
+        for top in inputs["fingers"]:
+            try:
+                stage = _retune(solved, on_resistance(switches, inputs, bottom, top))
+            except classe.SizingError:
+                continue
+            result = classe.figures(stage)
+            drain = switches.drain_cap_f_per_um * top * inputs["finger_width"] * 1e6
+            total = result.pout_fundamental / (result.pdc + drive_power(switches, inputs, bottom) / stage.vdd ** 2)
+            table.append({"bottom": bottom, "top": top, "stage": stage, "figures": result,
+                          "total_efficiency": total, "fits": drain < stage.shunt})
+    return pick_widths(table), table
+
+
+def pick_widths(table):
+    """The pair with the fewest fingers within WIDTH_MARGIN of the best total efficiency, of those that fit,
+    since the last fingers buy next to nothing."""
+    fitting = [row for row in table if row["fits"]]
+    if not fitting:
+        raise classe.SizingError("no width pair leaves room in the shunt capacitance for the top switch's drain")
+    best = max(row["total_efficiency"] for row in fitting)
+    near = [row for row in fitting if row["total_efficiency"] >= best - WIDTH_MARGIN]
+    return min(near, key=lambda row: (row["bottom"] + row["top"], row["bottom"]))
+
+
+def pick_winding(candidates):
+    """The candidate winding whose drawn stage is most efficient on the bench. The class-E model leaves out
+    the winding's loss and the int node, so the bench decides."""
+    if not candidates:
+        raise classe.SizingError("no candidate winding")
+    return max(candidates, key=lambda row: (row["bench"].drain_efficiency, row["width"]))
+
+
+def winding_under(choke, width, clearance):
+    """One TopMetal1 turn centred under the choke's outer turn, with a bridge over the choke's two leads and one
+    under its crossover. Each bridge spans the choke's TopMetal1 with TM1.b on both sides and lands a via
+    array of the winding's width at each end."""
+    outer_inner = choke.inner_diameter + 2 * (choke.turns - 1) * (choke.width + choke.spacing)
+    bridges = 2 if choke.turns > 1 else 0
+    span = 2 * choke.width + choke.spacing + 2 * clearance + 2 * width
+    minimum_width, minimum_spacing = windings.minimum_sizes("TopMetal1")
+    return windings.Winding(width=width, spacing=minimum_spacing, inner_diameter=outer_inner + choke.width - width,
+                            turns=1, layer="TopMetal1", bridges=bridges, bridge_length=span if bridges else 0.0)
+
+
+def transformer(inputs, stack, feed, n, winding_width):
+    """Choke diameter whose choke and winding feed the drain like `feed` at N, by bisection on the grid."""
+    def build(diameter):
+        choke = windings.Winding(width=inputs["choke_width"], spacing=inputs["choke_spacing"],
+                                 inner_diameter=diameter, turns=inputs["choke_turns"], layer="TopMetal2")
+        return choke, winding_under(choke, winding_width, inputs["clearance"])
+
+    def excess(diameter):
+        choke, winding = build(diameter)
+        k = filament.coupling(choke, winding, stack, filaments=4)["k"]
+        lc, li = windings.inductance(choke), windings.inductance(winding)
+        return lc + k * math.sqrt(lc * li) / n - feed, k
+
+    low, high = DIAMETER_RANGE
+    if excess(low)[0] > 0 or excess(high)[0] < 0:
+        raise classe.SizingError(f"no choke diameter from {low * 1e6:g} to {high * 1e6:g} um feeds "
+                                 f"{feed * 1e9:.3f} nH at N = {n:.3f}")
+    while high - low > DIAMETER_GRID:
+        middle = (low + high) / 2
+        if excess(middle)[0] > 0:
+            high = middle
+        else:
+            low = middle
+    diameter = round(high / DIAMETER_GRID) * DIAMETER_GRID
+    choke, winding = build(diameter)
+    found = filament.coupling(choke, winding, stack, filaments=8)
+    return choke, winding, found
+
+
+def share_sweep(inputs, choke, winding, c_int):
+    """The larger switch share of the drain peak at every k of the rows' span, and the worst."""
+    lc, li = windings.inductance(choke), windings.inductance(winding)
+    rows = []
+    for k in numpy.linspace(inputs["k_low"], inputs["k_high"], K_POINTS):
+        r = coupled.follow_ratio(float(k), li, lc, c_int, inputs["frequency"])
+        bottom, top = coupled.shares(min(r, 1.0))
+        rows.append({"k": float(k), "r": r, "bottom": bottom, "top": top, "larger": max(bottom, top)})
+    return rows, max(rows, key=lambda row: row["larger"])
+
+
+def check_shares(sweep, peak, limit):
+    """The worst row of a share sweep; fails naming the k at which the larger share times the peak passes the
+    limit."""
+    if not sweep:
+        raise classe.SizingError("no k in the share sweep")
+    worst = max(sweep, key=lambda row: row["larger"])
+    if worst["larger"] * peak > limit:
+        switch = "M1" if worst["bottom"] > worst["top"] else "M2"
+        raise classe.SizingError(f"at k = {worst['k']:.3f}, {switch} takes {worst['larger']:.3f} of the {peak:.3f} V "
+                                 f"drain peak, {worst['larger'] * peak:.3f} V, over {limit:g} V")
+    return worst
+
+
+def bench_values(inputs, widths, stage, choke, winding, vdd, switches, stack, n=None):
+    """Values of the coupling-check bench for the sized stage: the drawn windings, or with N their uncoupled
+    equivalents. Returns them with the filament k."""
+    lc, li = windings.inductance(choke), windings.inductance(winding)
+    k = filament.coupling(choke, winding, stack, filaments=8)["k"]
+    choke_h, int_h = (lc, li) if n is None else coupled.uncoupled(lc, li, n, k)
+    frequency = inputs["frequency"]
+    drain = switches.drain_cap_f_per_um * widths["top"] * inputs["finger_width"] * 1e6
+    return {"bottom_fingers": widths["bottom"], "top_fingers": widths["top"], "vdd_main": vdd,
+            "vg_top": inputs["vg_top"], "choke": choke_h, "int": int_h,
+            "choke_resistance": windings.resistance(choke, frequency, stack),
+            "int_resistance": windings.resistance(winding, frequency, stack),
+            "choke_q": 2 * math.pi * frequency * lc / windings.resistance(choke, frequency, stack),
+            "int_q": 2 * math.pi * frequency * li / windings.resistance(winding, frequency, stack),
+            "shunt": stage.shunt - drain, "series": stage.series}, k
+
+
+def size(inputs, folder, say=print):
+    folder = Path(folder)
+    stack = layer_stack.load()
+    frequency = inputs["frequency"]
+    switches = {corner: devices.characterise(corner, folder / "devices" / corner, inputs["vg_top"])
+                for corner in CORNERS}
+    typical = switches["typical"]
+    say(f"Ron at typical: {typical.ron_bottom_ohm_um:.0f} ohm um (bottom), {typical.ron_top_ohm_um:.0f} ohm um (top)")
+
+    # class-E at the middle width, then the widths, then the feed again with the winding's own Q
+    middle = inputs["fingers"][len(inputs["fingers"]) // 2]
+    feed_q = 10.0
+    for _ in range(2):
+        stage, _ = class_e(inputs, typical, feed_q, middle, middle)
+        best, width_table = choose_widths(inputs, typical, stage)
+        stage = best["stage"]
+        choke, winding, found = transformer(inputs, stack, stage.feed, 1.0, inputs["winding_widths"][0])
+        feed_q = 2 * math.pi * frequency * stage.feed / windings.resistance(choke, frequency, stack)
+    widths = {"bottom": best["bottom"], "top": best["top"]}
+    implied = coupled.implied_n(1.21e-9, 700e-12, 890e-12, 363e-12, 0.7)
+    say(f"for comparison only, the reference's 1.21 nH and 700 pH to 890 and 363 pH at k 0.7 implies "
+        f"N = {implied[0]:.3f} by equation (1) and N = {implied[1]:.3f} by equation (2)")
+    say(f"class-E: feed {stage.feed * 1e9:.3f} nH, shunt {stage.shunt * 1e12:.3f} pF, series "
+        f"{stage.series * 1e12:.3f} pF, fingers {widths['bottom']} and {widths['top']}")
+
+    c_int = typical.int_capacitance(widths["bottom"] * inputs["finger_width"], widths["top"] * inputs["finger_width"])
+    result = classe.figures(stage)
+    ratio = result.drain_peak / stage.vdd
+
+    # the transformer at each winding width, N from the uncoupled bench
+    candidates = []
+    for width in inputs["winding_widths"]:
+        # N is read in the drawn, coupled circuit, whose currents equations (1) and (2) keep equal to the
+        # uncoupled ones; it moves the choke's diameter a little, so a few passes settle it.
+        n, history = 1.0, []
+        for turn in range(N_PASSES):
+            choke, winding, found = transformer(inputs, stack, stage.feed, n, width)
+            sweep, worst = share_sweep(inputs, choke, winding, c_int)
+            peak = min((inputs["stress"] - inputs["headroom"]) / worst["larger"],
+                       inputs["vg_top"] + inputs["stress"] - inputs["headroom"])
+            vdd = min(peak / ratio, inputs["supply"])
+            values, k = bench_values(inputs, widths, stage, choke, winding, vdd, typical, stack)
+            measured = check.measure(values, k, "typical", folder / f"n_{width * 1e6:g}um_{turn}")
+            measured_n = check.n_from_run(measured).n
+            history.append((n, measured_n))
+            say(f"winding {width * 1e6:g} um, pass {turn + 1}: choke d {choke.inner_diameter * 1e6:.1f} um, "
+                f"k {k:.3f}, N assumed {n:.3f}, measured {measured_n:.3f}")
+            if abs(measured_n - n) < N_SETTLED * n:
+                break
+            # under-relaxed, because the measured N overshoots the assumed one by a third of the change
+            n += N_RELAXATION * (measured_n - n)
+        else:
+            raise classe.SizingError(f"N did not settle for the {width * 1e6:g} um winding in {N_PASSES} passes "
+                                     f"(assumed, measured: {history})")
+        choke, winding, found = transformer(inputs, stack, stage.feed, n, width)
+        sweep, worst = share_sweep(inputs, choke, winding, c_int)
+        candidates.append({"width": width, "n": n, "n_history": history, "choke": choke, "winding": winding,
+                           "filament": found, "sweep": sweep, "worst": worst, "bench": measured, "vdd": vdd})
+    chosen = pick_winding(candidates)
+
+    worst = chosen["worst"]
+    check_shares(chosen["sweep"], min((inputs["stress"] - inputs["headroom"]) / worst["larger"],
+                                      inputs["vg_top"] + inputs["stress"] - inputs["headroom"]), inputs["stress"])
+    peak_by_share = (inputs["stress"] - inputs["headroom"]) / worst["larger"]
+    peak_by_gate = inputs["vg_top"] + inputs["stress"] - inputs["headroom"]
+    peak = min(peak_by_share, peak_by_gate)
+    vdd = min(peak / ratio, inputs["supply"])
+    sized = replace(stage, vdd=vdd)
+    corners = {}
+    for corner in CORNERS:
+        resistance = on_resistance(switches[corner], inputs, widths["bottom"], widths["top"])
+        quarter = (switches[corner].on_resistance(widths["bottom"] * inputs["finger_width"] / 4, "bottom")
+                   + switches[corner].on_resistance(widths["top"] * inputs["finger_width"], "top"))
+        nominal = classe.figures(replace(sized, on_resistance=resistance))
+        faulted = classe.figures(replace(sized, on_resistance=quarter))
+        drive = drive_power(switches[corner], inputs, widths["bottom"])
+        corners[corner] = {"on_resistance": resistance, "quarter_on_resistance": quarter,
+                           "pout_dbm": 10 * math.log10(2 * nominal.pout_fundamental * 1e3),
+                           "drain_efficiency": nominal.drain_efficiency,
+                           "total_efficiency": nominal.pout_fundamental / (nominal.pdc + drive),
+                           "drain_peak": nominal.drain_peak,
+                           "quarter_efficiency": faulted.drain_efficiency,
+                           "quarter_pout_dbm": 10 * math.log10(2 * faulted.pout_fundamental * 1e3),
+                           "harmonic_fraction": nominal.harmonic_fraction,
+                           "second_harmonic_dbc": nominal.second_harmonic_dbc, "drive_w": drive,
+                           "dc_current": nominal.pdc / vdd}
+
+    # the same stage with a 2f trap of the choke's Q on each drain, for the record
+    trap = None
+    for trap_inductance in (0.5e-9, 1.0e-9, 2.0e-9):
+        try:
+            trapped, trapped_figures = classe.best_feed(
+                replace(stage, trap=trap_inductance,
+                        trap_resistance=4 * math.pi * frequency * trap_inductance / feed_q), inputs["series_max"],
+                numpy.linspace(FEED_SPAN[0], FEED_SPAN[1], 9) * inputs["network"].rload / (2 * math.pi * frequency))
+        except classe.SizingError:
+            continue
+        if trap is None or trapped_figures.drain_efficiency > trap["drain_efficiency"]:
+            trap = {"inductance": trap_inductance, "feed": trapped.feed, "shunt": trapped.shunt,
+                    "series": trapped.series, "drain_efficiency": trapped_figures.drain_efficiency,
+                    "second_harmonic_dbc": trapped_figures.second_harmonic_dbc,
+                    "harmonic_fraction": trapped_figures.harmonic_fraction}
+
+    scale = inputs["network"].rload / (2 * math.pi * frequency)
+
+    # equations (1) and (2) against ngspice at the sized point
+    values, k_filament = bench_values(inputs, widths, sized, chosen["choke"], chosen["winding"], vdd, typical, stack,
+                                      chosen["n"])
+    coupling = check.coupling_check(values, k_filament, "typical", folder / "coupling_check")
+
+    # the drawn stage with the kit's switches at each corner, whole and with the bottom switch at a quarter
+    drawn, _ = bench_values(inputs, widths, sized, chosen["choke"], chosen["winding"], vdd, typical, stack)
+    quarter_fingers = max(2, 2 * round(widths["bottom"] / 8))
+    simulated = {}
+    for corner in CORNERS:
+        whole = check.measure(drawn, k_filament, corner, folder / "corners" / corner)
+        faulted = check.measure(dict(drawn, bottom_fingers=quarter_fingers), k_filament, corner,
+                                folder / "corners" / f"{corner}_quarter")
+        simulated[corner] = {"whole": whole, "quarter": faulted}
+        say(f"bench at {corner}: {10 * math.log10(whole.pout_w * 1e3):.2f} dBm, drain efficiency "
+            f"{100 * whole.drain_efficiency:.1f} %, quarter width {100 * faulted.drain_efficiency:.1f} %")
+
+    # for the record, the same stage with the intermediary winding left out (1 uH, so int only has its
+    # switches) and with the winding present but uncoupled
+    reference = {"no winding": check.measure(dict(drawn, int=1e-6, int_resistance=0.01), None, "typical",
+                                             folder / "reference" / "no_winding"),
+                 "uncoupled winding": check.measure(drawn, None, "typical", folder / "reference" / "uncoupled")}
+
+    return {"inputs": inputs, "switches": switches, "stage": sized, "figures": classe.figures(sized),
+            "widths": widths, "width_table": width_table, "c_int": c_int, "peak_ratio": ratio,
+            "peak": peak, "peak_by_share": peak_by_share, "peak_by_gate": peak_by_gate, "vdd": vdd,
+            "chosen": chosen, "candidates": candidates, "corners": corners, "trap": trap,
+            "coupling": coupling, "values": values, "k_filament": k_filament, "stack": stack,
+            "simulated": simulated, "quarter_fingers": quarter_fingers, "reference": reference,
+            "feed_range": (FEED_SPAN[0] * scale, FEED_SPAN[1] * scale)}
+
+
+def _round(value, digits=4):
+    return float(f"{float(value):.{digits}g}")
+
+
+def description_tables(result):
+    """What the sizing writes into the design description, as nested tables."""
+    inputs, stage, chosen = result["inputs"], result["stage"], result["chosen"]
+    choke, winding, stack = chosen["choke"], chosen["winding"], result["stack"]
+    frequency = inputs["frequency"]
+    current = max(row["dc_current"] for row in result["corners"].values())
+    choke_figures = windings.report(choke, frequency, stack)
+    winding_figures = windings.report(winding, frequency, stack, other=choke)
+    drain = result["switches"]["typical"].drain_cap_f_per_um * result["widths"]["top"] * inputs["finger_width"] * 1e6
+    coupling = result["coupling"]
+    return {
+        "switch": {role: {"fingers": result["widths"][role], "dc_current": f"{_round(current * 1e3, 3):g} mA"}
+                   for role in ("bottom", "top")},
+        "operating_point": {"vdd_main_max_v": _round(result["vdd"], 3), "vg_top_v": _round(inputs["vg_top"], 3),
+                            "drain_peak_v": _round(result["peak"], 3), "peak_over_supply": _round(result["peak_ratio"]),
+                            "larger_share": _round(chosen["worst"]["larger"]), "share_at_k": _round(chosen["worst"]["k"], 3),
+                            "stress_target_v": _round(inputs["stress"] - inputs["headroom"], 3)},
+        "class_e": {"feed_nh": _round(stage.feed * 1e9), "shunt_pf": _round(stage.shunt * 1e12),
+                    "shunt_added_pf": _round((stage.shunt - drain) * 1e12), "series_pf": _round(stage.series * 1e12),
+                    "on_resistance_ohm": _round(stage.on_resistance), "trap": False},
+        "choke": {"w_um": _round(choke.width * 1e6), "s_um": _round(choke.spacing * 1e6),
+                  "d_um": _round(choke.inner_diameter * 1e6), "nr_r": choke.turns,
+                  "l_nh": _round(choke_figures["inductance"] * 1e9), "r_ohm": _round(choke_figures["resistance"]),
+                  "q": _round(choke_figures["q"], 3),
+                  "substrate_ff": _round(choke_figures["substrate_capacitance"] * 1e15, 3)},
+        "winding": {"w_um": _round(winding.width * 1e6), "d_um": _round(winding.inner_diameter * 1e6),
+                    "nr_r": winding.turns, "layer": 1, "bridges": winding.bridges,
+                    "lbridge_um": _round(winding.bridge_length * 1e6),
+                    "l_nh": _round(winding_figures["inductance"] * 1e9), "r_ohm": _round(winding_figures["resistance"]),
+                    "q": _round(winding_figures["q"], 3),
+                    "substrate_ff": _round(winding_figures["substrate_capacitance"] * 1e15, 3),
+                    "to_choke_ff": _round(winding_figures["overlap_capacitance"] * 1e15, 3)},
+        "coupling": {"k_filament": _round(result["k_filament"], 3), "k_low": inputs["k_low"],
+                     "k_high": inputs["k_high"], "n_drawn": _round(chosen["n"], 3),
+                     "n_uncoupled": _round(coupling.ratio.n, 3),
+                     "choke_uncoupled_nh": _round(result["values"]["choke"] * 1e9),
+                     "int_uncoupled_nh": _round(result["values"]["int"] * 1e9),
+                     "c_int_pf": _round(result["c_int"] * 1e12)},
+    }
+
+
+def _toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return '"' + value.replace('"', '\\"') + '"'
+    if isinstance(value, float):
+        return repr(value)
+    return str(value)
+
+
+def toml_text(tables, head):
+    lines = [head, ""]
+
+    def emit(prefix, table):
+        plain = {key: value for key, value in table.items() if not isinstance(value, dict)}
+        if plain:
+            lines.append(f"[{prefix}]")
+            lines.extend(f"{key} = {_toml_value(value)}" for key, value in plain.items())
+            lines.append("")
+        for key, value in table.items():
+            if isinstance(value, dict):
+                emit(f"{prefix}.{key}", value)
+
+    for name, table in tables.items():
+        emit(name, table)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m aquastack.design.sizing")
+    parser.add_argument("--design", default="designs/class_e_pa.toml")
+    parser.add_argument("--limits", default="signoff/class_e_pa.limits.toml")
+    parser.add_argument("--out", default="build/design")
+    parser.add_argument("--report", help="also write the sizing report (reStructuredText) here")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    try:
+        inputs = read_inputs(args.design, args.limits)
+        result = size(inputs, out / "runs", say=lambda line: print(f"sizing: {line}", flush=True))
+    except (SizingInputError, classe.SizingError, check.CheckError, devices.DeviceError, spice.SpiceError,
+            windings.WindingError, filament.FilamentError, coupled.CouplingError) as error:
+        print(f"aquastack: sizing: {error}", file=sys.stderr)
+        return 2
+    design = Path(args.design)
+    head = (f"# Generated by make sizing (python3 -m aquastack.design.sizing) from {design.name} and the "
+            f"specification's limits; do not edit.")
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{design.stem}.sizing.toml").write_text(toml_text(description_tables(result), head))
+    if args.report:
+        Path(args.report).write_text(report.render(result))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

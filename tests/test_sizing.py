@@ -1,0 +1,187 @@
+import tomllib
+
+import pytest
+
+from aquastack import description
+from aquastack.description import DescriptionError
+from aquastack.design import classe, devices, sizing
+from aquastack.design import winding as windings
+from conftest import BUILD, DESIGN, ROOT
+
+LIMITS = ROOT / "signoff" / "class_e_pa.limits.toml"
+SIZED = description.sizing_path(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return tomllib.loads(SIZED.read_text())
+
+
+@pytest.fixture(scope="module")
+def inputs():
+    return sizing.read_inputs(DESIGN, LIMITS)
+
+
+def shapes(sized):
+    choke = windings.Winding(width=sized["choke"]["w_um"] * 1e-6, spacing=sized["choke"]["s_um"] * 1e-6,
+                             inner_diameter=sized["choke"]["d_um"] * 1e-6, turns=sized["choke"]["nr_r"],
+                             layer="TopMetal2")
+    return choke, windings.Winding(width=sized["winding"]["w_um"] * 1e-6, spacing=1.64e-6,
+                                   inner_diameter=sized["winding"]["d_um"] * 1e-6, turns=1, layer="TopMetal1")
+
+
+def test_committed_sizing_is_what_make_writes(built):
+    assert built("design", "class_e_pa.sizing.toml").read_text() == SIZED.read_text(), \
+        "designs/class_e_pa.sizing.toml is stale; run make sizing and commit it"
+    assert built("design", "sizing.rst").read_text() == (ROOT / "doc" / "sizing.rst").read_text(), \
+        "doc/sizing.rst is stale; run make sizing and commit it"
+
+
+def test_description_takes_the_sized_fingers(sized):
+    design = description.load(DESIGN)
+    assert design.switches["bottom"].fingers == sized["switch"]["bottom"]["fingers"]
+    assert design.switches["top"].fingers == sized["switch"]["top"]["fingers"]
+
+
+def test_a_key_given_twice_fails():
+    with pytest.raises(DescriptionError, match=r"switch\.bottom\.fingers: given both"):
+        description.merge({"switch": {"bottom": {"fingers": 100}}}, {"switch": {"bottom": {"fingers": 120}}})
+
+
+@pytest.mark.parametrize("k", [0.6, 0.8])
+def test_both_shares_times_the_peak_stay_under_the_limit(sized, inputs, k):
+    choke, winding = shapes(sized)
+    r = sizing.coupled.follow_ratio(k, windings.inductance(winding), windings.inductance(choke),
+                                    sized["coupling"]["c_int_pf"] * 1e-12, inputs["frequency"])
+    peak = sized["operating_point"]["drain_peak_v"]
+    assert r * peak <= inputs["stress"]
+    assert (1 - r) * peak <= inputs["stress"]
+
+
+def sweep_rows(larger_at):
+    return [{"k": k, "bottom": share, "top": 1 - share, "larger": max(share, 1 - share)}
+            for k, share in larger_at]
+
+
+def test_share_just_past_the_limit_fails():
+    rows = sweep_rows([(0.6, 0.40), (0.8, 0.62)])
+    sizing.check_shares(rows, 2.4 / 0.62 * 0.999, 2.4)
+    with pytest.raises(classe.SizingError, match=r"k = 0\.800, M1 takes 0\.620"):
+        sizing.check_shares(rows, 2.4 / 0.62 * 1.001, 2.4)
+
+
+def test_worst_share_is_found_in_either_order():
+    rows = sweep_rows([(0.6, 0.37), (0.8, 0.58)])
+    assert sizing.check_shares(rows, 3.0, 2.4)["k"] == 0.6
+    assert sizing.check_shares(rows[::-1], 3.0, 2.4)["k"] == 0.6
+    with pytest.raises(classe.SizingError, match="no k"):
+        sizing.check_shares([], 3.0, 2.4)
+
+
+def test_sized_winding_shape_just_past_fails(sized, inputs):
+    # the sized shape passes; the same shape with its peak raised until the share passes 2.4 V fails
+    choke, winding = shapes(sized)
+    sweep, worst = sizing.share_sweep(inputs, choke, winding, sized["coupling"]["c_int_pf"] * 1e-12)
+    sizing.check_shares(sweep, sized["operating_point"]["drain_peak_v"], inputs["stress"])
+    with pytest.raises(classe.SizingError, match="over 2.4 V"):
+        sizing.check_shares(sweep, inputs["stress"] / worst["larger"] * 1.001, inputs["stress"])
+
+
+def test_peak_is_set_with_the_stated_headroom(sized, inputs):
+    point = sized["operating_point"]
+    assert point["larger_share"] * point["drain_peak_v"] == pytest.approx(inputs["stress"] - inputs["headroom"],
+                                                                          abs=0.01)
+    assert point["vdd_main_max_v"] <= inputs["supply"]
+    assert point["vdd_main_max_v"] == pytest.approx(point["drain_peak_v"] / point["peak_over_supply"], abs=0.01)
+
+
+def test_drive_power_by_hand():
+    # 100 fingers of 5 um at 1.66 fC/um, 1.2 V and 2.4 GHz, times 3 / (3 - 1) for a taper of 3
+    switches = devices.Switches(corner="typical", vg_top_v=1.9, vdd_drv_v=1.2, drain_swing_v=2.0, int_swing_v=1.5,
+                                fingers=4, ron_bottom_ohm_um=648, ron_top_ohm_um=420, ron_pmos_ohm_um=2080,
+                                gate_charge_c_per_um=1.66e-15, gate_charge_pmos_c_per_um=1.55e-15,
+                                drain_cap_f_per_um=0.56e-15, drain_cap_pmos_f_per_um=0.52e-15,
+                                bottom_int_cap_f_per_um=0.59e-15, top_source_cap_f_per_um=1.64e-15)
+    inputs = {"driver_taper": 3.0, "finger_width": 5e-6, "vdd_drv": 1.2, "frequency": 2.4e9}
+    assert sizing.drive_power(switches, inputs, 100) == pytest.approx(1.66e-15 * 500 * 1.2 * 2.4e9 * 1.5, rel=1e-9)
+    assert sizing.on_resistance(switches, inputs, 100, 200) == pytest.approx(648 / 500 + 420 / 1000, rel=1e-9)
+
+
+def write_design(tmp_path, change):
+    data = DESIGN.read_text()
+    for old, new in change:
+        assert old in data
+        data = data.replace(old, new)
+    path = tmp_path / "design.toml"
+    path.write_text(data)
+    return path
+
+
+@pytest.mark.parametrize("change, words", [
+    ([("[sizing]", "[sizings]")], r"no \[sizing\] table"),
+    ([('headroom = "0.1 V"', 'headroom = "-0.1 V"')], "must be positive"),
+    ([('vg_top = "1.9 V"', 'vg_top = "1.9 volt"')], "no voltage unit"),
+    ([("k_low = 0.6", "k_low = 0.9")], "not below k_high"),
+    ([("k_low = 0.6", 'k_low = "0.6"')], "k_low"),
+    ([("fingers = [", "fingers = [61, ")], "even finger counts"),
+    ([('widths = ["10 um", "6 um", "3 um"]', "widths = []")], "winding.widths"),
+    ([("turns = 2", "turns = 0")], "choke.turns"),
+])
+def test_bad_sizing_input_fails(tmp_path, change, words):
+    with pytest.raises(sizing.SizingInputError, match=words):
+        sizing.read_inputs(write_design(tmp_path, change), LIMITS)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(sizing.SizingInputError, match="no such file"):
+        sizing.read_inputs(DESIGN, tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(LIMITS.read_text().replace("max = 2.4", "max = 2.4.4"))
+    with pytest.raises(sizing.SizingInputError, match="cannot read"):
+        sizing.read_inputs(DESIGN, garbled)
+
+
+def test_inputs_read_the_specification(inputs):
+    assert inputs["stress"] == 2.4
+    assert inputs["supply"] == 2.0
+    assert inputs["network"].cpad == 80e-15
+    assert inputs["network"].rload == 50
+
+
+def width_row(bottom, top, total, fits=True):
+    return {"bottom": bottom, "top": top, "total_efficiency": total, "fits": fits}
+
+
+def test_widths_take_the_fewest_fingers_near_the_best_in_either_order():
+    rows = [width_row(120, 240, 0.442), width_row(120, 200, 0.438), width_row(160, 240, 0.440),
+            width_row(60, 60, 0.300)]
+    assert (sizing.pick_widths(rows)["bottom"], sizing.pick_widths(rows)["top"]) == (120, 200)
+    assert (sizing.pick_widths(rows[::-1])["bottom"], sizing.pick_widths(rows[::-1])["top"]) == (120, 200)
+
+
+def test_widths_just_outside_the_margin_are_passed_over():
+    rows = [width_row(120, 240, 0.442), width_row(120, 200, 0.442 - sizing.WIDTH_MARGIN - 1e-6)]
+    assert sizing.pick_widths(rows)["top"] == 240
+    rows[1]["total_efficiency"] = 0.442 - sizing.WIDTH_MARGIN + 1e-6
+    assert sizing.pick_widths(rows)["top"] == 200
+
+
+def test_widths_that_do_not_fit_are_never_taken():
+    rows = [width_row(120, 240, 0.50, fits=False), width_row(120, 200, 0.40)]
+    assert sizing.pick_widths(rows)["top"] == 200
+    with pytest.raises(classe.SizingError, match="no width pair"):
+        sizing.pick_widths([width_row(120, 240, 0.50, fits=False)])
+
+
+class Bench:
+    def __init__(self, efficiency):
+        self.drain_efficiency = efficiency
+
+
+def test_winding_with_the_most_efficient_bench_is_taken_in_either_order():
+    rows = [{"width": 10e-6, "bench": Bench(0.34)}, {"width": 3e-6, "bench": Bench(0.40)},
+            {"width": 6e-6, "bench": Bench(0.37)}]
+    assert sizing.pick_winding(rows)["width"] == 3e-6
+    assert sizing.pick_winding(rows[::-1])["width"] == 3e-6
+    with pytest.raises(classe.SizingError, match="no candidate"):
+        sizing.pick_winding([])

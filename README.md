@@ -2,19 +2,21 @@
 
 aqua-stack is a fully integrated, differential, 2-stacked class-E power amplifier for 2.4 GHz on IHP SG13G2,
 with transformer-based charging acceleration, its complementary class-D driver, and the Python package
-`aquastack` that draws its power cells. One design description (`designs/class_e_pa.toml`) holds every size;
-Jinja2 templates write the schematics from it, and Python writes the Magic Tcl that places the kit's devices
-with Magic's own IHP generators and routes them.
+`aquastack` that sizes and draws its power cells. One design description holds every size: the hand-written
+part (`designs/class_e_pa.toml`) and the part that the sizing computes from it, the specification's limits and
+the kit's models (`designs/class_e_pa.sizing.toml`). Jinja2 templates write the schematics from it, and Python
+writes the Magic Tcl that places the kit's devices with Magic's own IHP generators and routes them.
 
-So far the power stage's central cells are built: the isolated switch at the PA size and at a small size, and
-the stacked pair. Everything else of the specification is listed in `signoff/pending`.
+So far the sizing (`doc/sizing.rst`) and the power stage's central cells are built: the two isolated switches
+M1 and M2, a small one, and the stacked pair. Everything else of the specification is listed in
+`signoff/pending`.
 
 ## Setting up
 
 The machine must have Magic, KLayout, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by
 default). On a fresh clone, two commands set up, build and test everything:
 
-    make          # installs the package, then writes schematics and layouts of every cell under build/
+    make          # installs the package, sizes the stage, then writes schematics and layouts under build/
     make test     # pytest, the own LVS, then `signoff run signoff/class_e_pa.toml`
 
 Both install the package with its test extras (`python3 -m pip install -e ".[test]"`, into the Python that
@@ -38,9 +40,12 @@ It is never edited; `make lock` copies it again.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| isolated_switch_pa | d g s w sub | sg13_lv_nmos, 80 fingers of 5 um, L = 0.13 um, in an isolbox, with a closed ptap body ring, an rhigh from body to source and a closed substrate guard ring; drain and source on 4 um trunks of Metal2 to Metal5 |
+| isolated_switch_bottom | d g s w sub | M1: sg13_lv_nmos, 120 fingers of 5 um, L = 0.13 um, in an isolbox, with a closed ptap body ring, an rhigh from body to source and a closed substrate guard ring; drain and source on 6 um trunks of Metal2 to Metal5 |
+| isolated_switch_top | d g s w sub | M2: the same at 200 fingers |
 | isolated_switch_small | d g s w sub | the same at 4 fingers of 5 um, with 1 um trunks |
-| stacked_pair | d int g vg_top vss | a bottom and a top isolated_switch_pa joined at int; the top switch's well on int, the bottom's on vg_top |
+| stacked_pair | d int g vg_top vss | isolated_switch_bottom and isolated_switch_top joined at int; the top switch's well on int, the bottom's on vg_top |
+
+The finger counts and the DC current of M1 and M2 come from the sizing (`doc/sizing.rst`).
 
 `doc/isolated_switch.rst` describes the layout, its current budget and the other sizes that the generator was
 run at.
@@ -53,6 +58,7 @@ outer size, which is how the kit's deck measures it.
 | Target | What it does |
 |---|---|
 | `make install` | installs the package with its test extras when it is missing or `pyproject.toml` has changed |
+| `make sizing` | sizes the class-E stage, the switches and the transformer (`aquastack.design`), writes `designs/class_e_pa.sizing.toml` and `doc/sizing.rst`, and renders the inductor2 model `models/inductor2.spice` |
 | `make schematics` | writes `build/schematics/CELL.spice` |
 | `make layout` | writes `build/magic/CELL.tcl`, runs Magic in batch, and finishes `build/gds/CELL.gds` with KLayout (nSD and EXTBlock over each rhigh, the isolbox's recognition layer and text) |
 | `make own-lvs` | LVS of each cell with the kit's KLayout deck (see below) |
@@ -65,5 +71,6 @@ own, to the net that the schematic gives the isolbox. The LVS rows in `signoff/p
 
 ## Packages
 
-Python 3.11 with Jinja2, klayout and pytest, all from PyPI, installed by `make`. NumPy is left out until a
-module imports it. `.ci/run` installs Debian's `patch` and `make` where they are missing.
+Python 3.11 with Jinja2, klayout, NumPy, pytest and SymPy, all from PyPI, installed by `make`. SymPy is for
+the tests only. SciPy is not used: the elliptic integrals and the matrix exponential are written out in
+`aquastack.design`. `.ci/run` installs Debian's `patch` and `make` where they are missing.
