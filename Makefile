@@ -14,7 +14,7 @@ INSTALLED = build/installed.stamp
 IMPORTS = aquastack, jinja2, klayout.db, numpy, pytest, sympy
 FOUND := $(shell $(PYTHON) -P -c 'import $(IMPORTS)' 2> /dev/null && echo yes)
 
-.PHONY: all install sizing model cases schematics layout own-lvs compare test signoff lock clean FORCE
+.PHONY: all install sizing model figures cases schematics layout own-lvs compare test signoff lock clean FORCE
 
 # The steps depend on each other's output in the order given
 .NOTPARALLEL:
@@ -49,6 +49,11 @@ $(BUILD)/design/sizing.stamp: $(SIZING_INPUTS)
 model:
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.design.winding model --out $(BUILD)/inductor2.spice
 	cmp -s $(BUILD)/inductor2.spice models/inductor2.spice || cp $(BUILD)/inductor2.spice models/inductor2.spice
+
+# Figures for the documents, from the runs of make sizing; outside make and CI, like the studies
+figures: $(BUILD)/design/sizing.stamp
+	$(PYTHON) -P -c 'import matplotlib' 2> /dev/null || $(PYTHON) -m pip install -e ".[figures]"
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.figures --runs $(BUILD)/design/runs --out doc/figures
 
 # Other switch sizes, which signoff checks beside the block's own cells
 cases:

@@ -1,6 +1,7 @@
 """Running ngspice in batch on a rendered deck, one thread per run, and reading what it wrote."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -35,6 +36,22 @@ def corner_lines(corner):
                       f".lib {models / 'cornerRES.lib'} res_{res}",
                       f".lib {models / 'cornerCAP.lib'} cap_{cap}",
                       f".temp {temp}"])
+
+
+def cap_factor(corner):
+    """The kit's cmim capacitance at a corner over its typical value, read from its corner library."""
+    if corner not in CORNERS:
+        raise SpiceError(f"no corner {corner!r}; the corners are {', '.join(CORNERS)}")
+    path = kit() / "models" / "cornerCAP.lib"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpiceError(f"{path}: {error.strerror}") from None
+    section = re.search(rf"^\.LIB cap_{CORNERS[corner][3]}\s*$(.*?)^\.ENDL", text, re.MULTILINE | re.DOTALL)
+    value = section and re.search(r"^\.param cap_cpara\s*=\s*([0-9.eE+-]+)\s*$", section.group(1), re.MULTILINE)
+    if not value:
+        raise SpiceError(f"{path}: no cap_cpara in the cap_{CORNERS[corner][3]} section")
+    return float(value.group(1))
 
 
 def osdi_lines():

@@ -3,14 +3,17 @@ Design review
 
 The review of the plan found nine failing cases (DR1 to DR9), and a second reading of the plan and the
 specification added five more (R2-1 to R2-5). A fresh review of the first cells, the isolated switch and the
-stacked pair with their own LVS, added R3-1 to R3-8. The review of the changed plan added R4-1 to R4-5. Each
+stacked pair with their own LVS, added R3-1 to R3-8. The review of the changed plan added R4-1 to R4-5, and a
+fresh review of the sizing, which moved the plan's numbers, added R5-1 to R5-8. Each
 row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
 says so and names the step that builds it, and the rule it must follow is also on the pending list
 (``signoff/pending``).
 
 The figures in the rows come from the reviews and were not run again in this project. Those of DR1 to DR9 and
 R4-1 to R4-5 are the plan reviewers' own, from reading with small ngspice and KLayout runs and, in R4-1, two
-filament sums over coaxial rings (Design review of the class_e_pa plan). Those of R2-1 to R2-5 are hand
+filament sums over coaxial rings (Design review of the class_e_pa plan). Those of R5-1 to R5-8 are the
+sizing reviewer's own probes on the sizing bench of commit 1e6bdde, and the sizing's present figures are in
+``doc/sizing.rst``. Those of R2-1 to R2-5 are hand
 arithmetic on the plan, with nothing simulated. Those of R3-1 to R3-8 are hand calculations on the switch
 layout as drawn from commit 36df5e5 to 533684c, and the 0.26 ohm of R3-3 is the hand calculation in
 ``doc/isolated_switch.rst``.
@@ -65,8 +68,9 @@ layout as drawn from commit 36df5e5 to 533684c, and the 0.26 ohm of R3-3 is the 
      - weakens verification
      - Show the faulted efficiency at three corners first, and add a tighter own row if needed.
      - The sizing (``make sizing``) puts M1 at a quarter width at the three corners, in the class-E model
-       and on the sizing bench, and ``doc/sizing.rst`` gives both columns. The bench column decides
-       whether the own row is needed. The [[fault]] entry and its run wait for the power bench.
+       and on the sizing bench, and ``doc/sizing.rst`` gives both columns. On the bench the fault leaves
+       31.6 % at fast_cold, so the own row is needed; it comes with the [[fault]] entry and its run, which
+       wait for the power bench.
    * - DR7
      - The second harmonic is common mode on both loads, cancels in the differential FFT but burns power;
        pout_check reads 6 to 18 %.
@@ -212,3 +216,78 @@ layout as drawn from commit 36df5e5 to 533684c, and the 0.26 ohm of R3-3 is the 
        the own extraction joins the fingers of a switch that share all four nets.
      - Not written yet. The power bench brings the test that every phase's stress peak lies in its window,
        the own extraction the joined fingers, and a timed signoff run on 2 cores follows them.
+   * - R5-1
+     - V_main,max was set by the shares' formula with 0.1 V of headroom, but on the sizing bench M2's drain to
+       source reached 2.52 V at start-up at fast_cold and k = 0.6, 2.61 V with the capacitors at their bcs
+       value, and 2.95 V with the package on the supplies and the choke's DC resistance.
+     - blocks the block
+     - The sizing sets V_main,max on the bench as well as by the formula: the package on vdd_main, vg_top and
+       vss, the decoupling of the description, the windings' DC and skin resistance, the cmim at its corner,
+       typical and fast_cold at k = 0.6 and 0.8, from the idle start and with the enable at eight phases. It
+       lowers the supply until the worst pair of all those runs is at most 2.3 V, and stops when it cannot.
+     - ``make sizing`` (``doc/sizing.rst``, Operating point and the start-up windows);
+       ``tests/test_sizing.py::test_peak_is_set_with_the_stated_headroom``; the prediction of the pairs at
+       another supply in ``tests/test_coupling_check.py`` (``test_supply_for_meets_the_target_by_hand`` and
+       the scaling cases). The power bench's own start-up windows follow.
+   * - R5-2
+     - The inductor2 model put the 2.4 GHz resistance (2.0 ohm) in the choke's DC path (1.0 ohm at DC),
+       which lowered the drain peak and hid stress.
+     - misses a row
+     - The model has the DC resistance in series and the skin effect's extra in parallel with an inductor
+       above a twentieth of the carrier; the sizing bench does the same.
+     - ``tests/test_inductor2_model.py`` (the DC readback and the corner case).
+   * - R5-3
+     - The sizing bench had ideal supplies and ground and no decoupling, so slow_hot read 16.0 dBm and
+       36.3 % where the package gives 14.3 to 15.1 dBm and 32 to 34 %.
+     - misses a row
+     - The bench has the package on vdd_main, vg_top and vss, and the decoupling of the design description
+       (``[decoupling]``, half of each behind the damping resistor). The trap decision is still made in the
+       class-E model, without the ground bond.
+     - ``make sizing`` (``doc/sizing.rst``, the corner tables). The power bench prints the vdd_main minimum
+       and the vss bounce (``brief:power_bench``).
+   * - R5-4
+     - The winding was chosen for the best bench efficiency, which improved as the winding did less; the
+       stage without a winding was more efficient and shared the drain peak better.
+     - misses a row
+     - Candidates (two switch pairs and every winding width of the description) are scored on the bench by
+       the smaller of their Pout and efficiency margins at slow_hot, each at the supply its own worst pair
+       allows. The stage without a winding stays in the report as a reference. Not fixed: on this bench the
+       narrowest, most lossy winding still wins and the stage without a winding is still ahead, so the
+       transformer's benefit at these sizes is an open finding for the block's power bench.
+     - ``tests/test_sizing.py`` (the candidate choice in either order); ``doc/sizing.rst``, Choosing the stage
+       on the bench and Transformer.
+   * - R5-5
+     - The shorted-winding fault failed the stress row only at the over-stressed supply of the first sizing,
+       and by less near 1.0 V.
+     - breaks the flow
+     - The sizing runs the fault at every corner and writes its worst pair
+       (``winding_shorted_stress_max_v``). Where it does not clear 2.4 V with room, the project adds its own
+       tighter stress row before the fault's entry (``brief:fault_winding_shorted``).
+     - ``make sizing`` (``doc/sizing.rst``, the planted faults). The [[fault]] entry waits for the power
+       bench.
+   * - R5-6
+     - The check of equations (1) and (2) ran on the pair solved from the uncoupled run, not on the drawn
+       pair, and the sizing never read whether it passed.
+     - weakens verification
+     - The sizing stops when the solved pair moves a winding voltage by more than 5 %, and the report gives
+       the drawn pair's change against the same uncoupled run beside it. Not fixed: N differs between the
+       drawn and the uncoupled stage, so the drawn pair is not the solved one.
+     - ``tests/test_coupling_check.py`` at the development values; ``make sizing`` (``doc/sizing.rst``,
+       Equations (1) and (2)).
+   * - R5-7
+     - The sizing's own checks could not fail: the share check was given a peak made from the same share,
+       the k sentence was fixed text, the staleness test compared two copies of one file, and the class-E
+       stage hung on the order of the winding list.
+     - weakens verification
+     - The bench's worst pair is checked and the sizing stops when it stays over the target; the k sentence
+       is computed; CI diffs the generated files against the commit; the feed's Q comes from the choke of
+       the widest winding, whatever the order.
+     - ``.ci/run`` (``git diff --exit-code`` after ``make test``);
+       ``tests/test_sizing.py::test_candidate_tie_goes_to_the_wider_winding_then_fewer_fingers``.
+   * - R5-8
+     - The DC current written for the trunks was the class-E model's 45.3 mA, where the bench draws 48 to
+       58 mA a half.
+     - weakens verification
+     - The sizing writes the bench's worst DC current of a half over the corners and the k span, plus 10 %,
+       and the trunk width that carries it.
+     - ``tests/test_sizing.py::test_dc_current_covers_the_bench_with_its_margin``.

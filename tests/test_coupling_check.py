@@ -121,7 +121,8 @@ def test_wrong_winding_direction_gives_negative_n():
     current = {"choke_p": 0.04 + 0.03j, "int_p": -0.045 - 0.034j, "choke_n": -0.04 - 0.03j, "int_n": 0.045 + 0.034j}
     figures = dict.fromkeys(("pout_w", "load_power_w", "drain_peak_v", "int_peak_v", "top_vds_peak_v", "supply_current_a",
                              "supply_power_w", "drain_efficiency", "settling_db"), 1.0)
-    measured = check.Measured(k=None, values={}, current=current, voltage={}, output=1 + 0j, **figures)
+    measured = check.Measured(k=None, values={}, current=current, voltage={}, output=1 + 0j, stress_v=1.0,
+                              stress_pair="none", **figures)
     ratio = check.n_from_run(measured)
     assert ratio.n < 0
     with pytest.raises(CouplingError, match="n"):
@@ -166,3 +167,53 @@ def test_coupling_check_rejects_corner_and_tolerance(tmp_path):
         coupling_check(DEVELOPMENT, 0.7, "nominal", tmp_path)
     with pytest.raises(CheckError, match="tolerance"):
         coupling_check(DEVELOPMENT, 0.7, "typical", tmp_path, tolerance=-0.05)
+
+
+def stage_nodes(drain_p=3.0, drain_n=3.0, middle=1.4, vg_top=2.0, dip=-0.1):
+    """Node records of a stage: one sample at the drain peak and one where int dips below ground."""
+    def record(peak):
+        return numpy.array([peak, 0.0])
+    return {"vss": numpy.zeros(2), "vg_top": numpy.full(2, vg_top), "vg_top_bounce": numpy.zeros(2),
+            "drive_p": numpy.array([0.0, 1.2]), "drive_n": numpy.array([0.0, 1.2]),
+            "int_p": numpy.array([middle, dip]), "int_n": numpy.array([middle, dip]),
+            "d_p": record(drain_p), "d_n": record(drain_n)}
+
+
+def test_worst_pair_takes_the_larger_half_in_either_order():
+    assert check.worst_pair(stage_nodes(drain_p=3.9, drain_n=3.5)) == (pytest.approx(2.5), "M2 p drain to source")
+    assert check.worst_pair(stage_nodes(drain_p=3.5, drain_n=3.9)) == (pytest.approx(2.5), "M2 n drain to source")
+
+
+def test_scaled_pairs_keep_the_gate_bias_fixed():
+    nodes = stage_nodes(drain_p=3.0, drain_n=3.0, middle=1.4)
+    # at twice the supply the drain reaches 6 V, 4 V over vg_top; at half of it vg_top to int at the dip,
+    # which does not scale, is the largest
+    assert check.worst_pair(nodes, 2.0) == (pytest.approx(4.0), "M2 p gate to drain")
+    assert check.worst_pair(nodes, 0.5) == (pytest.approx(2.05), "M2 p gate to source")
+
+
+class Run:
+    def __init__(self, nodes, vdd_main):
+        self.nodes, self.values = nodes, {"vdd_main": vdd_main}
+
+
+def test_supply_for_meets_the_target_by_hand():
+    # drain to gate is 3 s - 2 V at s times the run's supply, over drain to source (1.6 s) from s = 1.43 on,
+    # so 2.3 V is reached at s = 4.3 / 3
+    assert check.supply_for(Run(stage_nodes(), 1.0), 2.3, 2.0) == pytest.approx(4.3 / 3, rel=1e-6)
+    assert check.supply_for(Run(stage_nodes(), 0.5), 2.3, 2.0) == pytest.approx(0.5 * 4.3 / 3, rel=1e-6)
+
+
+def test_supply_for_stops_at_the_highest_and_fails_below_a_tenth():
+    assert check.supply_for(Run(stage_nodes(), 1.0), 2.3, 1.2) == 1.2
+    with pytest.raises(check.CheckError, match="even at a tenth"):
+        check.supply_for(Run(stage_nodes(vg_top=2.5), 1.0), 2.3, 2.0)
+
+
+def test_bounce_on_the_gate_bias_scales_with_the_stage():
+    nodes = stage_nodes(drain_p=1.0, drain_n=1.0, middle=0.4, dip=0.0)
+    nodes["vg_top_bounce"] = numpy.array([0.0, 0.3])
+    nodes["d_p"] = nodes["d_n"] = numpy.array([1.0, 0.05])
+    # vg_top peaks at 2.3 V where int is 0; at half the supply the bounce halves too
+    assert check.worst_pair(nodes) == (pytest.approx(2.3), "M2 p gate to source")
+    assert check.worst_pair(nodes, 0.5) == (pytest.approx(2.15), "M2 p gate to source")

@@ -7,10 +7,10 @@ LABELS = [(8, 25), (10, 25), (30, 25)]
 
 # fingers, body resistors, isolboxes and the top cell's labels of each cell
 EXPECTED = {
-    "isolated_switch_bottom": (120, 1, 1, {"d", "g", "s", "w", "sub"}),
-    "isolated_switch_top": (200, 1, 1, {"d", "g", "s", "w", "sub"}),
+    "isolated_switch_bottom": (160, 1, 1, {"d", "g", "s", "w", "sub"}),
+    "isolated_switch_top": (240, 1, 1, {"d", "g", "s", "w", "sub"}),
     "isolated_switch_small": (4, 1, 1, {"d", "g", "s", "w", "sub"}),
-    "stacked_pair": (320, 2, 2, {"d", "int", "g", "vg_top", "vss"}),
+    "stacked_pair": (400, 2, 2, {"d", "int", "g", "vg_top", "vss"}),
 }
 
 

@@ -70,8 +70,8 @@ def test_source_column_takes_the_farther_of_ring_and_resistor(design):
     # small switch: the resistor's end (10.24 um) lies beyond the isolation ring plus half the gap (5.97 um)
     small = layout.plan(design, design.switches["small"])
     assert small.source_column == small.resistor_end == 10.24
-    # bottom switch: the ring's half width is 4.2 um plus 0.255 um a finger (0.51 um pitch), 34.8 um at 120
+    # bottom switch: the ring's half width is 4.2 um plus 0.255 um a finger (0.51 um pitch), 45.0 um at 160
     # fingers, and with half the gap (0.75 um) it lies beyond the resistor's end
     bottom = layout.plan(design, design.switches["bottom"])
-    assert design.switches["bottom"].fingers == 120, "the hand calculation below is for 120 fingers"
-    assert bottom.source_column == round(bottom.isolation[2] + 0.75, 3) == 35.55
+    assert design.switches["bottom"].fingers == 160, "the hand calculation below is for 160 fingers"
+    assert bottom.source_column == round(bottom.isolation[2] + 0.75, 3) == 45.75

@@ -21,8 +21,8 @@ def test_deck_view_gives_each_isolbox_its_own_well(circuits):
     text = lvs.deck_view(circuits, "stacked_pair")
     lines = text.splitlines()
     assert lines[1] == ".subckt stacked_pair d int g vg_top vss"
-    assert "MXbottom_XM1 int g vss Xbottom.b sg13_lv_nmos w=600.0u l=0.13u ng=120" in lines
-    assert "MXtop_XM1 d vg_top int Xtop.b sg13_lv_nmos w=1000.0u l=0.13u ng=200" in lines
+    assert "MXbottom_XM1 int g vss Xbottom.b sg13_lv_nmos w=800.0u l=0.13u ng=160" in lines
+    assert "MXtop_XM1 d vg_top int Xtop.b sg13_lv_nmos w=1200.0u l=0.13u ng=240" in lines
     wells = [line.split()[2] for line in lines if line.startswith("D")]
     assert len(wells) == 2 and len(set(wells)) == 2 and all(well.startswith("isolbox_nwell_") for well in wells)
 

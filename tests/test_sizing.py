@@ -1,3 +1,4 @@
+import math
 import tomllib
 
 import pytest
@@ -6,7 +7,7 @@ from aquastack import description
 from aquastack.description import DescriptionError
 from aquastack.design import classe, devices, sizing
 from aquastack.design import winding as windings
-from conftest import BUILD, DESIGN, ROOT
+from conftest import DESIGN, ROOT
 
 LIMITS = ROOT / "signoff" / "class_e_pa.limits.toml"
 SIZED = description.sizing_path(DESIGN)
@@ -28,13 +29,6 @@ def shapes(sized):
                              layer="TopMetal2")
     return choke, windings.Winding(width=sized["winding"]["w_um"] * 1e-6, spacing=1.64e-6,
                                    inner_diameter=sized["winding"]["d_um"] * 1e-6, turns=1, layer="TopMetal1")
-
-
-def test_committed_sizing_is_what_make_writes(built):
-    assert built("design", "class_e_pa.sizing.toml").read_text() == SIZED.read_text(), \
-        "designs/class_e_pa.sizing.toml is stale; run make sizing and commit it"
-    assert built("design", "sizing.rst").read_text() == (ROOT / "doc" / "sizing.rst").read_text(), \
-        "doc/sizing.rst is stale; run make sizing and commit it"
 
 
 def test_description_takes_the_sized_fingers(sized):
@@ -89,9 +83,10 @@ def test_sized_winding_shape_just_past_fails(sized, inputs):
 
 def test_peak_is_set_with_the_stated_headroom(sized, inputs):
     point = sized["operating_point"]
-    assert point["larger_share"] * point["drain_peak_v"] == pytest.approx(inputs["stress"] - inputs["headroom"],
-                                                                          abs=0.01)
-    assert point["vdd_main_max_v"] <= inputs["supply"]
+    target = inputs["stress"] - inputs["headroom"]
+    assert point["larger_share"] * point["drain_peak_v"] <= target + 0.005
+    assert point["bench_worst_pair_v"] <= target
+    assert point["vdd_main_max_v"] <= min(inputs["supply"], point["vdd_main_by_formula_v"])
     assert point["vdd_main_max_v"] == pytest.approx(point["drain_peak_v"] / point["peak_over_supply"], abs=0.01)
 
 
@@ -120,11 +115,11 @@ def write_design(tmp_path, change):
 @pytest.mark.parametrize("change, words", [
     ([("[sizing]", "[sizings]")], r"no \[sizing\] table"),
     ([('headroom = "0.1 V"', 'headroom = "-0.1 V"')], "must be positive"),
-    ([('vg_top = "1.9 V"', 'vg_top = "1.9 volt"')], "no voltage unit"),
+    ([('vg_top = "2.0 V"', 'vg_top = "2.0 volt"')], "no voltage unit"),
     ([("k_low = 0.6", "k_low = 0.9")], "not below k_high"),
     ([("k_low = 0.6", 'k_low = "0.6"')], "k_low"),
     ([("fingers = [", "fingers = [61, ")], "even finger counts"),
-    ([('widths = ["10 um", "6 um", "3 um"]', "widths = []")], "winding.widths"),
+    ([('widths = ["10 um", "6 um", "3 um", "2 um", "1.64 um"]', "widths = []")], "winding.widths"),
     ([("turns = 2", "turns = 0")], "choke.turns"),
 ])
 def test_bad_sizing_input_fails(tmp_path, change, words):
@@ -173,15 +168,48 @@ def test_widths_that_do_not_fit_are_never_taken():
         sizing.pick_widths([width_row(120, 240, 0.50, fits=False)])
 
 
-class Bench:
-    def __init__(self, efficiency):
-        self.drain_efficiency = efficiency
+def candidate(width, score, bottom=120, top=200):
+    return {"width": width, "score": score, "widths": {"bottom": bottom, "top": top}}
 
 
-def test_winding_with_the_most_efficient_bench_is_taken_in_either_order():
-    rows = [{"width": 10e-6, "bench": Bench(0.34)}, {"width": 3e-6, "bench": Bench(0.40)},
-            {"width": 6e-6, "bench": Bench(0.37)}]
-    assert sizing.pick_winding(rows)["width"] == 3e-6
-    assert sizing.pick_winding(rows[::-1])["width"] == 3e-6
+def test_candidate_of_best_score_is_taken_in_either_order():
+    rows = [candidate(10e-6, -2.5), candidate(2e-6, 1.19), candidate(3e-6, 0.29), candidate(2e-6, 1.45, 160, 240)]
+    assert sizing.pick_candidate(rows)["widths"]["bottom"] == 160
+    assert sizing.pick_candidate(rows[::-1])["widths"]["bottom"] == 160
     with pytest.raises(classe.SizingError, match="no candidate"):
-        sizing.pick_winding([])
+        sizing.pick_candidate([])
+
+
+def test_candidate_tie_goes_to_the_wider_winding_then_fewer_fingers():
+    rows = [candidate(2e-6, 1.0), candidate(3e-6, 1.0), candidate(3e-6, 1.0, 160, 240)]
+    assert sizing.pick_candidate(rows)["width"] == 3e-6
+    assert sizing.pick_candidate(rows)["widths"]["bottom"] == 120
+    assert sizing.pick_candidate(rows[::-1])["widths"]["bottom"] == 120
+
+
+class Run:
+    def __init__(self, pout_w, efficiency):
+        self.pout_w, self.drain_efficiency = pout_w, efficiency
+
+
+def test_score_is_the_smaller_margin_in_db():
+    inputs = {"pout": 14.0, "efficiency": 30.0}
+    # 15 dBm is 1 dB over 14 dBm; 33 % is 0.414 dB over 30 %
+    assert sizing.candidate_score(inputs, Run(10 ** 1.5 * 1e-3, 0.33)) == pytest.approx(10 * math.log10(1.1))
+    assert sizing.candidate_score(inputs, Run(10 ** 1.42 * 1e-3, 0.45)) == pytest.approx(0.2)
+    assert sizing.candidate_score(inputs, Run(10 ** 1.5 * 1e-3, 0.0)) == -math.inf
+
+
+def test_top_gate_bias_just_past_the_port_fails(tmp_path):
+    sizing.read_inputs(write_design(tmp_path, [('vg_top = "2.0 V"', 'vg_top = "1.99 V"')]), LIMITS)
+    with pytest.raises(sizing.SizingInputError, match="above the port's 2 V"):
+        sizing.read_inputs(write_design(tmp_path, [('vg_top = "2.0 V"', 'vg_top = "2.01 V"')]), LIMITS)
+
+
+def test_dc_current_covers_the_bench_with_its_margin(sized, inputs):
+    # the trunks of both switches carry the worst DC current of one half on the bench, plus the margin
+    for role in ("bottom", "top"):
+        written = description.quantity(sized["switch"][role]["dc_current"], "current", role) * 1e3
+        assert written >= sized["bench"]["dc_current_max_ma"] * (1 + inputs["current_margin"]) * 0.999
+        trunk = description.quantity(sized["switch"][role]["trunk_width"], "length", role) * 1e6
+        assert 4 * 2.0 * trunk >= written

@@ -1,7 +1,7 @@
 """ngspice check that the coupled windings of equations (1) and (2) keep the stage's winding voltages."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
@@ -11,14 +11,19 @@ from .coupled import coupled
 from .devices import FINGER_WIDTH, LENGTH, TEMPLATES
 
 # Package model of the specification, per output
-PACKAGE = {"cpad": 80e-15, "lbond": 1e-9, "rbond": 0.1, "rload": 50.0}
+PACKAGE = {"cpad": 80e-15, "lbond": 1e-9, "rbond": 0.1, "rload": 50.0, "lsupply": 1e-9, "rsupply": 0.1}
 
 # Carrier, drive and run length. The last two groups of cycles give the settling figure.
 RUN = {"frequency": 2.4e9, "vdd_drv": 1.2, "edge": 20e-12, "cycles": 40, "group": 5, "points_per_cycle": 400}
 
 REQUIRED = ("bottom_fingers", "top_fingers", "vdd_main", "vg_top", "choke", "int", "choke_q", "int_q",
             "shunt", "series")
-OPTIONAL = ("choke_resistance", "int_resistance")
+OPTIONAL = ("choke_resistance", "int_resistance", "choke_resistance_dc", "int_resistance_dc", "supply_package",
+            "decoupling_main", "decoupling_top", "damping", "enable", "int_short")
+
+# Values of the options when they are not given: ideal supplies, no decoupling, drive from the start
+DEFAULTS = {"choke_resistance_dc": None, "int_resistance_dc": None, "supply_package": False,
+            "decoupling_main": None, "decoupling_top": None, "damping": 6.0, "enable": None, "int_short": False}
 
 # Plausible values for development, until the class-E sizing supplies its own
 DEVELOPMENT = {"bottom_fingers": 100, "top_fingers": 100, "vdd_main": 1.4, "vg_top": 1.9,
@@ -52,10 +57,13 @@ class Measured:
     drain_peak_v: float      # over the last group of cycles
     int_peak_v: float
     top_vds_peak_v: float    # drain to int of either top switch, over the last group of cycles
+    stress_v: float          # largest terminal pair of any switch over the whole run
+    stress_pair: str
     supply_current_a: float
     supply_power_w: float
     drain_efficiency: float
     settling_db: float
+    nodes: dict = field(default_factory=dict, repr=False)   # the switches' node voltages, for worst_pair
 
 
 @dataclass(frozen=True)
@@ -123,7 +131,7 @@ def resolve(values):
     missing = [name for name in REQUIRED if name not in values]
     if missing:
         raise CheckError(f"{missing[0]}: missing from the values")
-    resolved = {**PACKAGE, **RUN, **values}
+    resolved = {**PACKAGE, **RUN, **DEFAULTS, **values}
 
     for name in ("bottom_fingers", "top_fingers"):
         _whole(resolved[name], name, 2, even=True)
@@ -139,8 +147,18 @@ def resolve(values):
         _positive(resolved[name], name)
     period = 1 / resolved["frequency"]
     _positive(resolved["edge"], "edge", period / 4)
-    if _number(resolved["rbond"], "rbond") < 0:
-        raise CheckError(f"rbond: must be zero or positive, got {resolved['rbond']!r}")
+    for name in ("rbond", "rsupply", "lsupply"):
+        if _number(resolved[name], name) < 0:
+            raise CheckError(f"{name}: must be zero or positive, got {resolved[name]!r}")
+    for name in ("supply_package", "int_short"):
+        if not isinstance(resolved[name], bool):
+            raise CheckError(f"{name}: expected true or false, got {resolved[name]!r}")
+    for name in ("decoupling_main", "decoupling_top", "enable"):
+        if resolved[name] is not None:
+            _positive(resolved[name], name)
+    _positive(resolved["damping"], "damping")
+    if resolved["enable"] is not None and resolved["enable"] > (resolved["cycles"] - 2 * resolved["group"]) * period:
+        raise CheckError(f"enable: {resolved['enable']!r} s leaves under two groups of cycles to measure")
 
     omega = 2 * math.pi * resolved["frequency"]
     for winding in ("choke", "int"):
@@ -149,7 +167,24 @@ def resolve(values):
             _positive(values[name], name)
         else:
             resolved[name] = omega * resolved[winding] / resolved[f"{winding}_q"]
+        low = resolved[f"{name}_dc"]
+        if low is not None and not 0 < _number(low, f"{name}_dc") < resolved[name]:
+            raise CheckError(f"{name}_dc: must lie between 0 and the {name} at the carrier, got {low!r}")
     return resolved
+
+
+def drive(start, period, edge, stop, level, enable):
+    """PWL points of one half's gate: the carrier's high half from `start` in each period, gated by an enable
+    that rises at `enable`. A pulse cut by the enable starts late and keeps its end, like an AND gate's."""
+    points = [(0.0, 0.0)]
+    rise = start
+    while rise < stop:
+        fall = rise + period / 2 - edge
+        begin = max(rise, enable)
+        if fall - begin > 2 * edge:
+            points += [(begin, 0.0), (begin + edge, level), (fall, level), (fall + edge, 0.0)]
+        rise += period
+    return points
 
 
 def bench(values, k, corner):
@@ -160,9 +195,22 @@ def bench(values, k, corner):
     period = 1 / values["frequency"]
     width = {name: values[f"{name}_fingers"] * FINGER_WIDTH for name in ("bottom", "top")}
     context = {name: value for name, value in values.items() if name not in ("cycles", "group", "points_per_cycle")}
+    stop = values["cycles"] * period
+    halves = []
+    for name, delay in (("p", 0.0), ("n", period / 2)):
+        points = None
+        if values["enable"] is not None:
+            points = drive(delay, period, values["edge"], stop, values["vdd_drv"], values["enable"])
+        halves.append({"name": name, "delay": delay, "points": points})
+    omega = 2 * math.pi * values["frequency"]
+    skin = {winding: 20 * (values[f"{winding}_resistance"] - values[f"{winding}_resistance_dc"]) / omega
+            for winding in ("choke", "int") if values[f"{winding}_resistance_dc"] is not None}
+    decoupling = [(node, values[name]) for node, name in (("vdd_main", "decoupling_main"), ("vg_top", "decoupling_top"))
+                  if values[name] is not None]
     return TEMPLATES.get_template("coupling_check.spice.j2").render(
         corner=corner, corner_lines=spice.corner_lines(corner), osdi_lines=spice.osdi_lines(), k=k,
-        halves=[{"name": "p", "delay": 0.0}, {"name": "n", "delay": period / 2}],
+        halves=halves, cap_factor=spice.cap_factor(corner), decoupling=decoupling,
+        skin_choke=skin.get("choke"), skin_int=skin.get("int"),
         period=period, pulse_width=period / 2 - values["edge"], length=f"{LENGTH:.6g}",
         bottom_width=f"{width['bottom']:.6g}", top_width=f"{width['top']:.6g}",
         step=period / values["points_per_cycle"], stop=values["cycles"] * period, **context)
@@ -198,9 +246,9 @@ def fundamental(time, signal, frequency, cycles, end=None, points=400):
 
 
 def read_waves(path):
-    names = ["time", "v(vdd_main)", "i(vmain)", "v(mid)"]
+    names = ["time", "v(vdd_main)", "i(vmain)", "v(mid)", "v(vss)", "v(vg_top)"]
     for half in "pn":
-        names += [f"v(out_{half})", f"i(lbond_{half})", f"v(d_{half})", f"v(int_{half})",
+        names += [f"v(out_{half})", f"i(lbond_{half})", f"v(g_{half})", f"v(d_{half})", f"v(int_{half})",
                   f"i(lchoke_{half})", f"i(lint_{half})"]
     return spice.read_table(path, names)
 
@@ -241,14 +289,67 @@ def figures(waves, values, k):
     if supply_power <= 0:
         raise spice.SpiceError(f"the stage draws no power from vdd_main ({supply_power!r} W)")
     pout = abs(output) ** 2 / (2 * 2 * values["rload"])
+    nodes = terminals(waves, values["vg_top"])
+    stress = worst_pair(nodes)
     load_power = sum(average(waves[f"v(out_{half})"] * waves[f"i(lbond_{half})"]) for half in "pn")
     return Measured(
         k=k, values=values, current=current, voltage=voltage, output=output, pout_w=pout, load_power_w=load_power,
         drain_peak_v=float(max(waves["v(d_p)"][last].max(), waves["v(d_n)"][last].max())),
         int_peak_v=float(max(waves["v(int_p)"][last].max(), waves["v(int_n)"][last].max())),
         top_vds_peak_v=float(max((waves[f"v(d_{half})"] - waves[f"v(int_{half})"])[last].max() for half in "pn")),
+        stress_v=stress[0], stress_pair=stress[1], nodes=nodes,
         supply_current_a=supply_current, supply_power_w=supply_power,
         drain_efficiency=pout / supply_power, settling_db=settling)
+
+
+def terminals(waves, vg_top):
+    """Each switch's node voltages against ground, the drive against the chip's vss and vg_top against its DC
+    value, as stress needs them."""
+    kept = {"vss": waves["v(vss)"], "vg_top": numpy.full(len(waves["time"]), float(vg_top)),
+            "vg_top_bounce": waves["v(vg_top)"] - vg_top}
+    for half in "pn":
+        kept[f"drive_{half}"] = waves[f"v(g_{half})"] - waves["v(vss)"]
+        kept[f"int_{half}"], kept[f"d_{half}"] = waves[f"v(int_{half})"], waves[f"v(d_{half})"]
+    return kept
+
+
+def worst_pair(nodes, scale=1.0):
+    """The largest voltage between two terminals of any switch over the whole record, and which. Each body
+    sits on its source, so three pairs per switch cover all six.
+
+    With scale, the stage's own swings (drains, int, the chip's vss and the bounce on vg_top) are scaled and
+    the drive and vg_top's DC value are not, which predicts the pairs at another vdd_main from one run: the
+    stage is close to linear in vdd_main, but a pair with vg_top or the drive in it is not proportional to it."""
+    pairs = []
+    vss = scale * nodes["vss"]
+    top = nodes["vg_top"] + scale * nodes["vg_top_bounce"]
+    for half in "pn":
+        gate = vss + nodes[f"drive_{half}"]
+        middle, drain = scale * nodes[f"int_{half}"], scale * nodes[f"d_{half}"]
+        pairs += [(f"M1 {half} gate to drain", gate - middle), (f"M1 {half} gate to source", gate - vss),
+                  (f"M1 {half} drain to source", middle - vss),
+                  (f"M2 {half} gate to drain", top - drain),
+                  (f"M2 {half} gate to source", top - middle),
+                  (f"M2 {half} drain to source", drain - middle)]
+    name, difference = max(pairs, key=lambda pair: numpy.abs(pair[1]).max())
+    return float(numpy.abs(difference).max()), name
+
+
+def supply_for(measured, target, highest):
+    """The vdd_main at which the predicted worst pair of a run meets the target, by bisection on the scale,
+    at most `highest`. Fails when even a tenth of the run's supply is over the target."""
+    low, high = 0.1, highest / measured.values["vdd_main"]
+    if worst_pair(measured.nodes, low)[0] > target:
+        raise CheckError(f"the worst pair is over {target:g} V even at a tenth of {measured.values['vdd_main']:g} V")
+    if worst_pair(measured.nodes, high)[0] <= target:
+        return highest
+    for _ in range(40):
+        middle = (low + high) / 2
+        if worst_pair(measured.nodes, middle)[0] > target:
+            high = middle
+        else:
+            low = middle
+    return low * measured.values["vdd_main"]
 
 
 def measure(values, k, corner, folder):

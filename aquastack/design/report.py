@@ -35,10 +35,10 @@ def _f(value, digits):
     return f"{value:.{digits}f}"
 
 
-def tables(result, lc, li, top_drain, figures):
+def tables(result, top_drain, figures):
     inputs, chosen, stage = result["inputs"], result["chosen"], result["stage"]
     simulated, corners = result["simulated"], result["corners"]
-    finger = inputs["finger_width"] * 1e6
+    k_span = (inputs["k_low"], inputs["k_high"])
     made = {}
     made["switches"] = table(
         ["Corner", "M1 Ron (ohm um)", "M2 Ron (ohm um)", "Gate charge (fC/um)", "Off drain C (fF/um)",
@@ -61,6 +61,14 @@ def tables(result, lc, li, top_drain, figures):
          ["Stack on-resistance", f"{_f(stage.on_resistance, 3)} ohm"],
          ["Harmonic power in each load", f"{_f(100 * figures.harmonic_fraction, 0)} % of the fundamental"],
          ["Second harmonic on each load", f"{_f(figures.second_harmonic_dbc, 1)} dBc (common mode)"]])
+    made["candidates"] = table(
+        ["M1", "M2", "Winding (um)", "Choke d (um)", "Li (nH)", "k", "N", "Worst pair at 1 V (V)",
+         "V_main,max (V)", "Pout slow_hot (dBm)", "Efficiency slow_hot (%)", "Score (dB)"],
+        [[row["widths"]["bottom"], row["widths"]["top"], f"{row['width'] * 1e6:g}",
+          _f(row["choke"].inner_diameter * 1e6, 1), _f(row["filament"]["winding"] * 1e9, 3),
+          _f(row["filament"]["k"], 3), _f(row["n"], 2), _f(row["stress_per_volt"], 3), _f(row["vdd"], 3),
+          _f(dbm(row["slow"].pout_w), 2), _f(100 * row["slow"].drain_efficiency, 1), _f(row["score"], 2)]
+         for row in result["candidates"]])
     made["corners"] = table(
         ["Corner", "Pout model (dBm)", "Pout bench (dBm)", "Efficiency model (%)", "Efficiency bench (%)",
          "Quarter width model (%)", "Quarter width bench (%)"],
@@ -68,22 +76,29 @@ def tables(result, lc, li, top_drain, figures):
           _f(100 * row["drain_efficiency"], 1), _f(100 * simulated[name]["whole"].drain_efficiency, 1),
           _f(100 * row["quarter_efficiency"], 1), _f(100 * simulated[name]["quarter"].drain_efficiency, 1)]
          for name, row in corners.items()])
+    made["k_span"] = table(
+        ["Corner", "k", "Pout (dBm)", "Efficiency (%)", "Worst pair (V)", "Pair"],
+        [[name, _f(k, 2), _f(dbm(row[k].pout_w), 2), _f(100 * row[k].drain_efficiency, 1), _f(row[k].stress_v, 3),
+          row[k].stress_pair] for name, row in simulated.items() for k in k_span])
     made["peaks"] = table(
-        ["Corner", "Drain (V)", "int (V)", "Drain to int (V)", "M2 drain to gate (V)"],
+        ["Corner", "Drain (V)", "int (V)", "Drain to int (V)", "Worst pair (V)", "Pair"],
         [[name, _f(row["whole"].drain_peak_v, 3), _f(row["whole"].int_peak_v, 3), _f(row["whole"].top_vds_peak_v, 3),
-          _f(row["whole"].drain_peak_v - inputs["vg_top"], 3)] for name, row in simulated.items()])
-    made["candidates"] = table(
-        ["Width (um)", "Choke d (um)", "Li (nH)", "k", "N", "Larger share", "V_main,max (V)",
-         "Efficiency (%)", "int peak (V)", "Drain to int (V)"],
-        [[f"{row['width'] * 1e6:g}", _f(row["choke"].inner_diameter * 1e6, 1), _f(row["filament"]["winding"] * 1e9, 3),
-          _f(row["filament"]["k"], 3), _f(row["n"], 2), _f(row["worst"]["larger"], 3), _f(row["vdd"], 3),
-          _f(100 * row["bench"].drain_efficiency, 1), _f(row["bench"].int_peak_v, 3),
-          _f(row["bench"].top_vds_peak_v, 3)] for row in result["candidates"]])
+          _f(row["whole"].stress_v, 3), row["whole"].stress_pair] for name, row in simulated.items()])
+    made["faults"] = table(
+        ["Corner", "Quarter width: efficiency (%)", "Winding shorted: worst pair (V)", "Pair"],
+        [[name, _f(100 * row["quarter"].drain_efficiency, 1), _f(row["shorted"].stress_v, 3), row["shorted"].stress_pair]
+         for name, row in simulated.items()])
+    windows = sorted(result["windows"], key=lambda run: -run[0].stress_v)[:6]
+    made["windows"] = table(
+        ["Corner", "k", "Enable phase (eighths)", "Worst pair (V)", "Pair"],
+        [[corner, _f(k, 2), "idle start, drive at 0" if phase is None else phase, _f(run.stress_v, 3), run.stress_pair]
+         for run, corner, k, phase in windows])
     whole = simulated["typical"]["whole"]
     made["reference"] = table(
-        ["Stage at typical", "Pout (dBm)", "Efficiency (%)", "int peak (V)", "Drain to int (V)"],
+        ["Stage at typical", "Pout (dBm)", "Efficiency (%)", "int peak (V)", "Drain to int (V)", "Worst pair (V)"],
         [[name, _f(dbm(row.pout_w), 2), _f(100 * row.drain_efficiency, 1), _f(row.int_peak_v, 3),
-          _f(row.top_vds_peak_v, 3)] for name, row in [*result["reference"].items(), ("drawn, coupled", whole)]])
+          _f(row.top_vds_peak_v, 3), _f(row.stress_v, 3)]
+         for name, row in [*result["reference"].items(), ("drawn, coupled", whole)]])
     made["shares"] = table(
         ["k", "r", "M1 share", "M2 share", "Larger share x peak (V)"],
         [[_f(row["k"], 2), _f(row["r"], 3), _f(row["bottom"], 3), _f(row["top"], 3),
@@ -100,7 +115,7 @@ def context(result):
     figures = result["figures"]
     top_drain = result["switches"]["typical"].drain_cap_f_per_um * result["widths"]["top"] * inputs["finger_width"] * 1e6
     lc, li = windings.inductance(choke), windings.inductance(winding)
-    made = tables(result, lc, li, top_drain, figures)
+    made = tables(result, top_drain, figures)
     made["transformer"] = table(
         ["Figure", "Choke", "Winding", "Unit"],
         [["Inner diameter", _f(choke.inner_diameter * 1e6, 1), _f(winding.inner_diameter * 1e6, 1), "um"],
@@ -108,23 +123,32 @@ def context(result):
          ["Turns", choke.turns, winding.turns, ""],
          ["L, closed form", _f(lc * 1e9, 3), _f(li * 1e9, 3), "nH"],
          ["L, filament sum", _f(chosen["filament"]["choke"] * 1e9, 3), _f(chosen["filament"]["winding"] * 1e9, 3), "nH"],
+         ["R at DC", _f(windings.resistance(choke, 0.0, stack), 3), _f(windings.resistance(winding, 0.0, stack), 3),
+          "ohm"],
          ["R at 2.4 GHz", _f(choke_figures["resistance"], 3), _f(winding_figures["resistance"], 3), "ohm"],
          ["Q at 2.4 GHz", _f(choke_figures["q"], 1), _f(winding_figures["q"], 1), ""],
          ["C to the substrate", _f(choke_figures["substrate_capacitance"] * 1e15, 1),
           _f(winding_figures["substrate_capacitance"] * 1e15, 1), "fF"],
          ["C between the windings", "", _f(winding_figures["overlap_capacitance"] * 1e15, 1), "fF"]])
+    worst = result["worst_run"]
     made["operating"] = table(
         ["Quantity", "Value"],
-        [["V_main,max", f"{_f(result['vdd'], 3)} V"], ["vg_top", f"{_f(inputs['vg_top'], 2)} V"],
-         ["Drain peak at V_main,max", f"{_f(result['peak'], 2)} V ({_f(result['peak_ratio'], 3)} times the supply)"],
-         ["Larger share, worst k", f"{_f(chosen['worst']['larger'], 3)} at k = {_f(chosen['worst']['k'], 2)} "
-                                   f"({'M1' if chosen['worst']['bottom'] > chosen['worst']['top'] else 'M2'})"],
-         ["Larger share times peak", f"{_f(chosen['worst']['larger'] * result['peak'], 3)} V"],
-         ["M2 drain to gate at the peak", f"{_f(result['peak'] - inputs['vg_top'], 2)} V"],
-         ["Pout, model", f"{_f(dbm(2 * figures.pout_fundamental), 2)} dBm"],
-         ["Drain efficiency, model", f"{_f(100 * figures.drain_efficiency, 1)} %"],
-         ["Pout, bench", f"{_f(dbm(result['simulated']['typical']['whole'].pout_w), 2)} dBm"],
-         ["Drain efficiency, bench", f"{_f(100 * result['simulated']['typical']['whole'].drain_efficiency, 1)} %"]])
+        [["V_main,max", f"{_f(result['vdd'], 3)} V"],
+         ["V_main,max by the shares' formula", f"{_f(result['vdd_formula'], 3)} V"],
+         ["V_main,max of the candidate's steady runs", f"{_f(result['vdd_candidate'], 3)} V"],
+         ["Worst pair on the bench, start-up included",
+          f"{_f(worst[0], 3)} V ({worst[1]}, {worst[2]}, k = {worst[3]:.2f})"],
+         ["vg_top", f"{_f(inputs['vg_top'], 2)} V"],
+         ["Drain peak, model", f"{_f(result['peak'], 2)} V ({_f(result['peak_ratio'], 3)} times the supply)"],
+         ["Larger share by the formula, worst k",
+          f"{_f(chosen['worst']['larger'], 3)} at k = {_f(chosen['worst']['k'], 2)} "
+          f"({'M1' if chosen['worst']['bottom'] > chosen['worst']['top'] else 'M2'})"],
+         ["Pout at typical, model and bench",
+          f"{_f(dbm(2 * figures.pout_fundamental), 2)} and {_f(dbm(result['simulated']['typical']['whole'].pout_w), 2)} dBm"],
+         ["Drain efficiency at typical, model and bench",
+          f"{_f(100 * figures.drain_efficiency, 1)} and "
+          f"{_f(100 * result['simulated']['typical']['whole'].drain_efficiency, 1)} %"],
+         ["DC current of one half, worst on the bench", f"{_f(result['dc_current'] * 1e3, 1)} mA"]])
     made["checks"] = table(
         ["Figure", "Compared with", "Test file"],
         [["Class-E load", "Sokal's closed form with a near-infinite choke", "tests/test_classe.py"],
@@ -132,7 +156,7 @@ def context(result):
          ["Winding L", "the filament sum over the same rings, within 15 %", "tests/test_winding.py"],
          ["Filament sum", "Maxwell's formula for coaxial loops and the thin ring, 2 %", "tests/test_filament.py"],
          ["Winding R and C", "hand calculations from the kit's layer stack", "tests/test_winding.py"],
-         ["inductor2 model", "an ngspice AC run against the Python closed form", "tests/test_inductor2_model.py"],
+         ["inductor2 model", "ngspice DC and AC runs against the Python closed form", "tests/test_inductor2_model.py"],
          ["Coupled inductances", "sympy's solution of equations (1) and (2)", "tests/test_coupled.py"],
          ["Follow ratio r", "a hand calculation", "tests/test_coupled.py"],
          ["Switch Ron and charge", "AC admittance integrated over the swing", "tests/test_devices.py"],
@@ -140,13 +164,16 @@ def context(result):
          ["Shares against 2.4 V", "the sized shape at k = 0.6 and 0.8, and a peak just past", "tests/test_sizing.py"]])
     whole = result["simulated"]["typical"]["whole"]
     quarter = max(row["quarter"].drain_efficiency for row in result["simulated"].values())
+    shorted = max(row["shorted"].stress_v for row in result["simulated"].values())
+    k_inside = inputs["k_low"] <= result["k_filament"] <= inputs["k_high"]
     return {"inputs": inputs, "result": result, "stage": result["stage"], "figures": figures, "chosen": chosen,
             "choke": choke, "winding": winding, "check": result["coupling"], "reference": REFERENCE,
             "reference_n": coupled.implied_n(REFERENCE["choke_uncoupled"], REFERENCE["int_uncoupled"],
                                              REFERENCE["choke"], REFERENCE["int"], REFERENCE["k"]),
-            "tables": made, "pout_dbm": dbm(2 * figures.pout_fundamental), "whole": whole, "dbm": dbm,
-            "bench_pout_dbm": dbm(whole.pout_w), "quarter_worst": quarter, "trap": result["trap"],
-            "stress": inputs["stress"], "headroom": inputs["headroom"], "finger_um": inputs["finger_width"] * 1e6,
+            "tables": made, "whole": whole, "dbm": dbm, "quarter_worst": quarter, "shorted_worst": shorted,
+            "trap": result["trap"], "stress": inputs["stress"], "headroom": inputs["headroom"],
+            "finger_um": inputs["finger_width"] * 1e6, "k_inside": k_inside,
+            "drawn_change": result["drawn_change"][1],
             "r_filament": coupled.follow_ratio(result["k_filament"], li, lc, result["c_int"], frequency),
             "feed_low": result["feed_range"][0], "feed_high": result["feed_range"][1]}
 

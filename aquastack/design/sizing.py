@@ -37,8 +37,23 @@ N_RELAXATION = 0.75
 # Total efficiency given up for fewer fingers
 WIDTH_MARGIN = 0.005
 
+# Highest gate bias of the top switches (architecture, ports)
+VG_TOP_MAX = 2.0
+
 # k points over the rows' span for the shares
 K_POINTS = 21
+
+# Start-up windows: the enable at this many phases of one period, from this period on, in short runs
+WINDOWS = 8
+WINDOW_START = 2
+WINDOW_CYCLES = 14
+WINDOW_GROUP = 5
+
+# Passes that lower V_main,max until the bench's worst pair meets the target, and how far below the linear
+# estimate each pass lands
+V_PASSES = 4
+V_BACKOFF = 0.005
+V_SETTLED = 0.01
 
 
 class SizingInputError(ValueError):
@@ -88,6 +103,7 @@ def read_inputs(design_path, limits_path):
     sizing = _table(design, "sizing", "design")
     choke = _table(design, "choke", "design")
     winding = _table(design, "winding", "design")
+    decoupling = _table(design, "decoupling", "design")
     switch = _table(design, "switch", "design")
     bottom, top = _table(switch, "bottom", "switch"), _table(switch, "top", "switch")
     if bottom.get("finger_width") != top.get("finger_width"):
@@ -113,12 +129,15 @@ def read_inputs(design_path, limits_path):
     if isinstance(turns, bool) or not isinstance(turns, int) or turns < 1:
         raise SizingInputError(f"choke.turns: expected a whole number of at least 1, got {turns!r}")
 
+    vg_top = _value(sizing, "vg_top", "voltage", "sizing")
+    if vg_top > VG_TOP_MAX:
+        raise SizingInputError(f"sizing.vg_top: {vg_top:g} V is above the port's {VG_TOP_MAX:g} V")
     k_low, k_high = _fraction(sizing, "k_low", "sizing"), _fraction(sizing, "k_high", "sizing")
     if k_low >= k_high:
         raise SizingInputError(f"sizing.k_low: {k_low} is not below k_high {k_high}")
     return {
         "frequency": _value(sizing, "frequency", "frequency", "sizing"),
-        "vg_top": _value(sizing, "vg_top", "voltage", "sizing"),
+        "vg_top": vg_top,
         "vdd_drv": float(corners["typical"].get("vdd", 0)) or _value(sizing, "vdd_drv", "voltage", "sizing"),
         "headroom": _value(sizing, "headroom", "voltage", "sizing"),
         "series_max": _value(sizing, "series_max", "capacitance", "sizing"),
@@ -132,6 +151,10 @@ def read_inputs(design_path, limits_path):
         "winding_widths": [quantity(width, "length", "winding.widths") for width in widths],
         "clearance": _value(winding, "clearance", "length", "winding"),
         "network": network,
+        "decoupling_main": _value(decoupling, "vdd_main", "capacitance", "decoupling"),
+        "decoupling_top": _value(decoupling, "vg_top", "capacitance", "decoupling"),
+        "damping": _value(decoupling, "damping", "resistance", "decoupling"),
+        "current_margin": _fraction(sizing, "current_margin", "sizing"),
         "stress": _limit(limits, "stress", "max"),
         "supply": _limit(limits, "supply", "max"),
         "pout": _limit(limits, "pout", "min"),
@@ -204,12 +227,14 @@ def pick_widths(table):
     return min(near, key=lambda row: (row["bottom"] + row["top"], row["bottom"]))
 
 
-def pick_winding(candidates):
-    """The candidate winding whose drawn stage is most efficient on the bench. The class-E model leaves out
-    the winding's loss and the int node, so the bench decides."""
+def pick_candidate(candidates):
+    """The candidate of best score, the smaller of its Pout and efficiency margins at slow_hot on the bench.
+    The class-E model leaves out the winding's loss and the int node, so the bench decides. Ties go to the
+    wider winding and then to fewer fingers."""
     if not candidates:
-        raise classe.SizingError("no candidate winding")
-    return max(candidates, key=lambda row: (row["bench"].drain_efficiency, row["width"]))
+        raise classe.SizingError("no candidate stage")
+    return max(candidates, key=lambda row: (round(row["score"], 6), row["width"],
+                                            -row["widths"]["bottom"] - row["widths"]["top"]))
 
 
 def winding_under(choke, width, clearance):
@@ -278,90 +303,163 @@ def check_shares(sweep, peak, limit):
 
 
 def bench_values(inputs, widths, stage, choke, winding, vdd, switches, stack, n=None):
-    """Values of the coupling-check bench for the sized stage: the drawn windings, or with N their uncoupled
-    equivalents. Returns them with the filament k."""
+    """Values of the sizing bench for a stage: the drawn windings, or with N their uncoupled equivalents, with
+    the package on the supplies and the decoupling of the description. Returns them with the filament k."""
     lc, li = windings.inductance(choke), windings.inductance(winding)
     k = filament.coupling(choke, winding, stack, filaments=8)["k"]
     choke_h, int_h = (lc, li) if n is None else coupled.uncoupled(lc, li, n, k)
     frequency = inputs["frequency"]
     drain = switches.drain_cap_f_per_um * widths["top"] * inputs["finger_width"] * 1e6
+    if stage.shunt <= drain:
+        raise classe.SizingError(f"M2 at {widths['top']} fingers holds {drain * 1e12:.3f} pF of drain capacitance, "
+                                 f"more than the {stage.shunt * 1e12:.3f} pF shunt")
+    ac = {name: windings.resistance(part, frequency, stack) for name, part in (("choke", choke), ("int", winding))}
     return {"bottom_fingers": widths["bottom"], "top_fingers": widths["top"], "vdd_main": vdd,
             "vg_top": inputs["vg_top"], "choke": choke_h, "int": int_h,
-            "choke_resistance": windings.resistance(choke, frequency, stack),
-            "int_resistance": windings.resistance(winding, frequency, stack),
-            "choke_q": 2 * math.pi * frequency * lc / windings.resistance(choke, frequency, stack),
-            "int_q": 2 * math.pi * frequency * li / windings.resistance(winding, frequency, stack),
-            "shunt": stage.shunt - drain, "series": stage.series}, k
+            "choke_resistance": ac["choke"], "int_resistance": ac["int"],
+            "choke_resistance_dc": windings.resistance(choke, 0.0, stack),
+            "int_resistance_dc": windings.resistance(winding, 0.0, stack),
+            "choke_q": 2 * math.pi * frequency * lc / ac["choke"], "int_q": 2 * math.pi * frequency * li / ac["int"],
+            "shunt": stage.shunt - drain, "series": stage.series, "supply_package": True,
+            "decoupling_main": inputs["decoupling_main"], "decoupling_top": inputs["decoupling_top"],
+            "damping": inputs["damping"]}, k
+
+
+def worst_stress(values, k_values, corners, folder, windows=0):
+    """The worst terminal pair over the corners and k given, each run from the idle start, and with windows
+    > 0 that many short runs per corner and k with the enable at evenly spread phases of one carrier period.
+    Returns the worst run as (stress, pair, corner, k, phase or None) and every run's measurement."""
+    period = 1 / values.get("frequency", check.RUN["frequency"])
+    runs = []
+    for corner in corners:
+        for k in k_values:
+            tag = f"{corner}_k{k:.3f}"
+            runs.append((check.measure(values, k, corner, folder / tag), corner, k, None))
+            for phase in range(windows):
+                enable = (WINDOW_START + phase / windows) * period
+                short = dict(values, enable=enable, cycles=WINDOW_CYCLES, group=WINDOW_GROUP)
+                runs.append((check.measure(short, k, corner, folder / f"{tag}_phase{phase}"), corner, k, phase))
+    measured, corner, k, phase = max(runs, key=lambda run: run[0].stress_v)
+    return (measured.stress_v, measured.stress_pair, corner, k, phase), runs
+
+
+def candidate_score(inputs, measured):
+    """Smaller margin of Pout and drain efficiency at slow_hot, both in dB over the specification's limits."""
+    pout = 10 * math.log10(measured.pout_w * 1e3) - inputs["pout"]
+    efficiency = 10 * math.log10(measured.drain_efficiency * 100 / inputs["efficiency"]) \
+        if measured.drain_efficiency > 0 else -math.inf
+    return min(pout, efficiency)
+
+
+def settle_n(inputs, stack, stage, widths, width, switches, vdd, folder, say, start=1.0):
+    """Choke and winding with N read in the drawn, coupled stage. Equations (1) and (2) keep the currents of
+    the coupled stage equal to the uncoupled ones, and N moves the choke's diameter a little, so a few
+    under-relaxed passes settle it."""
+    n, history = start, []
+    for turn in range(N_PASSES):
+        choke, winding, found = transformer(inputs, stack, stage.feed, n, width)
+        values, k = bench_values(inputs, widths, stage, choke, winding, vdd, switches, stack)
+        measured = check.measure(values, k, "typical", folder / f"pass{turn}")
+        measured_n = check.n_from_run(measured).n
+        history.append((n, measured_n))
+        say(f"M1 {widths['bottom']}, M2 {widths['top']}, winding {width * 1e6:g} um, pass {turn + 1}: choke d "
+            f"{choke.inner_diameter * 1e6:.1f} um, k {k:.3f}, N assumed {n:.3f}, measured {measured_n:.3f}")
+        if abs(measured_n - n) < N_SETTLED * n:
+            return n, history, choke, winding, found
+        # under-relaxed, because the measured N overshoots the assumed one by about a third of the change
+        n += N_RELAXATION * (measured_n - n)
+    raise classe.SizingError(f"N did not settle for the {width * 1e6:g} um winding in {N_PASSES} passes "
+                             f"(assumed, measured: {history})")
 
 
 def size(inputs, folder, say=print):
     folder = Path(folder)
     stack = layer_stack.load()
     frequency = inputs["frequency"]
+    target = inputs["stress"] - inputs["headroom"]
+    k_span = (inputs["k_low"], inputs["k_high"])
     switches = {corner: devices.characterise(corner, folder / "devices" / corner, inputs["vg_top"])
                 for corner in CORNERS}
     typical = switches["typical"]
     say(f"Ron at typical: {typical.ron_bottom_ohm_um:.0f} ohm um (bottom), {typical.ron_top_ohm_um:.0f} ohm um (top)")
+    implied = coupled.implied_n(1.21e-9, 700e-12, 890e-12, 363e-12, 0.7)
+    say(f"for comparison only, the reference's 1.21 nH and 700 pH to 890 and 363 pH at k 0.7 implies "
+        f"N = {implied[0]:.3f} by equation (1) and N = {implied[1]:.3f} by equation (2)")
 
-    # class-E at the middle width, then the widths, then the feed again with the winding's own Q
+    # class-E at the middle width, the widths, then the feed again at the Q of the choke for the widest
+    # winding (the choke's Q hardly moves with the winding, and the widest keeps the order of the list out)
     middle = inputs["fingers"][len(inputs["fingers"]) // 2]
     feed_q = 10.0
     for _ in range(2):
         stage, _ = class_e(inputs, typical, feed_q, middle, middle)
         best, width_table = choose_widths(inputs, typical, stage)
         stage = best["stage"]
-        choke, winding, found = transformer(inputs, stack, stage.feed, 1.0, inputs["winding_widths"][0])
+        choke, _, _ = transformer(inputs, stack, stage.feed, 1.0, max(inputs["winding_widths"]))
         feed_q = 2 * math.pi * frequency * stage.feed / windings.resistance(choke, frequency, stack)
-    widths = {"bottom": best["bottom"], "top": best["top"]}
-    implied = coupled.implied_n(1.21e-9, 700e-12, 890e-12, 363e-12, 0.7)
-    say(f"for comparison only, the reference's 1.21 nH and 700 pH to 890 and 363 pH at k 0.7 implies "
-        f"N = {implied[0]:.3f} by equation (1) and N = {implied[1]:.3f} by equation (2)")
     say(f"class-E: feed {stage.feed * 1e9:.3f} nH, shunt {stage.shunt * 1e12:.3f} pF, series "
-        f"{stage.series * 1e12:.3f} pF, fingers {widths['bottom']} and {widths['top']}")
+        f"{stage.series * 1e12:.3f} pF, fingers {best['bottom']} and {best['top']}")
+    ratio = classe.figures(stage).drain_peak / stage.vdd
 
-    c_int = typical.int_capacitance(widths["bottom"] * inputs["finger_width"], widths["top"] * inputs["finger_width"])
-    result = classe.figures(stage)
-    ratio = result.drain_peak / stage.vdd
-
-    # the transformer at each winding width, N from the uncoupled bench
+    # Bench candidates: the model's pair and the pair one step larger in both, with each winding width.
+    # Each runs at the supply where its worst steady-state pair over the corners and k span meets the
+    # target, and is scored by its margins at slow_hot.
+    steps = inputs["fingers"]
+    larger = {role: steps[min(steps.index(best[role]) + 1, len(steps) - 1)] for role in ("bottom", "top")}
+    pairs = [{"bottom": best["bottom"], "top": best["top"]}]
+    if larger != pairs[0]:
+        pairs.append(larger)
     candidates = []
-    for width in inputs["winding_widths"]:
-        # N is read in the drawn, coupled circuit, whose currents equations (1) and (2) keep equal to the
-        # uncoupled ones; it moves the choke's diameter a little, so a few passes settle it.
-        n, history = 1.0, []
-        for turn in range(N_PASSES):
-            choke, winding, found = transformer(inputs, stack, stage.feed, n, width)
+    for widths in pairs:
+        pair_stage = stage if widths == pairs[0] else _retune(stage, on_resistance(typical, inputs, **widths))
+        c_int = typical.int_capacitance(widths["bottom"] * inputs["finger_width"],
+                                        widths["top"] * inputs["finger_width"])
+        n = 1.0
+        for width in sorted(inputs["winding_widths"], reverse=True):
+            place = folder / "candidates" / f"m1_{widths['bottom']}_m2_{widths['top']}_w{width * 1e6:g}um"
+            n, history, choke, winding, found = settle_n(inputs, stack, pair_stage, widths, width, typical, 1.0,
+                                                         place / "n", say, start=n)
+            values, k = bench_values(inputs, widths, pair_stage, choke, winding, 1.0, typical, stack)
+            (stress, pair, corner, k_worst, _), runs = worst_stress(values, k_span, ("typical", "fast_cold"),
+                                                                    place / "stress")
+            vdd = min(check.supply_for(run[0], target, inputs["supply"]) for run in runs)
+            slow = check.measure(dict(values, vdd_main=vdd), inputs["k_low"], "slow_hot", place / "slow_hot")
             sweep, worst = share_sweep(inputs, choke, winding, c_int)
-            peak = min((inputs["stress"] - inputs["headroom"]) / worst["larger"],
-                       inputs["vg_top"] + inputs["stress"] - inputs["headroom"])
-            vdd = min(peak / ratio, inputs["supply"])
-            values, k = bench_values(inputs, widths, stage, choke, winding, vdd, typical, stack)
-            measured = check.measure(values, k, "typical", folder / f"n_{width * 1e6:g}um_{turn}")
-            measured_n = check.n_from_run(measured).n
-            history.append((n, measured_n))
-            say(f"winding {width * 1e6:g} um, pass {turn + 1}: choke d {choke.inner_diameter * 1e6:.1f} um, "
-                f"k {k:.3f}, N assumed {n:.3f}, measured {measured_n:.3f}")
-            if abs(measured_n - n) < N_SETTLED * n:
-                break
-            # under-relaxed, because the measured N overshoots the assumed one by a third of the change
-            n += N_RELAXATION * (measured_n - n)
-        else:
-            raise classe.SizingError(f"N did not settle for the {width * 1e6:g} um winding in {N_PASSES} passes "
-                                     f"(assumed, measured: {history})")
-        choke, winding, found = transformer(inputs, stack, stage.feed, n, width)
-        sweep, worst = share_sweep(inputs, choke, winding, c_int)
-        candidates.append({"width": width, "n": n, "n_history": history, "choke": choke, "winding": winding,
-                           "filament": found, "sweep": sweep, "worst": worst, "bench": measured, "vdd": vdd})
-    chosen = pick_winding(candidates)
+            candidates.append({"widths": widths, "stage": pair_stage, "width": width, "n": n, "n_history": history,
+                               "choke": choke, "winding": winding, "filament": found, "sweep": sweep,
+                               "worst": worst, "c_int": c_int, "stress_per_volt": stress, "stress_pair": pair,
+                               "stress_corner": corner, "stress_k": k_worst, "vdd": vdd, "slow": slow,
+                               "score": candidate_score(inputs, slow)})
+            say(f"  worst pair {stress:.3f} V at 1 V ({pair}, {corner}, k {k_worst}), V_main,max {vdd:.3f} V, "
+                f"slow_hot {10 * math.log10(slow.pout_w * 1e3):.2f} dBm, {100 * slow.drain_efficiency:.1f} %")
+    chosen = pick_candidate(candidates)
+    widths, stage, c_int = chosen["widths"], chosen["stage"], chosen["c_int"]
+    choke, winding = chosen["choke"], chosen["winding"]
 
-    worst = chosen["worst"]
-    check_shares(chosen["sweep"], min((inputs["stress"] - inputs["headroom"]) / worst["larger"],
-                                      inputs["vg_top"] + inputs["stress"] - inputs["headroom"]), inputs["stress"])
-    peak_by_share = (inputs["stress"] - inputs["headroom"]) / worst["larger"]
-    peak_by_gate = inputs["vg_top"] + inputs["stress"] - inputs["headroom"]
-    peak = min(peak_by_share, peak_by_gate)
-    vdd = min(peak / ratio, inputs["supply"])
+    # V_main,max: the shares' formula at every k of the span, then the bench from the idle start with the
+    # enable at eight phases, at typical and fast_cold and both ends of the k span
+    peak_by_share = target / chosen["worst"]["larger"]
+    peak_by_gate = inputs["vg_top"] + target
+    vdd_formula = min(peak_by_share, peak_by_gate) / ratio
+    highest = min(vdd_formula, inputs["supply"])
+    vdd = min(highest, chosen["vdd"])
+    drawn, k_filament = bench_values(inputs, widths, stage, choke, winding, vdd, typical, stack)
+    for turn in range(V_PASSES):
+        worst_run, windows = worst_stress(dict(drawn, vdd_main=vdd), k_span, ("typical", "fast_cold"),
+                                          folder / "windows" / f"pass{turn}", windows=WINDOWS)
+        predicted = min(check.supply_for(run[0], target, highest) for run in windows) * (1 - V_BACKOFF)
+        say(f"V_main,max {vdd:.3f} V: worst pair {worst_run[0]:.3f} V ({worst_run[1]}, {worst_run[2]}, "
+            f"k {worst_run[3]}, enable phase {worst_run[4]}); the runs predict {predicted:.3f} V")
+        if worst_run[0] <= target and (predicted <= vdd * (1 + V_SETTLED) or vdd >= highest):
+            break
+        vdd = predicted
+    else:
+        raise classe.SizingError(f"V_main,max did not settle in {V_PASSES} passes: the worst pair is "
+                                 f"{worst_run[0]:.3f} V at {vdd:.3f} V against {target:g} V")
+    drawn = dict(drawn, vdd_main=vdd)
+    check_shares(chosen["sweep"], vdd * ratio, inputs["stress"])
     sized = replace(stage, vdd=vdd)
+
+    # class-E model at the corners, whole and with M1 at a quarter width
     corners = {}
     for corner in CORNERS:
         resistance = on_resistance(switches[corner], inputs, widths["bottom"], widths["top"])
@@ -374,12 +472,9 @@ def size(inputs, folder, say=print):
                            "pout_dbm": 10 * math.log10(2 * nominal.pout_fundamental * 1e3),
                            "drain_efficiency": nominal.drain_efficiency,
                            "total_efficiency": nominal.pout_fundamental / (nominal.pdc + drive),
-                           "drain_peak": nominal.drain_peak,
-                           "quarter_efficiency": faulted.drain_efficiency,
-                           "quarter_pout_dbm": 10 * math.log10(2 * faulted.pout_fundamental * 1e3),
+                           "drain_peak": nominal.drain_peak, "quarter_efficiency": faulted.drain_efficiency,
                            "harmonic_fraction": nominal.harmonic_fraction,
-                           "second_harmonic_dbc": nominal.second_harmonic_dbc, "drive_w": drive,
-                           "dc_current": nominal.pdc / vdd}
+                           "second_harmonic_dbc": nominal.second_harmonic_dbc, "drive_w": drive}
 
     # the same stage with a 2f trap of the choke's Q on each drain, for the record
     trap = None
@@ -397,38 +492,49 @@ def size(inputs, folder, say=print):
                     "second_harmonic_dbc": trapped_figures.second_harmonic_dbc,
                     "harmonic_fraction": trapped_figures.harmonic_fraction}
 
-    scale = inputs["network"].rload / (2 * math.pi * frequency)
-
-    # equations (1) and (2) against ngspice at the sized point
-    values, k_filament = bench_values(inputs, widths, sized, chosen["choke"], chosen["winding"], vdd, typical, stack,
-                                      chosen["n"])
-    coupling = check.coupling_check(values, k_filament, "typical", folder / "coupling_check")
-
-    # the drawn stage with the kit's switches at each corner, whole and with the bottom switch at a quarter
-    drawn, _ = bench_values(inputs, widths, sized, chosen["choke"], chosen["winding"], vdd, typical, stack)
+    # the bench at each corner and both ends of the k span, at the filament k, with M1 at a quarter width
+    # and with one intermediary winding shorted (the two planted faults of the stage)
     quarter_fingers = max(2, 2 * round(widths["bottom"] / 8))
     simulated = {}
     for corner in CORNERS:
-        whole = check.measure(drawn, k_filament, corner, folder / "corners" / corner)
-        faulted = check.measure(dict(drawn, bottom_fingers=quarter_fingers), k_filament, corner,
-                                folder / "corners" / f"{corner}_quarter")
-        simulated[corner] = {"whole": whole, "quarter": faulted}
-        say(f"bench at {corner}: {10 * math.log10(whole.pout_w * 1e3):.2f} dBm, drain efficiency "
-            f"{100 * whole.drain_efficiency:.1f} %, quarter width {100 * faulted.drain_efficiency:.1f} %")
+        place = folder / "corners" / corner
+        row = {"whole": check.measure(drawn, k_filament, corner, place / "whole"),
+               "quarter": check.measure(dict(drawn, bottom_fingers=quarter_fingers), k_filament, corner,
+                                        place / "quarter"),
+               "shorted": check.measure(dict(drawn, int_short=True), k_filament, corner, place / "shorted")}
+        for k in k_span:
+            row[k] = check.measure(drawn, k, corner, place / f"k{k:.3f}")
+        simulated[corner] = row
+        say(f"bench at {corner}: {10 * math.log10(row['whole'].pout_w * 1e3):.2f} dBm, drain efficiency "
+            f"{100 * row['whole'].drain_efficiency:.1f} %, quarter width {100 * row['quarter'].drain_efficiency:.1f} %, "
+            f"winding shorted {row['shorted'].stress_v:.3f} V")
+    current = max(run.supply_current_a for row in simulated.values()
+                  for run in (row["whole"], *(row[k] for k in k_span))) / 2
 
-    # for the record, the same stage with the intermediary winding left out (1 uH, so int only has its
-    # switches) and with the winding present but uncoupled
-    reference = {"no winding": check.measure(dict(drawn, int=1e-6, int_resistance=0.01), None, "typical",
-                                             folder / "reference" / "no_winding"),
+    # for the record, the same stage without the intermediary winding (1 uH, so int only has its switches)
+    reference = {"no winding": check.measure(dict(drawn, int=1e-6, int_resistance=0.02, int_resistance_dc=0.01),
+                                             None, "typical", folder / "reference" / "no_winding"),
                  "uncoupled winding": check.measure(drawn, None, "typical", folder / "reference" / "uncoupled")}
+
+    # equations (1) and (2) against ngspice: the uncoupled equivalent of the drawn pair at the drawn N, its N,
+    # the coupled pair solved from it and run again; then the drawn pair against that uncoupled run
+    values, _ = bench_values(inputs, widths, sized, choke, winding, vdd, typical, stack, chosen["n"])
+    coupling = check.coupling_check(values, k_filament, "typical", folder / "coupling_check")
+    if not coupling.passes:
+        raise classe.SizingError(f"equations (1) and (2) move a winding voltage by {100 * coupling.largest_change:.1f} %, "
+                                 f"over the {100 * coupling.tolerance:g} % tolerance")
+    drawn_change = check.voltage_changes(coupling.uncoupled.voltage, simulated["typical"]["whole"].voltage)
 
     return {"inputs": inputs, "switches": switches, "stage": sized, "figures": classe.figures(sized),
             "widths": widths, "width_table": width_table, "c_int": c_int, "peak_ratio": ratio,
-            "peak": peak, "peak_by_share": peak_by_share, "peak_by_gate": peak_by_gate, "vdd": vdd,
-            "chosen": chosen, "candidates": candidates, "corners": corners, "trap": trap,
-            "coupling": coupling, "values": values, "k_filament": k_filament, "stack": stack,
-            "simulated": simulated, "quarter_fingers": quarter_fingers, "reference": reference,
-            "feed_range": (FEED_SPAN[0] * scale, FEED_SPAN[1] * scale)}
+            "peak": vdd * ratio, "peak_by_share": peak_by_share, "peak_by_gate": peak_by_gate, "vdd": vdd,
+            "vdd_formula": vdd_formula, "vdd_candidate": chosen["vdd"], "worst_run": worst_run,
+            "windows": windows, "chosen": chosen, "candidates": candidates, "corners": corners, "trap": trap,
+            "coupling": coupling, "drawn_change": drawn_change, "values": values, "drawn": drawn,
+            "k_filament": k_filament, "stack": stack, "simulated": simulated, "quarter_fingers": quarter_fingers,
+            "reference": reference, "dc_current": current,
+            "feed_range": (FEED_SPAN[0] * inputs["network"].rload / (2 * math.pi * frequency),
+                           FEED_SPAN[1] * inputs["network"].rload / (2 * math.pi * frequency))}
 
 
 def _round(value, digits=4):
@@ -440,18 +546,31 @@ def description_tables(result):
     inputs, stage, chosen = result["inputs"], result["stage"], result["chosen"]
     choke, winding, stack = chosen["choke"], chosen["winding"], result["stack"]
     frequency = inputs["frequency"]
-    current = max(row["dc_current"] for row in result["corners"].values())
+    current = result["dc_current"] * (1 + inputs["current_margin"])
+    # Metal2 to Metal5 in parallel carry 2 mA/um each (SG13G2 Process Specification, section 2.15)
+    trunk = math.ceil(current * 1e3 / (4 * 2.0) / 0.5) * 0.5
     choke_figures = windings.report(choke, frequency, stack)
     winding_figures = windings.report(winding, frequency, stack, other=choke)
     drain = result["switches"]["typical"].drain_cap_f_per_um * result["widths"]["top"] * inputs["finger_width"] * 1e6
     coupling = result["coupling"]
     return {
-        "switch": {role: {"fingers": result["widths"][role], "dc_current": f"{_round(current * 1e3, 3):g} mA"}
-                   for role in ("bottom", "top")},
+        "switch": {role: {"fingers": result["widths"][role], "dc_current": f"{_round(current * 1e3, 3):g} mA",
+                          "trunk_width": f"{trunk:g} um"} for role in ("bottom", "top")},
         "operating_point": {"vdd_main_max_v": _round(result["vdd"], 3), "vg_top_v": _round(inputs["vg_top"], 3),
+                            "vdd_main_by_formula_v": _round(result["vdd_formula"], 3),
                             "drain_peak_v": _round(result["peak"], 3), "peak_over_supply": _round(result["peak_ratio"]),
                             "larger_share": _round(chosen["worst"]["larger"]), "share_at_k": _round(chosen["worst"]["k"], 3),
-                            "stress_target_v": _round(inputs["stress"] - inputs["headroom"], 3)},
+                            "stress_target_v": _round(inputs["stress"] - inputs["headroom"], 3),
+                            "bench_worst_pair_v": _round(result["worst_run"][0], 3)},
+        "bench": {"drain_efficiency_min_pct": _round(100 * min(row["whole"].drain_efficiency
+                                                                for row in result["simulated"].values()), 3),
+                  "pout_min_dbm": _round(min(10 * math.log10(row["whole"].pout_w * 1e3)
+                                             for row in result["simulated"].values()), 4),
+                  "quarter_width_efficiency_max_pct": _round(100 * max(row["quarter"].drain_efficiency
+                                                                         for row in result["simulated"].values()), 3),
+                  "winding_shorted_stress_max_v": _round(max(row["shorted"].stress_v
+                                                             for row in result["simulated"].values()), 3),
+                  "dc_current_max_ma": _round(result["dc_current"] * 1e3, 4)},
         "class_e": {"feed_nh": _round(stage.feed * 1e9), "shunt_pf": _round(stage.shunt * 1e12),
                     "shunt_added_pf": _round((stage.shunt - drain) * 1e12), "series_pf": _round(stage.series * 1e12),
                     "on_resistance_ohm": _round(stage.on_resistance), "trap": False},

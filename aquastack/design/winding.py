@@ -34,6 +34,9 @@ MODEL = Path(__file__).resolve().parents[2] / "models" / "inductor2.spice"
 MODEL_COMMAND = "python3 -m aquastack.design.winding model"
 MODEL_FREQUENCY = 2.4e9
 
+# Reactance of the model's skin-branch inductor over the skin effect's extra resistance, at the model frequency
+SKIN_BRANCH_RATIO = 20
+
 ENVIRONMENT = jinja2.Environment(loader=jinja2.PackageLoader("aquastack", "templates"),
                                  undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                                  trim_blocks=True, lstrip_blocks=True)
@@ -318,6 +321,7 @@ def model_text(stack=None):
     return ENVIRONMENT.get_template("inductor2.spice.j2").render(
         command=MODEL_COMMAND, mu0=number(MU0), pi=number(math.pi), c1=number(C1), c2=number(C2), c3=number(C3),
         c4=number(C4), side=number(OCTAGON_SIDE), frequency=number(MODEL_FREQUENCY),
+        ratio=number(SKIN_BRANCH_RATIO),
         layers={index: layer(name) for name, index in LAYERS.items()}, bridge=layer(BRIDGE_LAYER),
         via_resistance=number(stack.via(BRIDGE_VIA).resistance),
         via_size=number(size), via_space=number(space), via_enclosure=number(enclosure))

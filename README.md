@@ -40,12 +40,12 @@ It is never edited; `make lock` copies it again.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| isolated_switch_bottom | d g s w sub | M1: sg13_lv_nmos, 120 fingers of 5 um, L = 0.13 um, in an isolbox, with a closed ptap body ring, an rhigh from body to source and a closed substrate guard ring; drain and source on 6 um trunks of Metal2 to Metal5 |
-| isolated_switch_top | d g s w sub | M2: the same at 200 fingers |
+| isolated_switch_bottom | d g s w sub | M1: sg13_lv_nmos, 160 fingers of 5 um, L = 0.13 um, in an isolbox, with a closed ptap body ring, an rhigh from body to source and a closed substrate guard ring; drain and source on 6.5 um trunks of Metal2 to Metal5 |
+| isolated_switch_top | d g s w sub | M2: the same at 240 fingers |
 | isolated_switch_small | d g s w sub | the same at 4 fingers of 5 um, with 1 um trunks |
 | stacked_pair | d int g vg_top vss | isolated_switch_bottom and isolated_switch_top joined at int; the top switch's well on int, the bottom's on vg_top |
 
-The finger counts and the DC current of M1 and M2 come from the sizing (`doc/sizing.rst`).
+The finger counts, the DC current and the trunk widths of M1 and M2 come from the sizing (`doc/sizing.rst`).
 
 `doc/isolated_switch.rst` describes the layout, its current budget and the other sizes that the generator was
 run at.
