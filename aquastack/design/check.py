@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy
 
 from .. import spice
+from . import values as checked
 from .coupled import coupled
 from .devices import FINGER_WIDTH, LENGTH, TEMPLATES
 
@@ -91,18 +92,11 @@ class CouplingCheck:
 
 
 def _number(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CheckError(f"{name}: expected a number, got {value!r}")
-    return float(value)
+    return checked.number(value, name, CheckError)
 
 
 def _positive(value, name, highest=math.inf):
-    value = _number(value, name)
-    if value <= 0:
-        raise CheckError(f"{name}: must be positive, got {value!r}")
-    if value > highest:
-        raise CheckError(f"{name}: {value!r} is above {highest!r}")
-    return value
+    return checked.positive(value, name, CheckError, highest)
 
 
 def _whole(value, name, least, even=False):

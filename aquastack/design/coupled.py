@@ -3,22 +3,19 @@ based on Transformer-based Charging Acceleration", section II, and the int follo
 
 import math
 
+from . import values
+
 
 class CouplingError(ValueError):
     """A coupled-inductor problem with a bad value, naming it."""
 
 
 def _number(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CouplingError(f"{name}: expected a number, got {value!r}")
-    return float(value)
+    return values.number(value, name, CouplingError)
 
 
 def _positive(value, name):
-    value = _number(value, name)
-    if value <= 0:
-        raise CouplingError(f"{name}: must be positive, got {value!r}")
-    return value
+    return values.positive(value, name, CouplingError)
 
 
 def _coupling(value, lowest_open=False):

@@ -8,6 +8,7 @@ import jinja2
 import numpy
 
 from .. import spice
+from . import values
 
 FINGER_WIDTH = 5e-6
 LENGTH = 0.13e-6
@@ -72,16 +73,11 @@ class Switches:
 
 
 def _number(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DeviceError(f"{name}: expected a number, got {value!r}")
-    return float(value)
+    return values.number(value, name, DeviceError)
 
 
 def _positive(value, name):
-    value = _number(value, name)
-    if value <= 0:
-        raise DeviceError(f"{name}: must be positive, got {value!r}")
-    return value
+    return values.positive(value, name, DeviceError)
 
 
 def _voltage(value, name, highest=STRESS):

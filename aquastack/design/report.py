@@ -135,7 +135,7 @@ def context(result):
         ["Quantity", "Value"],
         [["V_main,max", f"{_f(result['vdd'], 3)} V"],
          ["V_main,max by the shares' formula", f"{_f(result['vdd_formula'], 3)} V"],
-         ["V_main,max of the candidate's steady runs", f"{_f(result['vdd_candidate'], 3)} V"],
+         ["V_main,max of the candidate's runs from the idle start", f"{_f(result['vdd_candidate'], 3)} V"],
          ["Worst pair on the bench, start-up included",
           f"{_f(worst[0], 3)} V ({worst[1]}, {worst[2]}, k = {worst[3]:.2f})"],
          ["vg_top", f"{_f(inputs['vg_top'], 2)} V"],

@@ -401,14 +401,15 @@ def size(inputs, folder, say=print):
     ratio = classe.figures(stage).drain_peak / stage.vdd
 
     # Bench candidates: the model's pair and the pair one step larger in both, with each winding width.
-    # Each runs at the supply where its worst steady-state pair over the corners and k span meets the
-    # target, and is scored by its margins at slow_hot.
+    # Each runs at the supply where its worst pair over the corners and k span, and the shares' formula,
+    # meet the target, and is scored by its margins at slow_hot. A candidate that can't be built or solved
+    # is left out with its reason.
     steps = inputs["fingers"]
     larger = {role: steps[min(steps.index(best[role]) + 1, len(steps) - 1)] for role in ("bottom", "top")}
     pairs = [{"bottom": best["bottom"], "top": best["top"]}]
     if larger != pairs[0]:
         pairs.append(larger)
-    candidates = []
+    candidates, left_out = [], []
     for widths in pairs:
         pair_stage = stage if widths == pairs[0] else _retune(stage, on_resistance(typical, inputs, **widths))
         c_int = typical.int_capacitance(widths["bottom"] * inputs["finger_width"],
@@ -416,14 +417,21 @@ def size(inputs, folder, say=print):
         n = 1.0
         for width in sorted(inputs["winding_widths"], reverse=True):
             place = folder / "candidates" / f"m1_{widths['bottom']}_m2_{widths['top']}_w{width * 1e6:g}um"
-            n, history, choke, winding, found = settle_n(inputs, stack, pair_stage, widths, width, typical, 1.0,
-                                                         place / "n", say, start=n)
-            values, k = bench_values(inputs, widths, pair_stage, choke, winding, 1.0, typical, stack)
+            try:
+                n, history, choke, winding, found = settle_n(inputs, stack, pair_stage, widths, width, typical,
+                                                             1.0, place / "n", say, start=n)
+                values, k = bench_values(inputs, widths, pair_stage, choke, winding, 1.0, typical, stack)
+            except classe.SizingError as error:
+                say(f"  left out: {error}")
+                left_out.append((widths, width, str(error)))
+                continue
+            sweep, worst = share_sweep(inputs, choke, winding, c_int)
+            by_formula = min(target / worst["larger"], inputs["vg_top"] + target) / ratio
             (stress, pair, corner, k_worst, _), runs = worst_stress(values, k_span, ("typical", "fast_cold"),
                                                                     place / "stress")
             vdd = min(check.supply_for(run[0], target, inputs["supply"]) for run in runs)
+            vdd = min(vdd, by_formula)
             slow = check.measure(dict(values, vdd_main=vdd), inputs["k_low"], "slow_hot", place / "slow_hot")
-            sweep, worst = share_sweep(inputs, choke, winding, c_int)
             candidates.append({"widths": widths, "stage": pair_stage, "width": width, "n": n, "n_history": history,
                                "choke": choke, "winding": winding, "filament": found, "sweep": sweep,
                                "worst": worst, "c_int": c_int, "stress_per_volt": stress, "stress_pair": pair,
@@ -532,7 +540,7 @@ def size(inputs, folder, say=print):
             "windows": windows, "chosen": chosen, "candidates": candidates, "corners": corners, "trap": trap,
             "coupling": coupling, "drawn_change": drawn_change, "values": values, "drawn": drawn,
             "k_filament": k_filament, "stack": stack, "simulated": simulated, "quarter_fingers": quarter_fingers,
-            "reference": reference, "dc_current": current,
+            "reference": reference, "dc_current": current, "left_out": left_out,
             "feed_range": (FEED_SPAN[0] * inputs["network"].rload / (2 * math.pi * frequency),
                            FEED_SPAN[1] * inputs["network"].rload / (2 * math.pi * frequency))}
 

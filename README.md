@@ -24,10 +24,12 @@ Both install the package with its test extras (`python3 -m pip install -e ".[tes
 stamp `build/installed.stamp`. A failed install stops make with pip's message. `make test` fails when
 signoff's verdict is FAIL or ERROR. CI runs the same through `.ci/run`.
 
-On a clean clone of commit 6acdf09 with an empty HOME, after `python3 -m pip uninstall -y aquastack pytest`,
-`make` took 13 s (most of it pip) and `make test` took 129 s on this machine's 8 cores, with signoff's verdict
-OPEN. `bash .ci/run` with `CI=true` on another clean clone of the same commit, held to two cores (taskset -c 0,1),
-took 133 s. Of that, the planted fault took 56 s of signoff and pytest 26 s.
+The first `make` runs the sizing, about 5 minutes of ngspice on one core, and writes the same
+`designs/class_e_pa.sizing.toml`, `doc/sizing.rst` and `models/inductor2.spice` that the commit holds; CI
+fails when they differ. On a clean clone of commit 828e479 with an empty HOME, `bash .ci/run` with `CI=true`,
+held to two cores (taskset -c 0,1), took 7 min 33 s, with signoff's verdict OPEN. Of that, `make sizing` took
+about 5 minutes (4 min 58 s when it ran alone on this machine), pytest 50 s and the planted fault 77 s of
+signoff.
 
 ## Sign-off
 
@@ -59,6 +61,7 @@ outer size, which is how the kit's deck measures it.
 |---|---|
 | `make install` | installs the package with its test extras when it is missing or `pyproject.toml` has changed |
 | `make sizing` | sizes the class-E stage, the switches and the transformer (`aquastack.design`), writes `designs/class_e_pa.sizing.toml` and `doc/sizing.rst`, and renders the inductor2 model `models/inductor2.spice` |
+| `make figures` | draws `doc/figures/*.png` from the sizing's runs (installs matplotlib, outside `make` and CI) |
 | `make schematics` | writes `build/schematics/CELL.spice` |
 | `make layout` | writes `build/magic/CELL.tcl`, runs Magic in batch, and finishes `build/gds/CELL.gds` with KLayout (nSD and EXTBlock over each rhigh, the isolbox's recognition layer and text) |
 | `make own-lvs` | LVS of each cell with the kit's KLayout deck (see below) |
@@ -72,5 +75,5 @@ own, to the net that the schematic gives the isolbox. The LVS rows in `signoff/p
 ## Packages
 
 Python 3.11 with Jinja2, klayout, NumPy, pytest and SymPy, all from PyPI, installed by `make`. SymPy is for
-the tests only. SciPy is not used: the elliptic integrals and the matrix exponential are written out in
+the tests only, and matplotlib, which `make figures` installs, for the figures only. SciPy is not used: the elliptic integrals and the matrix exponential are written out in
 `aquastack.design`. `.ci/run` installs Debian's `patch` and `make` where they are missing.
