@@ -1,4 +1,5 @@
-"""ngspice check that the coupled windings of equations (1) and (2) keep the stage's winding voltages."""
+"""The sizing bench, a differential stage of kit switches and ideal passives in ngspice, its measurements, and
+the check that the coupled windings of equations (1) and (2) keep the stage's winding voltages."""
 
 import math
 from dataclasses import dataclass, field

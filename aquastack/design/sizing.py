@@ -1,11 +1,11 @@
 """Sizing of class_e_pa from its design description, the specification's limits and the kit's models.
 
 We find the class-E stage of best drain efficiency on the real package network (feed inductance, shunt and
-series capacitors, for ZVS and ZDS), then the switch widths of best total efficiency, then the transformer:
-the choke's diameter is set so that the choke with its coupled intermediary winding feeds the drain like the
-class-E feed (equation (1), with N from an uncoupled ngspice run), and the winding's width is the one whose
-larger switch share over the k rows is least. V_main,max follows from that share and the stress limit.
-"""
+series capacitors, for ZVS and ZDS) and rank the switch widths by total efficiency in that model. Each
+candidate (two switch pairs, every winding width) then gets its choke diameter from equation (1), with N
+read in the drawn stage, and is run on the ngspice bench, which picks the one with the best Pout and
+efficiency margins at slow_hot. V_main,max is the highest supply at which the shares' formula and the
+bench's worst terminal pair, start-up included, stay at the target under the stress limit."""
 
 import argparse
 import math
