@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy
 
 from .. import spice
-from ..description import DescriptionError, quantity
+from ..description import METAL2_TO_5_MA_PER_UM, DescriptionError, quantity
 from . import check, classe, coupled, devices, filament, report
 from . import stack as layer_stack
 from . import winding as windings
@@ -244,7 +244,7 @@ def winding_under(choke, width, clearance):
     outer_inner = choke.inner_diameter + 2 * (choke.turns - 1) * (choke.width + choke.spacing)
     bridges = 2 if choke.turns > 1 else 0
     span = 2 * choke.width + choke.spacing + 2 * clearance + 2 * width
-    minimum_width, minimum_spacing = windings.minimum_sizes("TopMetal1")
+    _, minimum_spacing = windings.minimum_sizes("TopMetal1")
     return windings.Winding(width=width, spacing=minimum_spacing, inner_diameter=outer_inner + choke.width - width,
                             turns=1, layer="TopMetal1", bridges=bridges, bridge_length=span if bridges else 0.0)
 
@@ -260,15 +260,15 @@ def transformer(inputs, stack, feed, n, winding_width):
         choke, winding = build(diameter)
         k = filament.coupling(choke, winding, stack, filaments=4)["k"]
         lc, li = windings.inductance(choke), windings.inductance(winding)
-        return lc + k * math.sqrt(lc * li) / n - feed, k
+        return lc + k * math.sqrt(lc * li) / n - feed
 
     low, high = DIAMETER_RANGE
-    if excess(low)[0] > 0 or excess(high)[0] < 0:
+    if excess(low) > 0 or excess(high) < 0:
         raise classe.SizingError(f"no choke diameter from {low * 1e6:g} to {high * 1e6:g} um feeds "
                                  f"{feed * 1e9:.3f} nH at N = {n:.3f}")
     while high - low > DIAMETER_GRID:
         middle = (low + high) / 2
-        if excess(middle)[0] > 0:
+        if excess(middle) > 0:
             high = middle
         else:
             low = middle
@@ -555,8 +555,8 @@ def description_tables(result):
     choke, winding, stack = chosen["choke"], chosen["winding"], result["stack"]
     frequency = inputs["frequency"]
     current = result["dc_current"] * (1 + inputs["current_margin"])
-    # Metal2 to Metal5 in parallel carry 2 mA/um each (SG13G2 Process Specification, section 2.15)
-    trunk = math.ceil(current * 1e3 / (4 * 2.0) / 0.5) * 0.5
+    # the trunk width that the description's own check of Metal2 to Metal5 accepts, on a 0.5 um step
+    trunk = math.ceil(current * 1e3 / (4 * METAL2_TO_5_MA_PER_UM) / 0.5) * 0.5
     choke_figures = windings.report(choke, frequency, stack)
     winding_figures = windings.report(winding, frequency, stack, other=choke)
     drain = result["switches"]["typical"].drain_cap_f_per_um * result["widths"]["top"] * inputs["finger_width"] * 1e6
