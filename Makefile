@@ -14,12 +14,12 @@ INSTALLED = build/installed.stamp
 IMPORTS = aquastack, jinja2, klayout.db, numpy, pytest, sympy
 FOUND := $(shell $(PYTHON) -P -c 'import $(IMPORTS)' 2> /dev/null && echo yes)
 
-.PHONY: all install sizing model figures cases schematics layout own-lvs compare test signoff lock clean FORCE
+.PHONY: all install sizing model figures cases schematics benches layout own-lvs compare test signoff lock clean FORCE
 
 # The steps depend on each other's output in the order given
 .NOTPARALLEL:
 
-all: install sizing schematics layout cases
+all: install sizing schematics benches layout cases
 
 install: $(INSTALLED)
 
@@ -50,10 +50,13 @@ model:
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.design.winding model --out $(BUILD)/inductor2.spice
 	cmp -s $(BUILD)/inductor2.spice models/inductor2.spice || cp $(BUILD)/inductor2.spice models/inductor2.spice
 
-# Figures for the documents, from the runs of make sizing; outside make and CI, like the studies
-figures: $(BUILD)/design/sizing.stamp
+# Figures for the documents, from the runs of make sizing and a run of the power bench at typical; outside
+# make and CI, like the studies
+figures: $(BUILD)/design/sizing.stamp benches
 	$(PYTHON) -P -c 'import matplotlib' 2> /dev/null || $(PYTHON) -m pip install -e ".[figures]"
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.figures --runs $(BUILD)/design/runs --out doc/figures
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.benches --design $(DESIGN) --out $(BUILD)/benches --run typical
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.figures --runs $(BUILD)/design/runs --out doc/figures \
+		--power $(BUILD)/benches/power_typical --setup $(BUILD)/benches/power.json
 
 # Other switch sizes, which signoff checks beside the block's own cells
 cases:
@@ -63,6 +66,10 @@ cases:
 
 schematics:
 	$(FLOW) schematics
+
+# The testbenches of the block, with the terminal list that aquastack.measure reads
+benches: schematics
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.benches --design $(DESIGN) --out $(BUILD)/benches
 
 # Magic draws the cells in the order that the flow prints, children first.
 # A cell's old .mag would be loaded and drawn over, so every run starts from none.

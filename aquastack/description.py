@@ -2,7 +2,7 @@
 
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 UNITS = {
@@ -84,7 +84,7 @@ class BodyResistor:
 class Cell:
     name: str
     primitive: str
-    parts: dict           # role: Switch
+    parts: dict           # role: Switch, or role: name of another cell for the block's cells
 
 
 @dataclass(frozen=True)
@@ -96,6 +96,7 @@ class Description:
     isolation_gap: float  # um, body ring to the isolation ring
     guard_gap: float      # um, isolation ring to the guard ring
     cells: list
+    data: dict = field(default_factory=dict, repr=False)   # every table, for the block's generators
 
     def cell(self, name):
         for one in self.cells:
@@ -105,6 +106,9 @@ class Description:
 
 
 PRIMITIVES = {"isolated_switch": ("switch",), "stacked_pair": ("bottom", "top")}
+
+# Cells built of other cells, each role naming a cell of the given primitive
+BLOCKS = {"driver": {}, "pa_core": {"pair": "stacked_pair", "driver": "driver"}, "class_e_pa": {"core": "pa_core"}}
 
 
 def _take(table, key, where):
@@ -159,21 +163,29 @@ def parse(data, path=Path("<text>")):
     for n, table in enumerate(_take(data, "cell", "description")):
         where = f"cell[{n}]"
         name, primitive = _take(table, "name", where), _take(table, "primitive", where)
-        if primitive not in PRIMITIVES:
-            raise DescriptionError(f"{where}.primitive: {primitive!r} is none of {', '.join(PRIMITIVES)}")
+        if primitive not in PRIMITIVES and primitive not in BLOCKS:
+            raise DescriptionError(f"{where}.primitive: {primitive!r} is none of {', '.join([*PRIMITIVES, *BLOCKS])}")
         parts = {}
-        for role in PRIMITIVES[primitive]:
+        for role in BLOCKS.get(primitive, {}):
+            parts[role] = _take(table, role, where)
+        for role in PRIMITIVES.get(primitive, ()):
             chosen = _take(table, role, where)
             if chosen not in switches:
                 raise DescriptionError(f"{where}.{role}: no [switch.{chosen}]")
             parts[role] = switches[chosen]
         cells.append(Cell(name, primitive, parts))
+    names = {cell.name: cell for cell in cells}
+    for n, cell in enumerate(cells):
+        for role, kind in BLOCKS.get(cell.primitive, {}).items():
+            other = names.get(cell.parts[role])
+            if other is None or other.primitive != kind:
+                raise DescriptionError(f"cell[{n}].{role}: no {kind} cell named {cell.parts[role]!r}")
     isolation_gap = microns(_take(spacing, "isolation_gap", "spacing"), "spacing.isolation_gap")
     # Closer, the isolation ring breaks nmosi.b
     if isolation_gap < 1.4:
         raise DescriptionError(f"spacing.isolation_gap: {isolation_gap} um is under 1.4 um")
     return Description(_take(block, "name", "block"), Path(path), switches, resistor, isolation_gap,
-                       microns(_take(spacing, "guard_gap", "spacing"), "spacing.guard_gap"), cells)
+                       microns(_take(spacing, "guard_gap", "spacing"), "spacing.guard_gap"), cells, data)
 
 
 def sizing_path(path):

@@ -19,7 +19,16 @@ def test_design_reads():
     assert design.switches["bottom"].width == 5.0 * design.switches["bottom"].fingers
     assert design.switches["small"].width == 20.0
     assert [cell.name for cell in design.cells] == ["isolated_switch_bottom", "isolated_switch_top",
-                                                    "isolated_switch_small", "stacked_pair"]
+                                                    "isolated_switch_small", "stacked_pair", "driver", "pa_core",
+                                                    "class_e_pa"]
+
+
+@pytest.mark.parametrize("index, role, value", [(5, "pair", "isolated_switch_top"), (5, "driver", "absent"),
+                                                (6, "core", "stacked_pair")])
+def test_block_role_names_a_cell_of_its_kind(data, index, role, value):
+    data["cell"][index][role] = value
+    with pytest.raises(DescriptionError, match=f"cell\\[{index}\\].{role}"):
+        description.parse(data)
 
 
 @pytest.mark.parametrize("path, key", [

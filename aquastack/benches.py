@@ -1,0 +1,165 @@
+"""Testbenches of class_e_pa, rendered by Jinja2 from the design description, and a runner for our own runs."""
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+from . import description as described
+from . import block, hierarchy, netlist, spice
+from .description import DescriptionError
+
+# Package model of the specification, the defaults of a run by hand
+PACKAGE = {"rload": 50.0, "cpad": 80e-15, "lbond": 1e-9, "rbond": 0.1, "lsupply": 1e-9, "rsupply": 0.1}
+
+# Idle start: vdd_main ramps while en is low, then en rises on a rising edge of in_p
+RAMP = (0.2e-9, 2.2e-9)
+ENABLE_CYCLES = 10
+
+# Full run and measurement, in carrier cycles after the enable
+CYCLES = 60
+FFT_CYCLES = 10
+GROUP = 5
+POINTS_PER_CYCLE = 400
+EDGE = 20e-12
+
+# Start-up windows: en at this many phases of one period, each run this many cycles past its enable
+WINDOWS = 8
+WINDOW_CYCLES = 12
+
+INCLUDES = ("models/inductor2.spice",)
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def _sized(description, table, key):
+    value = description.data.get(table, {}).get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DescriptionError(f"{table}.{key}: missing; run make sizing")
+    return float(value)
+
+
+def power(description, start="idle", windows=WINDOWS, schematics=None):
+    """The power bench's deck and its setup for aquastack.measure. start is 'idle' or 'static'."""
+    if start not in ("idle", "static"):
+        raise ValueError(f"start: {start!r} is neither idle nor static")
+    top = next((cell for cell in description.cells if cell.primitive == "class_e_pa"), None)
+    if top is None:
+        raise DescriptionError("cell: no class_e_pa cell to test")
+    frequency = described.quantity(description.data["sizing"]["frequency"], "frequency", "sizing.frequency")
+    period = 1 / frequency
+    enable = ENABLE_CYCLES * period
+    step = period / POINTS_PER_CYCLE
+    stop = enable + CYCLES * period
+    _, pairs, _ = block.windings(description)
+
+    # every transistor with its terminals, from the schematics
+    texts = schematics or {cell.name: netlist.render(description, cell) for cell in description.cells}
+    line = f"xdut vdd_main vdd_drv vg_top vss en in_p in_n out_p out_n {top.name}"
+    devices = hierarchy.transistors(line, hierarchy.subcircuits(*texts.values()))
+    if not devices:
+        raise DescriptionError(f"{top.name}: holds no transistor")
+    for device in devices:
+        for terminal in "dgsb":
+            device[terminal] = "0" if device[terminal] in hierarchy.GROUND else f"v({device[terminal]})"
+    halves = {}
+    for half in ("p", "n"):
+        pair = [device["name"] for device in devices if f".xpair_{half}." in device["name"]]
+        bottom = [name for name in pair if ".xbottom." in name]
+        upper = [name for name in pair if ".xtop." in name]
+        if len(bottom) != 1 or len(upper) != 1:
+            raise DescriptionError(f"{top.name}: expected one bottom and one top switch in half {half}")
+        halves[half] = {"bottom": bottom[0], "top": upper[0]}
+
+    signals = {"supply": "v(main_pkg)", "supply_current": "i(vmain)", "driver_supply": "v(drv_pkg)",
+               "driver_current": "i(vdrv)", "vdd_main": "v(vdd_main)", "vdd_drv": "v(vdd_drv)", "vss": "v(vss)",
+               "loads": {half: [f"v(load_{half})", f"i(lbond_{half})"] for half in ("p", "n")}}
+    vectors = [signals[key] for key in ("supply", "supply_current", "driver_supply", "driver_current", "vdd_main",
+                                        "vdd_drv", "vss")]
+    vectors += [name for half in ("p", "n") for name in signals["loads"][half]]
+    vectors += [device[terminal] for device in devices for terminal in "dgsb" if device[terminal] != "0"]
+    vectors = list(dict.fromkeys(vectors))
+
+    window_runs = [{"enable": f"{enable + index * period / windows:.6g}",
+                    "stop": f"{enable + (index / windows + WINDOW_CYCLES) * period:.6g}",
+                    "file": f"window{index}.txt"} for index in range(windows if start == "idle" else 0)]
+    deck = netlist.ENVIRONMENT.get_template("power.spice.j2").render(
+        cell=top.name, source=description.path.name, start=start,
+        k=_sized(description, "coupling", "k_filament"),
+        vmain=_sized(description, "operating_point", "vdd_main_max_v"),
+        vg_top=_sized(description, "operating_point", "vg_top_v"),
+        windows=len(window_runs), enable=f"{enable:.6g}", ramp=[f"{time:.6g}" for time in RAMP],
+        period=f"{period:.6g}", half_period=f"{period / 2:.6g}", edge=f"{EDGE:.6g}",
+        pulse_width=f"{period / 2 - EDGE:.6g}", static_delay=f"{period / 2 - EDGE:.6g}", step=f"{step:.6g}", stop=f"{stop:.6g}",
+        transformers=sorted(pairs.items()), full="power.txt", vectors=" ".join(vectors), window_runs=window_runs)
+    setup = {"bench": "power", "frequency": frequency, "fft_cycles": FFT_CYCLES, "group": GROUP,
+             "rload": PACKAGE["rload"], "windows": len(window_runs), "full": "power.txt",
+             "window": "window{index}.txt", "enables": [float(run["enable"]) for run in window_runs],
+             "signals": signals, "devices": devices, "halves": halves}
+    return deck, setup
+
+
+def header(corner, parameters=None, schematics=()):
+    """What signoff puts before a deck: models, temperature, the corner's parameters, the includes and cells."""
+    values = {"vdd": 1.2, **PACKAGE, **(parameters or {})}
+    diodes = spice.kit() / "models" / "cornerDIO.lib"
+    process = spice.CORNERS[corner][0]
+    lines = [spice.corner_lines(corner), f".lib {diodes} dio_{process if process in ('ss', 'ff') else 'tt'}",
+             ".option seed=1"]
+    lines += [f".param {name}={value}" for name, value in values.items()]
+    lines += [f".include {ROOT / path}" for path in INCLUDES]
+    lines += [f".include {Path(path).resolve()}" for path in schematics]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, corner, folder, parameters=None, schematics=()):
+    """Run a rendered deck as signoff would, in its own folder, with the kit's compiled models loaded by a
+    .spiceinit there. The deck's title line stays first."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
+        f"osdi {spice.kit() / 'osdi' / name}\n" for name in ("psp103.osdi", "r3_cmc.osdi")))
+    title, _, body = deck.partition("\n")
+    # the deck's defaults come first, so the header's corner values must follow them to win
+    cut = body.index("\nxdut ")
+    text = f"{title}\n{body[:cut]}\n{header(corner, parameters, schematics)}{body[cut:]}"
+    return spice.run(text, folder, "power")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m aquastack.benches")
+    parser.add_argument("--design", default="designs/class_e_pa.toml")
+    parser.add_argument("--out", default="build/benches")
+    parser.add_argument("--run", metavar="CORNER", choices=list(spice.CORNERS),
+                        help="also run the power bench at this corner, in OUT/power_CORNER")
+    args = parser.parse_args(argv)
+    try:
+        description = described.load(args.design)
+        deck, setup = power(description)
+    except DescriptionError as error:
+        print(f"aquastack: {error}", file=sys.stderr)
+        return 2
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "power.spice").write_text(deck)
+    (out / "power.json").write_text(json.dumps(setup, indent=1) + "\n")
+    print(f"wrote {out / 'power.spice'} and {out / 'power.json'}")
+    if args.run:
+        texts = {cell.name: netlist.render(description, cell) for cell in description.cells}
+        folder = out / f"power_{args.run}"
+        (folder / "cells").mkdir(parents=True, exist_ok=True)
+        paths = []
+        for name, text in texts.items():
+            paths.append(folder / "cells" / f"{name}.spice")
+            paths[-1].write_text(text)
+        try:
+            run(deck, args.run, folder, {}, paths)
+        except spice.SpiceError as error:
+            print(f"aquastack: {error}", file=sys.stderr)
+            return 1
+        print(f"ran the power bench at {args.run} in {folder}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,434 @@
+"""Figures of the power bench, read from the waveforms that signoff's ngspice runs leave behind."""
+
+import argparse
+import json
+import math
+import os
+import sys
+import warnings
+from pathlib import Path
+
+import numpy
+
+# Least points per cycle of the even grid that the harmonics are taken on
+GRID_POINTS = 256
+
+# How far a window's last cycle may stand over the full run's steady worst pair
+WINDOW_MARGIN = 0.01
+
+GROUND = "0"
+HALVES = ("p", "n")
+SUPPLIES = ("supply", "supply_current", "driver_supply", "driver_current", "vdd_main", "vdd_drv", "vss")
+PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
+TERMINALS = {"d": "drain", "g": "gate", "s": "source", "b": "body"}
+
+
+class MeasureError(Exception):
+    """A figure that can't be measured, with what and where."""
+
+
+class Parser(argparse.ArgumentParser):
+    # argparse would exit with status 2 and its usage, where signoff reads a measure line and status 1
+    def error(self, message):
+        raise MeasureError(message)
+
+
+# Setup
+
+def _positive(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{where}: expected a positive number, got {value!r}")
+    return float(value)
+
+
+def _whole(value, where, least):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise MeasureError(f"{where}: expected a whole number of at least {least}, got {value!r}")
+    return value
+
+
+def _name(value, where):
+    if not isinstance(value, str) or not value.strip():
+        raise MeasureError(f"{where}: expected a name, got {value!r}")
+    return value
+
+
+def _table(value, where, keys):
+    if not isinstance(value, dict):
+        raise MeasureError(f"{where}: expected a table, got {value!r}")
+    missing = [key for key in keys if key not in value]
+    if missing:
+        raise MeasureError(f"{where}: no key {missing[0]!r}")
+    return value
+
+
+def _parsed(text, kind):
+    try:
+        return kind(text)
+    except ValueError:
+        return text
+
+
+def load_setup(path, environ):
+    """The bench's setup file with the environment's overrides, every key checked."""
+    path = Path(path)
+    try:
+        setup = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such setup file") from None
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: unreadable setup ({error})") from None
+    if "SIGNOFF_RLOAD" in environ:
+        setup["rload"] = _positive(_parsed(environ["SIGNOFF_RLOAD"], float), "SIGNOFF_RLOAD")
+    if "SIGNOFF_WINDOWS" in environ:
+        setup["windows"] = _whole(_parsed(environ["SIGNOFF_WINDOWS"], int), "SIGNOFF_WINDOWS", 0)
+
+    keys = ("bench", "frequency", "fft_cycles", "group", "rload", "windows", "full", "window", "signals",
+            "devices", "halves")
+    _table(setup, path, keys)
+    _name(setup["bench"], f"{path}: bench")
+    _positive(setup["frequency"], f"{path}: frequency")
+    _positive(setup["rload"], f"{path}: rload")
+    for key in ("fft_cycles", "group"):
+        _whole(setup[key], f"{path}: {key}", 1)
+    _whole(setup["windows"], f"{path}: windows", 0)
+    _name(setup["full"], f"{path}: full")
+    enables = setup.get("enables")
+    if not isinstance(enables, list) or len(enables) < setup["windows"] or not all(
+            isinstance(time, (int, float)) and not isinstance(time, bool) and math.isfinite(time) and time >= 0
+            for time in enables):
+        raise MeasureError(f"{path}: enables: expected the enable time of each of the {setup['windows']} windows, "
+                           f"got {enables!r}")
+    if "{index}" not in _name(setup["window"], f"{path}: window"):
+        raise MeasureError(f"{path}: window: {setup['window']!r} has no {{index}}")
+
+    signals = _table(setup["signals"], f"{path}: signals", SUPPLIES + ("loads",))
+    for key in SUPPLIES:
+        _name(signals[key], f"{path}: signals: {key}")
+    loads = _table(signals["loads"], f"{path}: signals: loads", HALVES)
+    for half in HALVES:
+        if not isinstance(loads[half], list) or len(loads[half]) != 2:
+            raise MeasureError(f"{path}: signals: loads: {half}: expected a voltage and a current, got {loads[half]!r}")
+        for name in loads[half]:
+            _name(name, f"{path}: signals: loads: {half}")
+
+    if not isinstance(setup["devices"], list) or not setup["devices"]:
+        raise MeasureError(f"{path}: devices: expected a list of devices, got {setup['devices']!r}")
+    names = set()
+    for place, device in enumerate(setup["devices"]):
+        where = f"{path}: devices[{place}]"
+        _table(device, where, ("name",) + tuple(TERMINALS))
+        for key in ("name",) + tuple(TERMINALS):
+            _name(device[key], f"{where}: {key}")
+        if device["name"] in names:
+            raise MeasureError(f"{where}: {device['name']} is listed twice")
+        names.add(device["name"])
+
+    halves = _table(setup["halves"], f"{path}: halves", HALVES)
+    for half in HALVES:
+        _table(halves[half], f"{path}: halves: {half}", ("bottom", "top"))
+        for level in ("bottom", "top"):
+            if halves[half][level] not in names:
+                raise MeasureError(f"{path}: halves: {half}: {level}: no device {halves[half][level]!r} in devices")
+    return setup
+
+
+# Waveforms
+
+def read(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name, with time."""
+    path = Path(path)
+    try:
+        with path.open() as file:
+            header = [name.lower() for name in file.readline().split()]
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such waveform file") from None
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: unreadable waveform file ({error})") from None
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: the first line must name the vectors, time first")
+
+    # ngspice writes vector names in lower case, whatever case the deck used
+    wanted = {"time": "time"}
+    for name in names:
+        if name != GROUND:
+            wanted[name] = name.lower()
+    missing = [name for name, column in wanted.items() if column not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {missing[0]!r}")
+
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            data = numpy.loadtxt(path, skiprows=1, comments=None, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {_bad_line(path, len(header)) or error}") from None
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    if data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[1]} columns under a header of {len(header)} names")
+
+    record = {}
+    for name, column in wanted.items():
+        values = data[:, header.index(column)]
+        bad = numpy.flatnonzero(~numpy.isfinite(values))
+        if len(bad):
+            raise MeasureError(f"{path}: {column} is {values[bad[0]]} at time point {bad[0] + 1}")
+        record[name] = values
+    backwards = numpy.flatnonzero(numpy.diff(record["time"]) < 0)
+    if len(backwards):
+        raise MeasureError(f"{path}: time runs backwards after {record['time'][backwards[0]]:.6g} s")
+    return record
+
+
+def _bad_line(path, width):
+    """What is wrong with the first line under the header that isn't `width` numbers. It reads the file line by
+    line in Python, so it only runs once numpy has failed."""
+    with path.open() as file:
+        file.readline()
+        for number, line in enumerate(file, 2):
+            words = line.split()
+            try:
+                numbers = [float(word) for word in words]
+            except ValueError:
+                return f"line {number} holds a word that is not a number: {line.strip()[:100]!r}"
+            if numbers and len(numbers) != width:
+                return f"line {number} has {len(numbers)} numbers under a header of {width} names"
+    return None
+
+
+def signal(record, name):
+    """A column of the record, or zeros for the ground node."""
+    if name == GROUND:
+        return numpy.zeros(len(record["time"]))
+    return record[name]
+
+
+# Figures
+
+def harmonics(time, values, frequency, cycles, end):
+    """Peak phasors over the whole cycles that end at end, DC first, then each harmonic below the grid's
+    Nyquist."""
+    period = 1 / frequency
+    start = end - cycles * period
+
+    # At least as dense as the simulator's own points, so that nothing above the grid's Nyquist folds back
+    inside = numpy.count_nonzero((time >= start) & (time <= end))
+    points = max(GRID_POINTS, math.ceil(inside / cycles))
+    grid = start + numpy.arange(cycles * points) * (period / points)
+
+    transform = numpy.fft.rfft(numpy.interp(grid, time, values)) / len(grid)
+    phasors = transform[::cycles][:(points + 1) // 2]
+    phasors[1:] *= 2
+    return phasors
+
+
+def average(time, values, start):
+    """Time average from start to the record's end, by the trapezoid rule on the simulator's own points."""
+    later = time > start
+    times = numpy.concatenate(([start], time[later]))
+    kept = numpy.concatenate(([numpy.interp(start, time, values)], values[later]))
+    return float(numpy.sum((kept[1:] + kept[:-1]) * numpy.diff(times)) / 2 / (time[-1] - start))
+
+
+def worst_pair(record, devices, start=-math.inf):
+    """The largest voltage between two terminals of any device from start to the record's end, as
+    (volts, device, pair, time)."""
+    time = record["time"]
+    later = time >= start
+    worst = (-1.0, "", "", 0.0)
+    for device in devices:
+        for first, second in PAIRS:
+            difference = numpy.abs(signal(record, device[first])[later] - signal(record, device[second])[later])
+            index = int(numpy.argmax(difference))
+            if difference[index] > worst[0]:
+                worst = (float(difference[index]), device["name"], f"{TERMINALS[first]} to {TERMINALS[second]}",
+                         float(time[later][index]))
+    return worst
+
+
+def worst_trace(record, devices):
+    """The largest voltage between two terminals of any device at each time point."""
+    trace = numpy.zeros(len(record["time"]))
+    for device in devices:
+        for first, second in PAIRS:
+            numpy.maximum(trace, numpy.abs(signal(record, device[first]) - signal(record, device[second])), out=trace)
+    return trace
+
+
+def windows(setup, folder, steady):
+    """The worst pair over every window file as (volts, device, pair, time, file).
+
+    A window must have caught its start-up peak. Its last cycle may stand over the full run's steady worst pair
+    by WINDOW_MARGIN at most, unless it lies that far below an earlier cycle after the enable, so that the
+    envelope is falling. An envelope still at its highest in the last cycle fails."""
+    period = 1 / setup["frequency"]
+    names = [device[key] for device in setup["devices"] for key in TERMINALS]
+    worst = None
+    for index in range(setup["windows"]):
+        path = folder / setup["window"].replace("{index}", str(index))
+        record = read(path, names)
+        time = record["time"]
+        enable = setup["enables"][index]
+        if time[-1] - max(time[0], enable) < 2 * period:
+            raise MeasureError(f"{path}: ends less than two cycles after its enable at {enable:.6g} s")
+
+        trace = worst_trace(record, setup["devices"])
+        final = time >= time[-1] - period
+        last = float(trace[final].max())
+        earlier = trace[(time >= enable) & ~final]
+        falling = earlier.size and last <= (1 - WINDOW_MARGIN) * float(earlier.max())
+        if last > steady * (1 + WINDOW_MARGIN) and not falling:
+            raise MeasureError(f"{path}: the worst pair of its last cycle, {last:.4g} V, is more than "
+                               f"{100 * WINDOW_MARGIN:g} % over the full run's steady {steady:.4g} V and "
+                               f"still at its highest since the enable, so the window ended before its start-up peak")
+        found = worst_pair(record, setup["devices"]) + (path.name,)
+        if worst is None or found[0] > worst[0]:
+            worst = found
+    return worst
+
+
+def _dbm(watts, what):
+    if not watts > 0:
+        raise MeasureError(f"{what} is {watts:.6g} W, which has no level in dBm")
+    return 10 * math.log10(watts / 1e-3)
+
+
+def power(setup, folder):
+    """Figures of one run of the power bench, and a line naming the worst pair."""
+    frequency, cycles, group, rload = setup["frequency"], setup["fft_cycles"], setup["group"], setup["rload"]
+    period = 1 / frequency
+    signals, loads, halves = setup["signals"], setup["signals"]["loads"], setup["halves"]
+    devices = {device["name"]: device for device in setup["devices"]}
+    path = folder / setup["full"]
+    names = [signals[key] for key in SUPPLIES] + [name for half in HALVES for name in loads[half]]
+    names += [device[key] for device in setup["devices"] for key in TERMINALS]
+    full = read(path, names)
+    time = full["time"]
+    end = time[-1]
+
+    needed = max(cycles, 2 * group)
+    if end - time[0] < needed * period * (1 - 1e-9):
+        raise MeasureError(f"{path}: {(end - time[0]) / period:.4g} cycles long, fewer than the {needed} "
+                           f"cycles it must measure")
+    start = end - cycles * period
+    last = time >= start
+
+    def node(name):
+        return signal(full, name)
+
+    def spectrum(values, length=cycles, stop=end):
+        return harmonics(time, values, frequency, length, stop)
+
+    # Output
+    difference = node(loads["p"][0]) - node(loads["n"][0])
+    output = spectrum(difference)
+    if abs(output[1]) == 0:
+        raise MeasureError(f"{path}: no fundamental in the differential output")
+    pout = abs(output[1]) ** 2 / (4 * rload)
+    if abs(output[2]) == 0:
+        raise MeasureError(f"{path}: no second harmonic at all in the differential output")
+    common = spectrum((node(loads["p"][0]) + node(loads["n"][0])) / 2)
+    common_power = float(numpy.sum(numpy.abs(common[1:]) ** 2) / rload)
+
+    # Settling
+    latest = abs(spectrum(difference, group)[1])
+    before = abs(spectrum(difference, group, end - group * period)[1])
+    if latest == 0 or before == 0:
+        raise MeasureError(f"{path}: no fundamental in one of the last two groups of {group} cycles")
+
+    # Supplies
+    main = average(time, node(signals["supply"]) * -node(signals["supply_current"]), start)
+    driver = average(time, node(signals["driver_supply"]) * -node(signals["driver_current"]), start)
+    if main <= 0:
+        raise MeasureError(f"{path}: {signals['supply']} delivers {main:.6g} W, no power")
+    if main + driver <= 0:
+        raise MeasureError(f"{path}: the two supplies deliver {main + driver:.6g} W together, no power")
+
+    # Load power two ways
+    load_vi = sum(average(time, node(voltage) * node(current), start) for voltage, current in loads.values())
+    if load_vi <= 0:
+        raise MeasureError(f"{path}: the loads take {load_vi:.6g} W in v times i, no power")
+    load_fft = 0.0
+    for voltage, _ in loads.values():
+        phasors = spectrum(node(voltage))
+        load_fft += abs(phasors[0]) ** 2 / rload + float(numpy.sum(numpy.abs(phasors[1:]) ** 2)) / (2 * rload)
+
+    # Vds peaks of each half
+    spreads = []
+    for half in HALVES:
+        peaks = [float(numpy.max((node(devices[name]["d"]) - node(devices[name]["s"]))[last]))
+                 for name in halves[half].values()]
+        if min(peaks) <= 0:
+            raise MeasureError(f"{path}: half {half} has a Vds peak of {min(peaks):.4g} V over the last cycles")
+        spreads.append(100 * (max(peaks) / min(peaks) - 1))
+
+    # Stress over the full run and the windows
+    steady = worst_pair(full, setup["devices"], start)[0]
+    worst = worst_pair(full, setup["devices"]) + (path.name,)
+    caught = windows(setup, folder, steady)
+    if caught is not None and caught[0] > worst[0]:
+        worst = caught
+
+    vss = node(signals["vss"])
+    figures = {
+        "pout_dbm": _dbm(pout, "the output power"),
+        "drain_efficiency_pct": 100 * pout / main,
+        "total_efficiency_pct": 100 * pout / (main + driver),
+        "stress_v": worst[0],
+        "h2_dbc": 20 * math.log10(abs(output[2]) / abs(output[1])),
+        "cm_harmonic_dbm": _dbm(common_power, "the common-mode harmonic power"),
+        "vds_peak_spread_pct": max(spreads),
+        "supply_v": average(time, node(signals["supply"]), start),
+        "vdd_drv_min_v": float(numpy.min(node(signals["vdd_drv"]) - vss)),
+        "settling_db": abs(20 * math.log10(latest / before)),
+        "pout_check_pct": 100 * abs(load_vi - load_fft) / load_vi,
+        "vdd_main_min_v": float(numpy.min(node(signals["vdd_main"]) - vss)),
+        "vss_bounce_v": float(numpy.max(numpy.abs(vss))),
+        "int_min_v": min(float(numpy.min(node(devices[halves[half]["bottom"]]["d"]) - vss)) for half in HALVES),
+    }
+    volts, device, pair, moment, file = worst
+    note = f"worst pair: {device} {pair}, {volts:.4g} V at {moment * 1e9:.4g} ns in {file}"
+    return figures, [note]
+
+
+BENCHES = {"power": power}
+
+
+def run(bench, setup_path, folder, environ):
+    """Figures and explanatory lines of one bench run, every figure a finite number."""
+    if bench not in BENCHES:
+        raise MeasureError(f"no bench {bench!r}; the benches are {', '.join(BENCHES)}")
+    folder = folder or environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no folder to read: give --folder or set SIGNOFF_DIR")
+    setup = load_setup(setup_path, environ)
+    if setup["bench"] != bench:
+        raise MeasureError(f"{setup_path}: written for bench {setup['bench']!r}, not {bench!r}")
+    figures, notes = BENCHES[bench](setup, Path(folder))
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} comes out as {value}")
+    return figures, notes
+
+
+def main(argv=None):
+    parser = Parser(prog="python3 -m aquastack.measure")
+    parser.add_argument("bench")
+    parser.add_argument("--setup", required=True)
+    parser.add_argument("--folder")
+    try:
+        arguments = parser.parse_args(argv)
+        figures, notes = run(arguments.bench, arguments.setup, arguments.folder, os.environ)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(note)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,275 @@
+Block schematic and power testbench
+===================================
+
+The block is written as three schematics, each rendered by Jinja2 from the design description
+(``designs/class_e_pa.toml`` and the sizing's ``designs/class_e_pa.sizing.toml``). None of them holds an
+ideal element: every instance is a kit device, a cell of our own, or the project's ``inductor2`` model of a
+drawn winding.
+
+Schematics
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Cell
+     - Contents
+   * - driver
+     - Per half, a NAND of the drive (``in_p`` or ``in_n``) and ``en``, then three inverters up to M1's gate.
+       With ``en`` low the NAND output is high and the odd chain holds the gate low, which is the idle state
+       every bench starts from. The stages are tapered by 3 (``sizing.driver_taper``) from M1's gate back,
+       with the pmos twice the nmos: the last inverter has 88.9 um of nmos and 177.8 um of pmos, the enable
+       gate 6.6 um per device.
+   * - pa_core
+     - The driver, both stacked pairs (isolbox and body resistor in each switch, the top well on int, the
+       bottom well on vg_top), the class-E shunt cap_cmim that the sizing adds on each drain (1.247 pF, 28.78 um
+       square), the series filter cap_cmim from each drain to its pad (5.252 pF, 59.12 um square), and the
+       decoupling of vdd_main (100 pF), vg_top (25 pF) and vdd_drv (25 pF). Half of each decoupling sits behind
+       a 6 ohm rsil (10 um by 7.295 um) to damp the ring with the 1 nH bond wire. The units are squares of at
+       most 75 um, the kit's largest cap_cmim.
+   * - class_e_pa
+     - pa_core and the four windings ``xchoke_p``, ``xint_p``, ``xchoke_n`` and ``xint_n``. The
+       ``[wiring]`` tables of the design description give each winding's nets and pa_core's winding ports,
+       so a fault planted there changes the schematic and, later, the layout together. The windings' coupling
+       is not in the schematic. Each bench writes it as K lines at the top level.
+
+The cmim side and the rsil length are computed from the kit's model constants and checked against ngspice
+(``tests/test_block.py``, the series capacitor and the damping resistor read back within 0.5 % and 3 %).
+pa_core has no ``mid`` port, which the plan gave it, because nothing inside pa_core connects to ``mid``. The
+two intermediary windings meet there in class_e_pa.
+
+Power testbench
+---------------
+
+``make benches`` writes ``build/benches/power.spice``, which signoff runs as the bench ``power``, and
+``build/benches/power.json``, the list of every transistor's four terminals (as ngspice names the nodes)
+that the post script ``python3 -m aquastack.measure power`` reads. The deck is:
+
+- The package model of the specification, by the corner's parameters. Each output pad has ``cpad`` to
+  ground, then ``lbond`` and ``rbond`` to the 50 ohm load. vdd_main, vdd_drv, vg_top and vss each reach the
+  chip through ``lsupply`` and ``rsupply``.
+- ``kp`` and ``kn``, the K lines of the two transformers on ``l.xdut.xchoke_p.lw`` and ``l.xdut.xint_p.lw``
+  (and the n pair), with ``k`` a parameter. Its default is the filament sum's 0.642 of the sized windings.
+- An idle start: vg_top and vdd_drv are on from the operating point, ``en`` is low, and vdd_main ramps from
+  0 at 0.2 ns to V_main,max (1.05 V) at 2.2 ns. ``en`` rises after ten carrier periods, at 4.17 ns, on a
+  rising edge of ``in_p``.
+- ``in_p`` and ``in_n``: 2.4 GHz, rail to rail in the vdd_drv domain with 20 ps edges, against the chip's
+  vss.
+- A transient to 60 periods after the enable (29.2 ns) with a 1.04 ps step, and eight start-up windows.
+  Each window is the same idle start with ``en`` rising an eighth of a period later than the one before, run
+  to 12 periods after its enable (``alterparam`` and ``reset`` in the deck's control block). The parameter
+  ``windows`` (8 by default) sets how many run, and the k rows set it to 0.
+
+The static-drive start is the same deck with vdd_main at V_main,max, ``en`` high and ``in_p`` high from the
+operating point (``tests/cases/static_drive.toml``, run by ``tests/test_benches.py``). Both chokes then feed
+M1 of half p through the intermediary windings. At its first turn-off M2's drain to gate reaches 4.02 V at
+typical, so the case fails stress as it must.
+
+Figures
+-------
+
+``aquastack.measure`` takes the output figures from the last 10 periods and the settling from the last two
+groups of 5. A signal is resampled onto an even grid of at least 256 points per period over whole periods
+before the FFT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Definition
+   * - pout_dbm
+     - Fundamental of ``v(load_p) - v(load_n)``, as power across the two loads
+   * - drain_efficiency_pct, total_efficiency_pct
+     - Pout over the mean power of the vdd_main source, and over that of vdd_main and vdd_drv together
+   * - stress_v
+     - Largest voltage between any two of the four terminals of any of the 24 transistors (PA and driver),
+       over every time point of the full run and of every window
+   * - h2_dbc
+     - Second harmonic of the differential output against its fundamental
+   * - cm_harmonic_dbm
+     - Power of the common mode ``(v(load_p) + v(load_n)) / 2`` in both loads, every harmonic
+   * - vds_peak_spread_pct
+     - 100 (larger / smaller - 1) of M1's and M2's Vds peaks in each half, the larger half
+   * - supply_v
+     - Mean of the vdd_main source over the last periods
+   * - vdd_drv_min_v, vdd_main_min_v
+     - Lowest on-chip supply against the chip's vss over the whole run
+   * - vss_bounce_v
+     - Largest excursion of the chip's vss from the board ground
+   * - int_min_v
+     - Lowest int against vss, where the top switch's nBuLay sits (design review R3-7)
+   * - settling_db
+     - Change of the differential fundamental between the last two groups of 5 periods
+   * - pout_check_pct
+     - Each load's v times i, by the trapezoid rule on the simulator's own points, against that load's FFT
+       power over DC and every harmonic, both loads summed
+
+A window counts only if it caught its start-up peak. Its last period may exceed the full run's steady worst
+pair by at most 1 %, unless its envelope is falling by then. A missing or garbled waveform file, a missing
+column, a record too short for its periods and a window that ends on a rising envelope all fail the
+measurement.
+
+Results on the schematic
+------------------------
+
+From ``signoff run signoff/class_e_pa.toml`` on commit 59d9e8e with this work added (the post logs under
+``build/signoff/class_e_pa/spec/power``), at k = 0.642 with the eight start-up windows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 16 22
+
+   * - Figure
+     - typical
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - pout_dbm
+     - 15.85
+     - 15.47
+     - 15.99
+     - at least 14
+   * - drain_efficiency_pct
+     - 42.7
+     - 40.1
+     - 43.2
+     - at least 30
+   * - total_efficiency_pct
+     - 36.2
+     - 34.1
+     - 36.6
+     - at least 25 (stretch)
+   * - stress_v
+     - 2.104
+     - 2.063
+     - 2.243
+     - at most 2.4
+   * - h2_dbc
+     - -103.9
+     - -102.4
+     - -104.5
+     - at most -30 (stretch)
+   * - cm_harmonic_dbm
+     - 7.5
+     - 6.5
+     - 8.1
+     -
+   * - vds_peak_spread_pct
+     - 1.9
+     - 9.0
+     - 7.4
+     - at most 25 (stretch)
+   * - supply_v
+     - 1.05
+     - 1.05
+     - 1.05
+     - at most 2.0
+   * - vdd_drv_min_v
+     - 1.002
+     - 1.010
+     - 1.003
+     -
+   * - settling_db
+     - 0.0003
+     - 0.0004
+     - 0.0003
+     - at most 0.05
+   * - pout_check_pct
+     - 0.006
+     - 0.006
+     - 0.006
+     - at most 2
+   * - vss_bounce_v
+     - 0.273
+     - 0.254
+     - 0.307
+     -
+   * - int_min_v
+     - -0.003
+     - -0.003
+     - -0.003
+     -
+
+The worst pair is M2's gate to source at typical and slow_hot (vg_top over an int pulled to vss, plus the
+ground bounce) and M2's drain to source at fast_cold, each in the full run about 2 ns after the enable. No
+window exceeds the full run. The differential second harmonic cancels in the symmetric schematic. The
+common-mode harmonics that it leaves on both loads carry 4 to 7 mW, and pout_check counts them. vdd_drv dips to
+1.0 V against vss about 0.9 ns after the enable, when the driver starts and the ground bounces, and stays
+between 1.15 and 1.23 V over the last 10 periods (typical, ``python3 -m aquastack.benches --run typical``). The on-chip vdd_main minimum is 0 V
+because the run starts with the supply off.
+
+.. figure:: figures/power_typical.png
+
+   The power bench at typical, from the idle start (top), and the last two periods of half p (bottom). Drawn
+   by ``make figures``, which runs ``python3 -m aquastack.benches --run typical`` and
+   ``python3 -m aquastack.figures``.
+
+The k rows run one full transient without windows at typical and fast_cold:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - typical, k 0.6
+     - typical, k 0.8
+     - fast_cold, k 0.6
+     - fast_cold, k 0.8
+   * - pout_dbm
+     - 15.83
+     - 15.89
+     - 15.96
+     - 16.00
+   * - drain_efficiency_pct
+     - 41.6
+     - 45.7
+     - 42.1
+     - 46.1
+   * - stress_v
+     - 2.133
+     - 2.110
+     - 2.280
+     - 2.132
+
+Over the 8 mismatch samples at typical (the same run), pout_dbm lies between 15.81 and 15.88 dBm and
+h2_dbc between -44.0 and -34.8 dBc. The stretch row h2_mismatch holds with 4.8 dB to spare.
+
+One full transient of the power bench (29.2 ns) took 11.5 s of ngspice on one core of this machine at
+typical, and each start-up window about 3.8 s. A run with its eight windows took 42 s
+(``python3 -m aquastack.benches --run typical``). The whole ``signoff run`` took 3 min 43 s on 8 cores, of
+which spec took 118 s and the faults 104 s.
+
+Planted faults
+--------------
+
+Both faults of the specification that aim at a binding row are patches on the design description
+(``tests/faults``), and their build (``make schematics benches``) writes the netlists and the bench again in
+the copy. The runs below are signoff's own runs of the faults, in the same signoff run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Fault
+     - typical
+     - slow_hot
+     - fast_cold
+     - Caught by
+   * - M1 at a quarter width (1.25 um fingers), drain_efficiency_pct
+     - 26.7
+     - 20.3
+     - 30.0
+     - drain_efficiency on the schematic, below 30 % at every corner
+   * - int_p shorted to mid, stress_v
+     - 2.240
+     - 2.084
+     - 2.437
+     - stress on the schematic, over 2.4 V at fast_cold
+
+The quarter-width fault leaves 29.97 % at fast_cold, 0.03 points under the bar, and 3.3 and 9.7 points under it
+at typical and slow_hot. So the specification's own row catches it, and no tighter project row is added
+(design review DR6). The driver is sized from M1, so it shrinks with the fault. The shorted winding, which
+stays coupled to its choke as a shorted turn, is caught by 0.037 V at fast_cold only. Its drain efficiency
+also falls to 20 to 23 %.

@@ -1,0 +1,112 @@
+import copy
+import math
+
+import pytest
+
+from aquastack import block, description, spice
+from aquastack.description import DescriptionError
+from conftest import DESIGN
+
+
+@pytest.fixture
+def design():
+    return description.load(DESIGN)
+
+
+def _with(data, change):
+    data = copy.deepcopy(data)
+    change(data)
+    return description.parse(data)
+
+
+def test_cmim_side_against_ngspice(tmp_path):
+    # the series filter capacitor, read back from an AC run of the kit's cap_cmim
+    side = block.cmim_side(5.252e-12, "series")
+    deck = "\n".join(["* cmim readback", spice.corner_lines("typical"),
+                      f"XC1 a 0 cap_cmim w={side}u l={side}u", "vin a 0 dc 0 ac 1",
+                      ".control", spice.osdi_lines(), "ac lin 1 100meg 100meg",
+                      "let c = imag(-i(vin)) / (2 * 3.14159265 * 1e8)", "print c", "quit", ".endc", ".end"])
+    log = spice.run(deck, tmp_path, "cmim")
+    value = float(next(line for line in log.splitlines() if line.startswith("c =")).split("=")[1].split(",")[0])
+    assert value == pytest.approx(5.252e-12, rel=0.005)
+
+
+def test_rsil_length_against_ngspice(tmp_path):
+    length = block.rsil_length(6.0, 10.0, "damping")
+    assert block.rsil_resistance(10.0, length) == pytest.approx(6.0, abs=0.01)
+    deck = "\n".join(["* rsil readback", spice.corner_lines("typical"),
+                      f"XR1 a 0 0 rsil w=10u l={length}u b=0", "vin a 0 dc 0.1",
+                      ".control", spice.osdi_lines(), "op", "let r = -0.1 / i(vin)", "print r", "quit", ".endc", ".end"])
+    log = spice.run(deck, tmp_path, "rsil")
+    value = float(next(line for line in log.splitlines() if line.startswith("r =")).split("=")[1])
+    assert value == pytest.approx(6.0, rel=0.03)
+
+
+def test_cmim_units_stay_in_the_kit_range():
+    units, side = block.cmim_units(50e-12, "vdd_main")
+    assert units == 6 and side <= 75
+    assert units * block.cmim_capacitance(side) == pytest.approx(50e-12, rel=0.002)
+    with pytest.raises(DescriptionError, match="outside the kit"):
+        block.cmim_side(9e-12, "big")
+    with pytest.raises(DescriptionError, match="outside the kit"):
+        block.cmim_side(0.05e-12, "small")
+
+
+def test_rsil_too_short_fails():
+    with pytest.raises(DescriptionError, match="heads"):
+        block.rsil_length(0.5, 10.0, "damping")
+
+
+def test_driver_tapers_from_the_bottom_switch(design):
+    stages, length = block.driver_stages(design)
+    taper = design.data["sizing"]["driver_taper"]
+    last = stages[-1]
+    assert (last.nmos + last.pmos) == pytest.approx(design.switches["bottom"].width / taper, rel=0.02)
+    for before, after in zip(stages[1:], stages[2:]):
+        assert (after.nmos + after.pmos) / (before.nmos + before.pmos) == pytest.approx(taper, rel=0.1)
+    assert len(stages) == design.data["driver"]["inverters"] + 1 and length == 0.13
+
+
+def test_even_inverter_count_fails(design):
+    changed = _with(description.read(DESIGN), lambda data: data["driver"].update(inverters=2))
+    with pytest.raises(DescriptionError, match="odd"):
+        block.driver_stages(changed)
+
+
+def test_missing_driver_table_fails():
+    changed = _with(description.read(DESIGN), lambda data: data.pop("driver"))
+    with pytest.raises(DescriptionError, match="driver: missing"):
+        block.driver_stages(changed)
+
+
+def test_decoupling_matches_the_description(design):
+    groups, damping = block.decoupling(design)
+    totals = {group["supply"]: 2 * group["units"] * block.cmim_capacitance(group["side"]) for group in groups}
+    assert totals == pytest.approx({"vdd_main": 100e-12, "vg_top": 25e-12, "vdd_drv": 25e-12}, rel=0.002)
+    assert block.rsil_resistance(damping["width"], damping["length"]) == pytest.approx(6.0, abs=0.01)
+
+
+def test_windings_and_pairs(design):
+    windings, pairs, core = block.windings(design)
+    assert [winding["name"] for winding in windings] == ["xchoke_p", "xint_p", "xchoke_n", "xint_n"]
+    assert pairs == {"p": ["xchoke_p", "xint_p"], "n": ["xchoke_n", "xint_n"]}
+    choke = windings[0]
+    assert (choke["layer"], choke["nr_r"], choke["s_um"]) == (2, 2, 2.1)
+    assert windings[1]["s_um"] is None and windings[1]["bridges"] == 2
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda data: data["wiring"]["windings"]["xint_p"].update(la="int p"), "no net name"),
+    (lambda data: data["wiring"]["windings"]["xint_p"].update(drawn="coil"), "none of"),
+    (lambda data: data["wiring"]["transformers"].update(p=["xchoke_p", "xint_q"]), "transformers.p"),
+    (lambda data: data["wiring"].pop("core"), "wiring.core: missing"),
+])
+def test_bad_wiring_fails(change, match):
+    with pytest.raises(DescriptionError, match=match):
+        block.windings(_with(description.read(DESIGN), change))
+
+
+def test_filter_refuses_a_trap():
+    changed = _with(description.read(DESIGN), lambda data: data["class_e"].update(trap=True))
+    with pytest.raises(DescriptionError, match="trap"):
+        block.filter_parts(changed)

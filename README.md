@@ -7,8 +7,10 @@ part (`designs/class_e_pa.toml`) and the part that the sizing computes from it, 
 the kit's models (`designs/class_e_pa.sizing.toml`). Jinja2 templates write the schematics from it, and Python
 writes the Magic Tcl that places the kit's devices with Magic's own IHP generators and routes them.
 
-So far the sizing (`doc/sizing.rst`) and the power stage's central cells are built: the two isolated switches
-M1 and M2, a small one, and the stacked pair. Everything else of the specification is listed in
+So far the sizing (`doc/sizing.rst`), the power stage's central cells (the two isolated switches M1 and M2, a
+small one, and the stacked pair, with their layouts), the schematics of the driver, pa_core and class_e_pa, and
+the power testbench are built. The power bench runs on the schematic at the three corners, at both ends of the
+k span and under mismatch (`doc/power.rst`). Everything else of the specification is listed in
 `signoff/pending`.
 
 ## Setting up
@@ -46,6 +48,9 @@ It is never edited; `make lock` copies it again.
 | isolated_switch_top | d g s w sub | M2: the same at 240 fingers |
 | isolated_switch_small | d g s w sub | the same at 4 fingers of 5 um, with 1 um trunks |
 | stacked_pair | d int g vg_top vss | isolated_switch_bottom and isolated_switch_top joined at int; the top switch's well on int, the bottom's on vg_top |
+| driver | in_p in_n en g_p g_n vdd_drv vss | per half a NAND of the drive and en, then three inverters tapered by 3 up to M1's gate; schematic only |
+| pa_core | vdd_main vdd_drv vg_top vss en in_p in_n out_p out_n d_p int_p d_n int_n | the driver, both stacked pairs, each drain's added class-E shunt and series filter cap_cmim, and the decoupling of vdd_main, vg_top and vdd_drv with half of each behind a 6 ohm rsil; schematic only |
+| class_e_pa | vdd_main vdd_drv vg_top vss en in_p in_n out_p out_n | pa_core and the four inductor2 windings (xchoke_p, xint_p, xchoke_n, xint_n) wired as `[wiring]` of the design description gives; schematic only |
 
 The finger counts, the DC current and the trunk widths of M1 and M2 come from the sizing (`doc/sizing.rst`).
 
@@ -61,8 +66,9 @@ outer size, which is how the kit's deck measures it.
 |---|---|
 | `make install` | installs the package with its test extras when it is missing or `pyproject.toml` has changed |
 | `make sizing` | sizes the class-E stage, the switches and the transformer (`aquastack.design`), writes `designs/class_e_pa.sizing.toml` and `doc/sizing.rst`, and renders the inductor2 model `models/inductor2.spice` |
-| `make figures` | draws `doc/figures/*.png` from the sizing's runs (installs matplotlib, outside `make` and CI) |
+| `make figures` | draws `doc/figures/*.png` from the sizing's runs and a run of the power bench at typical (installs matplotlib, outside `make` and CI) |
 | `make schematics` | writes `build/schematics/CELL.spice` |
+| `make benches` | writes the power testbench `build/benches/power.spice` and its terminal list `build/benches/power.json`, which `python3 -m aquastack.measure power` reads after each run |
 | `make layout` | writes `build/magic/CELL.tcl`, runs Magic in batch, and finishes `build/gds/CELL.gds` with KLayout (nSD and EXTBlock over each rhigh, the isolbox's recognition layer and text) |
 | `make own-lvs` | LVS of each cell with the kit's KLayout deck (see below) |
 | `make signoff` | the whole sign-off |
