@@ -24,8 +24,10 @@ GROUP = 5
 POINTS_PER_CYCLE = 400
 EDGE = 20e-12
 
-# Start-up windows: en at this many phases of one period, each run this many cycles past its enable
-WINDOWS = 8
+# Start-up windows: en at the other seven eighths of a period after the full run's phase, from the idle state
+# with vdd_main settled, this many cycles after the start, each run this many cycles past its enable
+WINDOWS = 7
+WINDOW_START = 2
 WINDOW_CYCLES = 12
 
 INCLUDES = ("models/inductor2.spice",)
@@ -56,12 +58,14 @@ def power(description, start="idle", windows=WINDOWS, schematics=None):
     # every transistor with its terminals, from the schematics
     texts = schematics or {cell.name: netlist.render(description, cell) for cell in description.cells}
     line = f"xdut vdd_main vdd_drv vg_top vss en in_p in_n out_p out_n {top.name}"
-    devices = hierarchy.transistors(line, hierarchy.subcircuits(*texts.values()))
+    found = hierarchy.devices(line, hierarchy.subcircuits(*texts.values()))
+    for device in found:
+        for terminal in set(device) - {"name", "model"}:
+            device[terminal] = "0" if device[terminal] in hierarchy.GROUND else f"v({device[terminal]})"
+    devices = [device for device in found if device["model"] in hierarchy.MOS_MODELS]
+    passives = [device for device in found if device["model"] in hierarchy.PASSIVES]
     if not devices:
         raise DescriptionError(f"{top.name}: holds no transistor")
-    for device in devices:
-        for terminal in "dgsb":
-            device[terminal] = "0" if device[terminal] in hierarchy.GROUND else f"v({device[terminal]})"
     halves = {}
     for half in ("p", "n"):
         pair = [device["name"] for device in devices if f".xpair_{half}." in device["name"]]
@@ -78,11 +82,14 @@ def power(description, start="idle", windows=WINDOWS, schematics=None):
                                         "vdd_drv", "vss")]
     vectors += [name for half in ("p", "n") for name in signals["loads"][half]]
     vectors += [device[terminal] for device in devices for terminal in "dgsb" if device[terminal] != "0"]
+    vectors += [device[terminal] for device in passives for terminal in hierarchy.PASSIVES[device["model"]]
+                if device[terminal] != "0"]
     vectors = list(dict.fromkeys(vectors))
 
-    window_runs = [{"enable": f"{enable + index * period / windows:.6g}",
-                    "stop": f"{enable + (index / windows + WINDOW_CYCLES) * period:.6g}",
-                    "file": f"window{index}.txt"} for index in range(windows if start == "idle" else 0)]
+    phases = [(index + 1) / (windows + 1) for index in range(windows if start == "idle" else 0)]
+    window_runs = [{"enable": f"{(WINDOW_START + phase) * period:.6g}",
+                    "stop": f"{(WINDOW_START + phase + WINDOW_CYCLES) * period:.6g}",
+                    "file": f"window{index}.txt"} for index, phase in enumerate(phases)]
     deck = netlist.ENVIRONMENT.get_template("power.spice.j2").render(
         cell=top.name, source=description.path.name, start=start,
         k=_sized(description, "coupling", "k_filament"),
@@ -95,7 +102,7 @@ def power(description, start="idle", windows=WINDOWS, schematics=None):
     setup = {"bench": "power", "frequency": frequency, "fft_cycles": FFT_CYCLES, "group": GROUP,
              "rload": PACKAGE["rload"], "windows": len(window_runs), "full": "power.txt",
              "window": "window{index}.txt", "enables": [float(run["enable"]) for run in window_runs],
-             "signals": signals, "devices": devices, "halves": halves}
+             "signals": signals, "devices": devices, "passives": passives, "halves": halves}
     return deck, setup
 
 

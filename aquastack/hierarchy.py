@@ -3,6 +3,9 @@
 import re
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# Passives whose peak voltages are reported, with their terminals in port order
+PASSIVES = {"cap_cmim": ("plus", "minus"), "inductor2": ("la", "lb", "sub")}
 GROUND = ("0", "gnd")
 
 
@@ -53,6 +56,12 @@ def instance(words):
 
 def transistors(line, cells):
     """The MOS devices below one X line of the top level, with their terminals d, g, s and b as node names."""
+    return [device for device in devices(line, cells) if device["model"] in MOS_MODELS]
+
+
+def devices(line, cells):
+    """The MOS devices and the reported passives below one X line of the top level, each with its terminals
+    as node names."""
     found = []
 
     def walk(words, path, mapping, depth):
@@ -63,6 +72,11 @@ def transistors(line, cells):
             if len(outer) != 4:
                 raise HierarchyError(f"{full}: a {model} takes 4 nodes, got {len(outer)}")
             found.append({"name": full, "model": model, **dict(zip("dgsb", outer))})
+            return
+        if model in PASSIVES:
+            if len(outer) != len(PASSIVES[model]):
+                raise HierarchyError(f"{full}: a {model} takes {len(PASSIVES[model])} nodes, got {len(outer)}")
+            found.append({"name": full, "model": model, **dict(zip(PASSIVES[model], outer))})
             return
         if model not in cells:
             return

@@ -22,6 +22,10 @@ SUPPLIES = ("supply", "supply_current", "driver_supply", "driver_current", "vdd_
 PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
 TERMINALS = {"d": "drain", "g": "gate", "s": "source", "b": "body"}
 
+# Passives whose peaks are printed: each figure's model and the terminal pairs it spans
+PASSIVES = {"cmim_peak_v": ("cap_cmim", (("plus", "minus"),)),
+            "winding_substrate_peak_v": ("inductor2", (("la", "sub"), ("lb", "sub")))}
+
 
 class MeasureError(Exception):
     """A figure that can't be measured, with what and where."""
@@ -82,9 +86,13 @@ def load_setup(path, environ):
         setup["rload"] = _positive(_parsed(environ["SIGNOFF_RLOAD"], float), "SIGNOFF_RLOAD")
     if "SIGNOFF_WINDOWS" in environ:
         setup["windows"] = _whole(_parsed(environ["SIGNOFF_WINDOWS"], int), "SIGNOFF_WINDOWS", 0)
+    # The deck runs its windows only at the corners (seed 1) and in the first mismatch sample
+    if environ.get("SIGNOFF_SEED", "") != "":
+        if _whole(_parsed(environ["SIGNOFF_SEED"], int), "SIGNOFF_SEED", 1) > 1:
+            setup["windows"] = 0
 
     keys = ("bench", "frequency", "fft_cycles", "group", "rload", "windows", "full", "window", "signals",
-            "devices", "halves")
+            "devices", "passives", "halves")
     _table(setup, path, keys)
     _name(setup["bench"], f"{path}: bench")
     _positive(setup["frequency"], f"{path}: frequency")
@@ -123,6 +131,16 @@ def load_setup(path, environ):
         if device["name"] in names:
             raise MeasureError(f"{where}: {device['name']} is listed twice")
         names.add(device["name"])
+
+    if not isinstance(setup["passives"], list):
+        raise MeasureError(f"{path}: passives: expected a list, got {setup['passives']!r}")
+    for place, passive in enumerate(setup["passives"]):
+        where = f"{path}: passives[{place}]"
+        _table(passive, where, ("name", "model"))
+        for figure, (model, pairs) in PASSIVES.items():
+            if passive["model"] == model:
+                for terminal in {name for pair in pairs for name in pair}:
+                    _name(_table(passive, where, (terminal,))[terminal], f"{where}: {terminal}")
 
     halves = _table(setup["halves"], f"{path}: halves", HALVES)
     for half in HALVES:
@@ -256,15 +274,33 @@ def worst_trace(record, devices):
     return trace
 
 
+def passive_peaks(record, passives):
+    """The largest voltage across each kind of passive, by figure name; a kind with no device gives none."""
+    peaks = {}
+    for figure, (model, pairs) in PASSIVES.items():
+        for passive in passives:
+            if passive["model"] != model:
+                continue
+            for first, second in pairs:
+                peak = float(numpy.max(numpy.abs(signal(record, passive[first]) - signal(record, passive[second]))))
+                peaks[figure] = max(peaks.get(figure, 0.0), peak)
+    return peaks
+
+
+def _passive_names(setup):
+    return [passive[terminal] for passive in setup["passives"] for figure, (model, pairs) in PASSIVES.items()
+            if passive["model"] == model for pair in pairs for terminal in pair]
+
+
 def windows(setup, folder, steady):
-    """The worst pair over every window file as (volts, device, pair, time, file).
+    """The worst pair over every window file as (volts, device, pair, time, file), and the passives' peaks.
 
     A window must have caught its start-up peak. Its last cycle may stand over the full run's steady worst pair
     by WINDOW_MARGIN at most, unless it lies that far below an earlier cycle after the enable, so that the
     envelope is falling. An envelope still at its highest in the last cycle fails."""
     period = 1 / setup["frequency"]
-    names = [device[key] for device in setup["devices"] for key in TERMINALS]
-    worst = None
+    names = [device[key] for device in setup["devices"] for key in TERMINALS] + _passive_names(setup)
+    worst, peaks = None, {}
     for index in range(setup["windows"]):
         path = folder / setup["window"].replace("{index}", str(index))
         record = read(path, names)
@@ -285,7 +321,9 @@ def windows(setup, folder, steady):
         found = worst_pair(record, setup["devices"]) + (path.name,)
         if worst is None or found[0] > worst[0]:
             worst = found
-    return worst
+        for figure, peak in passive_peaks(record, setup["passives"]).items():
+            peaks[figure] = max(peaks.get(figure, 0.0), peak)
+    return worst, peaks
 
 
 def _dbm(watts, what):
@@ -302,7 +340,7 @@ def power(setup, folder):
     devices = {device["name"]: device for device in setup["devices"]}
     path = folder / setup["full"]
     names = [signals[key] for key in SUPPLIES] + [name for half in HALVES for name in loads[half]]
-    names += [device[key] for device in setup["devices"] for key in TERMINALS]
+    names += [device[key] for device in setup["devices"] for key in TERMINALS] + _passive_names(setup)
     full = read(path, names)
     time = full["time"]
     end = time[-1]
@@ -366,9 +404,12 @@ def power(setup, folder):
     # Stress over the full run and the windows
     steady = worst_pair(full, setup["devices"], start)[0]
     worst = worst_pair(full, setup["devices"]) + (path.name,)
-    caught = windows(setup, folder, steady)
+    caught, window_peaks = windows(setup, folder, steady)
     if caught is not None and caught[0] > worst[0]:
         worst = caught
+    peaks = passive_peaks(full, setup["passives"])
+    for figure, peak in window_peaks.items():
+        peaks[figure] = max(peaks.get(figure, 0.0), peak)
 
     vss = node(signals["vss"])
     figures = {
@@ -386,6 +427,7 @@ def power(setup, folder):
         "vdd_main_min_v": float(numpy.min(node(signals["vdd_main"]) - vss)),
         "vss_bounce_v": float(numpy.max(numpy.abs(vss))),
         "int_min_v": min(float(numpy.min(node(devices[halves[half]["bottom"]]["d"]) - vss)) for half in HALVES),
+        **peaks,
     }
     volts, device, pair, moment, file = worst
     note = f"worst pair: {device} {pair}, {volts:.4g} V at {moment * 1e9:.4g} ns in {file}"

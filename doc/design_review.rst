@@ -4,7 +4,8 @@ Design review
 The review of the plan found nine failing cases (DR1 to DR9), and a second reading of the plan and the
 specification added five more (R2-1 to R2-5). A fresh review of the first cells, the isolated switch and the
 stacked pair with their own LVS, added R3-1 to R3-8. The review of the changed plan added R4-1 to R4-5, and a
-fresh review of the sizing, which moved the plan's numbers, added R5-1 to R5-8. Each
+fresh review of the sizing, which moved the plan's numbers, added R5-1 to R5-8, and a fresh review of the block's
+schematics and power bench added R6-1 to R6-5. Each
 row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
 says so and names the step that builds it, and the rule it must follow is also on the pending list
 (``signoff/pending``).
@@ -13,7 +14,8 @@ The figures in the rows come from the reviews and were not run again in this pro
 R4-1 to R4-5 are the plan reviewers' own, from reading with small ngspice and KLayout runs and, in R4-1, two
 filament sums over coaxial rings (Design review of the class_e_pa plan). Those of R5-1 to R5-8 are the
 sizing reviewer's own probes on the sizing bench of commit 1e6bdde, and the sizing's present figures are in
-``doc/sizing.rst``. Those of R2-1 to R2-5 are hand
+``doc/sizing.rst``. Those of R6-1 to R6-5 are the block reviewer's own runs of the power bench of commit
+a397172, and the bench's present figures are in ``doc/power.rst``. Those of R2-1 to R2-5 are hand
 arithmetic on the plan, with nothing simulated. Those of R3-1 to R3-8 are hand calculations on the switch
 layout as drawn from commit 36df5e5 to 533684c, and the 0.26 ohm of R3-3 is the hand calculation in
 ``doc/isolated_switch.rst``.
@@ -121,8 +123,8 @@ layout as drawn from commit 36df5e5 to 533684c, and the 0.26 ohm of R3-3 is the 
      - misses a row
      - Run the start-up with en at eight or more phases of a carrier period at every corner and report the
        worst as stress_v; retime en if it fails.
-     - The power bench's eight start-up windows at every corner (``doc/power.rst``);
-       ``tests/test_benches.py::test_windows_spread_over_one_period``.
+     - The power bench's full run and its seven start-up windows put en at eight phases at every corner
+       (``doc/power.rst``); ``tests/test_benches.py::test_windows_spread_over_one_period``.
    * - R2-3
      - k is assumed, not computed from the drawn windings; at k = 0.5 M2 takes about 62 % of a 4.2 V peak.
      - misses a row
@@ -227,7 +229,8 @@ layout as drawn from commit 36df5e5 to 533684c, and the 0.26 ohm of R3-3 is the 
      - breaks the flow
      - Start-up windows only at the three corners at the nominal k, each ending once the envelope settles;
        the own extraction joins the fingers of a switch that share all four nets.
-     - Windows run only at the three corners at the nominal k (the k rows set ``windows = 0``). aquastack.measure
+     - Windows run only at the three corners at the nominal k and in the first mismatch sample (the k rows set
+       ``windows = 0``, and the deck skips them for a seed over 1, R6-3). aquastack.measure
        fails a window whose envelope still rises in its last period over the steady worst pair
        (``tests/test_measure.py``). One full transient takes 11.5 s and a window 3.8 s (``doc/power.rst``).
        The joined fingers wait for the own extraction.
@@ -280,10 +283,9 @@ layout as drawn from commit 36df5e5 to 533684c, and the 0.26 ohm of R3-3 is the 
        tighter stress row before the fault's entry (``brief:fault_winding_shorted``).
      - ``make sizing`` (``doc/sizing.rst``, the planted faults). On the power bench the fault reaches 2.437 V
        at fast_cold, so the specification's row catches it, by 0.037 V
-       (``[[fault]] intermediary_winding_shorted``, ``doc/power.rst``). That is little room, and no tighter
-       own row was added: the clean design's worst k row (2.280 V) leaves a tighter bar only 0.1 V to work
-       with, and the fault's margin is a deterministic run, not a spread. If a change takes the margin away,
-       the faults check fails and the row must come then.
+       (``[[fault]] intermediary_winding_shorted``, ``doc/power.rst``). That is little room, so the own row
+       stress_headroom holds fast_cold to 2.35 V, and the same patch is a second fault entry aimed at it
+       (``[[fault]] intermediary_winding_shorted_headroom``, R6-2).
    * - R5-6
      - The check of equations (1) and (2) ran on the pair solved from the uncoupled run, not on the drawn
        pair, and the sizing never read whether it passed.
@@ -310,3 +312,48 @@ layout as drawn from commit 36df5e5 to 533684c, and the 0.26 ohm of R3-3 is the 
      - The sizing writes the bench's worst DC current of a half over the corners and the k span, plus 10 %,
        and the trunk width that carries it.
      - ``tests/test_sizing.py::test_dc_current_covers_the_bench_with_its_margin``.
+   * - R6-1
+     - After steady state, en low for a short gap restarts the stage on the overshoot of vdd_main that the
+       interrupted supply current leaves in its bond wire (1.40 V on chip), and a drive held for 5 periods
+       while en is high leaves one M1 on. M2's drain to source reaches 2.66 V and 2.86 V at typical and up to
+       3.23 V at fast_cold. The idle-start bench never sees either.
+     - misses a row
+     - Not fixed in the circuit. Two rules join the port table (``doc/power.rst``). en must stay low for at
+       least 12 periods (5 ns) before it rises again, and en must fall before the drive stops. The ring is
+       poorly damped (gaps of 9 to 18 periods still reach 2.29 to 2.40 V at fast_cold and k = 0.6), so the
+       damping of the vdd_main decoupling is open for a later change of the description.
+     - ``tests/cases/enable_sequence.toml`` run by ``tests/test_benches.py``: a 3-period gap and a 5-period
+       held drive must exceed 2.4 V, and a 12-period gap at fast_cold and k = 0.6 must stay at or below it.
+   * - R6-2
+     - The shorted-winding fault is caught through the other half. The shorted turn loads choke_p, so half p's
+       M2 gets safer, while half n's winding now ends on int_p and its M2 reaches 2.437 V at fast_cold, 0.037 V
+       over the limit.
+     - weakens verification
+     - ``doc/power.rst`` says which device fails and why. The own row stress_headroom (2.35 V at fast_cold)
+       catches the same patch with room, as R5-5 asked.
+     - ``[[fault]] intermediary_winding_shorted_headroom``; ``doc/power.rst``, Planted faults.
+   * - R6-3
+     - The start-up windows also ran in the 8 mismatch samples and in both faults, 17 runs with windows where 3
+       were planned, and window 0 repeated the full run's own phase.
+     - breaks the flow
+     - The deck runs its windows only for seed 1 (the corners and the first sample), and aquastack.measure
+       reads SIGNOFF_SEED to expect none otherwise. The full run is the first phase and seven windows the rest.
+       The faults still run the windows at their corners.
+     - ``tests/test_measure.py::test_mismatch_samples_after_the_first_read_no_window``; the CI run time in the
+       README.
+   * - R6-4
+     - Every window enabled on the trough of vdd_main's power-up ring (0.87 V at 4.17 ns), which settles to 1 %
+       only near 21 ns, so the phases were not compared on one supply.
+     - weakens verification
+     - The windows start from the idle state with vdd_main settled at V_main,max (the operating point); the
+       full run keeps the power-up ramp.
+     - ``doc/power.rst`` (the worst window at each corner);
+       ``tests/test_benches.py::test_windows_spread_over_one_period``.
+   * - R6-5
+     - No figure gave the passives' peak voltages, which the specification wants reported. The shunt cmim and
+       the choke see up to 4.05 V to vss at fast_cold.
+     - weakens verification
+     - aquastack.measure prints cmim_peak_v (across any cap_cmim) and winding_substrate_peak_v (either end of
+       any winding to its substrate terminal) over the full run and the windows. The comparison with the kit's
+       ratings waits for the datasheet.
+     - ``tests/test_measure.py::test_passive_peaks_by_hand``; ``doc/power.rst``.

@@ -56,10 +56,14 @@ that the post script ``python3 -m aquastack.measure power`` reads. The deck is:
   rising edge of ``in_p``.
 - ``in_p`` and ``in_n``: 2.4 GHz, rail to rail in the vdd_drv domain with 20 ps edges, against the chip's
   vss.
-- A transient to 60 periods after the enable (29.2 ns) with a 1.04 ps step, and eight start-up windows.
-  Each window is the same idle start with ``en`` rising an eighth of a period later than the one before, run
-  to 12 periods after its enable (``alterparam`` and ``reset`` in the deck's control block). The parameter
-  ``windows`` (8 by default) sets how many run, and the k rows set it to 0.
+- A transient to 60 periods after the enable (29.2 ns) with a 1.04 ps step, and seven start-up windows. The
+  full run enables at phase 0 of ``in_p``, on the power-up ring of vdd_main, which is one real sequence. Each
+  window starts from the idle state with vdd_main already at V_main,max (the operating point) and enables
+  2 periods later at one of the other seven eighths of a period. It runs to 12 periods after its enable
+  (``alterparam`` and ``reset`` in the deck's control block). So en comes at eight phases in all. The
+  parameter ``windows`` (7 by default) sets how many run, and the k rows set it to 0. The windows run only
+  for the seed 1, which signoff gives the corners and the first mismatch sample, so the other samples cost one
+  transient each.
 
 The static-drive start is the same deck with vdd_main at V_main,max, ``en`` high and ``in_p`` high from the
 operating point (``tests/cases/static_drive.toml``, run by ``tests/test_benches.py``). Both chokes then feed
@@ -100,6 +104,9 @@ before the FFT.
      - Largest excursion of the chip's vss from the board ground
    * - int_min_v
      - Lowest int against vss, where the top switch's nBuLay sits (design review R3-7)
+   * - cmim_peak_v, winding_substrate_peak_v
+     - Largest voltage across any cap_cmim, and from either end of any winding to its substrate terminal,
+       over the full run and the windows, for the kit's ratings in the datasheet
    * - settling_db
      - Change of the differential fundamental between the last two groups of 5 periods
    * - pout_check_pct
@@ -114,8 +121,8 @@ measurement.
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/class_e_pa.toml`` on commit 59d9e8e with this work added (the post logs under
-``build/signoff/class_e_pa/spec/power``), at k = 0.642 with the eight start-up windows:
+From ``signoff run signoff/class_e_pa.toml`` (the post logs under ``build/signoff/class_e_pa/spec/power``), at
+k = 0.642 with the full run and the seven start-up windows:
 
 .. list-table::
    :header-rows: 1
@@ -191,10 +198,22 @@ From ``signoff run signoff/class_e_pa.toml`` on commit 59d9e8e with this work ad
      - -0.003
      - -0.003
      -
+   * - cmim_peak_v
+     - 3.87
+     - 3.61
+     - 4.05
+     -
+   * - winding_substrate_peak_v
+     - 3.87
+     - 3.61
+     - 4.05
+     -
 
 The worst pair is M2's gate to source at typical and slow_hot (vg_top over an int pulled to vss, plus the
-ground bounce) and M2's drain to source at fast_cold, each in the full run about 2 ns after the enable. No
-window exceeds the full run. The differential second harmonic cancels in the symmetric schematic. The
+ground bounce) and M2's drain to source at fast_cold, each in the full run about 2 ns after the enable, on
+the power-up ring. No window exceeds the full run. From the settled idle state the worst window reads
+2.078 V at typical and 2.209 V at fast_cold (``python3 -m aquastack.benches --run CORNER``). Both cmim and
+winding peaks are the drain against vss, across the shunt cmim and from the choke to the substrate. The differential second harmonic cancels in the symmetric schematic. The
 common-mode harmonics that it leaves on both loads carry 4 to 7 mW, and pout_check counts them. vdd_drv dips to
 1.0 V against vss about 0.9 ns after the enable, when the driver starts and the ground bounces, and stays
 between 1.15 and 1.23 V over the last 10 periods (typical, ``python3 -m aquastack.benches --run typical``). The on-chip vdd_main minimum is 0 V
@@ -237,9 +256,9 @@ Over the 8 mismatch samples at typical (the same run), pout_dbm lies between 15.
 h2_dbc between -44.0 and -34.8 dBc. The stretch row h2_mismatch holds with 4.8 dB to spare.
 
 One full transient of the power bench (29.2 ns) took 11.5 s of ngspice on one core of this machine at
-typical, and each start-up window about 3.8 s. A run with its eight windows took 42 s
-(``python3 -m aquastack.benches --run typical``). The whole ``signoff run`` took 3 min 43 s on 8 cores, of
-which spec took 118 s and the faults 104 s.
+typical, and a run with its seven windows 34.5 s (``python3 -m aquastack.benches --run typical``, held to one
+core), so a window costs about 3.3 s. The whole ``signoff run`` took 2 min 41 s on the 8 cores of this machine,
+of which spec took 56 s and the four faults 103 s. The clean clone's CI time on 2 cores is in the README.
 
 Planted faults
 --------------
@@ -264,12 +283,34 @@ the copy. The runs below are signoff's own runs of the faults, in the same signo
      - drain_efficiency on the schematic, below 30 % at every corner
    * - int_p shorted to mid, stress_v
      - 2.240
-     - 2.084
+     - 2.123
      - 2.437
-     - stress on the schematic, over 2.4 V at fast_cold
+     - stress on the schematic, over 2.4 V at fast_cold, and the own row stress_headroom (2.35 V at
+       fast_cold)
 
 The quarter-width fault leaves 29.97 % at fast_cold, 0.03 points under the bar, and 3.3 and 9.7 points under it
 at typical and slow_hot. So the specification's own row catches it, and no tighter project row is added
-(design review DR6). The driver is sized from M1, so it shrinks with the fault. The shorted winding, which
-stays coupled to its choke as a shorted turn, is caught by 0.037 V at fast_cold only. Its drain efficiency
-also falls to 20 to 23 %.
+(design review DR6). The driver is sized from M1, so it shrinks with the fault.
+
+The shorted winding stays coupled to its choke as a shorted turn (20 ohm, Q 0.41), which loads choke_p, so
+half p's drain swings less and its own M2 gets safer. The device that fails is M2 of half n, whose winding now
+ends on int_p instead of the virtual ground at mid, at start-up about 2.3 ns after the enable. It clears the
+specification's 2.4 V by only 0.037 V at fast_cold, so the project's own row stress_headroom holds fast_cold
+to 2.35 V (clean 2.243 V) and a second fault entry with the same patch aims at it (design review R5-5 and
+R6-2). The fault's drain efficiency also falls to 20 to 23 %.
+
+Port rules
+----------
+
+Two sequences overstress M2 that the idle-start bench does not run (design review R6-1). Stopping the
+enable interrupts about 100 mA of vdd_main current in the bond wire, and the on-chip vdd_main rings up to
+1.4 V. A restart on that ring reaches 2.69 V at fast_cold and k = 0.6 with en low for 3 periods. A drive held
+for 5 periods while en is high leaves one M1 on, and its release reaches 2.80 V at typical. So the block has
+two rules beside its port table:
+
+- en must stay low for at least 12 periods (5 ns) before it rises again. At fast_cold and k = 0.6 a 12-period
+  gap reads 2.294 V, while gaps of 9 to 11 periods still reach 2.33 to 2.40 V, because the decoupling damps the
+  ring poorly.
+- en must fall before the drive stops, and the drive must run before en rises.
+
+``tests/cases/enable_sequence.toml`` holds the three cases, run by ``tests/test_benches.py``.

@@ -15,7 +15,7 @@ FREQUENCY = 2.4e9
 PERIOD = 1 / FREQUENCY
 RLOAD = 50.0
 CYCLES = 20
-TERMINAL_COLUMNS = ("v(d_", "v(g_", "v(s_", "v(b_", "v(vss)")
+TERMINAL_COLUMNS = ("v(d_", "v(g_", "v(s_", "v(b_", "v(vss)", "v(main_pkg)")
 
 DEVICES = [{"name": f"x{level}_{half}", "model": "sg13_lv_nmos", "d": f"v(d_{level}_{half})",
             "g": f"v(g_{level}_{half})", "s": "v(vss)" if level == "bottom" else f"v(s_{level}_{half})",
@@ -29,6 +29,8 @@ SETUP = {
                 "driver_current": "i(vdrv)", "vdd_main": "v(vdd_main)", "vdd_drv": "v(vdd_drv)", "vss": "v(vss)",
                 "loads": {"p": ["v(load_p)", "i(lbond_p)"], "n": ["v(load_n)", "i(lbond_n)"]}},
     "devices": DEVICES,
+    "passives": [{"name": "xshunt_p", "model": "cap_cmim", "plus": "v(d_bottom_p)", "minus": "v(vss)"},
+                 {"name": "xchoke_p", "model": "inductor2", "la": "v(d_top_p)", "lb": "v(main_pkg)", "sub": "0"}],
     "halves": {half: {level: f"x{level}_{half}" for level in ("bottom", "top")} for half in "pn"},
 }
 
@@ -272,5 +274,24 @@ def test_command_line(bench):
                           env=environ | {"SIGNOFF_DIR": str(bench.folder)}, timeout=60)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if "=" in line)
-    assert len(figures) == 14 and float(figures["pout_dbm"]) == pytest.approx(13.0103, abs=0.01)
+    assert len(figures) == 16 and float(figures["pout_dbm"]) == pytest.approx(13.0103, abs=0.01)
     assert any(line.startswith("worst pair: ") for line in done.stdout.splitlines())
+
+
+def test_passive_peaks_by_hand(bench):
+    # drains 1 + 0.8 sin, supply at 1.5 V
+    figures, _ = bench.run()
+    assert figures["cmim_peak_v"] == pytest.approx(1.8, abs=1e-3)
+    assert figures["winding_substrate_peak_v"] == pytest.approx(1.8, abs=1e-3)
+    bench.waves["v(main_pkg)"] = 2.5 * numpy.ones_like(bench.time)
+    assert bench.run()[0]["winding_substrate_peak_v"] == pytest.approx(2.5, abs=1e-3)
+
+
+def test_mismatch_samples_after_the_first_read_no_window(bench):
+    bench.setup["windows"] = 1
+    bench.window(0, scale=1.2, bump=1.3)
+    assert bench.run(SIGNOFF_SEED="1")[0]["stress_v"] > 2.5
+    (bench.folder / "window0.txt").unlink()
+    assert bench.run(SIGNOFF_SEED="2")[0]["stress_v"] == pytest.approx(1.8, abs=1e-3)
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_SEED"):
+        bench.run(SIGNOFF_SEED="two")

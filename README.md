@@ -53,6 +53,8 @@ It is never edited; `make lock` copies it again.
 | class_e_pa | vdd_main vdd_drv vg_top vss en in_p in_n out_p out_n | pa_core and the four inductor2 windings (xchoke_p, xint_p, xchoke_n, xint_n) wired as `[wiring]` of the design description gives; schematic only |
 
 The finger counts, the DC current and the trunk widths of M1 and M2 come from the sizing (`doc/sizing.rst`).
+class_e_pa has two sequencing rules beside its ports: en must stay low for at least 12 carrier periods (5 ns)
+before it rises again, and en must fall before the drive stops. `doc/power.rst` gives the runs behind them.
 
 `doc/isolated_switch.rst` describes the layout, its current budget and the other sizes that the generator was
 run at.
