@@ -109,10 +109,7 @@ def power(description, start="idle", windows=WINDOWS, schematics=None):
 def header(corner, parameters=None, schematics=()):
     """What signoff puts before a deck: models, temperature, the corner's parameters, the includes and cells."""
     values = {"vdd": 1.2, **PACKAGE, **(parameters or {})}
-    diodes = spice.kit() / "models" / "cornerDIO.lib"
-    process = spice.CORNERS[corner][0]
-    lines = [spice.corner_lines(corner), f".lib {diodes} dio_{process if process in ('ss', 'ff') else 'tt'}",
-             ".option seed=1"]
+    lines = [spice.corner_lines(corner), ".option seed=1"]
     lines += [f".param {name}={value}" for name, value in values.items()]
     lines += [f".include {ROOT / path}" for path in INCLUDES]
     lines += [f".include {Path(path).resolve()}" for path in schematics]

@@ -27,7 +27,7 @@ def kit():
 
 
 def corner_lines(corner):
-    """The .lib and .temp lines of one corner, for the head of a deck."""
+    """The .lib and .temp lines of one corner, for the head of a deck. The diode section holds the isolbox."""
     if corner not in CORNERS:
         raise SpiceError(f"no corner {corner!r}; the corners are {', '.join(CORNERS)}")
     mos, temp, res, cap = CORNERS[corner]
@@ -35,6 +35,7 @@ def corner_lines(corner):
     return "\n".join([f".lib {models / 'cornerMOSlv.lib'} mos_{mos}",
                       f".lib {models / 'cornerRES.lib'} res_{res}",
                       f".lib {models / 'cornerCAP.lib'} cap_{cap}",
+                      f".lib {models / 'cornerDIO.lib'} dio_{mos if mos in ('ss', 'ff') else 'tt'}",
                       f".temp {temp}"])
 
 

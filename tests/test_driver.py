@@ -13,9 +13,8 @@ def _run(tmp_path, enable):
     design = description.load(DESIGN)
     cells = "\n".join(netlist.render(design, design.cell(name))
                       for name in ("isolated_switch_bottom", "driver"))
-    diodes = spice.kit() / "models" / "cornerDIO.lib"
     deck = "\n".join([
-        "* driver into the bottom switches", spice.corner_lines("typical"), f".lib {diodes} dio_tt", cells,
+        "* driver into the bottom switches", spice.corner_lines("typical"), cells,
         "Xdriver in_p in_n en g_p g_n vdd_drv 0 driver",
         "Xload_p 0 g_p 0 vg 0 isolated_switch_bottom", "Xload_n 0 g_n 0 vg 0 isolated_switch_bottom",
         "vdrv vdd_drv 0 dc 1.2", "vg vg 0 dc 2.0", f"ven en 0 dc {1.2 if enable else 0}",
