@@ -41,7 +41,7 @@ def _sized(description, table, key):
     return float(value)
 
 
-def power(description, start="idle", windows=WINDOWS, schematics=None):
+def power(description, start="idle", windows=WINDOWS):
     """The power bench's deck and its setup for aquastack.measure. start is 'idle' or 'static'."""
     if start not in ("idle", "static"):
         raise ValueError(f"start: {start!r} is neither idle nor static")
@@ -56,7 +56,7 @@ def power(description, start="idle", windows=WINDOWS, schematics=None):
     _, pairs, _ = block.windings(description)
 
     # every transistor with its terminals, from the schematics
-    texts = schematics or {cell.name: netlist.render(description, cell) for cell in description.cells}
+    texts = {cell.name: netlist.render(description, cell) for cell in description.cells}
     line = f"xdut vdd_main vdd_drv vg_top vss en in_p in_n out_p out_n {top.name}"
     found = hierarchy.devices(line, hierarchy.subcircuits(*texts.values()))
     for device in found:
@@ -97,7 +97,7 @@ def power(description, start="idle", windows=WINDOWS, schematics=None):
         vg_top=_sized(description, "operating_point", "vg_top_v"),
         windows=len(window_runs), enable=f"{enable:.6g}", ramp=[f"{time:.6g}" for time in RAMP],
         period=f"{period:.6g}", half_period=f"{period / 2:.6g}", edge=f"{EDGE:.6g}",
-        pulse_width=f"{period / 2 - EDGE:.6g}", static_delay=f"{period / 2 - EDGE:.6g}", step=f"{step:.6g}", stop=f"{stop:.6g}",
+        pulse_width=f"{period / 2 - EDGE:.6g}", step=f"{step:.6g}", stop=f"{stop:.6g}",
         transformers=sorted(pairs.items()), full="power.txt", vectors=" ".join(vectors), window_runs=window_runs)
     setup = {"bench": "power", "frequency": frequency, "fft_cycles": FFT_CYCLES, "group": GROUP,
              "rload": PACKAGE["rload"], "windows": len(window_runs), "full": "power.txt",

@@ -1,4 +1,4 @@
-"""The transistors of a SPICE hierarchy, each with its four terminals named as ngspice names the nodes."""
+"""The transistors and the reported passives of a SPICE hierarchy, with their terminals named as ngspice names the nodes."""
 
 import re
 
@@ -52,11 +52,6 @@ def instance(words):
     if not plain:
         raise HierarchyError(f"{words[0]}: no model")
     return words[0], plain[:-1], plain[-1]
-
-
-def transistors(line, cells):
-    """The MOS devices below one X line of the top level, with their terminals d, g, s and b as node names."""
-    return [device for device in devices(line, cells) if device["model"] in MOS_MODELS]
 
 
 def devices(line, cells):

@@ -18,7 +18,7 @@ XP1 y x 0 y sg13_lv_pmos
 
 
 def test_terminals_are_named_as_ngspice_names_nodes():
-    found = hierarchy.transistors("xdut top out outer", hierarchy.subcircuits(CELLS))
+    found = hierarchy.devices("xdut top out outer", hierarchy.subcircuits(CELLS))
     names = {device["name"]: device for device in found}
     assert set(names) == {"xdut.xone.xm1", "xdut.xtwo.xm1", "xdut.xp1"}
     assert [names["xdut.xone.xm1"][t] for t in "dgsb"] == ["top", "xdut.xone.g", "xdut.mid", "xdut.xone.sub"]
@@ -29,18 +29,18 @@ def test_terminals_are_named_as_ngspice_names_nodes():
 
 def test_port_count_mismatch_fails():
     with pytest.raises(HierarchyError, match="2 ports"):
-        hierarchy.transistors("xdut top outer", hierarchy.subcircuits(CELLS))
+        hierarchy.devices("xdut top outer", hierarchy.subcircuits(CELLS))
 
 
 def test_wrong_terminal_count_fails():
     with pytest.raises(HierarchyError, match="4 nodes"):
-        hierarchy.transistors("xm a b c sg13_lv_nmos w=1u", {})
+        hierarchy.devices("xm a b c sg13_lv_nmos w=1u", {})
 
 
 def test_a_cell_inside_itself_fails():
     looped = ".subckt loop a\nXagain a loop\n.ends loop\n"
     with pytest.raises(HierarchyError, match="deeper"):
-        hierarchy.transistors("xdut n loop", hierarchy.subcircuits(looped))
+        hierarchy.devices("xdut n loop", hierarchy.subcircuits(looped))
 
 
 def test_stray_ends_fails():

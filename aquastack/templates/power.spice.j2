@@ -37,8 +37,9 @@ rload_{{ half }} load_{{ half }} 0 {rload}
 
 * drive and enable in the vdd_drv domain, against the chip's ground
 {% if start == "static" %}
-vin_p in_p vss pulse({vdd} 0 {{ static_delay }} {{ edge }} {{ edge }} {{ pulse_width }} {{ period }})
-vin_n in_n vss pulse(0 {vdd} {{ static_delay }} {{ edge }} {{ edge }} {{ pulse_width }} {{ period }})
+* in_p high until its first falling edge, half a period less an edge in
+vin_p in_p vss pulse({vdd} 0 {{ pulse_width }} {{ edge }} {{ edge }} {{ pulse_width }} {{ period }})
+vin_n in_n vss pulse(0 {vdd} {{ pulse_width }} {{ edge }} {{ edge }} {{ pulse_width }} {{ period }})
 ven en vss dc {vdd}
 {% else %}
 vin_p in_p vss pulse(0 {vdd} 0 {{ edge }} {{ edge }} {{ pulse_width }} {{ period }})
