@@ -1,4 +1,4 @@
-"""The transistors and the reported passives of a SPICE hierarchy, with their terminals named as ngspice names the nodes."""
+"""Transistors and reported passives of a SPICE hierarchy, terminals named as ngspice names the nodes."""
 
 import re
 
