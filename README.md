@@ -28,10 +28,11 @@ signoff's verdict is FAIL or ERROR. CI runs the same through `.ci/run`.
 
 The first `make` runs the sizing, about 5 minutes of ngspice on one core, and writes the same
 `designs/class_e_pa.sizing.toml`, `doc/sizing.rst` and `models/inductor2.spice` that the commit holds; CI
-fails when they differ. On a clean clone of commit 828e479 with an empty HOME, `bash .ci/run` with `CI=true`,
-held to two cores (taskset -c 0,1), took 7 min 33 s, with signoff's verdict OPEN. Of that, `make sizing` took
-about 5 minutes (4 min 58 s when it ran alone on this machine), pytest 50 s and the planted fault 77 s of
-signoff.
+fails when they differ. On a clean clone of commit 0f871e4 with an empty HOME, `bash .ci/run` with `CI=true`,
+held to two cores (taskset -c 0,1), took 12 min 37 s, with signoff's verdict OPEN. Of that, pytest took
+1 min 48 s, and signoff's spec check (the power bench at three corners with its start-up windows, the k rows
+and 8 mismatch samples) 155 s and its four planted faults 163 s. One full transient of the power bench takes
+about 12 s on one core (`doc/power.rst`).
 
 ## Sign-off
 
