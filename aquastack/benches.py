@@ -106,17 +106,28 @@ def power(description, start="idle", windows=WINDOWS):
     return deck, setup
 
 
-def header(corner, parameters=None, schematics=()):
+def schematics(description, folder):
+    """Every cell's schematic written into a folder of its own, for a run outside signoff; returns the paths."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for cell in description.cells:
+        paths.append(folder / f"{cell.name}.spice")
+        paths[-1].write_text(netlist.render(description, cell))
+    return paths
+
+
+def header(corner, parameters=None, cells=()):
     """What signoff puts before a deck: models, temperature, the corner's parameters, the includes and cells."""
     values = {"vdd": 1.2, **PACKAGE, **(parameters or {})}
     lines = [spice.corner_lines(corner), ".option seed=1"]
     lines += [f".param {name}={value}" for name, value in values.items()]
     lines += [f".include {ROOT / path}" for path in INCLUDES]
-    lines += [f".include {Path(path).resolve()}" for path in schematics]
+    lines += [f".include {Path(path).resolve()}" for path in cells]
     return "\n".join(lines) + "\n"
 
 
-def run(deck, corner, folder, parameters=None, schematics=()):
+def run(deck, corner, folder, parameters=None, cells=()):
     """Run a rendered deck as signoff would, in its own folder, with the kit's compiled models loaded by a
     .spiceinit there. The deck's title line stays first."""
     folder = Path(folder)
@@ -126,7 +137,7 @@ def run(deck, corner, folder, parameters=None, schematics=()):
     title, _, body = deck.partition("\n")
     # the deck's defaults come first, so the header's corner values must follow them to win
     cut = body.index("\nxdut ")
-    text = f"{title}\n{body[:cut]}\n{header(corner, parameters, schematics)}{body[cut:]}"
+    text = f"{title}\n{body[:cut]}\n{header(corner, parameters, cells)}{body[cut:]}"
     return spice.run(text, folder, "power")
 
 
@@ -149,15 +160,9 @@ def main(argv=None):
     (out / "power.json").write_text(json.dumps(setup, indent=1) + "\n")
     print(f"wrote {out / 'power.spice'} and {out / 'power.json'}")
     if args.run:
-        texts = {cell.name: netlist.render(description, cell) for cell in description.cells}
         folder = out / f"power_{args.run}"
-        (folder / "cells").mkdir(parents=True, exist_ok=True)
-        paths = []
-        for name, text in texts.items():
-            paths.append(folder / "cells" / f"{name}.spice")
-            paths[-1].write_text(text)
         try:
-            run(deck, args.run, folder, {}, paths)
+            run(deck, args.run, folder, {}, schematics(description, folder / "cells"))
         except spice.SpiceError as error:
             print(f"aquastack: {error}", file=sys.stderr)
             return 1

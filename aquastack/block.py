@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from .description import DescriptionError, count, microns, quantity
+from .description import DescriptionError, _take, count, microns, quantity
 
 # cap_cmim of the kit at the typical corner: area and edge capacitance, and its largest side
 CMIM_AREA_F_PER_UM2 = 1.5e-15
@@ -16,14 +16,6 @@ RSIL_WIDTH_ADDED_UM = 0.01
 RSIL_HEAD_OHM_UM = 4.5
 
 GRID_UM = 0.005
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    nodes: tuple
-    parameters: str
 
 
 @dataclass(frozen=True)
@@ -40,12 +32,6 @@ def _table(data, key, where="description"):
     if not isinstance(table, dict):
         raise DescriptionError(f"{where}.{key}: missing")
     return table
-
-
-def _get(table, key, where):
-    if key not in table:
-        raise DescriptionError(f"{where}.{key}: missing")
-    return table[key]
 
 
 def _number(value, key, least=0.0):
@@ -102,13 +88,13 @@ def driver_stages(description):
     Each stage's input capacitance is the next one's over the taper, nmos and pmos taken as equal per um."""
     data = description.data
     driver = _table(data, "driver")
-    taper = _number(_get(_table(data, "sizing"), "driver_taper", "sizing"), "sizing.driver_taper", 1.0)
-    ratio = _number(_get(driver, "pmos_ratio", "driver"), "driver.pmos_ratio")
-    inverters = count(_get(driver, "inverters", "driver"), "driver.inverters")
+    taper = _number(_take(_table(data, "sizing"), "driver_taper", "sizing"), "sizing.driver_taper", 1.0)
+    ratio = _number(_take(driver, "pmos_ratio", "driver"), "driver.pmos_ratio")
+    inverters = count(_take(driver, "inverters", "driver"), "driver.inverters")
     if inverters % 2 == 0:
         raise DescriptionError(f"driver.inverters: {inverters} inverters after the enable gate would turn M1 on "
                                "while the enable is low; the count must be odd")
-    finger_width = microns(_get(driver, "finger_width", "driver"), "driver.finger_width")
+    finger_width = microns(_take(driver, "finger_width", "driver"), "driver.finger_width")
     bottom = _bottom(description)
     load = bottom.width
     stages = []
@@ -125,7 +111,7 @@ def driver_stages(description):
         fingers_n, nmos = _fingers(nmos, finger_width)
         fingers_p, pmos = _fingers(pmos, finger_width)
         made.append(Stage(nmos, pmos, fingers_n, fingers_p))
-    return made, microns(_get(driver, "length", "driver"), "driver.length")
+    return made, microns(_take(driver, "length", "driver"), "driver.length")
 
 
 def _bottom(description):
@@ -138,9 +124,9 @@ def _bottom(description):
 def filter_parts(description):
     """Shunt and series cap_cmim sides in um, from the sizing's class-E network."""
     sized = _table(description.data, "class_e")
-    shunt = _number(_get(sized, "shunt_added_pf", "class_e"), "class_e.shunt_added_pf") * 1e-12
-    series = _number(_get(sized, "series_pf", "class_e"), "class_e.series_pf") * 1e-12
-    if _get(sized, "trap", "class_e") is not False:
+    shunt = _number(_take(sized, "shunt_added_pf", "class_e"), "class_e.shunt_added_pf") * 1e-12
+    series = _number(_take(sized, "series_pf", "class_e"), "class_e.series_pf") * 1e-12
+    if _take(sized, "trap", "class_e") is not False:
         raise DescriptionError("class_e.trap: a 4.8 GHz trap has no schematic yet")
     return {"shunt": cmim_side(shunt, "class_e.shunt_added_pf"), "series": cmim_side(series, "class_e.series_pf")}
 
@@ -148,13 +134,13 @@ def filter_parts(description):
 def decoupling(description):
     """Per supply: the units straight to vss and those behind the damping resistor, and that resistor's size."""
     table = _table(description.data, "decoupling")
-    damping = quantity(_get(table, "damping", "decoupling"), "resistance", "decoupling.damping")
+    damping = quantity(_take(table, "damping", "decoupling"), "resistance", "decoupling.damping")
     passives = _table(description.data, "passives")
-    width = microns(_get(passives, "damping_width", "passives"), "passives.damping_width")
+    width = microns(_take(passives, "damping_width", "passives"), "passives.damping_width")
     length = rsil_length(damping, width, "decoupling.damping")
     groups = []
     for supply in ("vdd_main", "vg_top", "vdd_drv"):
-        total = quantity(_get(table, supply, "decoupling"), "capacitance", f"decoupling.{supply}")
+        total = quantity(_take(table, supply, "decoupling"), "capacitance", f"decoupling.{supply}")
         units, side = cmim_units(total / 2, f"decoupling.{supply}")
         groups.append({"supply": supply, "units": units, "side": side})
     return groups, {"width": width, "length": length}
@@ -172,20 +158,20 @@ def windings(description):
         where = f"wiring.windings.{name}"
         if not name.startswith("x"):
             raise DescriptionError(f"{where}: an instance name starts with x")
-        la, lb, drawn = (_get(table, key, where) for key in ("la", "lb", "drawn"))
+        la, lb, drawn = (_take(table, key, where) for key in ("la", "lb", "drawn"))
         for key, net in (("la", la), ("lb", lb)):
             if not isinstance(net, str) or not net.isidentifier():
                 raise DescriptionError(f"{where}.{key}: {net!r} is no net name")
         if drawn not in WINDING_KEYS:
             raise DescriptionError(f"{where}.drawn: {drawn!r} is none of {', '.join(WINDING_KEYS)}")
         sized = _table(description.data, drawn)
-        size = {key: _number(_get(sized, key, drawn), f"{drawn}.{key}") for key in ("w_um", "d_um")}
-        size["nr_r"] = count(_get(sized, "nr_r", drawn), f"{drawn}.nr_r")
+        size = {key: _number(_take(sized, key, drawn), f"{drawn}.{key}") for key in ("w_um", "d_um")}
+        size["nr_r"] = count(_take(sized, "nr_r", drawn), f"{drawn}.nr_r")
         # one turn has no spacing
-        size["s_um"] = _number(_get(sized, "s_um", drawn), f"{drawn}.s_um") if size["nr_r"] > 1 else None
-        size["layer"] = 2 if drawn == "choke" else count(_get(sized, "layer", drawn), f"{drawn}.layer")
-        size["bridges"] = 0 if drawn == "choke" else count(_get(sized, "bridges", drawn), f"{drawn}.bridges", 0)
-        size["lbridge_um"] = 0.0 if drawn == "choke" else float(_get(sized, "lbridge_um", drawn))
+        size["s_um"] = _number(_take(sized, "s_um", drawn), f"{drawn}.s_um") if size["nr_r"] > 1 else None
+        size["layer"] = 2 if drawn == "choke" else count(_take(sized, "layer", drawn), f"{drawn}.layer")
+        size["bridges"] = 0 if drawn == "choke" else count(_take(sized, "bridges", drawn), f"{drawn}.bridges", 0)
+        size["lbridge_um"] = 0.0 if drawn == "choke" else float(_take(sized, "lbridge_um", drawn))
         made.append({"name": name, "la": la, "lb": lb, "drawn": drawn, **size})
     pairs = _table(wiring, "transformers", "wiring")
     names = {winding["name"] for winding in made}

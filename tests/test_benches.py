@@ -2,7 +2,6 @@ import re
 import subprocess
 import sys
 import tomllib
-from pathlib import Path
 
 import pytest
 
@@ -18,15 +17,6 @@ def design():
 @pytest.fixture(scope="module")
 def rendered(design):
     return benches.power(design)
-
-
-def _schematics(design, folder):
-    paths = []
-    for cell in design.cells:
-        path = Path(folder) / f"{cell.name}.spice"
-        path.write_text(netlist.render(design, cell))
-        paths.append(path)
-    return paths
 
 
 def test_every_k_line_names_a_winding_of_the_schematic(design, rendered):
@@ -77,7 +67,7 @@ def test_static_drive_start_overstresses(design, tmp_path):
     case = tomllib.loads((ROOT / "tests" / "cases" / "static_drive.toml").read_text())
     deck, setup = benches.power(design, start=case["start"])
     assert setup["windows"] == 0
-    benches.run(deck, case["corner"], tmp_path / "run", {"windows": 0}, _schematics(design, tmp_path))
+    benches.run(deck, case["corner"], tmp_path / "run", {"windows": 0}, benches.schematics(design, tmp_path / "cells"))
     (tmp_path / "power.json").write_text(__import__("json").dumps(setup))
     done = subprocess.run([sys.executable, "-m", "aquastack.measure", "power", "--setup", str(tmp_path / "power.json"),
                            "--folder", str(tmp_path / "run")], cwd=ROOT, capture_output=True, text=True)
@@ -121,7 +111,7 @@ def test_enable_and_drive_sequences(design, tmp_path, case):
         deck = re.sub(r"(?m)^vin_p .*$", f"vin_p in_p vss pwl({_drive(period, edge, stop, 0.0, held)})", deck)
         deck = re.sub(r"(?m)^vin_n .*$", f"vin_n in_n vss pwl({_drive(period, edge, stop, period / 2, held)})", deck)
     deck = re.sub(r"(?m)^tran (\S+) \S+ 0 (\S+)$", lambda match: f"tran {match[1]} {stop:.6g} 0 {match[2]}", deck)
-    benches.run(deck, case["corner"], tmp_path / "run", {"windows": 0, "k": case["k"]}, _schematics(design, tmp_path))
+    benches.run(deck, case["corner"], tmp_path / "run", {"windows": 0, "k": case["k"]}, benches.schematics(design, tmp_path / "cells"))
     (tmp_path / "power.json").write_text(__import__("json").dumps(setup))
     done = subprocess.run([sys.executable, "-m", "aquastack.measure", "power", "--setup", str(tmp_path / "power.json"),
                            "--folder", str(tmp_path / "run")], cwd=ROOT, capture_output=True, text=True)
