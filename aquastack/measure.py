@@ -57,6 +57,12 @@ def _name(value, where):
     return value
 
 
+def _vector(value, where):
+    if _name(value, where) == GROUND:
+        raise MeasureError(f"{where}: {value!r} is the ground node, which reads as zeros")
+    return value
+
+
 def _table(value, where, keys):
     if not isinstance(value, dict):
         raise MeasureError(f"{where}: expected a table, got {value!r}")
@@ -110,15 +116,16 @@ def load_setup(path, environ):
     if "{index}" not in _name(setup["window"], f"{path}: window"):
         raise MeasureError(f"{path}: window: {setup['window']!r} has no {{index}}")
 
+    # A supply or load read as ground would give zeros, so a power or a bounce would read 0 without a word
     signals = _table(setup["signals"], f"{path}: signals", SUPPLIES + ("loads",))
     for key in SUPPLIES:
-        _name(signals[key], f"{path}: signals: {key}")
+        _vector(signals[key], f"{path}: signals: {key}")
     loads = _table(signals["loads"], f"{path}: signals: loads", HALVES)
     for half in HALVES:
         if not isinstance(loads[half], list) or len(loads[half]) != 2:
             raise MeasureError(f"{path}: signals: loads: {half}: expected a voltage and a current, got {loads[half]!r}")
         for name in loads[half]:
-            _name(name, f"{path}: signals: loads: {half}")
+            _vector(name, f"{path}: signals: loads: {half}")
 
     if not isinstance(setup["devices"], list) or not setup["devices"]:
         raise MeasureError(f"{path}: devices: expected a list of devices, got {setup['devices']!r}")
@@ -134,13 +141,17 @@ def load_setup(path, environ):
 
     if not isinstance(setup["passives"], list):
         raise MeasureError(f"{path}: passives: expected a list, got {setup['passives']!r}")
+    models = {model: pairs for model, pairs in PASSIVES.values()}
     for place, passive in enumerate(setup["passives"]):
         where = f"{path}: passives[{place}]"
         _table(passive, where, ("name", "model"))
-        for figure, (model, pairs) in PASSIVES.items():
-            if passive["model"] == model:
-                for terminal in {name for pair in pairs for name in pair}:
-                    _name(_table(passive, where, (terminal,))[terminal], f"{where}: {terminal}")
+        if passive["model"] not in models:
+            raise MeasureError(f"{where}: model: {passive['model']!r} is none of {', '.join(models)}")
+        for terminal in {name for pair in models[passive['model']] for name in pair}:
+            _name(_table(passive, where, (terminal,))[terminal], f"{where}: {terminal}")
+    for figure, (model, _) in PASSIVES.items():
+        if not any(passive["model"] == model for passive in setup["passives"]):
+            raise MeasureError(f"{path}: passives: no {model}, so {figure} can't be measured")
 
     halves = _table(setup["halves"], f"{path}: halves", HALVES)
     for half in HALVES:

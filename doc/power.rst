@@ -114,9 +114,16 @@ before the FFT.
        power over DC and every harmonic, both loads summed
 
 A window counts only if it caught its start-up peak. Its last period may exceed the full run's steady worst
-pair by at most 1 %, unless its envelope is falling by then. A missing or garbled waveform file, a missing
-column, a record too short for its periods and a window that ends on a rising envelope all fail the
-measurement.
+pair by at most 1 %, unless its envelope has fallen by 1 % since the enable. Every time point after the
+enable counts for that, and none before it.
+
+Any of these fails the measurement, and no figure is printed:
+
+- a missing or garbled waveform file, a word that is not a number, a NaN or time that runs backwards;
+- a missing column, or a record shorter than the FFT's periods or than two settling groups;
+- a window that ends less than two periods after its enable, or on a rising envelope;
+- a setup that lists a device twice, names a passive of another model than cap_cmim or inductor2, holds no
+  cap_cmim or no winding, or gives the ground node for a supply, its current or a load.
 
 Results on the schematic
 ------------------------

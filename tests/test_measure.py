@@ -180,17 +180,6 @@ def test_vds_peak_spread(bench, level, other):
     assert figures["vds_peak_spread_pct"] == pytest.approx(100 * (1.25 * peaks[level] / peaks[other] - 1), abs=0.01)
 
 
-def test_settling_of_a_growing_amplitude(bench):
-    cycle = numpy.floor(bench.time / PERIOD + 1e-9)
-    amplitude = 1 + 0.02 * cycle
-    common = (bench.waves["v(load_p)"] + bench.waves["v(load_n)"]) / 2
-    for half, sign in (("p", 1), ("n", -1)):
-        bench.waves[f"v(load_{half})"] = common + sign * amplitude * numpy.sin(2 * math.pi * FREQUENCY * bench.time)
-    figures, _ = bench.run()
-    last, before = numpy.mean(1 + 0.02 * numpy.arange(15, 20)), numpy.mean(1 + 0.02 * numpy.arange(10, 15))
-    assert figures["settling_db"] == pytest.approx(20 * math.log10(last / before), abs=1e-3)
-
-
 def test_window_just_over_steady_passes_and_windows_can_be_skipped(bench):
     bench.setup["windows"] = 1
     bench.window(0, scale=1.005)
@@ -251,13 +240,69 @@ def drop_key(bench):
     bench.save()
 
 
-@pytest.mark.parametrize("damage", [drop_full, garble, drop_column, shorten, missing_window, window_over,
-                                    missing_enable, drop_key])
-def test_failures_print_no_figure(bench, capsys, damage):
+def nan_sample(bench):
+    bench.waves["v(d_top_n)"][100] = math.nan
+    bench.save()
+
+
+def time_backwards(bench):
+    bench.time[[100, 101]] = bench.time[[101, 100]]
+    bench.save()
+
+
+def duplicate_device(bench):
+    bench.setup["devices"][2]["name"] = bench.setup["devices"][3]["name"]
+    bench.save()
+
+
+def unknown_passive(bench):
+    bench.setup["passives"].append({"name": "xdamp", "model": "rsil", "plus": "v(vdd_drv)", "minus": "v(vss)"})
+    bench.save()
+
+
+def no_winding(bench):
+    bench.setup["passives"] = [passive for passive in bench.setup["passives"] if passive["model"] != "inductor2"]
+    bench.save()
+
+
+def no_passive(bench):
+    bench.setup["passives"] = []
+    bench.save()
+
+
+def ground_driver_current(bench):
+    bench.setup["signals"]["driver_current"] = "0"
+    bench.save()
+
+
+def ground_load_current(bench):
+    bench.setup["signals"]["loads"]["n"][1] = "0"
+    bench.save()
+
+
+@pytest.mark.parametrize("damage, words", [
+    (drop_full, "power.txt: no such waveform file"),
+    (garble, "power.txt: line 6 holds a word that is not a number"),
+    (drop_column, "power.txt: no column 'i(vdrv)'"),
+    (shorten, "cycles long, fewer than the 10 cycles it must measure"),
+    (missing_window, "window1.txt: no such waveform file"),
+    (window_over, "window0.txt: the worst pair of its last cycle"),
+    (missing_enable, "enables: expected the enable time of each of the 1 windows"),
+    (drop_key, "power.json: no key 'group'"),
+    (nan_sample, "power.txt: v(d_top_n) is nan at time point 101"),
+    (time_backwards, "power.txt: time runs backwards after"),
+    (duplicate_device, "devices[3]: xtop_n is listed twice"),
+    (unknown_passive, "passives[2]: model: 'rsil' is none of cap_cmim, inductor2"),
+    (no_winding, "passives: no inductor2, so winding_substrate_peak_v can't be measured"),
+    (no_passive, "passives: no cap_cmim, so cmim_peak_v can't be measured"),
+    (ground_driver_current, "signals: driver_current: '0' is the ground node"),
+    (ground_load_current, "signals: loads: n: '0' is the ground node"),
+], ids=lambda value: getattr(value, "__name__", ""))
+def test_failures_print_no_figure(bench, capsys, damage, words):
     bench.save()
     damage(bench)
     status, out, err = bench.main(capsys, "--folder", str(bench.folder))
-    assert status == 1 and "=" not in out and err.startswith("measure: ")
+    assert status == 1 and out == "" and err.startswith("measure: ") and words in err, err
 
 
 def test_no_folder(bench, capsys):
@@ -266,16 +311,27 @@ def test_no_folder(bench, capsys):
     assert status == 1 and "=" not in out and "SIGNOFF_DIR" in err
 
 
+FIGURES = ("pout_dbm", "drain_efficiency_pct", "total_efficiency_pct", "stress_v", "h2_dbc", "cm_harmonic_dbm",
+           "vds_peak_spread_pct", "supply_v", "vdd_drv_min_v", "settling_db", "pout_check_pct", "vdd_main_min_v",
+           "vss_bounce_v", "int_min_v", "cmim_peak_v", "winding_substrate_peak_v")
+
+
 def test_command_line(bench):
+    start_up(bench)
     bench.save()
     environ = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, "-m", "aquastack.measure", "power", "--setup",
                            str(bench.folder / "power.json")], cwd=ROOT, capture_output=True, text=True,
                           env=environ | {"SIGNOFF_DIR": str(bench.folder)}, timeout=60)
     assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if "=" in line)
-    assert len(figures) == 16 and float(figures["pout_dbm"]) == pytest.approx(13.0103, abs=0.01)
-    assert any(line.startswith("worst pair: ") for line in done.stdout.splitlines())
+    lines = done.stdout.splitlines()
+    printed = dict(line.split(" = ") for line in lines if " = " in line)
+    expected, notes = measure.run("power", bench.folder / "power.json", bench.folder, {})
+    assert sorted(printed) == sorted(FIGURES) == sorted(expected)
+    for name in FIGURES:
+        assert float(printed[name]) == pytest.approx(expected[name], rel=1e-5, abs=1e-9), name
+    assert float(printed["vss_bounce_v"]) == pytest.approx(0.08, abs=1e-4)
+    assert lines[-1] == notes[0] and notes[0].startswith("worst pair: xtop_n drain to source")
 
 
 def test_passive_peaks_by_hand(bench):
@@ -295,3 +351,184 @@ def test_mismatch_samples_after_the_first_read_no_window(bench):
     assert bench.run(SIGNOFF_SEED="2")[0]["stress_v"] == pytest.approx(1.8, abs=1e-3)
     with pytest.raises(measure.MeasureError, match="SIGNOFF_SEED"):
         bench.run(SIGNOFF_SEED="two")
+
+
+# Start-up waveforms, where the last cycles and the whole run give different figures
+
+def pulse(time, centre, height, width=0.1 * PERIOD):
+    """A trapezoid of the given height, flat over width around centre, so that a peak is sampled exactly."""
+    return numpy.interp(time, centre + numpy.array([-width, -width / 2, width / 2, width]), [0, height, height, 0])
+
+
+def start_up(bench):
+    """The steady run with a start-up before its last ten cycles: supplies that sag and recover, vss bouncing
+    both ways, an overshoot on one top drain, an undershoot on one int node, and loads that ramp up to halves
+    of unequal amplitude over a DC level."""
+    time, waves = bench.time, bench.waves
+    phase = 2 * math.pi * FREQUENCY * time
+    waves["v(main_pkg)"] = 1.5 * numpy.minimum(1, time / (3 * PERIOD))
+    waves["i(vmain)"] = -0.1 - pulse(time, 3 * PERIOD, 0.2, 4 * PERIOD)
+    waves["i(vdrv)"] = -0.02 - pulse(time, 4 * PERIOD, 0.06, 2 * PERIOD)
+    waves["v(vdd_main)"] = 1.5 - pulse(time, 4 * PERIOD, 0.4)
+    waves["v(vdd_drv)"] = 1.2 - pulse(time, 6.5 * PERIOD, 0.3)
+    waves["v(vss)"] = pulse(time, 6.5 * PERIOD, 0.05) - pulse(time, 8.25 * PERIOD, 0.08)
+    waves["v(d_top_n)"] = waves["v(d_top_n)"] + pulse(time, 2.25 * PERIOD, 0.6)
+    waves["v(d_bottom_n)"] = waves["v(d_bottom_n)"] - pulse(time, 5.75 * PERIOD, 0.5)
+    common = 0.3 + 0.1 * numpy.sin(phase) + 0.05 * numpy.cos(2 * phase)
+    envelope = numpy.minimum(1, time / (5 * PERIOD))
+    for half, sign in (("p", 1), ("n", -1)):
+        waves[f"v(load_{half})"] = envelope * (common + sign * numpy.sin(phase))
+        waves[f"i(lbond_{half})"] = waves[f"v(load_{half})"] / RLOAD
+
+
+def test_supplies_and_efficiency_over_the_last_cycles(bench):
+    start_up(bench)
+    figures, _ = bench.run()
+    pout = 4 / (4 * RLOAD)
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(pout / 1e-3), abs=0.01)
+    assert figures["drain_efficiency_pct"] == pytest.approx(100 * pout / (1.5 * 0.1), rel=1e-3)
+    assert figures["total_efficiency_pct"] == pytest.approx(100 * pout / (1.5 * 0.1 + 1.2 * 0.02), rel=1e-3)
+    assert figures["supply_v"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_figures_without_a_limit_by_hand(bench):
+    # each hand value differs from the one a wrong window, node, reference or sign would give
+    start_up(bench)
+    figures, _ = bench.run()
+    assert figures["vdd_main_min_v"] == pytest.approx(1.1, abs=1e-3)
+    assert figures["vdd_drv_min_v"] == pytest.approx(1.2 - 0.3 - 0.05, abs=1e-3)
+    assert figures["vss_bounce_v"] == pytest.approx(0.08, abs=1e-4)
+    assert figures["int_min_v"] == pytest.approx(-0.3, abs=1e-3)
+    assert figures["cm_harmonic_dbm"] == pytest.approx(10 * math.log10((0.1 ** 2 + 0.05 ** 2) / RLOAD / 1e-3),
+                                                       abs=0.01)
+    assert figures["cmim_peak_v"] == pytest.approx(1.8 + 0.08, abs=1e-3)
+    assert figures["pout_check_pct"] < 0.1
+
+
+def test_vds_peaks_and_stress_apart(bench):
+    # the overshoot of the top drain at start-up counts in the stress, not in the steady Vds peaks
+    start_up(bench)
+    figures, notes = bench.run()
+    assert figures["vds_peak_spread_pct"] == pytest.approx(100 * (1.8 / 1.6 - 1), abs=0.01)
+    assert figures["stress_v"] == pytest.approx(2.4 - 0.2, abs=1e-3)
+    assert notes[0].startswith("worst pair: xtop_n drain to source, 2.2 V at 0.93")
+
+
+@pytest.mark.parametrize("order", ["n first", "n last"])
+def test_winding_peak_over_every_winding_and_the_whole_run(bench, order):
+    start_up(bench)
+    choke = {"name": "xchoke_n", "model": "inductor2", "la": "v(d_top_n)", "lb": "v(main_pkg)", "sub": "0"}
+    bench.setup["passives"] = ([choke] if order == "n first" else []) + bench.setup["passives"] + (
+        [choke] if order == "n last" else [])
+    assert bench.run()[0]["winding_substrate_peak_v"] == pytest.approx(2.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("growth", [0.02, -0.02], ids=["growing", "decaying"])
+@pytest.mark.parametrize("group", [5, 8])
+def test_settling_of_a_changing_amplitude(bench, growth, group):
+    # a group of 8 takes 16 of the 20 cycles, more than the 10 of the FFT
+    bench.setup["group"] = group
+    cycle = numpy.floor(bench.time / PERIOD + 1e-9)
+    phase = 2 * math.pi * FREQUENCY * bench.time
+    common = (bench.waves["v(load_p)"] + bench.waves["v(load_n)"]) / 2
+    for half, sign in (("p", 1), ("n", -1)):
+        bench.waves[f"v(load_{half})"] = common + sign * (1 + growth * cycle) * numpy.sin(phase)
+        bench.waves[f"i(lbond_{half})"] = bench.waves[f"v(load_{half})"] / RLOAD
+    figures, _ = bench.run()
+    envelope = 1 + growth * numpy.arange(CYCLES)
+    last, before = numpy.mean(envelope[-group:]), numpy.mean(envelope[-2 * group:-group])
+    assert figures["settling_db"] == pytest.approx(abs(20 * math.log10(last / before)), abs=1e-3)
+    assert figures["settling_db"] > 0.1
+
+
+@pytest.mark.parametrize("cycles, fails", [(15.99, True), (16.01, False)])
+def test_record_must_hold_two_groups(bench, cycles, fails):
+    bench.setup["group"] = 8
+    keep = bench.time <= cycles * PERIOD * (1 + 1e-12)
+    bench.time = bench.time[keep]
+    bench.waves = {name: values[keep] for name, values in bench.waves.items()}
+    if fails:
+        with pytest.raises(measure.MeasureError, match="cycles long, fewer than the 16 cycles"):
+            bench.run()
+    else:
+        assert bench.run()[0]["settling_db"] < 1e-3
+
+
+# Stress pair by pair: one terminal pair of one device alone over the limit, early in the run
+
+STRESS_PAIRS = [("d", "g", "drain to gate"), ("d", "s", "drain to source"), ("d", "b", "drain to body"),
+                ("g", "s", "gate to source"), ("g", "b", "gate to body"), ("s", "b", "source to body")]
+
+
+@pytest.mark.parametrize("high", [True, False], ids=["first high", "second high"])
+@pytest.mark.parametrize("first, second, words", STRESS_PAIRS, ids=[pair[2] for pair in STRESS_PAIRS])
+@pytest.mark.parametrize("device", [device["name"] for device in DEVICES])
+def test_each_terminal_pair_alone_over_the_limit(bench, device, first, second, words, high):
+    entry = next(entry for entry in bench.setup["devices"] if entry["name"] == device)
+    during = (bench.time >= 3 * PERIOD) & (bench.time <= 3.2 * PERIOD)
+    for terminal in "dgsb":
+        column = f"v({device}_{terminal})"
+        values = measure.signal(bench.waves | {"time": bench.time}, entry[terminal]).copy()
+        level = {first: 2.5 if high else 0.0, second: 0.0 if high else 2.5}.get(terminal, 1.25)
+        values[during] = level
+        bench.waves[column] = values
+        entry[terminal] = column
+    figures, notes = bench.run()
+    assert figures["stress_v"] == pytest.approx(2.5, abs=1e-9)
+    assert notes[0].startswith(f"worst pair: {device} {words}, 2.5 V at 1.25 ns")
+
+
+# Windows
+
+@pytest.mark.parametrize("scale, passes", [(1.008, True), (1.012, False)])
+def test_window_just_inside_and_past_its_margin(bench, scale, passes):
+    bench.setup["windows"] = 1
+    bench.window(0, scale=scale)
+    if passes:
+        assert bench.run()[0]["stress_v"] == pytest.approx(1.8 * scale, abs=1e-3)
+    else:
+        with pytest.raises(measure.MeasureError, match="still at its highest since the enable"):
+            bench.run()
+
+
+@pytest.mark.parametrize("bump, passes", [(1.0125, True), (1.0075, False)])
+def test_falling_envelope_just_inside_and_past_its_margin(bench, bump, passes):
+    # the last cycle 2 % over the steady run, the second cycle higher by bump
+    bench.setup["windows"] = 1
+    bench.window(0, scale=1.02, bump=bump)
+    if passes:
+        assert bench.run()[0]["stress_v"] == pytest.approx(1.8 * 1.02 * bump, abs=1e-3)
+    else:
+        with pytest.raises(measure.MeasureError, match="still at its highest since the enable"):
+            bench.run()
+
+
+def test_peak_before_the_enable_does_not_make_the_envelope_fall(bench):
+    # the bump of the second cycle comes before en, so the envelope after it is flat at 2 % over steady
+    bench.setup["windows"] = 1
+    bench.setup["enables"] = [2 * PERIOD]
+    bench.window(0, scale=1.02, cycles=5, bump=1.3)
+    with pytest.raises(measure.MeasureError, match="window0.txt: the worst pair of its last cycle"):
+        bench.run()
+    bench.setup["enables"] = [0.0]
+    assert bench.run()[0]["stress_v"] == pytest.approx(1.8 * 1.02 * 1.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("enable, passes", [(1.99, True), (2.01, False)])
+def test_window_must_run_two_cycles_past_its_enable(bench, enable, passes):
+    bench.setup["windows"] = 1
+    bench.setup["enables"] = [enable * PERIOD]
+    bench.window(0)
+    if passes:
+        assert bench.run()[0]["stress_v"] == pytest.approx(1.8, abs=1e-3)
+    else:
+        with pytest.raises(measure.MeasureError, match="ends less than two cycles after its enable"):
+            bench.run()
+
+
+def test_passive_peaks_of_the_windows_count(bench):
+    bench.setup["windows"] = 1
+    bench.window(0, scale=1.02, bump=1.3)
+    figures, _ = bench.run()
+    assert figures["cmim_peak_v"] == pytest.approx(1.8 * 1.02 * 1.3, abs=1e-3)
+    assert figures["winding_substrate_peak_v"] == pytest.approx(1.8 * 1.02 * 1.3, abs=1e-3)
