@@ -36,18 +36,24 @@ def _cards(text):
 
 def read_subcircuits(paths):
     """{name: (ports, [(instance, nets, model, parameters)])} from SPICE files."""
-    circuits, inside = {}, None
+    circuits, origins, inside = {}, {}, None
     for path in paths:
         path = Path(path)
         if not path.is_file():
             raise LvsError(f"no schematic {path}")
+        ended = False
         for line in _cards(path.read_text()):
             words = line.split()
             head = words[0].lower()
+            if ended:
+                raise LvsError(f"{path}: {line} follows .end")
             if head == ".subckt":
                 if inside is not None or len(words) < 2:
                     raise LvsError(f"{path}: a .subckt inside another or without a name")
                 inside = words[1]
+                if inside in circuits:
+                    raise LvsError(f"{path}: subcircuit {inside} is defined again, first in {origins[inside]}")
+                origins[inside] = path
                 circuits[inside] = ([w for w in words[2:] if "=" not in w], [])
             elif head == ".ends":
                 if inside is None:
@@ -61,8 +67,12 @@ def read_subcircuits(paths):
                 if not plain:
                     raise LvsError(f"{path}: an instance without a model: {line}")
                 circuits[inside][1].append((words[0], plain[:-1], plain[-1], parameters))
+            elif head == ".end":
+                if inside is not None:
+                    raise LvsError(f"{path}: .end inside {inside}")
+                ended = True
             elif head.startswith("."):
-                continue
+                raise LvsError(f"{path}: {line} is not read; the LVS reader takes only .subckt and .ends")
             else:
                 raise LvsError(f"{path}: unexpected line {line!r}")
         if inside is not None:
@@ -207,8 +217,12 @@ def well_ties(gds, top, circuits):
             lines.append(f"{path}: {len(matches)} nBuLay regions hold a transistor on {', '.join(sorted(nets))}")
             continue
         box, _, names, rings, gate_count = matches[0]
-        if rings != 1 or well not in names:
-            found = ", ".join(sorted(names)) or "no labelled net"
+        found = ", ".join(sorted(names)) or "no labelled net"
+        if rings == 0:
+            lines.append(f"{path}: the nBuLay region at {box} has no NWell ring")
+        elif rings > 1:
+            lines.append(f"{path}: the NWell ring at {box} is split over {rings} nets, on {found}")
+        elif well not in names:
             lines.append(f"{path}: the NWell ring at {box} is on {found}, not on {well}")
         if gate_count != count:
             lines.append(f"{path}: the nBuLay region at {box} holds {gate_count} gate fingers, the schematic {count}")

@@ -41,6 +41,53 @@ def test_garbled_schematic_fails(tmp_path, text, words):
         lvs.flatten(lvs.read_subcircuits([path]), "x")
 
 
+@pytest.mark.parametrize("card", [".include other.spice", ".lib models.lib mos_tt", ".param width=1u",
+                                  ".model nokit_fet nmos", ".subkt x a", "."])
+@pytest.mark.parametrize("inside", [False, True], ids=["head", "inside"])
+def test_other_dot_cards_are_refused(tmp_path, card, inside):
+    path = tmp_path / "x.spice"
+    lines = [".subckt x a b c", "XD1 a b c isolbox", ".ends x"]
+    lines.insert(1 if inside else 0, card)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(LvsError) as error:
+        lvs.read_subcircuits([path])
+    assert str(error.value) == f"{path}: {card} is not read; the LVS reader takes only .subckt and .ends"
+
+
+@pytest.mark.parametrize("card", [".end", ".END"])
+def test_end_card_is_passed_over(tmp_path, card):
+    path = tmp_path / "x.spice"
+    path.write_text(f".subckt x a b c\nXD1 a b c isolbox\n.ends x\n{card}\n")
+    assert lvs.read_subcircuits([path]) == {"x": (["a", "b", "c"], [("XD1", ["a", "b", "c"], "isolbox", {})])}
+
+
+@pytest.mark.parametrize("text, words", [
+    (".subckt x a b c\nXD1 a b c isolbox\n.end\n.ends x\n", ".end inside x"),
+    (".subckt x a b c\nXD1 a b c isolbox\n.ends x\n.end\n.subckt y a\n.ends y\n", ".subckt y a follows .end"),
+])
+def test_cards_around_end_are_refused(tmp_path, text, words):
+    path = tmp_path / "x.spice"
+    path.write_text(text)
+    with pytest.raises(LvsError, match=f"x.spice: {words}$"):
+        lvs.read_subcircuits([path])
+
+
+def test_subcircuit_defined_twice_is_refused(tmp_path):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text(".subckt x a b c\nXD1 a b c isolbox\n.ends x\n")
+    second.write_text(".subckt x a b c\n.ends x\n")
+    with pytest.raises(LvsError) as error:
+        lvs.read_subcircuits([first, second])
+    assert str(error.value) == f"{second}: subcircuit x is defined again, first in {first}"
+
+
+def test_every_built_schematic_reads(built):
+    """make own-lvs hands the reader every schematic in the folder."""
+    folder = built("schematics", "stacked_pair.spice").parent
+    paths = sorted(folder.glob("*.spice"))
+    assert set(lvs.read_subcircuits(paths)) == {path.stem for path in paths}
+
+
 def test_missing_schematic_and_layout(tmp_path, circuits):
     with pytest.raises(LvsError, match="no schematic"):
         lvs.read_subcircuits([tmp_path / "absent.spice"])
@@ -94,7 +141,8 @@ def test_cut_well_route_is_caught(flat_pair, circuits, tmp_path):
     cut = tmp_path / "cut.gds"
     layout.write(str(cut))
     lines = lvs.well_ties(cut, "stacked_pair", circuits)
-    assert any("Xtop.XD1" in line and "not on int" in line for line in lines)
+    assert len(lines) == 1 and lines[0].startswith("Xtop.XD1: the NWell ring at ")
+    assert lines[0].endswith(" is on no labelled net, not on int")
 
 
 def bypass_resistor(gds, top, index, target):
@@ -131,6 +179,95 @@ def test_finger_count_is_compared(built, circuits, tmp_path):
     assert lines == [lines[0]] and "holds 4 gate fingers, the schematic 2" in lines[0]
 
 
+def pad(cell, x, y, net):
+    """Cont and Metal1 at (x, y), labelled net unless net is None."""
+    layout = cell.layout()
+    cell.shapes(layout.layer(*lvs.CONT)).insert(db.Box(x - 100, y - 100, x + 100, y + 100))
+    cell.shapes(layout.layer(*lvs.METALS[0])).insert(db.Box(x - 300, y - 300, x + 300, y + 300))
+    if net is not None:
+        cell.shapes(layout.layer(*lvs.TEXTS[0])).insert(db.Text(net, x, y))
+
+
+def draw_switch(cell, x, drain, source, wells):
+    """An nBuLay box at x with one gate finger across its Activ, and an NWell ring cut into one piece per well
+    label, or none without a label."""
+    layout = cell.layout()
+    cell.shapes(layout.layer(*lvs.NBULAY)).insert(db.Box(x, 0, x + 10000, 10000))
+    ring = db.Region(db.Box(x - 2000, -2000, x + 12000, 12000)) - db.Region(db.Box(x + 1000, 1000, x + 9000, 9000))
+    if len(wells) == 2:
+        ring -= db.Region(db.Box(x + 4000, -3000, x + 6000, 13000))
+    if wells:
+        cell.shapes(layout.layer(*lvs.NWELL)).insert(ring)
+
+    # well taps, left and right
+    for side, well in zip((x - 500, x + 10500), wells):
+        cell.shapes(layout.layer(*lvs.ACTIV)).insert(db.Box(side - 500, 2000, side + 500, 8000))
+        pad(cell, side, 5000, well)
+
+    # transistor
+    cell.shapes(layout.layer(*lvs.ACTIV)).insert(db.Box(x + 3000, 4000, x + 7000, 6000))
+    cell.shapes(layout.layer(*lvs.POLY)).insert(db.Box(x + 4800, 3000, x + 5200, 7000))
+    pad(cell, x + 3800, 5000, drain)
+    pad(cell, x + 6200, 5000, source)
+
+
+def synthetic(folder, switches, empty=0):
+    """A cell of isolated switches, each (drain, source, well labels), and empty nBuLay boxes to their right."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("cell")
+    for n, (drain, source, wells) in enumerate(switches):
+        draw_switch(cell, 20000 * n, drain, source, wells)
+    for n in range(len(switches), len(switches) + empty):
+        cell.shapes(layout.layer(*lvs.NBULAY)).insert(db.Box(20000 * n, 0, 20000 * n + 10000, 10000))
+    path = folder / "cell.gds"
+    layout.write(str(path))
+    return path
+
+
+def schematic(switches):
+    """Circuits of isolated switches on one gate, each (drain, source, well)."""
+    instances = []
+    for n, (drain, source, well) in enumerate(switches, 1):
+        instances += [(f"XM{n}", [drain, "g", source, f"b{n}"], "sg13_lv_nmos", {"ng": "1"}),
+                      (f"XD{n}", [f"b{n}", well, "sub"], "isolbox", {})]
+    ports = sorted({net for switch in switches for net in switch} | {"g", "sub"})
+    return {"cell": (ports, instances)}
+
+
+@pytest.mark.parametrize("drawn, empty, wanted, lines", [
+    ([("d", "s", ["w"])], 0, [("d", "s", "w")], []),
+    ([("d", "s", ["w"])], 1, [("d", "s", "w")], ["the layout has 2 nBuLay regions, the schematic 1 isolbox devices"]),
+    ([("d", "s", ["w"])], 0, [("d", "s", "w"), ("d2", "s2", "w2")],
+     ["the layout has 1 nBuLay regions, the schematic 2 isolbox devices",
+      "XD2: 0 nBuLay regions hold a transistor on d2, s2"]),
+], ids=["equal", "one region more", "one isolbox more"])
+def test_nbulay_regions_are_counted(tmp_path, drawn, empty, wanted, lines):
+    assert lvs.well_ties(synthetic(tmp_path, drawn, empty), "cell", schematic(wanted)) == lines
+
+
+@pytest.mark.parametrize("wells, lines", [
+    (["w"], []),
+    (["w", "w"], ["XD1: the NWell ring at (0,0;10000,10000) is split over 2 nets, on w"]),
+    (["w", None], ["XD1: the NWell ring at (0,0;10000,10000) is split over 2 nets, on w"]),
+    ([], ["XD1: the nBuLay region at (0,0;10000,10000) has no NWell ring"]),
+    (["x"], ["XD1: the NWell ring at (0,0;10000,10000) is on x, not on w"]),
+    ([None], ["XD1: the NWell ring at (0,0;10000,10000) is on no labelled net, not on w"]),
+], ids=["whole", "split, both labelled", "split, one floating", "no ring", "other net", "unlabelled"])
+def test_ring_must_be_one_net_of_the_well(tmp_path, wells, lines):
+    assert lvs.well_ties(synthetic(tmp_path, [("d", "s", wells)]), "cell", schematic([("d", "s", "w")])) == lines
+
+
+@pytest.mark.parametrize("second, lines", [
+    (("d2", "s2"), []),
+    (("d", "s"), ["XD1: 2 nBuLay regions hold a transistor on d, s",
+                  "XD2: 2 nBuLay regions hold a transistor on d, s"]),
+], ids=["apart", "same nets"])
+def test_each_isolbox_matches_exactly_one_region(tmp_path, second, lines):
+    gds = synthetic(tmp_path, [("d", "s", ["w1"]), (*second, ["w2"])])
+    assert lvs.well_ties(gds, "cell", schematic([("d", "s", "w1"), (*second, "w2")])) == lines
+
+
 PAIR = ("isolated_switch_bottom", "isolated_switch_top", "stacked_pair")
 
 
@@ -159,3 +296,35 @@ def test_one_bypassed_body_resistor_of_the_pair_is_caught(built, tmp_path, index
     schematic = [built("schematics", f"{name}.spice") for name in PAIR]
     passed, lines = lvs.check(tmp_path / "pair.gds", schematic, "stacked_pair", tmp_path / "run")
     assert not passed and "unlike its schematic" in lines[0]
+
+
+def checked(outcomes):
+    """A stand-in for lvs.check that passes, fails or raises on each cell as outcomes says."""
+    def check(gds, schematics, top, folder):
+        if outcomes[top] == "error":
+            raise LvsError(f"no layout {gds}")
+        if outcomes[top] == "fail":
+            return False, [f"the kit's deck finds {top} unlike its schematic"]
+        return True, []
+    return check
+
+
+@pytest.mark.parametrize("outcomes, status", [
+    (["fail", "pass"], 1),
+    (["pass", "fail"], 1),
+    (["pass", "pass"], 0),
+    (["error", "pass"], 1),
+    (["pass", "error"], 1),
+    (["error"], 1),
+], ids=["fail then pass", "pass then fail", "both pass", "error then pass", "pass then error", "error alone"])
+def test_main_fails_when_any_cell_fails(monkeypatch, capsys, tmp_path, outcomes, status):
+    cells = [f"cell{n}" for n in range(len(outcomes))]
+    monkeypatch.setattr(lvs, "check", checked(dict(zip(cells, outcomes))))
+    argv = [*cells, "--gds", f"{tmp_path}/{{cell}}.gds", "--schematics", str(tmp_path), "--out", str(tmp_path / "lvs")]
+    assert lvs.main(argv) == status
+
+    said = {"pass": ["PASS  lvs {cell}"],
+            "fail": ["FAIL  lvs {cell}", "      the kit's deck finds {cell} unlike its schematic"],
+            "error": ["FAIL  lvs {cell}", f"      cannot run: no layout {tmp_path}/{{cell}}.gds"]}
+    assert capsys.readouterr().out.splitlines() == [line.format(cell=cell) for cell, outcome in zip(cells, outcomes)
+                                                     for line in said[outcome]]
