@@ -102,5 +102,10 @@ def test_bad_values_fail(change):
         classe.figures(package_stage(**change))
 
 
-def test_duty_at_the_limit_is_taken():
-    classe.figures(package_stage(duty=0.9))
+@pytest.mark.parametrize("duty", [0.1, 0.9])
+def test_duty_at_the_limit_is_taken(duty):
+    # the stage is not tuned at either duty, so the switch closes on a charged shunt and needs fine steps
+    result = classe.figures(package_stage(duty=duty), steps=1024)
+    assert result.time[1024] == pytest.approx(duty / FREQUENCY, rel=1e-12, abs=0)
+    bond_loss = result.pout_load * PACKAGE.rbond / PACKAGE.rload
+    assert result.pdc == pytest.approx(result.pout_load + bond_loss + result.switch_loss + result.feed_loss, rel=0.002)

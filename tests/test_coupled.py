@@ -21,8 +21,9 @@ def test_closed_form_matches_sympy(choke, int_, n, k):
     assert len(solutions) == 1
     expected = float(solutions[0][x] ** 2) * 1e-9, float(solutions[0][y] ** 2) * 1e-9
 
+    # without abs=0, pytest.approx would also pass anything within 1 pH
     found = coupled(float(choke) * 1e-9, float(int_) * 1e-9, float(n), float(k))
-    assert found == pytest.approx(expected, rel=1e-12)
+    assert found == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_zero_coupling_keeps_the_inductances():
@@ -36,8 +37,8 @@ def test_both_fall_when_coupled():
 
 @pytest.mark.parametrize("n, k", [(0.9, 0.7), (1.3, 0.3), (2.0, 0.95)])
 def test_round_trip(n, k):
-    assert uncoupled(*coupled(2.3e-9, 1.3e-9, n, k), n, k) == pytest.approx((2.3e-9, 1.3e-9), rel=1e-12)
-    assert coupled(*uncoupled(1.6e-9, 0.6e-9, n, k), n, k) == pytest.approx((1.6e-9, 0.6e-9), rel=1e-12)
+    assert uncoupled(*coupled(2.3e-9, 1.3e-9, n, k), n, k) == pytest.approx((2.3e-9, 1.3e-9), rel=1e-12, abs=0)
+    assert coupled(*uncoupled(1.6e-9, 0.6e-9, n, k), n, k) == pytest.approx((1.6e-9, 0.6e-9), rel=1e-12, abs=0)
 
 
 def test_reference_pair_implies_two_values_of_n():
@@ -62,6 +63,11 @@ def test_shares_and_the_larger_one():
     assert largest_share(0.7) == pytest.approx(0.7)
 
 
+@pytest.mark.parametrize("r, expected", [(0.0, (0.0, 1.0)), (1.0, (1.0, 0.0))])
+def test_shares_at_the_ends(r, expected):
+    assert shares(r) == expected
+
+
 @pytest.mark.parametrize("name, arguments", [
     ("k", (2.3e-9, 1.3e-9, 0.9, 1.0)),
     ("k", (2.3e-9, 1.3e-9, 0.9, -1e-12)),
@@ -77,6 +83,18 @@ def test_shares_and_the_larger_one():
 def test_coupled_rejects(name, arguments):
     with pytest.raises(CouplingError, match=name):
         coupled(*arguments)
+
+
+@pytest.mark.parametrize("name, arguments", [
+    ("k", (1.21e-9, 0.7e-9, 0.9, 1.0)),
+    ("n", (1.21e-9, 0.7e-9, 0.0, 0.7)),
+    ("n", (1.21e-9, 0.7e-9, -1.1, 0.7)),
+    ("choke", (0.0, 0.7e-9, 1.1, 0.7)),
+    ("int", (1.21e-9, "0.7n", 1.1, 0.7)),
+])
+def test_uncoupled_rejects(name, arguments):
+    with pytest.raises(CouplingError, match=f"^{name}: "):
+        uncoupled(*arguments)
 
 
 @pytest.mark.parametrize("name, arguments", [
@@ -102,6 +120,8 @@ def test_follow_ratio_fails_at_the_int_resonance():
 @pytest.mark.parametrize("name, arguments", [
     ("k", (1.0, 0.6e-9, 1.6e-9, 0.68e-12, 2.4e9)),
     ("int", (0.7, -0.6e-9, 1.6e-9, 0.68e-12, 2.4e9)),
+    ("c_int", (0.7, 0.6e-9, 1.6e-9, -0.68e-12, 2.4e9)),
+    ("c_int", (0.7, 0.6e-9, 1.6e-9, 0.0, 2.4e9)),
     ("frequency", (0.7, 0.6e-9, 1.6e-9, 0.68e-12, None)),
 ])
 def test_follow_ratio_rejects(name, arguments):

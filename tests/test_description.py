@@ -23,6 +23,14 @@ def test_design_reads():
                                                     "class_e_pa"]
 
 
+def test_cell_lookup(data):
+    design = description.load(DESIGN)
+    assert design.cell("pa_core").parts == {"pair": "stacked_pair", "driver": "driver"}
+    assert design.cell("isolated_switch_top").parts["switch"].fingers == data["switch"]["top"]["fingers"]
+    with pytest.raises(DescriptionError, match=r"cell: 'nokit_cell' is not described in .*class_e_pa\.toml"):
+        design.cell("nokit_cell")
+
+
 @pytest.mark.parametrize("index, role, value", [(5, "pair", "isolated_switch_top"), (5, "driver", "absent"),
                                                 (6, "core", "stacked_pair")])
 def test_block_role_names_a_cell_of_its_kind(data, index, role, value):
@@ -75,6 +83,8 @@ def test_finger_count_must_be_whole(data, value):
      "carries 8 mA, under the dc_current of 8.01 mA"),
     # an inner stripe serves two of the four fingers and carries 1.2 mA
     ({"trunk_width": "1 um", "dc_current": "2.4 mA"}, {"dc_current": "2.42 mA"}, "fingers", "put 1.21 mA"),
+    ({"fingers": 1, "dc_current": "0.5 mA"}, {"fingers": 0}, "fingers", "must be at least 1, got 0"),
+    ({"length": "0.13 um"}, {"length": "0.125 um"}, "length", "0.125 um is under the kit's 0.13 um"),
 ])
 def test_size_limits_hold_and_fail_just_past(data, sizes, change, key, words):
     data["switch"]["small"].update(sizes)
@@ -95,6 +105,25 @@ def test_spacing_and_resistor_limits(data, table, key, value, words):
     data[table][key] = value
     with pytest.raises(DescriptionError, match=rf"{table}\.{key}: {re.escape(words)}"):
         description.parse(data)
+
+
+def test_gaps_keep_their_places(data):
+    data["spacing"]["guard_gap"] = "2 um"
+    design = description.parse(data)
+    assert (design.isolation_gap, design.guard_gap) == (1.5, 2.0)
+
+
+def test_unknown_switch_key_names_it(data):
+    data["switch"]["small"]["finger_widht"] = "5 um"
+    with pytest.raises(DescriptionError, match=r"switch\.small: unknown key 'finger_widht'"):
+        description.parse(data)
+
+
+def test_sizing_may_not_override_the_hand_part(tmp_path):
+    (tmp_path / "pa.toml").write_text('[switch.bottom]\nfinger_width = "5 um"\nfingers = 80\n')
+    (tmp_path / "pa.sizing.toml").write_text('[switch.bottom]\nfingers = 160\ndc_current = "49.4 mA"\n')
+    with pytest.raises(DescriptionError, match=r"^switch\.bottom\.fingers: given both by hand and by the sizing"):
+        description.read(tmp_path / "pa.toml")
 
 
 def test_unknown_primitive_and_switch(data):

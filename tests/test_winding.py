@@ -44,7 +44,7 @@ def test_stack_heights(stack):
 def test_stack_vias(stack):
     via = stack.via("TopVia1")
     assert (via.lower, via.upper, via.resistance) == ("Metal5", "TopMetal1", 2.2)
-    assert via.area == pytest.approx(0.42 * 0.42 * 1e-12)
+    assert via.area == pytest.approx(0.42 * 0.42 * 1e-12, rel=1e-9, abs=0)
 
 
 @pytest.fixture
@@ -109,7 +109,7 @@ def test_inductance_against_hand_calculation():
     # Octagon, n = 2: davg = (230 + 185.8) / 2 = 207.9 um, rho = 44.2 / 415.8 = 0.10630
     rho = 44.2 / 415.8
     hand = MU0 * 4 * 207.9 * UM * 1.07 / 2 * (math.log(2.29 / rho) + 0.19 * rho ** 2)
-    assert winding.inductance(choke()) == pytest.approx(hand, rel=1e-9)
+    assert winding.inductance(choke()) == pytest.approx(hand, rel=1e-9, abs=0)
     assert 1.6e-9 < hand < 1.8e-9
 
 
@@ -180,8 +180,8 @@ def test_substrate_capacitance_against_hand_calculation(stack):
     # sum of t / er = (4.8 + 1.34 + 3 * 1.03 + 0.92 + 0.64) / 4.1 + 0.04 / 6.5 + 0.4 / 3.95 + 0.4 / 8.85 um
     series = (4.8 + 1.34 + 3 * 1.03 + 0.92 + 0.64) / 4.1 + 0.04 / 6.5 + 0.4 / 3.95 + 0.4 / 8.85
     hand = EPSILON0 * 13778.4e-12 / (series * UM)
-    assert winding.substrate_capacitance(choke(), stack) == pytest.approx(hand, rel=1e-4)
-    assert hand == pytest.approx(43.8e-15, rel=0.01)
+    assert winding.substrate_capacitance(choke(), stack) == pytest.approx(hand, rel=1e-4, abs=0)
+    assert hand == pytest.approx(43.8e-15, rel=0.01, abs=0)
 
 
 def test_bridges_add_substrate_capacitance(stack):
@@ -192,14 +192,15 @@ def test_overlap_capacitance_against_hand_calculation(stack):
     # The 10 um ring lies exactly under the choke's outer turn: 2 (sqrt2 - 1) (230^2 - 210^2) um2 of 2.8 um oxide
     area = 2 * SIDE * (230 ** 2 - 210 ** 2) * 1e-12
     hand = EPSILON0 * 4.1 * area / (2.8 * UM)
-    assert winding.overlap_capacitance(choke(), intermediary(), stack) == pytest.approx(hand, rel=1e-9)
-    assert hand == pytest.approx(94.5e-15, rel=0.01)
+    assert winding.overlap_capacitance(choke(), intermediary(), stack) == pytest.approx(hand, rel=1e-9, abs=0)
+    assert hand == pytest.approx(94.5e-15, rel=0.01, abs=0)
 
 
 def test_overlap_of_narrow_ring_is_its_own_band(stack):
     narrow = Winding(3 * UM, 2.1 * UM, 217 * UM, 1, "TopMetal1")
     area = 2 * SIDE * (223 ** 2 - 217 ** 2) * 1e-12
-    assert winding.overlap_capacitance(choke(), narrow, stack) == pytest.approx(EPSILON0 * 4.1 * area / (2.8 * UM))
+    expected = EPSILON0 * 4.1 * area / (2.8 * UM)
+    assert winding.overlap_capacitance(choke(), narrow, stack) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_overlap_with_bridges_is_smaller(stack):
