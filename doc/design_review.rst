@@ -5,7 +5,8 @@ The review of the plan found nine failing cases (DR1 to DR9), and a second readi
 specification added five more (R2-1 to R2-5). A fresh review of the first cells, the isolated switch and the
 stacked pair with their own LVS, added R3-1 to R3-8. The review of the changed plan added R4-1 to R4-5, and a
 fresh review of the sizing, which moved the plan's numbers, added R5-1 to R5-8, and a fresh review of the block's
-schematics and power bench added R6-1 to R6-5. Each
+schematics and power bench added R6-1 to R6-5. A mutation audit of the own measurement and LVS added R8-1 to
+R8-4. Each
 row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
 says so and names the step that builds it, and the rule it must follow is also on the pending list
 (``signoff/pending``).
@@ -18,7 +19,9 @@ sizing reviewer's own probes on the sizing bench of commit 1e6bdde, and the sizi
 a397172, and the bench's present figures are in ``doc/power.rst``. Those of R2-1 to R2-5 are hand
 arithmetic on the plan, with nothing simulated. Those of R3-1 to R3-8 are hand calculations on the switch
 layout as drawn from commit 36df5e5 to 533684c, and the 0.26 ohm of R3-3 is the hand calculation in
-``doc/isolated_switch.rst``.
+``doc/isolated_switch.rst``. Those of R8-1 to R8-3 are the audit's own counts on the tests of commit 2a5d8bf,
+one small change to the product at a time followed by that module's tests. The same changes were made again
+on the tests that these rows name, and each now fails at least one of them.
 
 .. list-table::
    :header-rows: 1
@@ -357,3 +360,48 @@ layout as drawn from commit 36df5e5 to 533684c, and the 0.26 ohm of R3-3 is the 
        any winding to its substrate terminal) over the full run and the windows. The comparison with the kit's
        ratings waits for the datasheet.
      - ``tests/test_measure.py::test_passive_peaks_by_hand``; ``doc/power.rst``.
+   * - R8-1
+     - The measurement's tests used steady waveforms only (constant supplies, vss at 0, identical halves,
+       every enable at 0), and 21 of 26 changes to aquastack.measure passed them. Among them were a dropped
+       gate-to-source, gate-to-body or source-to-body pair (a 2.9 V gate-to-body case read 2.3 V), a NaN
+       that silently dropped a device, supplies averaged from the start of the run, and the falling-envelope
+       rule of the windows reading the time before the enable.
+     - weakens verification
+     - The tests write start-up waveforms (supplies that sag and recover, vss bouncing both ways, unequal
+       halves over DC, loads that ramp up, a decaying envelope, a settling group over half the FFT periods,
+       windows enabled after zero), one stress case per terminal pair of each switch, and a hand value for
+       every figure without a limit. Each window rule has a case just inside and just past it.
+     - ``tests/test_measure.py``: ``test_each_terminal_pair_alone_over_the_limit``,
+       ``test_figures_without_a_limit_by_hand``, ``test_supplies_and_efficiency_over_the_last_cycles``,
+       ``test_record_must_hold_two_groups``, ``test_falling_envelope_just_inside_and_past_its_margin``,
+       ``test_peak_before_the_enable_does_not_make_the_envelope_fall``.
+   * - R8-2
+     - The setup check let a passive of an unknown model, an empty passive list and the ground node for a
+       supply current through. cmim_peak_v and winding_substrate_peak_v then vanished from the output, and
+       the driver power read 0, so total efficiency equalled drain efficiency.
+     - weakens verification
+     - The measurement stops on each of them with the file, the key and the value, and on a device listed
+       twice.
+     - ``tests/test_measure.py::test_failures_print_no_figure``, which also checks the words of every error.
+   * - R8-3
+     - Four changes to aquastack.lvs passed its tests: no count of nBuLay regions against isolbox devices, a
+       ring split over two nets accepted, several matching regions accepted, and main() exiting 0 after an
+       early FAIL. The schematic reader passed over .include and every other dot card.
+     - weakens verification
+     - Small cells drawn by the tests for each case, and main() run with cells that pass, fail and cannot run,
+       in both orders. The reader refuses every dot card but .subckt, .ends and .end, a card after .end and a
+       subcircuit defined twice. A split ring and a missing ring have their own lines.
+     - ``tests/test_lvs.py``: ``test_nbulay_regions_are_counted``, ``test_ring_must_be_one_net_of_the_well``,
+       ``test_each_isolbox_matches_exactly_one_region``, ``test_main_fails_when_any_cell_fails``,
+       ``test_other_dot_cards_are_refused``.
+   * - R8-4
+     - Tests that could not fail. pytest.approx also accepts an absolute error of 1e-12, so comparisons of
+       henries, farads and square metres passed within 1 pH, 1 pF or 1 um2 whatever their relative tolerance
+       (a 44 fF capacitance, a 0.18 um2 via area, a mutual inductance near 1e-20 H). The class-E model's
+       test at the duty limit asserted nothing.
+     - weakens verification
+     - Those comparisons take ``abs=0``. The duty test checks the split of the period and the power balance at
+       a duty of 0.1 and 0.9. A probe of our own with about 70 changes to coupled.py, filament.py and
+       description.py gave tests to the survivors that were not equivalent.
+     - ``tests/test_winding.py``, ``tests/test_filament.py``, ``tests/test_coupled.py``,
+       ``tests/test_description.py``, ``tests/test_classe.py::test_duty_at_the_limit_is_taken``.
