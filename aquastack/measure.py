@@ -145,9 +145,10 @@ def load_setup(path, environ):
     for place, passive in enumerate(setup["passives"]):
         where = f"{path}: passives[{place}]"
         _table(passive, where, ("name", "model"))
-        if passive["model"] not in models:
-            raise MeasureError(f"{where}: model: {passive['model']!r} is none of {', '.join(models)}")
-        for terminal in {name for pair in models[passive['model']] for name in pair}:
+        model = _name(passive["model"], f"{where}: model")
+        if model not in models:
+            raise MeasureError(f"{where}: model: {model!r} is none of {', '.join(models)}")
+        for terminal in {name for pair in models[model] for name in pair}:
             _name(_table(passive, where, (terminal,))[terminal], f"{where}: {terminal}")
     for figure, (model, _) in PASSIVES.items():
         if not any(passive["model"] == model for passive in setup["passives"]):
@@ -157,7 +158,7 @@ def load_setup(path, environ):
     for half in HALVES:
         _table(halves[half], f"{path}: halves: {half}", ("bottom", "top"))
         for level in ("bottom", "top"):
-            if halves[half][level] not in names:
+            if _name(halves[half][level], f"{path}: halves: {half}: {level}") not in names:
                 raise MeasureError(f"{path}: halves: {half}: {level}: no device {halves[half][level]!r} in devices")
     return setup
 

@@ -260,6 +260,16 @@ def unknown_passive(bench):
     bench.save()
 
 
+def listed_model(bench):
+    bench.setup["passives"][0]["model"] = ["cap_cmim"]
+    bench.save()
+
+
+def listed_half(bench):
+    bench.setup["halves"]["n"]["top"] = ["xtop_n"]
+    bench.save()
+
+
 def no_winding(bench):
     bench.setup["passives"] = [passive for passive in bench.setup["passives"] if passive["model"] != "inductor2"]
     bench.save()
@@ -293,6 +303,8 @@ def ground_load_current(bench):
     (time_backwards, "power.txt: time runs backwards after"),
     (duplicate_device, "devices[3]: xtop_n is listed twice"),
     (unknown_passive, "passives[2]: model: 'rsil' is none of cap_cmim, inductor2"),
+    (listed_model, "passives[0]: model: expected a name, got ['cap_cmim']"),
+    (listed_half, "halves: n: top: expected a name, got ['xtop_n']"),
     (no_winding, "passives: no inductor2, so winding_substrate_peak_v can't be measured"),
     (no_passive, "passives: no cap_cmim, so cmim_peak_v can't be measured"),
     (ground_driver_current, "signals: driver_current: '0' is the ground node"),
