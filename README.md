@@ -28,10 +28,10 @@ signoff's verdict is FAIL or ERROR. CI runs the same through `.ci/run`.
 
 The first `make` runs the sizing, about 5 minutes of ngspice on one core, and writes the same
 `designs/class_e_pa.sizing.toml`, `doc/sizing.rst` and `models/inductor2.spice` that the commit holds; CI
-fails when they differ. On a clean clone of commit 0f871e4 with an empty HOME, `bash .ci/run` with `CI=true`,
-held to two cores (taskset -c 0,1), took 12 min 37 s, with signoff's verdict OPEN. Of that, pytest took
-1 min 48 s, and signoff's spec check (the power bench at three corners with its start-up windows, the k rows
-and 8 mismatch samples) 155 s and its four planted faults 163 s. One full transient of the power bench takes
+fails when they differ. On a clean clone of commit ffce3e2 with an empty HOME, `bash .ci/run` with `CI=true`,
+held to two cores (taskset -c 0,1), took 11 min 50 s, with signoff's verdict OPEN. Of that, pytest took
+1 min 44 s, and signoff's spec check (the power bench at three corners with its start-up windows, the k rows
+and 8 mismatch samples) 149 s and its four planted faults 169 s. One full transient of the power bench takes
 about 12 s on one core (`doc/power.rst`).
 
 ## Sign-off
