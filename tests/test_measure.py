@@ -89,6 +89,12 @@ class Bench:
             waves[name] = waves[name] * scale * numpy.where(second, bump, 1.0)
         write(self.folder / f"window{index}.txt", time, waves)
 
+    def cut(self, cycles):
+        """Keeps the record up to the given number of cycles."""
+        keep = self.time <= cycles * PERIOD * (1 + 1e-12)
+        self.time = self.time[keep]
+        self.waves = {name: values[keep] for name, values in self.waves.items()}
+
     def run(self, **environ):
         self.save()
         return measure.run("power", self.folder / "power.json", self.folder, environ)
@@ -204,9 +210,7 @@ def drop_column(bench):
 
 
 def shorten(bench):
-    keep = bench.time <= 8 * PERIOD
-    bench.time = bench.time[keep]
-    bench.waves = {name: values[keep] for name, values in bench.waves.items()}
+    bench.cut(8)
     bench.save()
 
 
@@ -456,9 +460,7 @@ def test_settling_of_a_changing_amplitude(bench, growth, group):
 @pytest.mark.parametrize("cycles, fails", [(15.99, True), (16.01, False)])
 def test_record_must_hold_two_groups(bench, cycles, fails):
     bench.setup["group"] = 8
-    keep = bench.time <= cycles * PERIOD * (1 + 1e-12)
-    bench.time = bench.time[keep]
-    bench.waves = {name: values[keep] for name, values in bench.waves.items()}
+    bench.cut(cycles)
     if fails:
         with pytest.raises(measure.MeasureError, match="cycles long, fewer than the 16 cycles"):
             bench.run()
