@@ -3,18 +3,27 @@ DESIGN ?= designs/class_e_pa.toml
 BUILD ?= build
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-FLOW = PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.build --design $(DESIGN) --out $(BUILD)
+FLOW = PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.build --design $(DESIGN)
 SIGNOFF ?= signoff
+
+# A step writes its folders under STAGE, and they take the place of the built ones only when the step has
+# succeeded, so a failed step leaves the last good outputs as they were
+STAGE = $(BUILD)/stage
+swap = rm -rf $(addprefix $(BUILD)/,$(1)) && mv $(addprefix $(STAGE)/,$(1)) $(BUILD)/
 
 CASES = tests/cases/switch_sizes.toml
 
-# pip's editable install of the package with its test extras. It is redone when pyproject.toml is newer
-# than the stamp, or when Python can't import these from outside this folder (-P keeps the folder off its path).
+# pip's editable install of the package with its test extras, into the Python that PYTHON names. It is redone
+# when pyproject.toml is newer than the stamp, when Python can't import these from outside this folder (-P
+# keeps the folder off its path), or when the aquastack it imports is another checkout's.
 INSTALLED = build/installed.stamp
 IMPORTS = aquastack, jinja2, klayout.db, numpy, pytest, sympy
-FOUND := $(shell $(PYTHON) -P -c 'import $(IMPORTS)' 2> /dev/null && echo yes)
+FOUND := $(shell $(PYTHON) -P -c 'import os, $(IMPORTS); \
+	raise SystemExit(os.path.realpath(aquastack.__path__[0]) != os.path.realpath("$(CURDIR)/aquastack"))' \
+	2> /dev/null && echo yes)
 
-.PHONY: all install sizing model figures cases schematics benches layout own-lvs compare test signoff lock clean FORCE
+.PHONY: all install versions sizing model figures cases schematics benches layout own-lvs compare test signoff lock \
+	clean FORCE
 
 # The steps depend on each other's output in the order given
 .NOTPARALLEL:
@@ -28,20 +37,33 @@ $(INSTALLED): pyproject.toml $(if $(FOUND),,FORCE)
 	mkdir -p $(@D)
 	touch $@
 
-# The sizing writes its part of the design description and its report into build/design, and both are
-# copied beside their sources when they differ, so a fresh clone recomputes them and a stale commit shows.
+# The versions of the tools and the kit that a run used
+versions:
+	@echo "magic $$(magic -dnull -noconsole --version 2> /dev/null)"
+	@klayout -v
+	@ngspice -v 2>&1 | sed -n 's/^\*\* \(ngspice-[^ ]*\) .*/\1/p'
+	@echo "ihp-sg13g2, latest entry of its CHANGELOG.md: $$(grep -m1 '^## ' $(PDK_ROOT)/ihp-sg13g2/CHANGELOG.md \
+		| sed 's/^## //')"
+	@$(PYTHON) --version
+	@$(SIGNOFF) --version
+
+# The sizing writes its part of the design description and its report, which are copied beside their sources
+# when they differ, so a fresh clone recomputes them and a stale commit shows. A sizing part that is missing
+# or newer than the stamp is written again.
+SIZED = designs/class_e_pa.sizing.toml
 SIZING_INPUTS = designs/class_e_pa.toml signoff/class_e_pa.limits.toml $(wildcard aquastack/design/*.py) \
-	aquastack/spice.py aquastack/templates/coupling_check.spice.j2 aquastack/templates/device_probe.spice.j2 \
+	aquastack/description.py aquastack/block.py aquastack/spice.py \
+	aquastack/templates/coupling_check.spice.j2 aquastack/templates/device_probe.spice.j2 \
 	aquastack/templates/sizing.rst.j2
 
 sizing: $(BUILD)/design/sizing.stamp model
 
-$(BUILD)/design/sizing.stamp: $(SIZING_INPUTS)
-	rm -rf $(BUILD)/design
+$(BUILD)/design/sizing.stamp: $(SIZING_INPUTS) $(if $(wildcard $(SIZED)),$(SIZED),FORCE)
+	rm -rf $(STAGE)/design
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.design.sizing --design designs/class_e_pa.toml \
-		--limits signoff/class_e_pa.limits.toml --out $(BUILD)/design --report $(BUILD)/design/sizing.rst
-	cmp -s $(BUILD)/design/class_e_pa.sizing.toml designs/class_e_pa.sizing.toml \
-		|| cp $(BUILD)/design/class_e_pa.sizing.toml designs/class_e_pa.sizing.toml
+		--limits signoff/class_e_pa.limits.toml --out $(STAGE)/design --report $(STAGE)/design/sizing.rst
+	$(call swap,design)
+	cmp -s $(BUILD)/design/class_e_pa.sizing.toml $(SIZED) || cp $(BUILD)/design/class_e_pa.sizing.toml $(SIZED)
 	cmp -s $(BUILD)/design/sizing.rst doc/sizing.rst || cp $(BUILD)/design/sizing.rst doc/sizing.rst
 	touch $@
 
@@ -65,7 +87,9 @@ cases:
 	done
 
 schematics:
-	$(FLOW) schematics
+	rm -rf $(STAGE)/schematics
+	$(FLOW) --out $(STAGE) schematics
+	$(call swap,schematics)
 
 # The testbenches of the block, with the terminal list that aquastack.measure reads
 benches: schematics
@@ -74,15 +98,17 @@ benches: schematics
 # Magic draws the cells in the order that the flow prints, children first.
 # A cell's old .mag would be loaded and drawn over, so every run starts from none.
 layout:
-	rm -rf $(BUILD)/magic
-	$(FLOW) tcl
-	cells="$$($(FLOW) cells)" && test -n "$$cells" && cd $(BUILD)/magic && for cell in $$cells; do \
+	rm -rf $(STAGE)/magic $(STAGE)/gds
+	$(FLOW) --out $(STAGE) tcl
+	@cells="$$($(FLOW) cells)" && test -n "$$cells" && cd $(STAGE)/magic && for cell in $$cells; do \
+		echo "magic $$cell.tcl"; \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.log 2>&1 < /dev/null \
 			|| { tail -20 $$cell.log; exit 1; }; \
 		grep -q '^aquastack:' $$cell.log && { grep '^aquastack:' $$cell.log; exit 1; }; \
 		test -s $$cell.gds || { echo "Magic wrote no $$cell.gds"; exit 1; }; \
 	done
-	$(FLOW) finish
+	$(FLOW) --out $(STAGE) finish
+	$(call swap,magic gds)
 
 # The kit's deck with the isolbox taken care of, where signoff can't take these cells (signoff/pending).
 # signoff runs this in its copy of the project, where pip must not install the copy.

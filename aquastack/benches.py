@@ -102,6 +102,7 @@ def power(description, start="idle", windows=WINDOWS):
     setup = {"bench": "power", "frequency": frequency, "fft_cycles": FFT_CYCLES, "group": GROUP,
              "rload": PACKAGE["rload"], "windows": len(window_runs), "full": "power.txt",
              "window": "window{index}.txt", "enables": [float(run["enable"]) for run in window_runs],
+             "enable": float(f"{enable:.6g}"), "ramp": list(RAMP),
              "signals": signals, "devices": devices, "passives": passives, "halves": halves}
     return deck, setup
 
@@ -150,14 +151,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         description = described.load(args.design)
-        deck, setup = power(description)
     except DescriptionError as error:
         print(f"aquastack: {error}", file=sys.stderr)
         return 2
+    try:
+        deck, setup = power(description)
+    except DescriptionError as error:
+        print(f"aquastack: {description.locate(error)}", file=sys.stderr)
+        return 2
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    (out / "power.spice").write_text(deck)
-    (out / "power.json").write_text(json.dumps(setup, indent=1) + "\n")
+    # both files are written aside and then renamed, so a bench never meets another run's terminal list
+    for name, text in (("power.spice", deck), ("power.json", json.dumps(setup, indent=1) + "\n")):
+        (out / f"{name}.new").write_text(text)
+    for name in ("power.spice", "power.json"):
+        os.replace(out / f"{name}.new", out / name)
     print(f"wrote {out / 'power.spice'} and {out / 'power.json'}")
     if args.run:
         folder = out / f"power_{args.run}"

@@ -83,9 +83,8 @@ def _fingers(width, finger_width):
     return fingers, snap(max(width, 0.15 * fingers))
 
 
-def driver_stages(description):
-    """The enable gate (stage 0, as its equivalent inverter) and the inverters, the last driving M1's gate.
-    Each stage's input capacitance is the next one's over the taper, nmos and pmos taken as equal per um."""
+def driver_table(description):
+    """The driver's hand-written sizes: taper, pmos ratio, inverter count, finger width and length in um."""
     data = description.data
     driver = _table(data, "driver")
     taper = _number(_take(_table(data, "sizing"), "driver_taper", "sizing"), "sizing.driver_taper", 1.0)
@@ -95,6 +94,14 @@ def driver_stages(description):
         raise DescriptionError(f"driver.inverters: {inverters} inverters after the enable gate would turn M1 on "
                                "while the enable is low; the count must be odd")
     finger_width = microns(_take(driver, "finger_width", "driver"), "driver.finger_width")
+    length = microns(_take(driver, "length", "driver"), "driver.length")
+    return taper, ratio, inverters, finger_width, length
+
+
+def driver_stages(description):
+    """The enable gate (stage 0, as its equivalent inverter) and the inverters, the last driving M1's gate.
+    Each stage's input capacitance is the next one's over the taper, nmos and pmos taken as equal per um."""
+    taper, ratio, inverters, finger_width, length = driver_table(description)
     bottom = _bottom(description)
     load = bottom.width
     stages = []
@@ -111,7 +118,7 @@ def driver_stages(description):
         fingers_n, nmos = _fingers(nmos, finger_width)
         fingers_p, pmos = _fingers(pmos, finger_width)
         made.append(Stage(nmos, pmos, fingers_n, fingers_p))
-    return made, microns(_take(driver, "length", "driver"), "driver.length")
+    return made, length
 
 
 def _bottom(description):
@@ -148,22 +155,49 @@ def decoupling(description):
 
 WINDING_KEYS = ("choke", "winding")
 
+# pa_core's ports that class_e_pa wires to the windings, in port order
+CORE_WINDING_PORTS = ("d_p", "int_p", "d_n", "int_n")
 
-def windings(description):
-    """The four inductor2 instances of class_e_pa with their nets and drawn sizes, and the transformers' pairs."""
-    wiring = _table(description.data, "wiring")
-    placed = _table(wiring, "windings", "wiring")
+
+def wiring(description):
+    """class_e_pa's wiring as the hand-written part gives it: each winding's instance, nets and drawn kind, the
+    transformers' pairs and the nets of pa_core's winding ports."""
+    table = _table(description.data, "wiring")
+    placed = _table(table, "windings", "wiring")
     made = []
-    for name, table in placed.items():
+    for name, nets in placed.items():
         where = f"wiring.windings.{name}"
         if not name.startswith("x"):
-            raise DescriptionError(f"{where}: an instance name starts with x")
-        la, lb, drawn = (_take(table, key, where) for key in ("la", "lb", "drawn"))
+            raise DescriptionError(f"{where}: the instance name {name!r} must start with x")
+        la, lb, drawn = (_take(nets, key, where) for key in ("la", "lb", "drawn"))
         for key, net in (("la", la), ("lb", lb)):
             if not isinstance(net, str) or not net.isidentifier():
                 raise DescriptionError(f"{where}.{key}: {net!r} is no net name")
         if drawn not in WINDING_KEYS:
             raise DescriptionError(f"{where}.drawn: {drawn!r} is none of {', '.join(WINDING_KEYS)}")
+        made.append({"name": name, "la": la, "lb": lb, "drawn": drawn})
+    pairs = _table(table, "transformers", "wiring")
+    names = {winding["name"] for winding in made}
+    for half, pair in pairs.items():
+        if not (isinstance(pair, list) and len(pair) == 2 and all(name in names for name in pair)):
+            raise DescriptionError(f"wiring.transformers.{half}: expected the choke and the winding, two of "
+                                   f"{', '.join(sorted(names))}, got {pair!r}")
+    core = _table(table, "core", "wiring")
+    if set(core) != set(CORE_WINDING_PORTS):
+        raise DescriptionError(f"wiring.core: expected exactly the ports {', '.join(CORE_WINDING_PORTS)}, "
+                               f"got {', '.join(core) or 'none'}")
+    for port, net in core.items():
+        if not isinstance(net, str) or not net.isidentifier():
+            raise DescriptionError(f"wiring.core.{port}: {net!r} is no net name")
+    return made, dict(pairs), dict(core)
+
+
+def windings(description):
+    """The four inductor2 instances of class_e_pa with their nets and drawn sizes, and the transformers' pairs."""
+    placed, pairs, core = wiring(description)
+    made = []
+    for winding in placed:
+        drawn = winding["drawn"]
         sized = _table(description.data, drawn)
         size = {key: _number(_take(sized, key, drawn), f"{drawn}.{key}") for key in ("w_um", "d_um")}
         size["nr_r"] = count(_take(sized, "nr_r", drawn), f"{drawn}.nr_r")
@@ -171,16 +205,14 @@ def windings(description):
         size["s_um"] = _number(_take(sized, "s_um", drawn), f"{drawn}.s_um") if size["nr_r"] > 1 else None
         size["layer"] = 2 if drawn == "choke" else count(_take(sized, "layer", drawn), f"{drawn}.layer")
         size["bridges"] = 0 if drawn == "choke" else count(_take(sized, "bridges", drawn), f"{drawn}.bridges", 0)
-        size["lbridge_um"] = 0.0 if drawn == "choke" else float(_take(sized, "lbridge_um", drawn))
-        made.append({"name": name, "la": la, "lb": lb, "drawn": drawn, **size})
-    pairs = _table(wiring, "transformers", "wiring")
-    names = {winding["name"] for winding in made}
-    for half, pair in pairs.items():
-        if not (isinstance(pair, list) and len(pair) == 2 and all(name in names for name in pair)):
-            raise DescriptionError(f"wiring.transformers.{half}: expected the choke and the winding, two of "
-                                   f"{', '.join(sorted(names))}")
-    core = _table(wiring, "core", "wiring")
-    for port, net in core.items():
-        if not isinstance(net, str) or not net.isidentifier():
-            raise DescriptionError(f"wiring.core.{port}: {net!r} is no net name")
-    return made, dict(pairs), dict(core)
+        size["lbridge_um"] = 0.0 if drawn == "choke" else _number(_take(sized, "lbridge_um", drawn),
+                                                                  f"{drawn}.lbridge_um", -1e-9)
+        made.append({**winding, **size})
+    return made, pairs, core
+
+
+def check(description):
+    """The block's tables that the hand-written part holds, checked before the sizing runs on them."""
+    driver_table(description)
+    decoupling(description)
+    wiring(description)

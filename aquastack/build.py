@@ -34,7 +34,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         description = described.load(args.design)
-        out = Path(args.out)
+    except described.DescriptionError as error:
+        print(f"aquastack: {error}", file=sys.stderr)
+        return 2
+    out = Path(args.out)
+    try:
         if args.step == "cells":
             print(" ".join(drawings(description)))
         elif args.step == "schematics":
@@ -51,7 +55,7 @@ def main(argv=None):
                 count = gds.finish(out / "magic" / f"{name}.gds", out / "gds" / f"{name}.gds", name)
                 print(f"{name}: {count} isolbox")
     except described.DescriptionError as error:
-        print(f"aquastack: {error}", file=sys.stderr)
+        print(f"aquastack: {description.locate(error)}", file=sys.stderr)
         return 2
     return 0
 

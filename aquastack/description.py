@@ -2,7 +2,7 @@
 
 import re
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 UNITS = {
@@ -97,12 +97,18 @@ class Description:
     guard_gap: float      # um, isolation ring to the guard ring
     cells: list
     data: dict = field(default_factory=dict, repr=False)   # every table, for the block's generators
+    sizing_file: Path = None                                # the sizing's part, where one was merged
+    sized_keys: frozenset = frozenset()                     # dotted keys that came from it
 
     def cell(self, name):
         for one in self.cells:
             if one.name == name:
                 return one
         raise DescriptionError(f"cell: {name!r} is not described in {self.path}")
+
+    def locate(self, error):
+        """A generator's error on a key, with the file that holds the key in front."""
+        return _locate(error, self.path, self.sizing_file, self.sized_keys)
 
 
 PRIMITIVES = {"isolated_switch": ("switch",), "stacked_pair": ("bottom", "top")}
@@ -111,31 +117,48 @@ PRIMITIVES = {"isolated_switch": ("switch",), "stacked_pair": ("bottom", "top")}
 BLOCKS = {"driver": {}, "pa_core": {"pair": "stacked_pair", "driver": "driver"}, "class_e_pa": {"core": "pa_core"}}
 
 
+# Keys of a switch that the sizing writes, absent from the hand-written part until it has run
+SIZED_SWITCH_KEYS = ("fingers", "trunk_width", "dc_current")
+
+
 def _take(table, key, where):
     if not isinstance(table, dict):
-        raise DescriptionError(f"{where}: expected a table")
+        raise DescriptionError(f"{where}: expected a table, got {table!r}")
     if key not in table:
         raise DescriptionError(f"{where}.{key}: missing")
     return table[key]
 
 
-def _switch(name, table):
+def _name(value, key):
+    if not isinstance(value, str) or not value.isidentifier():
+        raise DescriptionError(f"{key}: expected a name of letters, digits and underscores, got {value!r}")
+    return value
+
+
+def _switch(name, table, sized=True):
     where = f"switch.{name}"
+    if not isinstance(table, dict):
+        raise DescriptionError(f"{where}: expected a table, got {table!r}")
     unknown = set(table) - {"finger_width", "fingers", "length", "trunk_width", "dc_current"}
     if unknown:
         raise DescriptionError(f"{where}: unknown key {sorted(unknown)[0]!r}")
+    readers = {"fingers": lambda value: count(value, f"{where}.fingers"),
+               "trunk_width": lambda value: microns(value, f"{where}.trunk_width"),
+               "dc_current": lambda value: quantity(value, "current", f"{where}.dc_current") * 1e3}
+    later = {key: None for key in SIZED_SWITCH_KEYS if not sized and key not in table}
     switch = Switch(name, microns(_take(table, "finger_width", where), f"{where}.finger_width"),
-                    count(_take(table, "fingers", where), f"{where}.fingers"),
-                    microns(_take(table, "length", where), f"{where}.length"),
-                    microns(_take(table, "trunk_width", where), f"{where}.trunk_width"),
-                    quantity(_take(table, "dc_current", where), "current", f"{where}.dc_current") * 1e3)
+                    length=microns(_take(table, "length", where), f"{where}.length"),
+                    **{key: later[key] if key in later else readers[key](_take(table, key, where))
+                       for key in SIZED_SWITCH_KEYS})
     # Below 1 um a finger's contact stripe has no room for a Via1 cut.
     if switch.finger_width < 1.0:
         raise DescriptionError(f"{where}.finger_width: {switch.finger_width} um is under 1 um")
     if switch.length < 0.13:
         raise DescriptionError(f"{where}.length: {switch.length} um is under the kit's 0.13 um")
-    if switch.trunk_width < 1.0:
+    if switch.trunk_width is not None and switch.trunk_width < 1.0:
         raise DescriptionError(f"{where}.trunk_width: {switch.trunk_width} um is under 1 um")
+    if later:
+        return switch
     trunk = 4 * METAL2_TO_5_MA_PER_UM * switch.trunk_width
     if trunk < switch.dc_current:
         raise DescriptionError(f"{where}.trunk_width: {switch.trunk_width} um of Metal2 to Metal5 carries "
@@ -148,9 +171,14 @@ def _switch(name, table):
     return switch
 
 
-def parse(data, path=Path("<text>")):
+def parse(data, path=Path("<text>"), sized=True):
+    """The description's data checked and read. With sized false, the keys that the sizing writes may be
+    missing, and the checks that need them are left to the full load after the sizing."""
     block = _take(data, "block", "description")
-    switches = {name: _switch(name, table) for name, table in _take(data, "switch", "description").items()}
+    switch_tables = _take(data, "switch", "description")
+    if not isinstance(switch_tables, dict):
+        raise DescriptionError(f"switch: expected tables of switches, got {switch_tables!r}")
+    switches = {name: _switch(name, table, sized) for name, table in switch_tables.items()}
     body = _take(data, "body_resistor", "description")
     resistor = BodyResistor(microns(_take(body, "width", "body_resistor"), "body_resistor.width"),
                             microns(_take(body, "length", "body_resistor"), "body_resistor.length"))
@@ -159,20 +187,26 @@ def parse(data, path=Path("<text>")):
     if resistor.length < 0.5:
         raise DescriptionError(f"body_resistor.length: {resistor.length} um is under the kit's 0.5 um (Rhi.f)")
     spacing = _take(data, "spacing", "description")
+    cell_tables = _take(data, "cell", "description")
+    if not isinstance(cell_tables, list):
+        raise DescriptionError(f"cell: expected a list of [[cell]] tables, got {cell_tables!r}")
     cells = []
-    for n, table in enumerate(_take(data, "cell", "description")):
+    for n, table in enumerate(cell_tables):
         where = f"cell[{n}]"
-        name, primitive = _take(table, "name", where), _take(table, "primitive", where)
-        if primitive not in PRIMITIVES and primitive not in BLOCKS:
+        name = _name(_take(table, "name", where), f"{where}.name")
+        primitive = _take(table, "primitive", where)
+        if not isinstance(primitive, str) or (primitive not in PRIMITIVES and primitive not in BLOCKS):
             raise DescriptionError(f"{where}.primitive: {primitive!r} is none of {', '.join([*PRIMITIVES, *BLOCKS])}")
         parts = {}
         for role in BLOCKS.get(primitive, {}):
-            parts[role] = _take(table, role, where)
+            parts[role] = _name(_take(table, role, where), f"{where}.{role}")
         for role in PRIMITIVES.get(primitive, ()):
             chosen = _take(table, role, where)
-            if chosen not in switches:
+            if not isinstance(chosen, str) or chosen not in switches:
                 raise DescriptionError(f"{where}.{role}: no [switch.{chosen}]")
             parts[role] = switches[chosen]
+        if any(cell.name == name for cell in cells):
+            raise DescriptionError(f"{where}.name: {name!r} names an earlier cell too")
         cells.append(Cell(name, primitive, parts))
     names = {cell.name: cell for cell in cells}
     for n, cell in enumerate(cells):
@@ -184,8 +218,8 @@ def parse(data, path=Path("<text>")):
     # Closer, the isolation ring breaks nmosi.b
     if isolation_gap < 1.4:
         raise DescriptionError(f"spacing.isolation_gap: {isolation_gap} um is under 1.4 um")
-    return Description(_take(block, "name", "block"), Path(path), switches, resistor, isolation_gap,
-                       microns(_take(spacing, "guard_gap", "spacing"), "spacing.guard_gap"), cells, data)
+    return Description(_name(_take(block, "name", "block"), "block.name"), Path(path), switches, resistor,
+                       isolation_gap, microns(_take(spacing, "guard_gap", "spacing"), "spacing.guard_gap"), cells, data)
 
 
 def sizing_path(path):
@@ -203,28 +237,70 @@ def _toml(path):
         raise DescriptionError(f"{path}: {error}") from None
 
 
-def merge(data, sized, where=""):
-    """Tables of the sizing added into the description's. A key given in both is an error, never overridden."""
+def merge(data, sized, where="", taken=None):
+    """Tables of the sizing added into the description's. A key given in both is an error, never overridden.
+    The dotted names of the keys taken from the sizing are added to taken."""
     for key, value in sized.items():
         name = f"{where}.{key}" if where else key
         if key not in data:
             data[key] = value
+            if taken is not None:
+                taken.update(_dotted(value, name))
         elif isinstance(data[key], dict) and isinstance(value, dict):
-            merge(data[key], value, name)
+            merge(data[key], value, name, taken)
         else:
-            raise DescriptionError(f"{name}: given both by hand and by the sizing")
+            raise DescriptionError(f"{name}: given both by hand ({data[key]!r}) and by the sizing ({value!r})")
     return data
+
+
+def _dotted(value, name):
+    if not isinstance(value, dict):
+        return {name}
+    return {name} | {found for key, inner in value.items() for found in _dotted(inner, f"{name}.{key}")}
+
+
+def _sized_part(path, data):
+    """The sizing's part of a description that has [sizing] inputs, which make sizing writes."""
+    sized = sizing_path(path)
+    if not sized.is_file():
+        if "sizing" in data:
+            raise DescriptionError(f"{sized}: missing; make sizing writes it from {path}")
+        return None
+    return sized
 
 
 def read(path):
     """The description's data, with the sizing's part merged in where there is one."""
-    path = Path(path)
+    return _read(Path(path))[0]
+
+
+def _read(path):
     data = _toml(path)
-    sized = sizing_path(path)
-    if sized.is_file():
-        merge(data, _toml(sized))
-    return data
+    sized, taken = _sized_part(path, data), set()
+    if sized is not None:
+        part = _toml(sized)
+        try:
+            merge(data, part, taken=taken)
+        except DescriptionError as error:
+            raise DescriptionError(f"{path} and {sized.name}: {error}") from None
+    return data, sized, taken
 
 
-def load(path):
-    return parse(read(path), path)
+def load(path, sized=True):
+    """The description checked and read. With sized false, only its hand-written part, as the sizing needs
+    it. An error names the file that holds the key."""
+    path = Path(path)
+    if not sized:
+        data, part, taken = _toml(path), None, set()
+    else:
+        data, part, taken = _read(path)
+    try:
+        described = parse(data, path, sized)
+    except DescriptionError as error:
+        raise _locate(error, path, part, taken) from None
+    return replace(described, sizing_file=part, sized_keys=frozenset(taken))
+
+
+def _locate(error, path, sizing_file, sized_keys):
+    key = str(error).split(":", 1)[0]
+    return DescriptionError(f"{sizing_file if key in sized_keys else path}: {error}")

@@ -2,19 +2,16 @@
 power bench."""
 
 import argparse
+import os
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-import matplotlib
 import numpy
 
 from . import measure, spice
 from .design import check, classe
-
-# no display; pyplot is imported once the backend is set
-matplotlib.use("Agg")
-from matplotlib import pyplot
 
 FREQUENCY = 2.4e9
 PERIODS = 2
@@ -31,7 +28,39 @@ def model_stage(sized, limits):
                         series=stage["series_pf"] * 1e-12, network=network)
 
 
-def waveforms(runs, sized, limits, out):
+def _pyplot():
+    """matplotlib's pyplot without a display. matplotlib is imported here, so that the tests, which run
+    without it, can still read this module's labels."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    return pyplot
+
+
+def drawn_at():
+    """The commit that the figure is drawn at, marked when the tree has changes of its own."""
+    def git(*words):
+        done = subprocess.run(["git", *words], capture_output=True, text=True, cwd=Path(__file__).parent)
+        return done.stdout.strip() if done.returncode == 0 else ""
+    commit = git("rev-parse", "--short", "HEAD") or "no commit"
+    return commit + (" with changes" if git("status", "--porcelain", "--untracked-files=no") else "")
+
+
+def _finish(figure, path, signature):
+    pyplot = _pyplot()
+    figure.text(0.995, 0.003, signature, ha="right", va="bottom", fontsize=6, color="grey")
+    staged = path.with_name(f"{path.stem}.new.png")
+    figure.savefig(staged, dpi=110, metadata={"Software": None})
+    pyplot.close(figure)
+    os.replace(staged, path)
+    return path
+
+
+def _stress(axes, limit):
+    axes.axhline(limit, color="red", linewidth=0.8, label=f"stress limit {limit:g} V")
+
+
+def waveforms(runs, sized, limits, out, signature):
     waves = check.read_waves(runs / "corners" / "typical" / "whole" / "waves.txt")
     period = 1 / FREQUENCY
     time = waves["time"]
@@ -39,68 +68,112 @@ def waveforms(runs, sized, limits, out):
     # the bench's turn-on of the p half starts each period, so the model is placed on the same grid
     shown = (time[last] - time[last][0]) * 1e12
     drain, middle = waves["v(d_p)"][last], waves["v(int_p)"][last]
+    vss, top = waves["v(vss)"][last], waves["v(vg_top)"][last]
 
     model = classe.figures(model_stage(sized, limits))
     model_time = numpy.concatenate([model.time + n * period for n in range(PERIODS)]) * 1e12
     model_drain = numpy.tile(model.drain, PERIODS)
 
-    figure, axes = pyplot.subplots(figsize=(8, 4.2))
-    axes.plot(shown, drain, label="drain d, bench")
-    axes.plot(shown, middle, label="int, bench")
-    axes.plot(shown, drain - middle, label="d to int (M2 Vds), bench")
-    axes.plot(model_time, model_drain, "--", color="grey", label="drain, class-E model")
-    axes.axhline(2.4, color="red", linewidth=0.8, label="stress limit 2.4 V")
-    axes.set_xlabel("time over the last two periods (ps)")
-    axes.set_ylabel("V")
-    axes.set_title(f"Sized stage at V_main,max = {sized['operating_point']['vdd_main_max_v']} V, typical")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="upper left")
+    figure, (nodes, pairs) = _pyplot().subplots(2, 1, figsize=(8, 6.4), sharex=True)
+    nodes.plot(shown, drain, label="drain d_p")
+    nodes.plot(shown, middle, label="int_p")
+    nodes.plot(model_time, model_drain, "--", color="grey", label="drain, class-E model")
+    nodes.set_ylabel("node voltage to board ground (V)")
+    nodes.set_title("Nodes of half p", fontsize=9)
+    nodes.grid(alpha=0.3)
+    nodes.legend(fontsize=8, loc="upper left")
+
+    pairs.plot(shown, drain - middle, label="M2 drain to source (d_p - int_p)")
+    pairs.plot(shown, top - drain, label="M2 gate to drain (vg_top - d_p)")
+    pairs.plot(shown, middle - vss, label="M1 drain to source (int_p - vss)")
+    _stress(pairs, _limit(limits, "stress"))
+    pairs.set_ylabel("terminal-pair voltage (V)")
+    pairs.set_title("Terminal pairs of M1 and M2, half p", fontsize=9)
+    pairs.set_xlabel("time over the last two periods (ps)")
+    pairs.grid(alpha=0.3)
+    pairs.legend(fontsize=8, loc="lower left", ncol=2)
+    figure.suptitle(f"Sized stage at V_main,max = {sized['operating_point']['vdd_main_max_v']} V, typical, "
+                    "sizing bench at the filament k")
     figure.tight_layout()
-    path = out / "sizing_waveforms.png"
-    figure.savefig(path, dpi=110, metadata={"Software": None})
-    pyplot.close(figure)
-    return path
+    return _finish(figure, out / "sizing_waveforms.png", signature)
 
 
-def power(folder, setup_path, out):
-    """Start-up and steady state of the power bench at one corner: drain, int and gate of half p, the
-    differential output and the on-chip supplies."""
+def _limit(limits, name):
+    for row in limits.get("spec", []):
+        if row.get("name") == name and "max" in row:
+            return float(row["max"])
+    raise KeyError(f"the limits hold no max of the spec row {name!r}")
+
+
+def startup_label(setup, path="setup"):
+    """The time axis of the whole run, with the supply ramp and the full run's enable."""
+    try:
+        ramp, enable = setup["ramp"], setup["enable"]
+        return (f"time (ns): vdd_main ramps from {ramp[0] * 1e9:.1f} to {ramp[1] * 1e9:.1f} ns, "
+                f"en rises at {enable * 1e9:.2f} ns")
+    except (KeyError, IndexError, TypeError) as error:
+        raise measure.MeasureError(f"{path}: the ramp and the full run's enable are missing or garbled "
+                                   f"({error!r}); run make benches") from None
+
+
+def power(folder, setup_path, out, stress, signature):
+    """Start-up and steady state of the power bench at one corner: the supplies, drain and output over the
+    whole run, the largest terminal pair of any transistor, and the last two periods of half p."""
     setup = measure.load_setup(setup_path, {})
+    label = startup_label(setup, setup_path)
     devices = {device["name"]: device for device in setup["devices"]}
     bottom, top = (devices[setup["halves"]["p"][level]] for level in ("bottom", "top"))
-    names = [bottom["d"], bottom["g"], top["d"], "v(load_p)", "v(load_n)", "v(vdd_main)", "v(vdd_drv)", "v(vss)"]
-    waves = measure.read(folder / setup["full"], names)
+    names = [bottom["d"], bottom["g"], bottom["s"], top["d"], top["g"], top["s"], "v(load_p)", "v(load_n)",
+             "v(vdd_main)", "v(vdd_drv)", "v(vss)"]
+    names += [device[terminal] for device in setup["devices"] for terminal in measure.TERMINALS]
+    waves = measure.read(folder / setup["full"], [name for name in dict.fromkeys(names) if name != measure.GROUND])
     time = waves["time"] * 1e9
     period = 1e9 / setup["frequency"]
 
-    figure, (whole, steady) = pyplot.subplots(2, 1, figsize=(8, 6.4))
-    whole.plot(time, waves[top["d"]], linewidth=0.5, label="drain d_p")
+    def node(name):
+        return measure.signal(waves, name)
+
+    figure, (whole, worst, nodes, pairs) = _pyplot().subplots(4, 1, figsize=(8, 11))
+    whole.plot(time, node(top["d"]), linewidth=0.5, label="drain d_p to board ground")
     whole.plot(time, waves["v(load_p)"] - waves["v(load_n)"], linewidth=0.5, label="output, load_p - load_n")
-    whole.plot(time, waves["v(vdd_main)"] - waves["v(vss)"], label="vdd_main on chip")
-    whole.plot(time, waves["v(vdd_drv)"] - waves["v(vss)"], label="vdd_drv on chip")
-    whole.set_xlabel("time (ns): vdd_main ramps from 0.2 to 2.2 ns, en rises at "
-                     f"{setup['enables'][0] * 1e9:.2f} ns" if setup["enables"] else "time (ns)")
-    whole.set_ylabel("V")
+    whole.plot(time, waves["v(vdd_main)"] - waves["v(vss)"], label="vdd_main - vss on chip")
+    whole.plot(time, waves["v(vdd_drv)"] - waves["v(vss)"], label="vdd_drv - vss on chip")
+    whole.set_xlabel(label)
+    whole.set_ylabel("voltage (V)")
+    whole.set_title("Start-up from the idle state", fontsize=9)
     whole.grid(alpha=0.3)
     whole.legend(fontsize=7, loc="lower right", ncol=2)
 
+    worst.plot(time, measure.worst_trace(waves, setup["devices"]), linewidth=0.5, color="black",
+               label="largest terminal pair of any transistor")
+    _stress(worst, stress)
+    worst.set_xlabel("time (ns)")
+    worst.set_ylabel("terminal-pair voltage (V)")
+    worst.grid(alpha=0.3)
+    worst.legend(fontsize=7, loc="lower right")
+
     last = time >= time[-1] - 2 * period
     shown = (time[last] - time[last][0]) * 1e3
-    steady.plot(shown, waves[top["d"]][last], label="drain d_p")
-    steady.plot(shown, waves[bottom["d"]][last], label="int_p")
-    steady.plot(shown, waves[top["d"]][last] - waves[bottom["d"]][last], label="M2 Vds")
-    steady.plot(shown, waves[bottom["g"]][last] - waves["v(vss)"][last], label="M1 gate")
-    steady.axhline(2.4, color="red", linewidth=0.8, label="stress limit 2.4 V")
-    steady.set_xlabel("time over the last two periods (ps)")
-    steady.set_ylabel("V")
-    steady.grid(alpha=0.3)
-    steady.legend(fontsize=7, loc="upper left", ncol=3)
+    nodes.plot(shown, node(top["d"])[last], label="drain d_p to board ground")
+    nodes.plot(shown, node(bottom["d"])[last], label="int_p to board ground")
+    nodes.plot(shown, (node(bottom["g"]) - waves["v(vss)"])[last], label="M1 gate to the chip's vss")
+    nodes.set_ylabel("voltage (V)")
+    nodes.set_title("Last two periods of half p", fontsize=9)
+    nodes.grid(alpha=0.3)
+    nodes.legend(fontsize=7, loc="upper left", ncol=3)
+
+    pairs.plot(shown, (node(top["d"]) - node(top["s"]))[last], label="M2 drain to source")
+    pairs.plot(shown, (node(top["g"]) - node(top["d"]))[last], label="M2 gate to drain")
+    pairs.plot(shown, (node(bottom["d"]) - node(bottom["s"]))[last], label="M1 drain to source")
+    pairs.plot(shown, (node(bottom["g"]) - node(bottom["d"]))[last], label="M1 gate to drain")
+    _stress(pairs, stress)
+    pairs.set_xlabel("time over the last two periods (ps)")
+    pairs.set_ylabel("terminal-pair voltage (V)")
+    pairs.grid(alpha=0.3)
+    pairs.legend(fontsize=7, loc="lower left", ncol=3)
     figure.suptitle(f"Power bench of class_e_pa, {folder.name.removeprefix('power_')}")
     figure.tight_layout()
-    path = out / f"{folder.name}.png"
-    figure.savefig(path, dpi=110, metadata={"Software": None})
-    pyplot.close(figure)
-    return path
+    return _finish(figure, out / f"{folder.name}.png", signature)
 
 
 def main(argv=None):
@@ -116,9 +189,11 @@ def main(argv=None):
         sized = tomllib.loads(args.sized.read_text())
         limits = tomllib.loads(args.limits.read_text())
         args.out.mkdir(parents=True, exist_ok=True)
-        print(f"wrote {waveforms(args.runs, sized, limits, args.out)}")
+        # the commit is read once, before the first figure changes a committed file
+        signature = f"make figures, commit {drawn_at()}"
+        print(f"wrote {waveforms(args.runs, sized, limits, args.out, signature)}")
         if args.power:
-            print(f"wrote {power(args.power, args.setup, args.out)}")
+            print(f"wrote {power(args.power, args.setup, args.out, _limit(limits, 'stress'), signature)}")
     except (OSError, KeyError, tomllib.TOMLDecodeError, spice.SpiceError, classe.SizingError,
             measure.MeasureError) as error:
         print(f"aquastack: figures: {error}", file=sys.stderr)

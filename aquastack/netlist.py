@@ -3,11 +3,7 @@
 import jinja2
 
 from . import block
-from .description import DescriptionError
 from .layout import plan
-
-# pa_core's ports that class_e_pa wires to the windings, in port order
-CORE_WINDING_PORTS = ("d_p", "int_p", "d_n", "int_n")
 
 ENVIRONMENT = jinja2.Environment(loader=jinja2.PackageLoader("aquastack", "templates"),
                                  undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
@@ -45,10 +41,7 @@ def render(description, cell):
             decoupling=groups, damping=damping, **block.filter_parts(description))
     if cell.primitive == "class_e_pa":
         windings, _, core = block.windings(description)
-        missing = [port for port in CORE_WINDING_PORTS if port not in core]
-        if missing or set(core) - set(CORE_WINDING_PORTS):
-            raise DescriptionError(f"wiring.core: expected exactly the ports {', '.join(CORE_WINDING_PORTS)}")
         return ENVIRONMENT.get_template("class_e_pa.spice.j2").render(
             name=cell.name, source=source, core=cell.parts["core"], windings=windings,
-            core_nets=" ".join(core[port] for port in CORE_WINDING_PORTS))
+            core_nets=" ".join(core[port] for port in block.CORE_WINDING_PORTS))
     raise ValueError(f"no schematic template for {cell.primitive}")

@@ -6,8 +6,8 @@ specification added five more (R2-1 to R2-5). A fresh review of the first cells,
 stacked pair with their own LVS, added R3-1 to R3-8. The review of the changed plan added R4-1 to R4-5, and a
 fresh review of the sizing, which moved the plan's numbers, added R5-1 to R5-8, and a fresh review of the block's
 schematics and power bench added R6-1 to R6-5. A mutation audit of the own measurement and LVS added R8-1 to
-R8-4. Each
-row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
+R8-4, and a first run of the project as a new user, on a fresh clone with an empty HOME, added R9-1 to R9-6.
+Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
 says so and names the step that builds it, and the rule it must follow is also on the pending list
 (``signoff/pending``).
 
@@ -21,7 +21,10 @@ arithmetic on the plan, with nothing simulated. Those of R3-1 to R3-8 are hand c
 layout as drawn from commit 36df5e5 to 533684c, and the 0.26 ohm of R3-3 is the hand calculation in
 ``doc/isolated_switch.rst``. Those of R8-1 to R8-3 are the audit's own counts on the tests of commit 2a5d8bf,
 one small change to the product at a time followed by that module's tests. The same changes were made again
-on the tests that these rows name, and each now fails at least one of them.
+on the tests that these rows name, and each now fails at least one of them. Those of R9-1 to R9-6 were seen on
+a clean clone of commit 2a5d8bf (``make`` in 5 min 13 s, ``make test`` in 6 min 28 s, both passing), except the
+crashes on a name given as a list and on a switch given as a string in R9-3, which the new tests of the
+description found.
 
 .. list-table::
    :header-rows: 1
@@ -405,3 +408,59 @@ on the tests that these rows name, and each now fails at least one of them.
        description.py gave tests to the survivors that were not equivalent.
      - ``tests/test_winding.py``, ``tests/test_filament.py``, ``tests/test_coupled.py``,
        ``tests/test_description.py``, ``tests/test_classe.py::test_duty_at_the_limit_is_taken``.
+   * - R9-1
+     - A failed step spoiled the build tree. A failed sizing had already deleted the last good runs, and a
+       failed ``make layout`` deleted ``build/magic`` while the old GDS stayed in ``build/gds``, so the tree
+       no longer matched itself.
+     - weakens verification
+     - Every step writes under ``build/stage`` and moves its folders into place only when it has succeeded.
+       The benches and the inductor2 model are written aside and renamed.
+     - ``tests/test_steps.py``: a garbled description, a Magic that fails and an ngspice that fails each leave
+       ``build/design``, ``build/schematics``, ``build/magic`` and ``build/gds`` as they were.
+   * - R9-2
+     - A garbled description (a finger count of "abc") was reported only after the 5-minute sizing, and a
+       deleted ``designs/class_e_pa.sizing.toml`` was never written again, because the sizing's stamp did not
+       depend on it. Its error ("switch.bottom.fingers: missing") named neither the file nor the remedy.
+     - misleads the user
+     - The sizing checks the whole hand-written description before its first run. Its stamp depends on the
+       sizing part, which is written again when missing or newer. A description with ``[sizing]`` inputs and
+       no sizing part names that file and ``make sizing``.
+     - ``tests/test_steps.py::test_garbled_description_stops_make_before_the_sizing_and_keeps_the_build`` and
+       ``test_sizing_runs_again_when_its_part_of_the_description_is_gone_or_newer``,
+       ``tests/test_description.py::test_missing_sizing_part_names_the_file_and_make_sizing``.
+   * - R9-3
+     - A negative finger width on the bottom switch alone was reported as "switch.top.finger_width: must equal
+       the bottom switch's", the other key and no value. The description's errors named no file. A switch or
+       a cell's name given as a list crashed with a TypeError, and a switch given as a string read as
+       "unknown key ' '".
+     - misleads the user
+     - Every check names the file that holds the key, the key and the value; a merge conflict names both
+       values. Names are checked as names before they are looked up.
+     - ``tests/test_description.py::test_hand_part_checks_name_the_key_and_the_value``,
+       ``tests/test_block.py::test_check_before_the_sizing_names_key_and_value``,
+       ``tests/test_sizing.py::test_finger_widths_that_differ_are_both_named``.
+   * - R9-4
+     - The install check counted an ``aquastack`` installed from another checkout as found, so tests could
+       run another tree's code.
+     - weakens verification
+     - The check also compares the imported package's folder with this checkout's and installs again when
+       they differ. The README says where make installs and how a virtual environment keeps clones apart.
+     - ``tests/test_steps.py::test_install_check_wants_this_checkouts_aquastack``.
+   * - R9-5
+     - The power figure, drawn again, labelled the first start-up window's enable (0.89 ns) as the full run's
+       (4.17 ns). Both figures drew the 2.4 V stress limit across node voltages, so a 3.4 V drain seemed to
+       break a limit of terminal pairs, mixed references without saying so, and labelled the axes only "V".
+     - misleads the user
+     - The setup carries the full run's enable and ramp. The stress limit is drawn only on panels of
+       terminal-pair voltages (the largest pair of any transistor over the run, and M1's and M2's pairs over
+       the last two periods), each node trace names its reference, and each axis its quantity. Both PNGs
+       were drawn again and carry the commit they were drawn at.
+     - ``tests/test_benches.py::test_figure_labels_the_full_runs_enable``; ``make figures``.
+   * - R9-6
+     - ``doc/sizing.rst`` said that the quarter-width fault needed a tighter own efficiency row, while
+       ``doc/power.rst`` said that the specification's row catches it on the power bench. The README named
+       neither ngspice nor any version, and CI did not check for ngspice.
+     - misleads the user
+     - The sizing report says what the power bench and signoff's fault run found. The README lists the tools
+       with the versions that ``make versions`` prints, and ``.ci/run`` checks ngspice and prints them.
+     - ``bash .ci/run``; the sizing report is compared byte for byte on every clean clone.

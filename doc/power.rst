@@ -228,9 +228,12 @@ because the run starts with the supply off.
 
 .. figure:: figures/power_typical.png
 
-   The power bench at typical, from the idle start (top), and the last two periods of half p (bottom). Drawn
-   by ``make figures``, which runs ``python3 -m aquastack.benches --run typical`` and
-   ``python3 -m aquastack.figures``.
+   The power bench at typical. The upper two panels show the whole run from the idle start: the drain, the
+   output and the on-chip supplies, then the largest terminal-pair voltage of any transistor against the
+   stress limit. The lower two show the last two periods of half p: its nodes (drain and int against board
+   ground, M1's gate against the chip's vss), then the terminal pairs of M1 and M2 against the stress limit.
+   Drawn by ``make figures``, which runs ``python3 -m aquastack.benches --run typical`` and
+   ``python3 -m aquastack.figures`` and prints the commit in the figure's corner.
 
 The k rows run one full transient without windows at typical and fast_cold:
 

@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from aquastack import benches, description, hierarchy, netlist
+from aquastack import benches, description, figures, hierarchy, measure, netlist
 from conftest import DESIGN, ROOT
 
 
@@ -122,3 +122,22 @@ def test_enable_and_drive_sequences(design, tmp_path, case):
         assert stress > case["stress_over_v"], done.stdout
     else:
         assert stress <= case["stress_at_most_v"], done.stdout
+
+
+def test_figure_labels_the_full_runs_enable(rendered):
+    deck, setup = rendered
+    full = float(re.search(r"(?m)^\.param ten=(\S+)", deck)[1])
+    # ten carrier periods at 2.4 GHz, not the first window's enable
+    assert full == pytest.approx(10 / 2.4e9, rel=1e-5) and setup["enable"] == full
+    assert min(setup["enables"]) < 1.2e-9
+    label = figures.startup_label(setup)
+    assert label.endswith("vdd_main ramps from 0.2 to 2.2 ns, en rises at 4.17 ns")
+
+
+@pytest.mark.parametrize("change", [lambda setup: setup.pop("enable"), lambda setup: setup.update(ramp=[]),
+                                    lambda setup: setup.update(enable="soon")])
+def test_figure_label_of_a_setup_without_the_enable_fails(rendered, change):
+    setup = dict(rendered[1])
+    change(setup)
+    with pytest.raises(measure.MeasureError, match=r"power\.json: the ramp and the full run's enable"):
+        figures.startup_label(setup, "power.json")

@@ -110,3 +110,34 @@ def test_filter_refuses_a_trap():
     changed = _with(description.read(DESIGN), lambda data: data["class_e"].update(trap=True))
     with pytest.raises(DescriptionError, match="trap"):
         block.filter_parts(changed)
+
+
+def _hand(change):
+    data = copy.deepcopy(description.load(DESIGN, sized=False).data)
+    change(data)
+    return description.parse(data, sized=False)
+
+
+def test_hand_part_passes_the_check_before_the_sizing():
+    block.check(description.load(DESIGN, sized=False))
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda data: data["driver"].update(inverters=2), "driver.inverters: 2 inverters"),
+    (lambda data: data["driver"].update(pmos_ratio="2"), "driver.pmos_ratio: expected a number over 0, got '2'"),
+    (lambda data: data["sizing"].update(driver_taper=1.0), "sizing.driver_taper: expected a number over 1, got 1.0"),
+    (lambda data: data["decoupling"].update(vdd_drv="25 pf"), "decoupling.vdd_drv: 'pf' is no capacitance unit"),
+    (lambda data: data["decoupling"].update(damping="0.5 ohm"), "decoupling.damping: 0.5 ohm is under the two heads"),
+    (lambda data: data["passives"].update(damping_width="-10 um"), "passives.damping_width: a length must be "
+                                                                   "positive, got '-10 um'"),
+    (lambda data: data["wiring"]["windings"]["xint_p"].update(lb="mid net"), "xint_p.lb: 'mid net' is no net name"),
+    (lambda data: data["wiring"]["windings"].update(choke_q={"la": "d_p", "lb": "vdd_main", "drawn": "choke"}),
+     "wiring.windings.choke_q: the instance name 'choke_q' must start with x"),
+    (lambda data: data["wiring"]["transformers"].update(p=["xchoke_p"]), "got ['xchoke_p']"),
+    (lambda data: data["wiring"]["core"].pop("int_n"), "wiring.core: expected exactly the ports d_p, int_p, d_n, "
+                                                       "int_n, got d_p, int_p, d_n"),
+])
+def test_check_before_the_sizing_names_key_and_value(change, words):
+    with pytest.raises(DescriptionError) as raised:
+        block.check(_hand(change))
+    assert words in str(raised.value)

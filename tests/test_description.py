@@ -122,7 +122,8 @@ def test_unknown_switch_key_names_it(data):
 def test_sizing_may_not_override_the_hand_part(tmp_path):
     (tmp_path / "pa.toml").write_text('[switch.bottom]\nfinger_width = "5 um"\nfingers = 80\n')
     (tmp_path / "pa.sizing.toml").write_text('[switch.bottom]\nfingers = 160\ndc_current = "49.4 mA"\n')
-    with pytest.raises(DescriptionError, match=r"^switch\.bottom\.fingers: given both by hand and by the sizing"):
+    with pytest.raises(DescriptionError, match=r"pa\.toml and pa\.sizing\.toml: switch\.bottom\.fingers: given both "
+                       r"by hand \(80\) and by the sizing \(160\)"):
         description.read(tmp_path / "pa.toml")
 
 
@@ -144,3 +145,78 @@ def test_garbled_file(tmp_path):
     with pytest.raises(DescriptionError, match="no such design description"):
         description.load(tmp_path / "absent.toml")
 
+
+
+def write(folder, name, text):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def test_missing_sizing_part_names_the_file_and_make_sizing(tmp_path):
+    design = write(tmp_path, "pa.toml", DESIGN.read_text())
+    with pytest.raises(DescriptionError, match=r"pa\.sizing\.toml: missing; make sizing writes it from .*pa\.toml"):
+        description.load(design)
+    # a description without [sizing] inputs needs no sizing part
+    assert description.load(write(tmp_path, "cases.toml", (DESIGN.parent.parent / "tests" / "cases" /
+                                                           "switch_sizes.toml").read_text()))
+
+
+def test_error_names_the_file_that_holds_the_key(tmp_path):
+    design = write(tmp_path, "pa.toml", DESIGN.read_text().replace('guard_gap = "1.5 um"', 'guard_gap = "abc"'))
+    write(tmp_path, "pa.sizing.toml", description.sizing_path(DESIGN).read_text())
+    with pytest.raises(DescriptionError, match=r"pa\.toml: spacing\.guard_gap: cannot read 'abc'"):
+        description.load(design)
+    design.write_text(DESIGN.read_text())
+    write(tmp_path, "pa.sizing.toml", description.sizing_path(DESIGN).read_text().replace(
+        "fingers = 160", 'fingers = "abc"'))
+    with pytest.raises(DescriptionError, match=r"pa\.sizing\.toml: switch\.bottom\.fingers: expected a whole "
+                                               r"number, got 'abc'"):
+        description.load(design)
+
+
+def test_generator_error_is_located_in_its_file(tmp_path):
+    design = write(tmp_path, "pa.toml", DESIGN.read_text())
+    write(tmp_path, "pa.sizing.toml", description.sizing_path(DESIGN).read_text())
+    loaded = description.load(design)
+    assert str(loaded.locate(DescriptionError("class_e.series_pf: too large"))).startswith(
+        f"{tmp_path / 'pa.sizing.toml'}: class_e.series_pf")
+    assert str(loaded.locate(DescriptionError("driver.inverters: even"))).startswith(f"{design}: driver.inverters")
+
+
+def test_hand_part_alone_loads_without_the_sized_keys():
+    hand = description.load(DESIGN, sized=False)
+    assert hand.switches["bottom"].fingers is None and hand.switches["bottom"].finger_width == 5.0
+    # a switch that gives them all is checked in full
+    assert hand.switches["small"].trunk_width == 1.0
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('finger_width = "5 um"\nlength', 'finger_width = "-5 um"\nlength',
+     "switch.bottom.finger_width: a length must be positive, got '-5 um'"),
+    ("fingers = 4", 'fingers = "abc"', "switch.small.fingers: expected a whole number, got 'abc'"),
+    ('guard_gap = "1.5 um"', 'guard_gap = "1.5"', "spacing.guard_gap: cannot read '1.5' as a length"),
+    ('name = "stacked_pair"\n', 'name = ["stacked_pair"]\n',
+     "cell[3].name: expected a name of letters, digits and underscores, got ['stacked_pair']"),
+    ('primitive = "stacked_pair"', 'primitive = ["stacked_pair"]', "cell[3].primitive: ['stacked_pair'] is none of"),
+    ('top = "top"', 'top = ["top"]', "cell[3].top: no [switch.['top']]"),
+    ('pair = "stacked_pair"', 'pair = 3', "cell[5].pair: expected a name of letters, digits and underscores, got 3"),
+    ('name = "class_e_pa"\n\n', 'name = "class e"\n\n', "block.name: expected a name of letters"),
+    ('name = "driver"', 'name = "stacked_pair"', "cell[4].name: 'stacked_pair' names an earlier cell too"),
+])
+def test_hand_part_checks_name_the_key_and_the_value(tmp_path, old, new, words):
+    text = DESIGN.read_text()
+    assert old in text
+    design = write(tmp_path, "pa.toml", text.replace(old, new, 1))
+    with pytest.raises(DescriptionError) as raised:
+        description.load(design, sized=False)
+    assert str(raised.value) == f"{design}: {words}" or str(raised.value).startswith(f"{design}: {words}")
+
+
+def test_switch_table_that_is_no_table_fails(data):
+    data["switch"] = ["bottom"]
+    with pytest.raises(DescriptionError, match=r"switch: expected tables of switches, got \['bottom'\]"):
+        description.parse(data)
+    data["switch"] = {"bottom": "5 um"}
+    with pytest.raises(DescriptionError, match=r"switch\.bottom: expected a table, got '5 um'"):
+        description.parse(data)

@@ -213,3 +213,20 @@ def test_dc_current_covers_the_bench_with_its_margin(sized, inputs):
         assert written >= sized["bench"]["dc_current_max_ma"] * (1 + inputs["current_margin"]) * 0.999
         trunk = description.quantity(sized["switch"][role]["trunk_width"], "length", role) * 1e6
         assert 4 * 2.0 * trunk >= written
+
+
+def test_finger_widths_that_differ_are_both_named(tmp_path):
+    path = write_design(tmp_path, [('[switch.top]\nfinger_width = "5 um"', '[switch.top]\nfinger_width = "6 um"')])
+    with pytest.raises(sizing.SizingInputError, match=r"switch\.top\.finger_width: '6 um' differs from "
+                                                      r"switch\.bottom\.finger_width '5 um'"):
+        sizing.read_inputs(path, LIMITS)
+
+
+def test_bad_description_stops_the_sizing_before_any_run(tmp_path, capsys):
+    path = write_design(tmp_path, [('[switch.bottom]\nfinger_width = "5 um"',
+                                    '[switch.bottom]\nfinger_width = "-5 um"')])
+    out = tmp_path / "design"
+    assert sizing.main(["--design", str(path), "--limits", str(LIMITS), "--out", str(out)]) == 2
+    said = capsys.readouterr().err
+    assert f"{path}: switch.bottom.finger_width: a length must be positive, got '-5 um'" in said
+    assert not out.exists()

@@ -16,7 +16,8 @@ from pathlib import Path
 
 import numpy
 
-from .. import spice
+from .. import block, spice
+from .. import description as described
 from ..description import METAL2_TO_5_MA_PER_UM, DescriptionError, quantity
 from . import check, classe, coupled, devices, filament, report
 from . import stack as layer_stack
@@ -107,7 +108,9 @@ def read_inputs(design_path, limits_path):
     switch = _table(design, "switch", "design")
     bottom, top = _table(switch, "bottom", "switch"), _table(switch, "top", "switch")
     if bottom.get("finger_width") != top.get("finger_width"):
-        raise SizingInputError("switch.top.finger_width: must equal the bottom switch's, which the sizing uses")
+        raise SizingInputError(f"switch.top.finger_width: {top.get('finger_width')!r} differs from "
+                               f"switch.bottom.finger_width {bottom.get('finger_width')!r}; the sizing takes one "
+                               "finger width for both")
     corners = {corner.get("name"): corner for corner in limits.get("corner", [])}
     if "typical" not in corners or not isinstance(corners["typical"].get("params"), dict):
         raise SizingInputError("limits: no typical corner with the package parameters")
@@ -455,8 +458,9 @@ def size(inputs, folder, say=print):
         worst_run, windows = worst_stress(dict(drawn, vdd_main=vdd), k_span, ("typical", "fast_cold"),
                                           folder / "windows" / f"pass{turn}", windows=WINDOWS)
         predicted = min(check.supply_for(run[0], target, highest) for run in windows) * (1 - V_BACKOFF)
+        run = "the full run" if worst_run[4] is None else f"enable at {worst_run[4]}/{WINDOWS} of a period"
         say(f"V_main,max {vdd:.3f} V: worst pair {worst_run[0]:.3f} V ({worst_run[1]}, {worst_run[2]}, "
-            f"k {worst_run[3]}, enable phase {worst_run[4]}); the runs predict {predicted:.3f} V")
+            f"k {worst_run[3]}, {run}); the runs predict {predicted:.3f} V")
         if worst_run[0] <= target and (predicted <= vdd * (1 + V_SETTLED) or vdd >= highest):
             break
         vdd = predicted
@@ -639,6 +643,12 @@ def main(argv=None):
     parser.add_argument("--report", help="also write the sizing report (reStructuredText) here")
     args = parser.parse_args(argv)
     out = Path(args.out)
+    # the whole hand-written description first, so that a bad key stops us before minutes of runs
+    try:
+        block.check(described.load(args.design, sized=False))
+    except DescriptionError as error:
+        print(f"aquastack: sizing: {error}", file=sys.stderr)
+        return 2
     try:
         inputs = read_inputs(args.design, args.limits)
         result = size(inputs, out / "runs", say=lambda line: print(f"sizing: {line}", flush=True))

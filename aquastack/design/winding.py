@@ -3,6 +3,7 @@
 import argparse
 import math
 import numbers
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -333,8 +334,11 @@ def main(arguments=None):
     model = commands.add_parser("model", help="render the inductor2 model file")
     model.add_argument("--out", type=Path, default=MODEL)
     options = parser.parse_args(arguments)
+    text = model_text()
     options.out.parent.mkdir(parents=True, exist_ok=True)
-    options.out.write_text(model_text())
+    staged = options.out.with_name(options.out.name + ".new")
+    staged.write_text(text)
+    os.replace(staged, options.out)
     print(f"wrote {options.out}")
 
 

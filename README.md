@@ -15,20 +15,44 @@ k span and under mismatch (`doc/power.rst`). Everything else of the specificatio
 
 ## Setting up
 
-The machine must have Magic, KLayout, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by
-default). On a fresh clone, two commands set up, build and test everything:
+The machine must have these tools on PATH and the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default).
+The versions are those of the timed run below, as `make versions` prints them.
+
+| Tool | Version | Used for |
+|---|---|---|
+| Magic | 8.3.629 | drawing the cells through the kit's device generators |
+| KLayout | 0.30.8 | finishing the GDS, the own LVS with the kit's deck (its Python module `klayout`) |
+| ngspice | ngspice-45 | the sizing, the power bench and every other run, with the kit's compiled PSP models |
+| signoff | 1.6c | the sign-off |
+| ihp-sg13g2 | its CHANGELOG's latest entry, "[Unreleased] - 2024-10-14" | devices, models, rules and the LVS deck |
+| Python | 3.11.7 | the package `aquastack` |
+
+On a fresh clone, two commands set up, build and test everything:
 
     make          # installs the package, sizes the stage, then writes schematics and layouts under build/
     make test     # pytest, the own LVS, then `signoff run signoff/class_e_pa.toml`
 
-Both install the package with its test extras (`python3 -m pip install -e ".[test]"`, into the Python that
-`PYTHON` names) when Python can't import it or its requirements, or when `pyproject.toml` is newer than the
-stamp `build/installed.stamp`. A failed install stops make with pip's message. `make test` fails when
-signoff's verdict is FAIL or ERROR. CI runs the same through `.ci/run`.
+Both install the package with its test extras (`python3 -m pip install -e ".[test]"`) into the Python that
+`PYTHON` names, which is the `python3` first on PATH unless it is set. They install again when that Python can't
+import the package or its requirements, when the `aquastack` it imports is another checkout's, or when
+`pyproject.toml` is newer than the stamp `build/installed.stamp`. So two clones that share one Python take the
+install in turn; a virtual environment per clone (`python3 -m venv --system-site-packages .venv`, then
+`make PYTHON=.venv/bin/python`) keeps them apart. A failed install stops make with pip's message. `make test`
+fails when signoff's verdict is FAIL or ERROR. CI runs the same through `.ci/run`, which first checks that
+Magic, KLayout, ngspice and signoff are on PATH and prints their versions.
+
+Each step writes its outputs aside and moves them into place only when it has succeeded: the folders
+`build/design`, `build/schematics`, `build/magic` and `build/gds` from `build/stage`, and the bench, the
+inductor2 model and the figures from a file beside their own. So a failed step leaves the last good outputs
+as they were, and its half-written folders (Magic's logs among them) in `build/stage`. The
+sizing checks the whole hand-written design description before its first run, so a bad key stops `make`
+within seconds, naming the file, the key and the value.
 
 The first `make` runs the sizing, about 5 minutes of ngspice on one core, and writes the same
 `designs/class_e_pa.sizing.toml`, `doc/sizing.rst` and `models/inductor2.spice` that the commit holds; CI
-fails when they differ. On a clean clone of commit ffce3e2 with an empty HOME, `bash .ci/run` with `CI=true`,
+fails when they differ. The sizing runs again when `designs/class_e_pa.sizing.toml` is missing or newer than
+its last run, and a description whose sizing part is missing says so, naming the file and `make sizing`.
+On a clean clone of commit ffce3e2 with an empty HOME, `bash .ci/run` with `CI=true`,
 held to two cores (taskset -c 0,1), took 11 min 50 s, with signoff's verdict OPEN. Of that, pytest took
 1 min 44 s, and signoff's spec check (the power bench at three corners with its start-up windows, the k rows
 and 8 mismatch samples) 149 s and its four planted faults 169 s. One full transient of the power bench takes
@@ -67,7 +91,8 @@ outer size, which is how the kit's deck measures it.
 
 | Target | What it does |
 |---|---|
-| `make install` | installs the package with its test extras when it is missing or `pyproject.toml` has changed |
+| `make install` | installs the package with its test extras when it is missing, is another checkout's, or `pyproject.toml` has changed |
+| `make versions` | prints the versions of Magic, KLayout, ngspice, the kit, Python and signoff |
 | `make sizing` | sizes the class-E stage, the switches and the transformer (`aquastack.design`), writes `designs/class_e_pa.sizing.toml` and `doc/sizing.rst`, and renders the inductor2 model `models/inductor2.spice` |
 | `make figures` | draws `doc/figures/*.png` from the sizing's runs and a run of the power bench at typical (installs matplotlib, outside `make` and CI) |
 | `make schematics` | writes `build/schematics/CELL.spice` |
