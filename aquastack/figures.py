@@ -56,8 +56,15 @@ def _finish(figure, path, signature):
     return path
 
 
-def _stress(axes, limit):
-    axes.axhline(limit, color="red", linewidth=0.8, label=f"stress limit {limit:g} V")
+def _stress(axes, limit, signed=True):
+    """The limit on a pair's magnitude, at both signs for pairs drawn with theirs."""
+    axes.axhline(limit, color="red", linewidth=0.8, label=f"stress limit, {'+-' if signed else ''}{limit:g} V")
+    if signed:
+        axes.axhline(-limit, color="red", linewidth=0.8)
+
+
+def _legend(axes):
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
 
 
 def waveforms(runs, sized, limits, out, signature):
@@ -74,14 +81,14 @@ def waveforms(runs, sized, limits, out, signature):
     model_time = numpy.concatenate([model.time + n * period for n in range(PERIODS)]) * 1e12
     model_drain = numpy.tile(model.drain, PERIODS)
 
-    figure, (nodes, pairs) = _pyplot().subplots(2, 1, figsize=(8, 6.4), sharex=True)
+    figure, (nodes, pairs) = _pyplot().subplots(2, 1, figsize=(10.5, 6.4), sharex=True)
     nodes.plot(shown, drain, label="drain d_p")
     nodes.plot(shown, middle, label="int_p")
     nodes.plot(model_time, model_drain, "--", color="grey", label="drain, class-E model")
     nodes.set_ylabel("node voltage to board ground (V)")
     nodes.set_title("Nodes of half p", fontsize=9)
     nodes.grid(alpha=0.3)
-    nodes.legend(fontsize=8, loc="upper left")
+    _legend(nodes)
 
     pairs.plot(shown, drain - middle, label="M2 drain to source (d_p - int_p)")
     pairs.plot(shown, top - drain, label="M2 gate to drain (vg_top - d_p)")
@@ -91,7 +98,7 @@ def waveforms(runs, sized, limits, out, signature):
     pairs.set_title("Terminal pairs of M1 and M2, half p", fontsize=9)
     pairs.set_xlabel("time over the last two periods (ps)")
     pairs.grid(alpha=0.3)
-    pairs.legend(fontsize=8, loc="lower left", ncol=2)
+    _legend(pairs)
     figure.suptitle(f"Sized stage at V_main,max = {sized['operating_point']['vdd_main_max_v']} V, typical, "
                     "sizing bench at the filament k")
     figure.tight_layout()
@@ -133,7 +140,7 @@ def power(folder, setup_path, out, stress, signature):
     def node(name):
         return measure.signal(waves, name)
 
-    figure, (whole, worst, nodes, pairs) = _pyplot().subplots(4, 1, figsize=(8, 11))
+    figure, (whole, worst, nodes, pairs) = _pyplot().subplots(4, 1, figsize=(10.5, 11))
     whole.plot(time, node(top["d"]), linewidth=0.5, label="drain d_p to board ground")
     whole.plot(time, waves["v(load_p)"] - waves["v(load_n)"], linewidth=0.5, label="output, load_p - load_n")
     whole.plot(time, waves["v(vdd_main)"] - waves["v(vss)"], label="vdd_main - vss on chip")
@@ -142,15 +149,15 @@ def power(folder, setup_path, out, stress, signature):
     whole.set_ylabel("voltage (V)")
     whole.set_title("Start-up from the idle state", fontsize=9)
     whole.grid(alpha=0.3)
-    whole.legend(fontsize=7, loc="lower right", ncol=2)
+    _legend(whole)
 
     worst.plot(time, measure.worst_trace(waves, setup["devices"]), linewidth=0.5, color="black",
                label="largest terminal pair of any transistor")
-    _stress(worst, stress)
+    _stress(worst, stress, signed=False)
     worst.set_xlabel("time (ns)")
     worst.set_ylabel("terminal-pair voltage (V)")
     worst.grid(alpha=0.3)
-    worst.legend(fontsize=7, loc="lower right")
+    _legend(worst)
 
     last = time >= time[-1] - 2 * period
     shown = (time[last] - time[last][0]) * 1e3
@@ -160,7 +167,7 @@ def power(folder, setup_path, out, stress, signature):
     nodes.set_ylabel("voltage (V)")
     nodes.set_title("Last two periods of half p", fontsize=9)
     nodes.grid(alpha=0.3)
-    nodes.legend(fontsize=7, loc="upper left", ncol=3)
+    _legend(nodes)
 
     pairs.plot(shown, (node(top["d"]) - node(top["s"]))[last], label="M2 drain to source")
     pairs.plot(shown, (node(top["g"]) - node(top["d"]))[last], label="M2 gate to drain")
@@ -170,7 +177,7 @@ def power(folder, setup_path, out, stress, signature):
     pairs.set_xlabel("time over the last two periods (ps)")
     pairs.set_ylabel("terminal-pair voltage (V)")
     pairs.grid(alpha=0.3)
-    pairs.legend(fontsize=7, loc="lower left", ncol=3)
+    _legend(pairs)
     figure.suptitle(f"Power bench of class_e_pa, {folder.name.removeprefix('power_')}")
     figure.tight_layout()
     return _finish(figure, out / f"{folder.name}.png", signature)
