@@ -222,11 +222,15 @@ def test_finger_widths_that_differ_are_both_named(tmp_path):
         sizing.read_inputs(path, LIMITS)
 
 
-def test_bad_description_stops_the_sizing_before_any_run(tmp_path, capsys):
-    path = write_design(tmp_path, [('[switch.bottom]\nfinger_width = "5 um"',
-                                    '[switch.bottom]\nfinger_width = "-5 um"')])
+@pytest.mark.parametrize("change, words", [
+    (('[switch.bottom]\nfinger_width = "5 um"', '[switch.bottom]\nfinger_width = "-5 um"'),
+     "switch.bottom.finger_width: a length must be positive, got '-5 um'"),
+    (("inverters = 3", "inverters = 4"), "driver.inverters: 4 inverters after the enable gate"),
+])
+def test_bad_description_stops_the_sizing_before_any_run(tmp_path, capsys, change, words):
+    path = write_design(tmp_path, [change])
     out = tmp_path / "design"
     assert sizing.main(["--design", str(path), "--limits", str(LIMITS), "--out", str(out)]) == 2
     said = capsys.readouterr().err
-    assert f"{path}: switch.bottom.finger_width: a length must be positive, got '-5 um'" in said
+    assert f"aquastack: sizing: {path}: {words}" in said
     assert not out.exists()

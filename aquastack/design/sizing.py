@@ -645,7 +645,11 @@ def main(argv=None):
     out = Path(args.out)
     # the whole hand-written description first, so that a bad key stops us before minutes of runs
     try:
-        block.check(described.load(args.design, sized=False))
+        hand = described.load(args.design, sized=False)
+        try:
+            block.check(hand)
+        except DescriptionError as error:
+            raise hand.locate(error) from None
     except DescriptionError as error:
         print(f"aquastack: sizing: {error}", file=sys.stderr)
         return 2
