@@ -54,12 +54,11 @@ def test_garbled_description_stops_make_before_the_sizing_and_keeps_the_build(pr
     design = project / "designs" / "class_e_pa.toml"
     design.write_text(design.read_text().replace("fingers = 4\n", 'fingers = "abc"\n', 1))
     before = snapshot(project)
-    started = time.monotonic()
     done = make(project)
     assert done.returncode != 0
     assert "designs/class_e_pa.toml: switch.small.fingers: expected a whole number, got 'abc'" in done.stderr
     # the check runs before the first ngspice run of the sizing
-    assert "sizing:" not in done.stdout and time.monotonic() - started < 120
+    assert "sizing:" not in done.stdout and not (project / "build" / "stage" / "design" / "runs").exists()
     for target in ("schematics", "benches", "layout"):
         done = make(project, target)
         assert done.returncode != 0 and "got 'abc'" in done.stderr, target
@@ -79,6 +78,8 @@ def test_failed_sizing_run_keeps_the_last_sizing(project, tmp_path):
     sized = (project / "designs" / "class_e_pa.sizing.toml").read_bytes()
     done = make(project, "sizing", env=failing_path(tmp_path, "ngspice"))
     assert done.returncode != 0 and "ngspice failed" in done.stderr
+    # the runs had started in the stage, which the garbled description's case must never reach
+    assert (project / "build" / "stage" / "design" / "runs").is_dir()
     assert snapshot(project) == before
     assert (project / "designs" / "class_e_pa.sizing.toml").read_bytes() == sized
 
