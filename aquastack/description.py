@@ -145,10 +145,10 @@ def _switch(name, table, sized=True):
     readers = {"fingers": lambda value: count(value, f"{where}.fingers"),
                "trunk_width": lambda value: microns(value, f"{where}.trunk_width"),
                "dc_current": lambda value: quantity(value, "current", f"{where}.dc_current") * 1e3}
-    later = {key: None for key in SIZED_SWITCH_KEYS if not sized and key not in table}
+    later = {key for key in SIZED_SWITCH_KEYS if not sized and key not in table}
     switch = Switch(name, microns(_take(table, "finger_width", where), f"{where}.finger_width"),
                     length=microns(_take(table, "length", where), f"{where}.length"),
-                    **{key: later[key] if key in later else readers[key](_take(table, key, where))
+                    **{key: None if key in later else readers[key](_take(table, key, where))
                        for key in SIZED_SWITCH_KEYS})
     # Below 1 um a finger's contact stripe has no room for a Via1 cut.
     if switch.finger_width < 1.0:
