@@ -22,7 +22,7 @@ FOUND := $(shell $(PYTHON) -P -c 'import os, $(IMPORTS); \
 	raise SystemExit(os.path.realpath(aquastack.__path__[0]) != os.path.realpath("$(CURDIR)/aquastack"))' \
 	2> /dev/null && echo yes)
 
-.PHONY: all install versions sizing model figures cases schematics benches layout own-lvs compare test signoff lock \
+.PHONY: all install versions sizing model figures am-study cases schematics benches layout own-lvs compare test signoff lock \
 	clean FORCE
 
 # The steps depend on each other's output in the order given
@@ -79,6 +79,14 @@ figures: $(BUILD)/design/sizing.stamp benches
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.benches --design $(DESIGN) --out $(BUILD)/benches --run typical
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.figures --runs $(BUILD)/design/runs --out doc/figures \
 		--power $(BUILD)/benches/power_typical --setup $(BUILD)/benches/power.json
+
+# The AM study (doc/am.rst): the am bench at the three corners with the sign-off's steps and with 0.5 dB steps
+# to 30 dB below V_main,max, in build/am_study; outside make and CI, like the figures
+AM_JOBS ?= 3
+am-study: benches
+	$(PYTHON) -P -c 'import matplotlib' 2> /dev/null || $(PYTHON) -m pip install -e ".[figures]"
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.am_study --design $(DESIGN) --out $(BUILD)/am_study --jobs $(AM_JOBS) \
+		--doc doc/am.rst --figure doc/figures/am_sweep.png
 
 # Other switch sizes, which signoff checks beside the block's own cells
 cases:

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -30,6 +31,16 @@ WINDOWS = 7
 WINDOW_START = 2
 WINDOW_CYCLES = 12
 
+# The am bench's staircase of vdd_main (architecture, Testbenches): V_main,max held until the output has
+# settled after the enable, then each step reached by a ramp and held, its last two groups of cycles measured.
+# The steps are at most AM_STEP_DB of supply apart, and enough of them for the output amplitude to fall at least
+# 12 dB below the top step's at every corner, with room for the extraction (doc/am.rst).
+AM_STEP_DB = 1.0
+AM_STEPS = 15
+AM_FIRST_CYCLES = 40
+AM_RAMP_CYCLES = 4
+AM_HOLD_CYCLES = 24
+
 INCLUDES = ("models/inductor2.spice",)
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -41,19 +52,35 @@ def _sized(description, table, key):
     return float(value)
 
 
-def power(description, start="idle", windows=WINDOWS):
-    """The power bench's deck and its setup for aquastack.measure. start is 'idle' or 'static'."""
-    if start not in ("idle", "static"):
-        raise ValueError(f"start: {start!r} is neither idle nor static")
+def _board(description):
+    """What every bench of the block shares: the top cell, the carrier, the idle start and enable, the drive and
+    the transformers' K lines, as the template context of board.spice.j2 and the timing in seconds."""
     top = next((cell for cell in description.cells if cell.primitive == "class_e_pa"), None)
     if top is None:
         raise DescriptionError("cell: no class_e_pa cell to test")
     frequency = described.quantity(description.data["sizing"]["frequency"], "frequency", "sizing.frequency")
     period = 1 / frequency
-    enable = ENABLE_CYCLES * period
-    step = period / POINTS_PER_CYCLE
-    stop = enable + CYCLES * period
     _, pairs, _ = block.windings(description)
+    context = dict(
+        cell=top.name, source=description.path.name, start="idle",
+        k=_sized(description, "coupling", "k_filament"),
+        vmain=_sized(description, "operating_point", "vdd_main_max_v"),
+        vg_top=_sized(description, "operating_point", "vg_top_v"),
+        enable=f"{ENABLE_CYCLES * period:.6g}", ramp=[f"{time:.6g}" for time in RAMP],
+        period=f"{period:.6g}", edge=f"{EDGE:.6g}",
+        pulse_width=f"{period / 2 - EDGE:.6g}", step=f"{period / POINTS_PER_CYCLE:.6g}",
+        transformers=sorted(pairs.items()))
+    return top, frequency, context
+
+
+def power(description, start="idle", windows=WINDOWS):
+    """The power bench's deck and its setup for aquastack.measure. start is 'idle' or 'static'."""
+    if start not in ("idle", "static"):
+        raise ValueError(f"start: {start!r} is neither idle nor static")
+    top, frequency, board = _board(description)
+    period = 1 / frequency
+    enable = float(board["enable"])
+    stop = enable + CYCLES * period
 
     # every transistor with its terminals, from the schematics
     texts = {cell.name: netlist.render(description, cell) for cell in description.cells}
@@ -91,19 +118,52 @@ def power(description, start="idle", windows=WINDOWS):
                     "stop": f"{(WINDOW_START + phase + WINDOW_CYCLES) * period:.6g}",
                     "file": f"window{index}.txt"} for index, phase in enumerate(phases)]
     deck = netlist.ENVIRONMENT.get_template("power.spice.j2").render(
-        cell=top.name, source=description.path.name, start=start,
-        k=_sized(description, "coupling", "k_filament"),
-        vmain=_sized(description, "operating_point", "vdd_main_max_v"),
-        vg_top=_sized(description, "operating_point", "vg_top_v"),
-        windows=len(window_runs), enable=f"{enable:.6g}", ramp=[f"{time:.6g}" for time in RAMP],
-        period=f"{period:.6g}", half_period=f"{period / 2:.6g}", edge=f"{EDGE:.6g}",
-        pulse_width=f"{period / 2 - EDGE:.6g}", step=f"{step:.6g}", stop=f"{stop:.6g}",
-        transformers=sorted(pairs.items()), full="power.txt", vectors=" ".join(vectors), window_runs=window_runs)
+        **dict(board, start=start), windows=len(window_runs), stop=f"{stop:.6g}", full="power.txt",
+        vectors=" ".join(vectors), window_runs=window_runs)
     setup = {"bench": "power", "frequency": frequency, "fft_cycles": FFT_CYCLES, "group": GROUP,
              "rload": PACKAGE["rload"], "windows": len(window_runs), "full": "power.txt",
              "window": "window{index}.txt", "enables": [float(run["enable"]) for run in window_runs],
-             "enable": float(f"{enable:.6g}"), "ramp": list(RAMP),
+             "enable": enable, "ramp": list(RAMP),
              "signals": signals, "devices": devices, "passives": passives, "halves": halves}
+    return deck, setup
+
+
+def step_ratio(step_db):
+    """The supply ratio of one step: 10^(-step_db / 20) rounded up to 4 digits, so a step is never more than
+    step_db and its printed level has no rounding that could take it over."""
+    if not 0 < step_db <= 20:
+        raise ValueError(f"step_db: {step_db!r} is not a step of supply between 0 and 20 dB")
+    return math.ceil(10 ** (-step_db / 20) * 1e4) / 1e4
+
+
+def am(description, steps=AM_STEPS, step_db=AM_STEP_DB, probes=()):
+    """The am bench's deck and its setup for aquastack.measure: vdd_main from V_main,max down in steps of at
+    most step_db. probes are more vectors to write, for a study."""
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 2:
+        raise ValueError(f"steps: {steps!r} is not a whole number of at least 2")
+    ratio = step_ratio(step_db)
+    top, frequency, board = _board(description)
+    period = 1 / frequency
+    enable = float(board["enable"])
+    # The staircase's corners lie a quarter period off the drive's edges, which fall on whole periods and half
+    # periods: a corner a rounding away from an edge stops ngspice with a time step too small
+    times, end = [], enable + (AM_FIRST_CYCLES + 0.25) * period
+    times.append((enable, end))
+    for _ in range(steps - 1):
+        start = end + AM_RAMP_CYCLES * period
+        end = start + AM_HOLD_CYCLES * period
+        times.append((start, end))
+    rows = [{"start": f"{start:.9g}", "end": f"{end:.9g}", "ratio": f"{ratio ** index:.9g}"}
+            for index, (start, end) in enumerate(times)]
+
+    signals = {"supply": "v(main_pkg)", "output": ["v(load_p)", "v(load_n)"], "drive": ["v(in_p)", "v(in_n)"]}
+    vectors = list(dict.fromkeys([signals["supply"], *signals["output"], *signals["drive"], *probes]))
+    deck = netlist.ENVIRONMENT.get_template("am.spice.j2").render(
+        **board, steps=rows, ramp_cycles=AM_RAMP_CYCLES, hold_cycles=AM_HOLD_CYCLES,
+        first_cycles=AM_FIRST_CYCLES, stop=rows[-1]["end"], file="am.txt", vectors=" ".join(vectors))
+    setup = {"bench": "am", "frequency": frequency, "group": GROUP, "file": "am.txt", "signals": signals,
+             "steps": [{"start": float(row["start"]), "end": float(row["end"])} for row in rows],
+             "step_db": -20 * math.log10(ratio), "enable": enable, "ramp": list(RAMP), "probes": list(probes)}
     return deck, setup
 
 
@@ -128,7 +188,7 @@ def header(corner, parameters=None, cells=()):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, corner, folder, parameters=None, cells=()):
+def run(deck, corner, folder, parameters=None, cells=(), name="power"):
     """Run a rendered deck as signoff would, in its own folder, with the kit's compiled models loaded by a
     .spiceinit there. The deck's title line stays first."""
     folder = Path(folder)
@@ -139,7 +199,7 @@ def run(deck, corner, folder, parameters=None, cells=()):
     # the deck's defaults come first, so the header's corner values must follow them to win
     cut = body.index("\nxdut ")
     text = f"{title}\n{body[:cut]}\n{header(corner, parameters, cells)}{body[cut:]}"
-    return spice.run(text, folder, "power")
+    return spice.run(text, folder, name)
 
 
 def main(argv=None):
@@ -147,7 +207,8 @@ def main(argv=None):
     parser.add_argument("--design", default="designs/class_e_pa.toml")
     parser.add_argument("--out", default="build/benches")
     parser.add_argument("--run", metavar="CORNER", choices=list(spice.CORNERS),
-                        help="also run the power bench at this corner, in OUT/power_CORNER")
+                        help="also run a bench at this corner, in OUT/BENCH_CORNER")
+    parser.add_argument("--bench", choices=("power", "am"), default="power", help="the bench that --run runs")
     args = parser.parse_args(argv)
     try:
         description = described.load(args.design)
@@ -155,28 +216,29 @@ def main(argv=None):
         print(f"aquastack: {error}", file=sys.stderr)
         return 2
     try:
-        deck, setup = power(description)
+        rendered = {"power": power(description), "am": am(description)}
     except DescriptionError as error:
         print(f"aquastack: {description.locate(error)}", file=sys.stderr)
         return 2
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    # both files are written aside and then renamed, so a bench never meets another run's terminal list
-    for name, text in (("power.spice", deck), ("power.json", json.dumps(setup, indent=1) + "\n")):
+    # every file is written aside and then renamed, so a bench never meets another run's terminal list
+    files = {f"{bench}.{kind}": text for bench, (deck, setup) in rendered.items()
+             for kind, text in (("spice", deck), ("json", json.dumps(setup, indent=1) + "\n"))}
+    for name, text in files.items():
         (out / f"{name}.new").write_text(text)
-    for name in ("power.spice", "power.json"):
+    for name in files:
         os.replace(out / f"{name}.new", out / name)
-    print(f"wrote {out / 'power.spice'} and {out / 'power.json'}")
+    print(f"wrote {', '.join(str(out / name) for name in files)}")
     if args.run:
-        folder = out / f"power_{args.run}"
+        folder = out / f"{args.bench}_{args.run}"
         try:
-            run(deck, args.run, folder, {}, schematics(description, folder / "cells"))
+            run(rendered[args.bench][0], args.run, folder, {}, schematics(description, folder / "cells"), args.bench)
         except spice.SpiceError as error:
             print(f"aquastack: {error}", file=sys.stderr)
             return 1
-        print(f"ran the power bench at {args.run} in {folder}")
+        print(f"ran the {args.bench} bench at {args.run} in {folder}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

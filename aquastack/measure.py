@@ -1,4 +1,4 @@
-"""Figures of the power bench, read from the waveforms that signoff's ngspice runs leave behind."""
+"""Figures of the power and am benches, read from the waveforms that signoff's ngspice runs leave behind."""
 
 import argparse
 import json
@@ -25,6 +25,14 @@ TERMINALS = {"d": "drain", "g": "gate", "s": "source", "b": "body"}
 # Passives whose peaks are printed: each figure's model and the terminal pairs it spans
 PASSIVES = {"cmim_peak_v": ("cap_cmim", (("plus", "minus"),)),
             "winding_substrate_peak_v": ("inductor2", (("la", "sub"), ("lb", "sub")))}
+
+# The AM range (specification, Definitions; architecture, Testbenches): every step of the range within FIT_DB of
+# the least-squares line of amplitude against supply, successive steps at most STEP_DB of supply apart, the last
+# step at least DEPTH_DB of amplitude below the top step's, and each range step settled to SETTLED_DB
+FIT_DB = 1.0
+STEP_DB = 1.0
+DEPTH_DB = 12.0
+SETTLED_DB = 0.05
 
 
 class MeasureError(Exception):
@@ -88,6 +96,8 @@ def load_setup(path, environ):
         raise MeasureError(f"{path}: no such setup file") from None
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: unreadable setup ({error})") from None
+    if isinstance(setup, dict) and setup.get("bench") == "am":
+        return _am_setup(setup, path)
     if "SIGNOFF_RLOAD" in environ:
         setup["rload"] = _positive(_parsed(environ["SIGNOFF_RLOAD"], float), "SIGNOFF_RLOAD")
     if "SIGNOFF_WINDOWS" in environ:
@@ -163,10 +173,41 @@ def load_setup(path, environ):
     return setup
 
 
+def _am_setup(setup, path):
+    """The am bench's setup, every key checked."""
+    _table(setup, path, ("bench", "frequency", "group", "file", "signals", "steps"))
+    _positive(setup["frequency"], f"{path}: frequency")
+    _whole(setup["group"], f"{path}: group", 1)
+    _name(setup["file"], f"{path}: file")
+    signals = _table(setup["signals"], f"{path}: signals", ("supply", "output", "drive"))
+    _vector(signals["supply"], f"{path}: signals: supply")
+    for key in ("output", "drive"):
+        if not isinstance(signals[key], list) or len(signals[key]) != 2:
+            raise MeasureError(f"{path}: signals: {key}: expected the p and n nodes, got {signals[key]!r}")
+        for name in signals[key]:
+            _vector(name, f"{path}: signals: {key}")
+    steps = setup["steps"]
+    if not isinstance(steps, list) or len(steps) < 2:
+        raise MeasureError(f"{path}: steps: expected a list of two steps or more, got {steps!r}")
+    for index, step in enumerate(steps):
+        where = f"{path}: steps[{index}]"
+        _table(step, where, ("start", "end"))
+        for key in ("start", "end"):
+            value = step[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise MeasureError(f"{where}: {key}: expected a time in seconds, got {value!r}")
+        if step["end"] <= step["start"]:
+            raise MeasureError(f"{where}: ends at {step['end']!r} s, not after its start at {step['start']!r} s")
+        if index and step["start"] < steps[index - 1]["end"]:
+            raise MeasureError(f"{where}: starts at {step['start']!r} s, before step {index - 1} ends")
+    return setup
+
+
 # Waveforms
 
-def read(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name, with time."""
+def read(path, names, locate=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name, with time. locate
+    turns the time of a bad line or value into the part of the run that it lies in, for the message."""
     path = Path(path)
     try:
         with path.open() as file:
@@ -177,6 +218,9 @@ def read(path, names):
         raise MeasureError(f"{path}: unreadable waveform file ({error})") from None
     if not header or header[0] != "time":
         raise MeasureError(f"{path}: the first line must name the vectors, time first")
+
+    def where(time):
+        return f"{path}: {locate(time)}: " if locate is not None and time is not None else f"{path}: "
 
     # ngspice writes vector names in lower case, whatever case the deck used
     wanted = {"time": "time"}
@@ -192,18 +236,23 @@ def read(path, names):
             warnings.simplefilter("ignore")
             data = numpy.loadtxt(path, skiprows=1, comments=None, ndmin=2)
     except ValueError as error:
-        raise MeasureError(f"{path}: {_bad_line(path, len(header)) or error}") from None
+        found = _bad_line(path, len(header))
+        if found is None:
+            raise MeasureError(f"{path}: {error}") from None
+        raise MeasureError(f"{where(found[0])}{found[1]}") from None
     if data.shape[0] < 2:
         raise MeasureError(f"{path}: fewer than two time points")
     if data.shape[1] != len(header):
         raise MeasureError(f"{path}: {data.shape[1]} columns under a header of {len(header)} names")
 
     record = {}
+    times = data[:, 0]
     for name, column in wanted.items():
         values = data[:, header.index(column)]
         bad = numpy.flatnonzero(~numpy.isfinite(values))
         if len(bad):
-            raise MeasureError(f"{path}: {column} is {values[bad[0]]} at time point {bad[0] + 1}")
+            moment = float(times[bad[0]]) if numpy.isfinite(times[bad[0]]) else None
+            raise MeasureError(f"{where(moment)}{column} is {values[bad[0]]} at time point {bad[0] + 1}")
         record[name] = values
     backwards = numpy.flatnonzero(numpy.diff(record["time"]) < 0)
     if len(backwards):
@@ -212,8 +261,9 @@ def read(path, names):
 
 
 def _bad_line(path, width):
-    """What is wrong with the first line under the header that isn't `width` numbers. It reads the file line by
-    line in Python, so it only runs once numpy has failed."""
+    """The time of the last good line and what is wrong with the first line under the header that isn't `width`
+    numbers. It reads the file line by line in Python, so it only runs once numpy has failed."""
+    moment = None
     with path.open() as file:
         file.readline()
         for number, line in enumerate(file, 2):
@@ -221,9 +271,11 @@ def _bad_line(path, width):
             try:
                 numbers = [float(word) for word in words]
             except ValueError:
-                return f"line {number} holds a word that is not a number: {line.strip()[:100]!r}"
+                return moment, f"line {number} holds a word that is not a number: {line.strip()[:100]!r}"
             if numbers and len(numbers) != width:
-                return f"line {number} has {len(numbers)} numbers under a header of {width} names"
+                return moment, f"line {number} has {len(numbers)} numbers under a header of {width} names"
+            if numbers and math.isfinite(numbers[0]):
+                moment = numbers[0]
     return None
 
 
@@ -446,7 +498,122 @@ def power(setup, folder):
     return figures, [note]
 
 
-BENCHES = {"power": power}
+# The AM sweep
+
+def mean(time, values, start, end):
+    """Time average from start to end, by the trapezoid rule on the simulator's own points."""
+    inside = (time > start) & (time < end)
+    times = numpy.concatenate(([start], time[inside], [end]))
+    kept = numpy.concatenate(([numpy.interp(start, time, values)], values[inside], [numpy.interp(end, time, values)]))
+    return float(numpy.sum((kept[1:] + kept[:-1]) * numpy.diff(times)) / 2 / (end - start))
+
+
+def am_steps(setup, folder):
+    """Each step's supply, output amplitude, output phase against the drive in degrees, and settling in dB, from
+    the last two groups of cycles of the step."""
+    frequency, group = setup["frequency"], setup["group"]
+    period = 1 / frequency
+    signals = setup["signals"]
+    path = folder / setup["file"]
+    starts = [step["start"] for step in setup["steps"]]
+
+    def locate(time):
+        # the step whose ramp and hold hold the time; before the top step's start, the top step
+        return f"step {max(0, int(numpy.searchsorted(starts, time, side='right')) - 1)}"
+
+    record = read(path, [signals["supply"], *signals["output"], *signals["drive"]], locate)
+    time = record["time"]
+    output = record[signals["output"][0]] - record[signals["output"][1]]
+    drive = record[signals["drive"][0]] - record[signals["drive"][1]]
+
+    found = []
+    for index, step in enumerate(setup["steps"]):
+        start, end = step["start"], step["end"]
+        where = f"{path}: step {index}"
+        if end - start < 2 * group * period * (1 - 1e-6):
+            raise MeasureError(f"{where} holds {(end - start) / period:.4g} cycles, too short for two groups of "
+                               f"{group}")
+        if time[-1] < end - 1e-6 * period or time[0] > end - 2 * group * period:
+            raise MeasureError(f"{where} ({start:.6g} to {end:.6g} s) is missing: the waveform runs from "
+                               f"{time[0]:.6g} to {time[-1]:.6g} s")
+        both = harmonics(time, output, frequency, 2 * group, end)[1]
+        latest = abs(harmonics(time, output, frequency, group, end)[1])
+        before = abs(harmonics(time, output, frequency, group, end - group * period)[1])
+        reference = harmonics(time, drive, frequency, 2 * group, end)[1]
+        if min(abs(both), latest, before) == 0:
+            raise MeasureError(f"{where} has no fundamental in the differential output")
+        if abs(reference) == 0:
+            raise MeasureError(f"{where} has no fundamental in the drive")
+        found.append({"supply": mean(time, record[signals["supply"]], end - 2 * group * period, end),
+                      "amplitude": float(abs(both)),
+                      "phase": math.degrees(float(numpy.angle(both / reference))),
+                      "settling": abs(20 * math.log10(latest / before))})
+    return found
+
+
+def fit_error_db(supplies, amplitudes):
+    """The largest distance in dB of an amplitude from the least-squares line of amplitude against supply, or
+    infinity where the line is not above zero."""
+    supplies, amplitudes = numpy.asarray(supplies, float), numpy.asarray(amplitudes, float)
+    centre = supplies.mean()
+    slope = numpy.sum((supplies - centre) * (amplitudes - amplitudes.mean())) / numpy.sum((supplies - centre) ** 2)
+    line = amplitudes.mean() + slope * (supplies - centre)
+    if numpy.any(line <= 0):
+        return math.inf
+    return float(numpy.max(numpy.abs(20 * numpy.log10(amplitudes / line))))
+
+
+def am_range(supplies, amplitudes):
+    """How many steps, counted from the top, the widest interval holds whose every step lies within FIT_DB of
+    its own least-squares line. Two steps always fit."""
+    for count in range(len(supplies), 2, -1):
+        if fit_error_db(supplies[:count], amplitudes[:count]) <= FIT_DB:
+            return count
+    return 2
+
+
+def am(setup, folder):
+    """Figures of one run of the am bench, and a line for each step."""
+    path = folder / setup["file"]
+    steps = am_steps(setup, folder)
+    for index in range(1, len(steps)):
+        upper, lower = steps[index - 1]["supply"], steps[index]["supply"]
+        if not 0 < lower < upper:
+            raise MeasureError(f"{path}: step {index}: its supply of {lower:.6g} V is not between 0 and step "
+                               f"{index - 1}'s {upper:.6g} V")
+        apart = 20 * math.log10(upper / lower)
+        if apart > STEP_DB:
+            raise MeasureError(f"{path}: steps {index - 1} and {index} are {apart:.4g} dB of supply apart "
+                               f"({upper:.6g} and {lower:.6g} V), more than {STEP_DB:g} dB")
+    amplitudes = [step["amplitude"] for step in steps]
+    depth = 20 * math.log10(amplitudes[0] / amplitudes[-1])
+    if depth < DEPTH_DB:
+        raise MeasureError(f"{path}: the sweep stops at step {len(steps) - 1} with the amplitude {depth:.4g} dB "
+                           f"below the top step's, short of {DEPTH_DB:g} dB")
+
+    count = am_range([step["supply"] for step in steps], amplitudes)
+    for index, step in enumerate(steps[:count]):
+        if step["settling"] > SETTLED_DB:
+            raise MeasureError(f"{path}: step {index} of the range changes by {step['settling']:.4g} dB between "
+                               f"its last two groups of {setup['group']} cycles, not settled to {SETTLED_DB:g} dB")
+    phases = numpy.degrees(numpy.unwrap(numpy.radians([step["phase"] for step in steps])))
+    inside = phases[:count]
+    figures = {
+        "range_db": 20 * math.log10(amplitudes[0] / amplitudes[count - 1]),
+        "ampm_deg": float(inside.max() - inside.min()),
+        "settling_db": max(step["settling"] for step in steps),
+        "range_steps": count,
+        "range_bottom_v": steps[count - 1]["supply"],
+        "top_supply_v": steps[0]["supply"],
+        "depth_db": depth,
+    }
+    notes = [f"step {index}: supply {step['supply']:.4g} V, amplitude {step['amplitude']:.4g} V, phase "
+             f"{phase:.2f} deg, settling {step['settling']:.4f} dB{'' if index < count else ', outside the range'}"
+             for index, (step, phase) in enumerate(zip(steps, phases))]
+    return figures, notes
+
+
+BENCHES = {"power": power, "am": am}
 
 
 def run(bench, setup_path, folder, environ):

@@ -7,7 +7,8 @@ stacked pair with their own LVS, added R3-1 to R3-8. The review of the changed p
 fresh review of the sizing, which moved the plan's numbers, added R5-1 to R5-8, and a fresh review of the block's
 schematics and power bench added R6-1 to R6-5. A mutation audit of the own measurement and LVS added R8-1 to
 R8-4, and a first run of the project as a new user, on a fresh clone with an empty HOME, added R9-1 to R9-6.
-Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
+Building the am bench and its study added R10-1 to R10-3, from their own runs (``doc/am.rst``); no separate
+reviewer read them. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
 says so and names the step that builds it, and the rule it must follow is also on the pending list
 (``signoff/pending``).
 
@@ -130,7 +131,9 @@ description found.
      - Run the start-up with en at eight or more phases of a carrier period at every corner and report the
        worst as stress_v; retime en if it fails.
      - The power bench's full run and its seven start-up windows put en at eight phases at every corner
-       (``doc/power.rst``); ``tests/test_benches.py::test_windows_spread_over_one_period``.
+       (``doc/power.rst``); ``tests/test_benches.py::test_windows_spread_over_one_period``, and
+       ``test_every_start_up_window_holds_its_peak`` runs the bench at typical and finds each window's worst
+       pair after its enable and before its last period; ``tests/test_measure.py::test_worst_window_in_both_orders``.
    * - R2-3
      - k is assumed, not computed from the drawn windings; at k = 0.5 M2 takes about 62 % of a 4.2 V peak.
      - misses a row
@@ -146,9 +149,11 @@ description found.
      - The am bench sets no number of supply steps, and two or three steps always fit a line, so a bent
        curve can pass am_range.
      - weakens verification
-     - Sign-off am steps at most 1 dB of supply apart, from V_main,max to at least 12 dB below it; a
-       missing step fails the measurement.
-     - Not built yet (am bench).
+     - Sign-off am steps at most 1 dB of supply apart, from V_main,max until the amplitude is at least 12 dB
+       below the top step's; a missing step fails the measurement.
+     - The am bench has 15 steps of 0.9995 dB and reaches 14.4 to 14.6 dB of amplitude (``doc/am.rst``).
+       ``tests/test_am.py``: a missing step, steps 1.001 and 1.1 dB apart, a sweep 11 and 11.99 dB deep, a
+       step shorter than two groups, an unsettled range step and a garbled waveform each fail, naming the step.
    * - R3-1
      - The first switch layout collected each side's 27 mA in a 2 um strap of Metal2 and Metal3 inside the
        active area, 3.4 times the kit's 2 mA/um.
@@ -211,8 +216,8 @@ description found.
      - misses a row
      - The steps go on, at most 1 dB of supply apart, until the amplitude is at least 12 dB below the top
        step's.
-     - Not written yet. The am bench brings a pytest of the range on that curve with both sweep ends, and
-       its runs at three corners.
+     - ``tests/test_am.py::test_offset_line_of_the_review_with_both_sweep_ends`` (9.25 and 12.1 dB) and
+       ``test_offset_line_cut_in_supply_fails``; the am rows of ``signoff run`` at the three corners.
    * - R4-3
      - With signoff's lvs of stacked_pair on a 'tool:' row, a fault aimed at that item fails without the
        fault too, so it catches nothing.
@@ -238,7 +243,9 @@ description found.
      - Windows run only at the three corners at the nominal k and in the first mismatch sample (the k rows set
        ``windows = 0``, and the deck skips them for a seed over 1, R6-3). aquastack.measure
        fails a window whose envelope still rises in its last period over the steady worst pair
-       (``tests/test_measure.py``). One full transient takes 11.5 s and a window 3.8 s (``doc/power.rst``).
+       (``tests/test_measure.py``), and ``tests/test_benches.py::test_every_start_up_window_holds_its_peak``
+       finds every window's peak inside it. One full transient takes 11.5 s and a window 3.8 s
+       (``doc/power.rst``).
        The joined fingers wait for the own extraction.
    * - R5-1
      - V_main,max was set by the shares' formula with 0.1 V of headroom, but on the sizing bench M2's drain to
@@ -464,3 +471,26 @@ description found.
      - The sizing report says what the power bench and signoff's fault run found. The README lists the tools
        with the versions that ``make versions`` prints, and ``.ci/run`` checks ngspice and prints them.
      - ``bash .ci/run``; the sizing report is compared byte for byte on every clean clone.
+   * - R10-1
+     - The 62-step AM study stopped at 477 ns at every corner with a time step too small. ``in_p`` fell and
+       ``in_n`` rose at the same instant, but from different delays, so the two breakpoints drifted a
+       rounding apart over 1144 periods; ``.option minbreak=1e-16`` did not help.
+     - breaks the flow
+     - ``in_n`` is the complement of ``in_p`` from the same times, in the board that the power and am benches
+       share, and the staircase's corners lie a quarter period off the drive's edges.
+     - ``tests/test_benches.py::test_am_corners_keep_off_the_drive_edges``; ``make am-study`` runs 62 steps
+       to 30 dB at three corners.
+   * - R10-2
+     - On the sign-off sweep every step fits the line, so am_range reads the sweep's own 14 dB, not what the
+       stage holds (19 to 23 dB on the fine sweep).
+     - misleads the user
+     - None in the bench, which follows the specification's rule; ``doc/am.rst`` gives both sweeps and says
+       which sets the figure.
+     - ``make am-study``
+   * - R10-3
+     - AM-PM is 16 to 22 degrees over the sign-off sweep, against the stretch row's 10: the phase turns while M2
+       stops turning off, about 5 dB below V_main,max.
+     - misses a stretch row
+     - None yet. A top gate bias that follows vdd_main, or a narrower AM range, would be needed; neither is
+       built.
+     - The ampm row of ``signoff run`` at three corners; ``doc/am.rst``

@@ -55,7 +55,8 @@ that the post script ``python3 -m aquastack.measure power`` reads. The deck is:
   0 at 0.2 ns to V_main,max (1.05 V) at 2.2 ns. ``en`` rises after ten carrier periods, at 4.17 ns, on a
   rising edge of ``in_p``.
 - ``in_p`` and ``in_n``: 2.4 GHz, rail to rail in the vdd_drv domain with 20 ps edges, against the chip's
-  vss.
+  vss. ``in_n`` is the complement of ``in_p`` from t = 0, written from the same times so that their edges
+  meet exactly (``doc/am.rst`` says why). The am bench shares this board, the package and the K lines.
 - A transient to 60 periods after the enable (29.2 ns) with a 1.04 ps step, and seven start-up windows. The
   full run enables at phase 0 of ``in_p``, on the power-up ring of vdd_main, which is one real sequence. Each
   window starts from the idle state with vdd_main already at V_main,max (the operating point) and enables

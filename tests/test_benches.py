@@ -1,8 +1,10 @@
+import math
 import re
 import subprocess
 import sys
 import tomllib
 
+import numpy
 import pytest
 
 from aquastack import benches, description, figures, hierarchy, measure, netlist
@@ -141,3 +143,140 @@ def test_figure_label_of_a_setup_without_the_enable_fails(rendered, change):
     change(setup)
     with pytest.raises(measure.MeasureError, match=r"power\.json: the ramp and the full run's enable"):
         figures.startup_label(setup, "power.json")
+
+
+def test_every_start_up_window_holds_its_peak(design, tmp_path):
+    """The power bench at typical with its seven windows: each window's worst pair comes after its enable and
+    before its last period, so no window ends on a rising envelope."""
+    deck, setup = benches.power(design)
+    benches.run(deck, "typical", tmp_path / "run", {}, benches.schematics(design, tmp_path / "cells"))
+    period = 1 / setup["frequency"]
+    names = [device[key] for device in setup["devices"] for key in measure.TERMINALS]
+    for index, enable in enumerate(setup["enables"]):
+        record = measure.read(tmp_path / "run" / f"window{index}.txt", names)
+        volts, device, pair, moment = measure.worst_pair(record, setup["devices"])
+        print(f"window {index}: en at {enable * 1e9:.3f} ns, {volts:.4g} V ({device} {pair}) at {moment * 1e9:.3f} ns")
+        assert enable < moment < record["time"][-1] - period, (index, moment)
+
+
+# One step of 1 dB after the top step, enough for the phase of each
+AM_PAIR = 2
+
+
+def _crossings(time, values):
+    """Times at which values crosses zero upwards, by linear interpolation."""
+    rising = numpy.flatnonzero((values[:-1] < 0) & (values[1:] >= 0))
+    return time[rising] - values[rising] * (time[rising + 1] - time[rising]) / (values[rising + 1] - values[rising])
+
+
+# Points per period of the even grid that the zero crossings are found on, divisible by 3, 5 and 7
+CROSSING_POINTS = 420
+
+
+def _without_harmonics(values):
+    """A running mean over a third, a fifth and a seventh of a period in turn, on the even grid: each nulls its
+    harmonic and the multiples of it, so the odd harmonics up to the ninth no longer move the zero crossings, and
+    the fundamental keeps its shape with the same delay in every signal."""
+    for length in (CROSSING_POINTS // 3, CROSSING_POINTS // 5, CROSSING_POINTS // 7):
+        values = numpy.convolve(values, numpy.ones(length) / length, mode="valid")
+    return values
+
+
+def _crossing_phase(record, setup, step):
+    """The output's phase against the drive in degrees over the step's last two groups, from the zero crossings
+    of both, rising and falling edges, with the odd harmonics filtered out in time."""
+    period = 1 / setup["frequency"]
+    cycles = 2 * setup["group"]
+    time = step["end"] - cycles * period + numpy.arange(cycles * CROSSING_POINTS) * (period / CROSSING_POINTS)
+
+    def wave(first, second):
+        return _without_harmonics(numpy.interp(time, record["time"], record[first] - record[second]))
+
+    output, drive = wave("v(load_p)", "v(load_n)"), wave("v(in_p)", "v(in_n)")
+    time = time[:len(output)]
+    lags = []
+    for sign in (1, -1):
+        ours, theirs = _crossings(time, sign * output), _crossings(time, sign * drive)
+        for moment in ours:
+            before = theirs[theirs <= moment]
+            if len(before):
+                lags.append((moment - before[-1]) / period % 1)
+    # a crossing of the output after the drive's, as a fraction of a period, is a phase lag; the mean is taken on
+    # the circle, so lags on both sides of a whole period average right
+    return -math.degrees(float(numpy.angle(numpy.mean(numpy.exp(2j * math.pi * numpy.array(lags))))))
+
+
+def test_am_pm_of_a_step_pair_by_zero_crossings(design, tmp_path):
+    deck, setup = benches.am(design, steps=AM_PAIR)
+    benches.run(deck, "typical", tmp_path / "run", {}, benches.schematics(design, tmp_path / "cells"), "am")
+    found = measure.am_steps(setup, tmp_path / "run")
+    record = measure.read(tmp_path / "run" / "am.txt", ["v(load_p)", "v(load_n)", "v(in_p)", "v(in_n)"])
+    by_fft = found[1]["phase"] - found[0]["phase"]
+    by_crossings = _crossing_phase(record, setup, setup["steps"][1]) - _crossing_phase(record, setup, setup["steps"][0])
+    print(f"AM-PM of the first step: {by_fft:.3f} deg by the FFT, {by_crossings:.3f} deg by the zero crossings")
+    assert abs(by_fft) > 1
+    assert by_crossings == pytest.approx(by_fft, abs=1.0)
+
+
+@pytest.fixture(scope="module")
+def am_rendered(design):
+    return benches.am(design)
+
+
+def test_am_staircase_follows_the_setup(am_rendered):
+    deck, setup = am_rendered
+    period = 1 / setup["frequency"]
+    source = re.search(r"(?ms)^vmain main_pkg 0 pwl\((.*?)\)$", deck)[1]
+    words = source.replace("+", " ").split()
+    points = list(zip(words[0::2], words[1::2]))
+    # the idle ramp, then the top step's end and two corners for every other step
+    assert points[:3] == [("0", "0"), ("2e-10", "0"), ("2.2e-09", "{vmain}")]
+    corners = points[3:]
+    assert len(corners) == 2 * benches.AM_STEPS - 1
+    levels = [float(re.fullmatch(r"\{vmain\*(\S+)\}", level)[1]) for _, level in corners]
+    times = [float(time) for time, _ in corners]
+    assert levels[0] == 1 and times == sorted(times)
+    # each step flat from its start to its end, as the setup says
+    assert times[0] == pytest.approx(setup["steps"][0]["end"], rel=1e-8)
+    for index, step in enumerate(setup["steps"][1:], 1):
+        assert (times[2 * index - 1], times[2 * index]) == pytest.approx((step["start"], step["end"]), rel=1e-8)
+        assert levels[2 * index - 1] == levels[2 * index]
+    # successive levels at most 1 dB apart, 14 dB in all
+    steps = [20 * math.log10(upper / lower) for upper, lower in zip(levels[0::2], levels[2::2])]
+    assert max(steps) <= 1 and min(steps) > 0.999 and sum(steps) == pytest.approx(13.99, abs=0.01)
+    assert setup["step_db"] == pytest.approx(steps[0], abs=1e-6)
+    # every step holds two groups, and the top step settles for 40 periods after the enable
+    assert all(step["end"] - step["start"] >= 2 * setup["group"] * period for step in setup["steps"])
+    assert setup["steps"][0]["start"] == setup["enable"]
+    assert setup["steps"][0]["end"] - setup["enable"] == pytest.approx(40.25 * period, rel=1e-6)
+
+
+def test_am_corners_keep_off_the_drive_edges(am_rendered):
+    # the drive's edges start on whole and half periods; a corner a rounding away from one stops ngspice. The
+    # enable is printed to 6 digits, which moves every corner by 1e-5 of a period.
+    deck, setup = am_rendered
+    period = 1 / setup["frequency"]
+    for step in setup["steps"][1:]:
+        for time in (step["start"], step["end"]):
+            assert (time / period) % 0.5 == pytest.approx(0.25, abs=1e-3)
+
+
+def test_am_bench_shares_the_power_benchs_board(rendered, am_rendered):
+    power, am = rendered[0], am_rendered[0]
+    board = power[power.index("lmain main_pkg"):power.index("\n.control")]
+    assert board in am
+    for line in (r"\.param k=\S+ vmain=\S+ vgtop=\S+", r"\.param ten=\S+"):
+        assert re.search(f"(?m)^{line}", power)[0].split()[1:3] == re.search(f"(?m)^{line}", am)[0].split()[1:3]
+
+
+@pytest.mark.parametrize("steps, step_db, words", [(1, 1.0, "steps"), (True, 1.0, "steps"), (15, 0, "step_db"),
+                                                   (15, 25, "step_db")])
+def test_am_bench_refuses_a_bad_staircase(design, steps, step_db, words):
+    with pytest.raises(ValueError, match=words):
+        benches.am(design, steps=steps, step_db=step_db)
+
+
+@pytest.mark.parametrize("step_db, ratio", [(1.0, 0.8913), (0.5, 0.9441), (2.0, 0.7944)])
+def test_step_ratio_rounds_up(step_db, ratio):
+    assert benches.step_ratio(step_db) == ratio
+    assert -20 * math.log10(ratio) <= step_db

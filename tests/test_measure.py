@@ -176,6 +176,16 @@ def test_stress_over_windows_and_full_run(bench, scale, bump, file):
     assert notes[0].endswith(f"in {file}")
 
 
+@pytest.mark.parametrize("bumps, file", [((1.3, 1.2), "window0.txt"), ((1.2, 1.3), "window1.txt")])
+def test_worst_window_in_both_orders(bench, bumps, file):
+    bench.setup["windows"] = 2
+    for index, bump in enumerate(bumps):
+        bench.window(index, bump=bump)
+    figures, notes = bench.run()
+    assert figures["stress_v"] == pytest.approx(1.8 * 1.3, abs=1e-3)
+    assert notes[0].endswith(f"in {file}")
+
+
 @pytest.mark.parametrize("level, other", [("top", "bottom"), ("bottom", "top")])
 def test_vds_peak_spread(bench, level, other):
     source = 0.2 if level == "top" else 0.0

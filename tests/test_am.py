@@ -1,0 +1,320 @@
+"""The am bench's measurement on synthetic sweeps, where the answer is known, and the range rule by hand."""
+
+import json
+import math
+
+import numpy
+import pytest
+
+from aquastack import benches, measure
+
+FREQUENCY = 2.4e9
+PERIOD = 1 / FREQUENCY
+POINTS = 128
+HOLD = 10
+RAMP = 2
+# 20 log10 of the ratio of the bench's 1 dB step, just under 1 dB
+RATIO = benches.step_ratio(1.0)
+
+
+def ladder(top, count, ratio=RATIO):
+    return [top * ratio ** index for index in range(count)]
+
+
+class Sweep:
+    """A synthetic am run: per step a supply, an output amplitude and phase against the drive, and optionally a
+    drift in dB per group of cycles over the whole step; ramps of RAMP cycles between the steps."""
+
+    def __init__(self, folder, supplies, amplitudes, phases=None, drifts=None):
+        self.folder = folder
+        self.supplies = list(supplies)
+        self.amplitudes = list(amplitudes)
+        self.phases = list(phases) if phases is not None else [0.0] * len(self.supplies)
+        self.drifts = list(drifts) if drifts is not None else [0.0] * len(self.supplies)
+        self.group = 5
+        self.hold = HOLD
+        self.cut = None
+
+    def setup(self):
+        steps, start = [], 1 * PERIOD
+        for _ in self.supplies:
+            steps.append({"start": start, "end": start + self.hold * PERIOD})
+            start += (self.hold + RAMP) * PERIOD
+        return {"bench": "am", "frequency": FREQUENCY, "group": self.group, "file": "am.txt",
+                "signals": {"supply": "v(main_pkg)", "output": ["v(load_p)", "v(load_n)"],
+                            "drive": ["v(in_p)", "v(in_n)"]},
+                "steps": steps}
+
+    def write(self):
+        setup = self.setup()
+        stop = setup["steps"][-1]["end"] if self.cut is None else self.cut
+        time = numpy.arange(round(stop / PERIOD * POINTS) + 1) * (PERIOD / POINTS)
+        starts = numpy.array([step["start"] for step in setup["steps"]])
+        ends = numpy.array([step["end"] for step in setup["steps"]])
+        # the step in force, and how far into the ramp towards the next one
+        index = numpy.clip(numpy.searchsorted(starts, time, side="right") - 1, 0, len(starts) - 1)
+        into = numpy.clip((time - ends[index]) / (RAMP * PERIOD), 0, 1)
+        after = numpy.minimum(index + 1, len(starts) - 1)
+
+        def level(values):
+            values = numpy.asarray(values, float)
+            return values[index] + (values[after] - values[index]) * into
+
+        drift = numpy.asarray(self.drifts)[index] * (time - ends[index]) / (self.group * PERIOD)
+        amplitude = level(self.amplitudes) * 10 ** (numpy.minimum(drift, 0) / 20)
+        angle = 2 * math.pi * FREQUENCY * time
+        output = amplitude * numpy.sin(angle + numpy.radians(level(self.phases)))
+        # a square drive whose fundamental is near sin(angle); the quarter point keeps every edge between the same
+        # two points of the grid, so that rounding moves no edge
+        drive = numpy.where((time / PERIOD + 0.25 / POINTS) % 1 < 0.5, 1.2, 0.0)
+        waves = {"v(main_pkg)": level(self.supplies), "v(load_p)": output / 2 + 0.1, "v(load_n)": -output / 2 + 0.1,
+                 "v(in_p)": drive, "v(in_n)": 1.2 - drive}
+        names = ["time"] + list(waves)
+        numpy.savetxt(self.folder / "am.txt", numpy.column_stack([time] + list(waves.values())), fmt="%.12e",
+                      header=" ".join(names), comments="")
+        (self.folder / "am.json").write_text(json.dumps(setup))
+
+    def run(self):
+        self.write()
+        return measure.run("am", self.folder / "am.json", self.folder, {})
+
+
+def linear(top=1.4, count=18, offset=0.2, ratio=RATIO):
+    supplies = ladder(top, count, ratio)
+    return supplies, [supply + offset for supply in supplies]
+
+
+def fit_residual_db(supplies, amplitudes):
+    """The worst distance from numpy's own least-squares line, a second reading of the fit."""
+    slope, intercept = numpy.polyfit(supplies, amplitudes, 1)
+    return float(numpy.max(numpy.abs(20 * numpy.log10(numpy.asarray(amplitudes) / (slope * numpy.asarray(supplies)
+                                                                                    + intercept)))))
+
+
+def bent(supplies, amplitudes, index, target):
+    """The amplitudes with the one at index scaled so that numpy's fit over them all puts it target dB off."""
+    low, high = 1.0, 1.5
+    for _ in range(80):
+        middle = (low + high) / 2
+        trial = list(amplitudes)
+        trial[index] *= middle
+        if fit_residual_db(supplies, trial) < target:
+            low = middle
+        else:
+            high = middle
+    trial = list(amplitudes)
+    trial[index] *= low
+    return trial
+
+
+# The range rule
+
+def test_offset_line_of_the_review_with_both_sweep_ends():
+    # A = V + 0.2 from 1.4 V in steps of exactly 1 dB (design review R4-2)
+    supplies = [1.4 * 10 ** (-index / 20) for index in range(18)]
+    amplitudes = [supply + 0.2 for supply in supplies]
+    # cut 12 dB down in supply: 13 steps
+    count = measure.am_range(supplies[:13], amplitudes[:13])
+    assert count == 13
+    assert 20 * math.log10(amplitudes[0] / amplitudes[12]) == pytest.approx(9.25, abs=0.05)
+    # swept until the amplitude is 12 dB down: 17 dB of supply
+    last = next(index for index, amplitude in enumerate(amplitudes) if amplitude <= amplitudes[0] / 10 ** 0.6)
+    assert last == 17
+    count = measure.am_range(supplies[:last + 1], amplitudes[:last + 1])
+    assert 20 * math.log10(amplitudes[0] / amplitudes[count - 1]) == pytest.approx(12.1, abs=0.05)
+
+
+def test_offset_line_measured_whole(tmp_path):
+    supplies, amplitudes = linear()
+    figures, notes = Sweep(tmp_path, supplies, amplitudes).run()
+    assert figures["range_steps"] == 18 and figures["range_db"] == pytest.approx(12.1, abs=0.05)
+    assert len(notes) == 18 and notes[0].startswith("step 0: supply 1.4 V, amplitude 1.6 V")
+
+
+def test_offset_line_cut_in_supply_fails(tmp_path):
+    supplies, amplitudes = linear(count=13)
+    with pytest.raises(measure.MeasureError, match=r"stops at step 12 with the amplitude 9\.2\d+ dB below"):
+        Sweep(tmp_path, supplies, amplitudes).run()
+
+
+def test_proportional_sweep_by_hand(tmp_path):
+    # A = 2.5 V: the range is the whole sweep and reads 20 log10 of the end supplies' ratio
+    supplies = ladder(1.05, 15)
+    figures, _ = Sweep(tmp_path, supplies, [2.5 * supply for supply in supplies]).run()
+    assert figures["range_db"] == pytest.approx(20 * math.log10(supplies[0] / supplies[-1]), abs=1e-3)
+    assert figures["range_db"] == pytest.approx(14 * 0.9995, abs=1e-3)
+    assert figures["top_supply_v"] == pytest.approx(1.05, rel=1e-6)
+    assert figures["range_bottom_v"] == pytest.approx(supplies[-1], rel=1e-6)
+
+
+@pytest.mark.parametrize("where", ["top", "bottom"])
+@pytest.mark.parametrize("target, whole", [(0.99, True), (1.01, False)], ids=["under", "past"])
+def test_bend_just_under_and_past_one_db(tmp_path, where, target, whole):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    index = 0 if where == "top" else len(supplies) - 1
+    # the one step raised, so the amplitude still falls by more than 12 dB
+    amplitudes = bent(supplies, amplitudes, index, target)
+    assert fit_residual_db(supplies, amplitudes) == pytest.approx(target, abs=1e-6)
+    figures, notes = Sweep(tmp_path, supplies, amplitudes).run()
+    # past 1 dB the whole sweep is no range; without its bottom step the line fits again, whichever end was bent
+    assert figures["range_steps"] == (15 if whole else 14)
+    assert notes[-1].endswith("outside the range") != whole
+
+
+def test_phase_wrapping_through_180_degrees(tmp_path):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    phases = [170 + 3 * index for index in range(15)]
+    phases = [(phase + 180) % 360 - 180 for phase in phases]
+    assert min(phases) < -150 and max(phases) > 150
+    figures, _ = Sweep(tmp_path, supplies, amplitudes, phases).run()
+    assert figures["ampm_deg"] == pytest.approx(42, abs=0.01)
+
+
+def test_ampm_only_over_the_range(tmp_path):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    # the bottom step falls off the line, and its phase with it
+    amplitudes[-1] *= 0.7
+    phases = [10.0] * 14 + [60.0]
+    phases[3] = 4.0
+    figures, _ = Sweep(tmp_path, supplies, amplitudes, phases).run()
+    assert figures["range_steps"] == 14 and figures["ampm_deg"] == pytest.approx(6, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.04, 0.02), (0.02, 0.04)])
+def test_worst_settling_in_both_orders(tmp_path, first, second):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    drifts = [0.0] * 15
+    drifts[2], drifts[9] = first, second
+    figures, _ = Sweep(tmp_path, supplies, amplitudes, drifts=drifts).run()
+    assert figures["settling_db"] == pytest.approx(0.04, abs=1e-4)
+
+
+# Sweeps the measurement refuses
+
+@pytest.mark.parametrize("drift, fails", [(0.049, False), (0.051, True)])
+def test_range_step_settled_just_inside_and_past(tmp_path, drift, fails):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    drifts = [0.0] * 15
+    drifts[6] = drift
+    sweep = Sweep(tmp_path, supplies, amplitudes, drifts=drifts)
+    if fails:
+        with pytest.raises(measure.MeasureError, match=r"step 6 of the range changes by 0\.051 dB"):
+            sweep.run()
+    else:
+        assert sweep.run()[0]["settling_db"] == pytest.approx(0.049, abs=1e-4)
+
+
+def test_unsettled_step_outside_the_range_is_the_figure(tmp_path):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    amplitudes[-1] *= 0.7
+    drifts = [0.0] * 14 + [0.2]
+    figures, _ = Sweep(tmp_path, supplies, amplitudes, drifts=drifts).run()
+    assert figures["range_steps"] == 14 and figures["settling_db"] == pytest.approx(0.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("step_db, fails", [(0.9995, False), (1.001, True), (1.1, True)])
+def test_supply_steps_apart(tmp_path, step_db, fails):
+    supplies = ladder(1.05, 16)
+    ratio = 10 ** (-step_db / 20)
+    supplies[8:] = [supplies[7] * ratio ** (index + 1) for index in range(8)]
+    sweep = Sweep(tmp_path, supplies, [2 * supply - 0.1 for supply in supplies])
+    if fails:
+        with pytest.raises(measure.MeasureError, match=rf"steps 7 and 8 are {step_db:.4g} dB of supply apart"):
+            sweep.run()
+    else:
+        sweep.run()
+
+
+def test_supply_that_does_not_fall_fails(tmp_path):
+    supplies = ladder(1.05, 15)
+    supplies[4] = supplies[3]
+    with pytest.raises(measure.MeasureError, match=r"step 4: its supply of 0\.7\d+ V is not between 0 and step 3"):
+        Sweep(tmp_path, supplies, [2 * supply for supply in supplies]).run()
+
+
+@pytest.mark.parametrize("depth, fails", [(11.99, True), (12.01, False), (11.0, True)])
+def test_sweep_depth_just_short_and_past(tmp_path, depth, fails):
+    supplies = ladder(1.05, 15)
+    amplitudes = list(numpy.linspace(2.0, 2.0 / 10 ** (depth / 20), 15))
+    sweep = Sweep(tmp_path, supplies, amplitudes)
+    if fails:
+        with pytest.raises(measure.MeasureError, match=rf"stops at step 14 with the amplitude {depth:.4g} dB below"):
+            sweep.run()
+    else:
+        assert sweep.run()[0]["depth_db"] == pytest.approx(depth, abs=1e-3)
+
+
+def test_missing_step_fails(tmp_path):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    sweep = Sweep(tmp_path, supplies, amplitudes)
+    sweep.cut = sweep.setup()["steps"][13]["end"] + PERIOD
+    with pytest.raises(measure.MeasureError, match=r"step 14 \(.*\) is missing"):
+        sweep.run()
+
+
+@pytest.mark.parametrize("hold, fails", [(10, False), (9.99, True)])
+def test_step_too_short_for_two_groups(tmp_path, hold, fails):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    sweep = Sweep(tmp_path, supplies, amplitudes)
+    sweep.hold = hold
+    if fails:
+        with pytest.raises(measure.MeasureError, match=r"step 0 holds 9\.99 cycles, too short for two groups of 5"):
+            sweep.run()
+    else:
+        sweep.run()
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda lines: lines.__setitem__(3500, lines[3500].replace("e", "x", 1)), r"step 2: line 3501 holds a word"),
+    (lambda lines: lines.__setitem__(3500, " ".join(lines[3500].split()[:3])), r"step 2: line 3501 has 3 numbers"),
+    (lambda lines: lines.__setitem__(3500, lines[3500].rsplit(" ", 1)[0] + " nan"), r"step 2: v\(in_n\) is nan"),
+    (lambda lines: lines.__setitem__(0, lines[0].replace("v(load_n)", "v(load_m)")), r"no column 'v\(load_n\)'"),
+], ids=["word", "short line", "nan", "header"])
+def test_garbled_waveform_names_the_step(tmp_path, damage, words):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    sweep = Sweep(tmp_path, supplies, amplitudes)
+    sweep.write()
+    path = tmp_path / "am.txt"
+    lines = path.read_text().splitlines()
+    # line 3501 of the file is time point 3499, 27.3 periods in, inside step 2 (25 to 35 periods)
+    damage(lines)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.run("am", tmp_path / "am.json", tmp_path, {})
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda setup: setup.pop("steps"), "no key 'steps'"),
+    (lambda setup: setup.update(steps=[{"start": 0, "end": 1e-8}]), "two steps or more"),
+    (lambda setup: setup["steps"][3].update(end="late"), r"steps\[3\]: end: expected a time"),
+    (lambda setup: setup["steps"][3].update(end=setup["steps"][3]["start"]), r"steps\[3\]: ends at"),
+    (lambda setup: setup["steps"][3].update(start=setup["steps"][2]["end"] - PERIOD), r"steps\[3\]: starts at"),
+    (lambda setup: setup["signals"].update(output=["v(load_p)"]), "output: expected the p and n nodes"),
+    (lambda setup: setup["signals"].update(supply="0"), "supply: '0' is the ground node"),
+    (lambda setup: setup.update(group=0), "group: expected a whole number of at least 1"),
+], ids=["no steps", "one step", "end", "empty", "overlap", "output", "ground", "group"])
+def test_garbled_setup_fails(tmp_path, change, words):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    sweep = Sweep(tmp_path, supplies, amplitudes)
+    sweep.write()
+    setup = json.loads((tmp_path / "am.json").read_text())
+    change(setup)
+    (tmp_path / "am.json").write_text(json.dumps(setup))
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.run("am", tmp_path / "am.json", tmp_path, {})
+
+
+def test_power_setup_is_not_an_am_setup(tmp_path):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    Sweep(tmp_path, supplies, amplitudes).write()
+    with pytest.raises(measure.MeasureError, match="written for bench 'am', not 'power'"):
+        measure.run("power", tmp_path / "am.json", tmp_path, {})
+
+
+def test_command_line_prints_figures_and_steps(tmp_path, capsys):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    Sweep(tmp_path, supplies, amplitudes).write()
+    assert measure.main(["am", "--setup", str(tmp_path / "am.json"), "--folder", str(tmp_path)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in out[:3]] == ["range_db", "ampm_deg", "settling_db"]
+    assert sum(line.startswith("step ") and " = " not in line for line in out) == 15

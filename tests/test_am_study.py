@@ -1,0 +1,66 @@
+"""The AM study's own arithmetic, on synthetic sweeps; its runs are outside CI."""
+
+import json
+import math
+
+import numpy
+import pytest
+
+from aquastack import am_study, benches
+from test_am import PERIOD, Sweep, linear
+
+
+def test_fine_sweep_reaches_30_db():
+    steps = am_study.fine_steps()
+    step = -20 * math.log10(benches.step_ratio(0.5))
+    assert (steps - 1) * step >= 30 > (steps - 2) * step
+    assert steps == 62
+
+
+def test_probes_name_half_ps_switches(tmp_path):
+    from aquastack import description
+    from conftest import DESIGN
+    named = am_study.probes(description.load(DESIGN))
+    assert named == {"bottom_d": "v(xdut.int_p)", "bottom_g": "v(xdut.xcore.g_p)", "bottom_s": "v(vss)",
+                     "bottom_b": "v(xdut.xcore.xpair_p.xbottom.b)", "top_d": "v(xdut.d_p)", "top_g": "v(vg_top)",
+                     "top_s": "v(xdut.int_p)", "top_b": "v(xdut.xcore.xpair_p.xtop.b)"}
+
+
+def test_measured_rows_by_hand(tmp_path):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    phases = [5.0 - index for index in range(15)]
+    sweep = Sweep(tmp_path, supplies, amplitudes, phases)
+    sweep.write()
+    found = am_study.measured(sweep.setup(), tmp_path)
+    rows = found["steps"]
+    assert found["figures"]["range_steps"] == 15 and found["widened_db"] is None
+    # a straight line: every step on it, and the fit's slope and offset those of the sweep
+    assert found["line"] == pytest.approx([1.0, -0.05], abs=1e-3)
+    assert max(abs(row["off_line_db"]) for row in rows) < 0.01
+    assert rows[-1]["below_db"] == pytest.approx(20 * math.log10(amplitudes[0] / amplitudes[-1]), abs=1e-3)
+    # phase from the top step's, falling by a degree a step
+    assert rows[-1]["phase"] == pytest.approx(-14, abs=0.01)
+
+
+def test_switch_state_by_hand(tmp_path):
+    # int swinging from 0.1 to 1.3 V against a source at 0, the top gate at 2 V
+    setup = {"frequency": 1 / PERIOD, "group": 5, "file": "am.txt",
+             "steps": [{"start": 0.0, "end": 10 * PERIOD}],
+             "named_probes": {"bottom_d": "v(int)", "top_g": "v(g)", "top_s": "v(int)", "top_d": "v(d)"}}
+    time = numpy.linspace(0, 10 * PERIOD, 2001)
+    wave = 0.7 + 0.6 * numpy.sin(2 * math.pi * time / PERIOD)
+    columns = {"v(int)": wave, "v(g)": 2 + 0 * time, "v(d)": 2 * wave}
+    numpy.savetxt(tmp_path / "am.txt", numpy.column_stack([time] + list(columns.values())),
+                  header=" ".join(["time"] + list(columns)), comments="")
+    state = am_study.switch_state(setup, tmp_path, 0)
+    assert (state["int_min"], state["int_max"]) == pytest.approx((0.1, 1.3), abs=1e-4)
+    assert (state["top_vgs_min"], state["top_vgs_max"]) == pytest.approx((0.7, 1.9), abs=1e-4)
+    assert state["top_vds_max"] == pytest.approx(1.3, abs=1e-4)
+
+
+def test_results_that_can_not_be_read_fail(tmp_path, capsys):
+    (tmp_path / "results.json").write_text("{ not json")
+    assert am_study.main(["--out", str(tmp_path), "--from-results", "--doc", str(tmp_path / "am.rst"),
+                          "--figure", str(tmp_path / "am.png")]) == 1
+    assert "results.json" in capsys.readouterr().err
+    assert not (tmp_path / "am.rst").exists()

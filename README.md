@@ -9,9 +9,11 @@ writes the Magic Tcl that places the kit's devices with Magic's own IHP generato
 
 So far the sizing (`doc/sizing.rst`), the power stage's central cells (the two isolated switches M1 and M2, a
 small one, and the stacked pair, with their layouts), the schematics of the driver, pa_core and class_e_pa, and
-the power testbench are built. The power bench runs on the schematic at the three corners, at both ends of the
-k span and under mismatch (`doc/power.rst`). Everything else of the specification is listed in
-`signoff/pending`.
+the power and am testbenches are built. The power bench runs on the schematic at the three corners, at both ends
+of the k span and under mismatch (`doc/power.rst`). The am bench steps vdd_main down from V_main,max at the three
+corners, and `make am-study` sweeps it further (`doc/am.rst`). On the schematic am_range and am_settling are met;
+the stretch row ampm is missed, at 16 to 22 degrees against 10. Everything else of the specification is listed
+in `signoff/pending`.
 
 ## Setting up
 
@@ -94,9 +96,10 @@ outer size, which is how the kit's deck measures it.
 | `make install` | installs the package with its test extras when it is missing, is another checkout's, or `pyproject.toml` has changed |
 | `make versions` | prints the versions of Magic, KLayout, ngspice, the kit, Python and signoff |
 | `make sizing` | sizes the class-E stage, the switches and the transformer (`aquastack.design`), writes `designs/class_e_pa.sizing.toml` and `doc/sizing.rst`, and renders the inductor2 model `models/inductor2.spice` |
-| `make figures` | draws `doc/figures/*.png` from the sizing's runs and a run of the power bench at typical (installs matplotlib, outside `make` and CI) |
+| `make figures` | draws `doc/figures/sizing_waveforms.png` and `doc/figures/power_typical.png` from the sizing's runs and a run of the power bench at typical (installs matplotlib, outside `make` and CI) |
 | `make schematics` | writes `build/schematics/CELL.spice` |
-| `make benches` | writes the power testbench `build/benches/power.spice` and its terminal list `build/benches/power.json`, which `python3 -m aquastack.measure power` reads after each run |
+| `make benches` | writes the power testbench `build/benches/power.spice` and its terminal list `build/benches/power.json`, which `python3 -m aquastack.measure power` reads after each run, and the am testbench `build/benches/am.spice` with its steps `build/benches/am.json` for `python3 -m aquastack.measure am` |
+| `make am-study` | runs the am bench at the three corners with the sign-off's steps and with 0.5 dB steps to 30 dB below V_main,max (about 5 minutes with `AM_JOBS=6` runs at once), and writes `doc/am.rst` and `doc/figures/am_sweep.png` (installs matplotlib, outside `make` and CI) |
 | `make layout` | writes `build/magic/CELL.tcl`, runs Magic in batch, and finishes `build/gds/CELL.gds` with KLayout (nSD and EXTBlock over each rhigh, the isolbox's recognition layer and text) |
 | `make own-lvs` | LVS of each cell with the kit's KLayout deck (see below) |
 | `make signoff` | the whole sign-off |
@@ -109,5 +112,5 @@ own, to the net that the schematic gives the isolbox. The LVS rows in `signoff/p
 ## Packages
 
 Python 3.11 with Jinja2, klayout, NumPy, pytest and SymPy, all from PyPI, installed by `make`. SymPy is for
-the tests only, and matplotlib, which `make figures` installs, for the figures only. SciPy is not used: the elliptic integrals and the matrix exponential are written out in
+the tests only, and matplotlib, which `make figures` and `make am-study` install, for the figures only. SciPy is not used: the elliptic integrals and the matrix exponential are written out in
 `aquastack.design`. `.ci/run` installs Debian's `patch` and `make` where they are missing.
