@@ -181,6 +181,8 @@ def main(argv=None):
             print(f"aquastack: {out / 'results.json'}: {error}", file=sys.stderr)
             return 1
     else:
+        # the commit as the runs start, before the study writes its own files into the tree
+        made = {"commit": commit(), "jobs": args.jobs}
         # every run in a folder of its own under a stage, which takes the study's place when all have succeeded
         stage = out.with_name(out.name + ".stage")
         shutil.rmtree(stage, ignore_errors=True)
@@ -206,7 +208,6 @@ def main(argv=None):
         except measure.MeasureError as error:
             print(f"aquastack: {error}", file=sys.stderr)
             return 1
-        made = {"commit": commit(), "jobs": args.jobs}
         (stage / "results.json").write_text(json.dumps({"made": made, "results": results}, indent=1) + "\n")
         shutil.rmtree(out, ignore_errors=True)
         os.replace(stage, out)

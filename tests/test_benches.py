@@ -211,8 +211,12 @@ def test_am_pm_of_a_step_pair_by_zero_crossings(design, tmp_path):
     benches.run(deck, "typical", tmp_path / "run", {}, benches.schematics(design, tmp_path / "cells"), "am")
     found = measure.am_steps(setup, tmp_path / "run")
     record = measure.read(tmp_path / "run" / "am.txt", ["v(load_p)", "v(load_n)", "v(in_p)", "v(in_n)"])
+    crossings = [_crossing_phase(record, setup, step) for step in setup["steps"]]
+    # each step's own phase against the drive, then the AM-PM of the pair
+    for step, phase in zip(found, crossings):
+        assert phase == pytest.approx(step["phase"], abs=1.0)
     by_fft = found[1]["phase"] - found[0]["phase"]
-    by_crossings = _crossing_phase(record, setup, setup["steps"][1]) - _crossing_phase(record, setup, setup["steps"][0])
+    by_crossings = crossings[1] - crossings[0]
     print(f"AM-PM of the first step: {by_fft:.3f} deg by the FFT, {by_crossings:.3f} deg by the zero crossings")
     assert abs(by_fft) > 1
     assert by_crossings == pytest.approx(by_fft, abs=1.0)
