@@ -108,7 +108,9 @@ def summary(result):
     past = next((row for row in rows if not row["in_range"]), None)
     slope, intercept = result["fine"]["line"]
     last = rows[-1]
-    return {"top": top, "always_on": always_on, "past": past, "last": last,
+    # the phase at the last step within 10 dB of amplitude below the top, the least range that am_range allows
+    ten = [row for row in rows if row["below_db"] <= 10]
+    return {"top": top, "always_on": always_on, "past": past, "last": last, "ten_db": ten[-1],
             "always_on_db": 20 * math.log10(top["supply"] / always_on["supply"]) if always_on else None,
             "last_line": slope * last["supply"] + intercept, "inside": [row for row in rows if row["in_range"]]}
 

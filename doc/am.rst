@@ -26,12 +26,12 @@ The sign-off sweep has 15 steps of 0.9995 dB of supply
 (a ratio of 0.8913 each, rounded up so that no step exceeds 1 dB), from 1.05 V to
 0.2097 V. The study adds a fine sweep of
 62 steps of 0.4996 dB to
-0.0314 V, 30 dB below V_main,max.
+0.0314 V, the first step 30 dB or more below V_main,max.
 
 Figures
 -------
 
-All figures are from ``make am-study`` at commit 586bbbd-dirty, on the schematic of class_e_pa, with
+All figures are from ``make am-study`` at commit ada0c62, on the schematic of class_e_pa, with
 6 runs at once, one ngspice thread each. The sign-off sweep is the deck that signoff runs, so its
 three rows are the am rows of ``signoff run`` at the same commit.
 
@@ -52,42 +52,42 @@ three rows are the am rows of ``signoff run`` at the same commit.
      - 0.0038
      - 14.57
      - 15 of 15
-     - 69
+     - 68
    * - slow_hot, sign-off sweep
      - 14.42
      - 16.0
      - 0.0038
      - 14.42
      - 15 of 15
-     - 76
+     - 70
    * - fast_cold, sign-off sweep
      - 14.62
      - 22.2
      - 0.0016
      - 14.62
      - 15 of 15
-     - 71
+     - 70
    * - typical, fine sweep
      - 20.37
      - 26.3
      - 0.0019
      - 28.80
      - 41 of 62
-     - 273
+     - 275
    * - slow_hot, fine sweep
      - 23.04
      - 28.1
      - 0.0019
      - 28.95
      - 47 of 62
-     - 277
+     - 272
    * - fast_cold, fine sweep
      - 19.43
      - 28.4
      - 0.0008
      - 28.47
      - 39 of 62
-     - 269
+     - 271
 
 On the sign-off sweep every step fits the line at every corner, so the range is the whole sweep, and the row
 is set by how far the sweep goes, not by the stage: range_db and the depth are the same number. am_range and
@@ -134,6 +134,7 @@ interval.
 
 So the range that the stage holds is 19.4 to 23.0 dB,
 and the sign-off sweep's 14 dB is its own length. The AM-PM of the stage comes first from the top switch, while
-M2 stops turning off, and then from the floor at the bottom. Holding ampm to 10 degrees would take a top gate
-bias that follows vdd_main, or a narrower AM range; neither is built, and the row stands unmet as a stretch
-row.
+M2 stops turning off, and then from the floor at the bottom. Even the first 10 dB of amplitude, the least range that
+am_range allows, turn the phase by more than 10 degrees:
+16.0 at typical, 13.3 at slow_hot, 18.3 at fast_cold. A top gate bias that follows vdd_main, so that M2 keeps turning off, is the
+first thing to try; it was not tried, and the stretch row stands unmet.

@@ -491,6 +491,6 @@ description found.
      - AM-PM is 16 to 22 degrees over the sign-off sweep, against the stretch row's 10: the phase turns while M2
        stops turning off, about 5 dB below V_main,max.
      - misses a stretch row
-     - None yet. A top gate bias that follows vdd_main, or a narrower AM range, would be needed; neither is
-       built.
+     - None yet. A top gate bias that follows vdd_main, so that M2 keeps turning off, is the first thing to
+       try; it was not tried.
      - The ampm row of ``signoff run`` at three corners; ``doc/am.rst``

@@ -64,3 +64,20 @@ def test_results_that_can_not_be_read_fail(tmp_path, capsys):
                           "--figure", str(tmp_path / "am.png")]) == 1
     assert "results.json" in capsys.readouterr().err
     assert not (tmp_path / "am.rst").exists()
+
+
+def test_summary_picks_by_hand():
+    # M2's drain to source falls under 5 % of the top step's at the third step; the range holds three steps
+    rows = []
+    for index, (vds, below) in enumerate([(1.6, 0.0), (0.5, 4.0), (0.07, 9.9), (0.01, 10.1), (0.01, 14.0)]):
+        rows.append({"index": index, "supply": 1.0 - 0.1 * index, "amplitude": 2 / 10 ** (below / 20),
+                     "below_db": below, "phase": -2.0 * index, "top_vds_max": vds, "in_range": index < 3})
+    result = {"fine": {"steps": rows, "line": [2.0, 0.0]}}
+    found = am_study.summary(result)
+    assert found["always_on"]["index"] == 2 and found["past"]["index"] == 3 and found["ten_db"]["index"] == 2
+    assert found["always_on_db"] == pytest.approx(20 * math.log10(1.0 / 0.8))
+    assert found["last_line"] == pytest.approx(2 * 0.6) and len(found["inside"]) == 3
+    # a sweep in which M2 turns off at every step has no such supply
+    for row in rows:
+        row["top_vds_max"] = 1.6
+    assert am_study.summary(result)["always_on"] is None and am_study.summary(result)["always_on_db"] is None

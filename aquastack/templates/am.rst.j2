@@ -26,7 +26,7 @@ The sign-off sweep has {{ signoff_steps }} steps of {{ "%.4f" | format(signoff_s
 (a ratio of 0.8913 each, rounded up so that no step exceeds 1 dB), from 1.05 V to
 {{ "%.4f" | format(results.typical.signoff.steps[-1].supply) }} V. The study adds a fine sweep of
 {{ fine_steps }} steps of {{ "%.4f" | format(fine_step_db) }} dB to
-{{ "%.4f" | format(results.typical.fine.steps[-1].supply) }} V, 30 dB below V_main,max.
+{{ "%.4f" | format(results.typical.fine.steps[-1].supply) }} V, the first step 30 dB or more below V_main,max.
 
 Figures
 -------
@@ -110,6 +110,8 @@ interval{{ "." if loop.last else ";" }}
 
 So the range that the stage holds is {{ "%.1f" | format(fine_ranges | min) }} to {{ "%.1f" | format(fine_ranges | max) }} dB,
 and the sign-off sweep's 14 dB is its own length. The AM-PM of the stage comes first from the top switch, while
-M2 stops turning off, and then from the floor at the bottom. Holding ampm to 10 degrees would take a top gate
-bias that follows vdd_main, or a narrower AM range; neither is built, and the row stands unmet as a stretch
-row.
+M2 stops turning off, and then from the floor at the bottom. Even the first 10 dB of amplitude, the least range that
+am_range allows, turn the phase by more than 10 degrees:
+{% for corner in corners %}{{ "%.1f" | format(summaries[corner].ten_db.phase | abs) }} at {{ corner }}{{ ", " if not loop.last else "." }}{% endfor %}
+ A top gate bias that follows vdd_main, so that M2 keeps turning off, is the
+first thing to try; it was not tried, and the stretch row stands unmet.

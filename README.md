@@ -54,11 +54,13 @@ The first `make` runs the sizing, about 5 minutes of ngspice on one core, and wr
 `designs/class_e_pa.sizing.toml`, `doc/sizing.rst` and `models/inductor2.spice` that the commit holds; CI
 fails when they differ. The sizing runs again when `designs/class_e_pa.sizing.toml` is missing or newer than
 its last run, and a description whose sizing part is missing says so, naming the file and `make sizing`.
-On a clean clone of commit 1f85d10 with an empty HOME, `bash .ci/run` with `CI=true`,
-held to two cores (taskset -c 0,1), took 11 min 28 s, with signoff's verdict OPEN. Of that, pytest took
-1 min 51 s, and signoff's spec check (the power bench at three corners with its start-up windows, the k rows
-and 8 mismatch samples) 140 s and its four planted faults 161 s. One full transient of the power bench takes
-about 12 s on one core (`doc/power.rst`).
+On a clean clone of commit 586bbbd with an empty HOME, `bash .ci/run` with `CI=true`,
+held to two cores (taskset -c 0,1), took 14 min 0 s, with signoff's verdict OPEN. Of that, pytest took
+2 min 32 s, and signoff's spec check (the power bench at three corners with its start-up windows, the k rows
+and 8 mismatch samples, and the am bench at three corners) 244 s and its four planted faults 155 s. In that run
+the am bench took 70 to 73 s per corner (from the time stamps of its deck and waveform file in
+`build/signoff/class_e_pa/spec/am`). One full transient of the power bench takes about 12 s on one core
+(`doc/power.rst`).
 
 ## Sign-off
 
