@@ -53,8 +53,8 @@ def _sized(description, table, key):
 
 
 def _board(description):
-    """What every bench of the block shares: the top cell, the carrier, the idle start and enable, the drive and
-    the transformers' K lines, as the template context of board.spice.j2 and the timing in seconds."""
+    """What every bench of the block shares: the top cell and the carrier frequency, and as the template context
+    of board.spice.j2 the idle start and enable, the drive and the transformers' K lines."""
     top = next((cell for cell in description.cells if cell.primitive == "class_e_pa"), None)
     if top is None:
         raise DescriptionError("cell: no class_e_pa cell to test")
@@ -163,7 +163,7 @@ def am(description, steps=AM_STEPS, step_db=AM_STEP_DB, probes=()):
         first_cycles=AM_FIRST_CYCLES, stop=rows[-1]["end"], file="am.txt", vectors=" ".join(vectors))
     setup = {"bench": "am", "frequency": frequency, "group": GROUP, "file": "am.txt", "signals": signals,
              "steps": [{"start": float(row["start"]), "end": float(row["end"])} for row in rows],
-             "step_db": -20 * math.log10(ratio), "enable": enable, "ramp": list(RAMP), "probes": list(probes)}
+             "step_db": -20 * math.log10(ratio), "enable": enable, "ramp": list(RAMP)}
     return deck, setup
 
 

@@ -305,12 +305,17 @@ def harmonics(time, values, frequency, cycles, end):
     return phasors
 
 
+def mean(time, values, start, end):
+    """Time average from start to end, by the trapezoid rule on the simulator's own points."""
+    inside = (time > start) & (time < end)
+    times = numpy.concatenate(([start], time[inside], [end]))
+    kept = numpy.concatenate(([numpy.interp(start, time, values)], values[inside], [numpy.interp(end, time, values)]))
+    return float(numpy.sum((kept[1:] + kept[:-1]) * numpy.diff(times)) / 2 / (end - start))
+
+
 def average(time, values, start):
     """Time average from start to the record's end, by the trapezoid rule on the simulator's own points."""
-    later = time > start
-    times = numpy.concatenate(([start], time[later]))
-    kept = numpy.concatenate(([numpy.interp(start, time, values)], values[later]))
-    return float(numpy.sum((kept[1:] + kept[:-1]) * numpy.diff(times)) / 2 / (time[-1] - start))
+    return mean(time, values, start, time[-1])
 
 
 def worst_pair(record, devices, start=-math.inf):
@@ -499,14 +504,6 @@ def power(setup, folder):
 
 
 # The AM sweep
-
-def mean(time, values, start, end):
-    """Time average from start to end, by the trapezoid rule on the simulator's own points."""
-    inside = (time > start) & (time < end)
-    times = numpy.concatenate(([start], time[inside], [end]))
-    kept = numpy.concatenate(([numpy.interp(start, time, values)], values[inside], [numpy.interp(end, time, values)]))
-    return float(numpy.sum((kept[1:] + kept[:-1]) * numpy.diff(times)) / 2 / (end - start))
-
 
 def am_steps(setup, folder):
     """Each step's supply, output amplitude, output phase against the drive in degrees, and settling in dB, from
