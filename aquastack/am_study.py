@@ -54,13 +54,13 @@ def _run(deck, corner, folder, cells):
     return time.monotonic() - started
 
 
-def switch_state(setup, folder, index):
-    """Over a step's last two groups: the lowest and highest int, the top switch's largest gate to source (it
-    conducts while this is over its threshold) and smallest, and the bottom drain's highest."""
+def switch_state(setup, record, index):
+    """Over a step's last two groups, from the record of the named probes: the lowest and highest int, the top
+    switch's smallest and largest gate to source (it conducts while this is over its threshold), and its largest
+    drain to source."""
     period = 1 / setup["frequency"]
     step = setup["steps"][index]
     named = setup["named_probes"]
-    record = measure.read(folder / setup["file"], list(named.values()))
     inside = (record["time"] >= step["end"] - 2 * setup["group"] * period) & (record["time"] <= step["end"])
 
     def node(name):
@@ -74,9 +74,12 @@ def switch_state(setup, folder, index):
 
 
 def measured(setup, folder):
-    """The sweep's figures, each step, and, for the fine sweep, half p's switch state at each step."""
-    figures, _ = measure.am(setup, folder)
+    """The sweep's figures, each step, and, for the fine sweep, half p's switch state at each step. The waveform
+    is read once for the steps and once for the probes."""
     steps = measure.am_steps(setup, folder)
+    figures, _ = measure.am_figures(setup, steps, folder / setup["file"])
+    probed = measure.read(folder / setup["file"], list(setup["named_probes"].values())) \
+        if "named_probes" in setup else None
     top = steps[0]["amplitude"]
     phases = numpy.degrees(numpy.unwrap(numpy.radians([step["phase"] for step in steps])))
     supplies = [step["supply"] for step in steps]
@@ -91,8 +94,8 @@ def measured(setup, folder):
                "settling": step["settling"], "in_range": index < count,
                "off_line_db": 20 * math.log10(step["amplitude"] / (slope * step["supply"] + intercept))
                if slope * step["supply"] + intercept > 0 else math.inf}
-        if "named_probes" in setup:
-            row.update(switch_state(setup, folder, index))
+        if probed is not None:
+            row.update(switch_state(setup, probed, index))
         rows.append(row)
     widened = measure.fit_error_db(supplies[:count + 1], amplitudes[:count + 1]) if count < len(steps) else None
     return {"figures": figures, "steps": rows, "line": [float(slope), float(intercept)], "widened_db": widened}

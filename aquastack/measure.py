@@ -571,8 +571,12 @@ def am_range(supplies, amplitudes):
 
 def am(setup, folder):
     """Figures of one run of the am bench, and a line for each step."""
-    path = folder / setup["file"]
-    steps = am_steps(setup, folder)
+    return am_figures(setup, am_steps(setup, folder), folder / setup["file"])
+
+
+def am_figures(setup, steps, path):
+    """Figures of the am bench from its steps as am_steps gives them, and a line for each step; path names the
+    waveform file in the messages."""
     for index in range(1, len(steps)):
         upper, lower = steps[index - 1]["supply"], steps[index]["supply"]
         if not 0 < lower < upper:

@@ -6,7 +6,7 @@ import math
 import numpy
 import pytest
 
-from aquastack import am_study, benches
+from aquastack import am_study, benches, measure
 from test_am import PERIOD, Sweep, linear
 
 
@@ -52,7 +52,8 @@ def test_switch_state_by_hand(tmp_path):
     columns = {"v(int)": wave, "v(g)": 2 + 0 * time, "v(d)": 2 * wave}
     numpy.savetxt(tmp_path / "am.txt", numpy.column_stack([time] + list(columns.values())),
                   header=" ".join(["time"] + list(columns)), comments="")
-    state = am_study.switch_state(setup, tmp_path, 0)
+    record = measure.read(tmp_path / "am.txt", list(setup["named_probes"].values()))
+    state = am_study.switch_state(setup, record, 0)
     assert (state["int_min"], state["int_max"]) == pytest.approx((0.1, 1.3), abs=1e-4)
     assert (state["top_vgs_min"], state["top_vgs_max"]) == pytest.approx((0.7, 1.9), abs=1e-4)
     assert state["top_vds_max"] == pytest.approx(1.3, abs=1e-4)
