@@ -26,7 +26,9 @@ def project(tmp_path):
     for name in listed.stdout.splitlines():
         if (ROOT / name).is_file():
             (copy / name).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(ROOT / name, copy / name)
+            # copied with the time of the copy, so every source is newer than the old stamp below however long
+            # ago it last changed in the working tree
+            shutil.copy(ROOT / name, copy / name)
     old = time.time() - 3600
     for folder in OUTPUTS:
         (copy / "build" / folder).mkdir(parents=True)
