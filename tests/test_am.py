@@ -23,7 +23,13 @@ def ladder(top, count, ratio=RATIO):
 
 class Sweep:
     """A synthetic am run: per step a supply, an output amplitude and phase against the drive, and optionally a
-    drift in dB per group of cycles over the whole step; ramps of RAMP cycles between the steps."""
+    drift in dB per group of cycles over the whole step (positive grows towards the step's end, negative falls);
+    ramps of RAMP cycles between the steps.
+
+    droop tilts each step's supply over its hold, as a fraction of its level per period, so that its mean over
+    the last two groups is its level times (1 - droop times a group). ramp_inside lists each step from the end
+    of the one before, its ramp included. shifts delays the drive of each step by that many points of the grid,
+    with the output delayed as much, so the phase against the drive stays as given."""
 
     def __init__(self, folder, supplies, amplitudes, phases=None, drifts=None):
         self.folder = folder
@@ -31,15 +37,26 @@ class Sweep:
         self.amplitudes = list(amplitudes)
         self.phases = list(phases) if phases is not None else [0.0] * len(self.supplies)
         self.drifts = list(drifts) if drifts is not None else [0.0] * len(self.supplies)
+        self.shifts = [0] * len(self.supplies)
         self.group = 5
         self.hold = HOLD
         self.cut = None
+        self.droop = 0.0
+        self.ramp_inside = False
+
+    def holds(self):
+        found, start = [], 1 * PERIOD
+        for _ in self.supplies:
+            found.append((start, start + self.hold * PERIOD))
+            start += (self.hold + RAMP) * PERIOD
+        return found
 
     def setup(self):
-        steps, start = [], 1 * PERIOD
-        for _ in self.supplies:
-            steps.append({"start": start, "end": start + self.hold * PERIOD})
-            start += (self.hold + RAMP) * PERIOD
+        holds = self.holds()
+        steps = [{"start": start, "end": end} for start, end in holds]
+        if self.ramp_inside:
+            for index in range(1, len(steps)):
+                steps[index]["start"] = holds[index - 1][1]
         return {"bench": "am", "frequency": FREQUENCY, "group": self.group, "file": "am.txt",
                 "signals": {"supply": "v(main_pkg)", "output": ["v(load_p)", "v(load_n)"],
                             "drive": ["v(in_p)", "v(in_n)"]},
@@ -47,27 +64,37 @@ class Sweep:
 
     def write(self):
         setup = self.setup()
-        stop = setup["steps"][-1]["end"] if self.cut is None else self.cut
+        holds = self.holds()
+        stop = holds[-1][1] if self.cut is None else self.cut
         time = numpy.arange(round(stop / PERIOD * POINTS) + 1) * (PERIOD / POINTS)
-        starts = numpy.array([step["start"] for step in setup["steps"]])
-        ends = numpy.array([step["end"] for step in setup["steps"]])
+        starts = numpy.array([start for start, _ in holds])
+        ends = numpy.array([end for _, end in holds])
         # the step in force, and how far into the ramp towards the next one
         index = numpy.clip(numpy.searchsorted(starts, time, side="right") - 1, 0, len(starts) - 1)
         into = numpy.clip((time - ends[index]) / (RAMP * PERIOD), 0, 1)
         after = numpy.minimum(index + 1, len(starts) - 1)
+        # periods before the end of the step in force, zero on its ramp
+        before_end = numpy.minimum(time - ends[index], 0) / PERIOD
 
         def level(values):
             values = numpy.asarray(values, float)
             return values[index] + (values[after] - values[index]) * into
 
-        drift = numpy.asarray(self.drifts)[index] * (time - ends[index]) / (self.group * PERIOD)
-        amplitude = level(self.amplitudes) * 10 ** (numpy.minimum(drift, 0) / 20)
+        drift = numpy.asarray(self.drifts)[index] * before_end / self.group
+        amplitude = level(self.amplitudes) * 10 ** (drift / 20)
         angle = 2 * math.pi * FREQUENCY * time
-        output = amplitude * numpy.sin(angle + numpy.radians(level(self.phases)))
+        # the drive moves to its next delay halfway down the ramp, away from the measured groups
+        moved = numpy.clip(numpy.searchsorted(starts - RAMP * PERIOD / 2, time, side="right") - 1, 0, len(starts) - 1)
+        delay = numpy.asarray(self.shifts)[moved]
+        output = amplitude * numpy.sin(angle + numpy.radians(level(self.phases) - 360 * delay / POINTS))
         # a square drive whose fundamental is near sin(angle); the quarter point keeps every edge between the same
         # two points of the grid, so that rounding moves no edge
-        drive = numpy.where((time / PERIOD + 0.25 / POINTS) % 1 < 0.5, 1.2, 0.0)
-        waves = {"v(main_pkg)": level(self.supplies), "v(load_p)": output / 2 + 0.1, "v(load_n)": -output / 2 + 0.1,
+        drive = numpy.where((time / PERIOD + (0.25 - delay) / POINTS) % 1 < 0.5, 1.2, 0.0)
+        # each ramp ends where the next hold starts, its droop included, so the supply has no step
+        levels = numpy.asarray(self.supplies, float)
+        supply = numpy.where(time <= ends[index], levels[index] * (1 + self.droop * before_end),
+                             levels[index] + (levels[after] * (1 - self.droop * self.hold) - levels[index]) * into)
+        waves = {"v(main_pkg)": supply, "v(load_p)": output / 2 + 0.1, "v(load_n)": -output / 2 + 0.1,
                  "v(in_p)": drive, "v(in_n)": 1.2 - drive}
         names = ["time"] + list(waves)
         numpy.savetxt(self.folder / "am.txt", numpy.column_stack([time] + list(waves.values())), fmt="%.12e",
@@ -77,6 +104,10 @@ class Sweep:
     def run(self):
         self.write()
         return measure.run("am", self.folder / "am.json", self.folder, {})
+
+    def steps(self):
+        self.write()
+        return measure.am_steps(self.setup(), self.folder)
 
 
 def linear(top=1.4, count=18, offset=0.2, ratio=RATIO):
@@ -180,6 +211,50 @@ def test_ampm_only_over_the_range(tmp_path):
     assert figures["range_steps"] == 14 and figures["ampm_deg"] == pytest.approx(6, abs=0.01)
 
 
+def test_range_ends_inside_the_sweep_by_hand(tmp_path):
+    # exactly on a line for ten steps, then halving at every step: the range is the first ten steps, and its
+    # figure is the top amplitude over the tenth's, not over the sweep's last
+    supplies = ladder(1.05, 14)
+    amplitudes = [2 * supply - 0.1 for supply in supplies[:10]]
+    amplitudes += [amplitudes[-1] * 0.5 ** (index + 1) for index in range(4)]
+    assert fit_residual_db(supplies[:10], amplitudes[:10]) < 1e-9 and fit_residual_db(supplies[:11],
+                                                                                      amplitudes[:11]) > 1
+    figures, notes = Sweep(tmp_path, supplies, amplitudes).run()
+    assert figures["range_steps"] == 10
+    assert figures["range_db"] == pytest.approx(20 * math.log10(amplitudes[0] / amplitudes[9]), abs=1e-3)
+    assert figures["range_db"] == pytest.approx(9.83, abs=0.01)
+    assert figures["depth_db"] == pytest.approx(20 * math.log10(amplitudes[0] / amplitudes[-1]), abs=1e-3)
+    assert figures["range_bottom_v"] == pytest.approx(supplies[9], rel=1e-6)
+    assert notes[9].endswith("dB") and notes[10].endswith("outside the range")
+
+
+def test_step_supply_is_the_mean_of_its_last_two_groups(tmp_path):
+    # each listed step holds its ramp from the step before, and its supply droops by 0.2 % a period over the
+    # hold: over the last two groups of 5 periods the mean is its level times (1 - 0.002 x 5)
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    sweep = Sweep(tmp_path, supplies, amplitudes)
+    sweep.ramp_inside, sweep.droop = True, 0.002
+    assert sweep.setup()["steps"][3]["start"] == sweep.holds()[2][1]
+    found = sweep.steps()
+    assert [step["supply"] for step in found] == pytest.approx([supply * 0.99 for supply in supplies], rel=1e-6)
+    figures, _ = sweep.run()
+    assert figures["top_supply_v"] == pytest.approx(1.05 * 0.99, rel=1e-6)
+    assert figures["range_bottom_v"] == pytest.approx(supplies[-1] * 0.99, rel=1e-6)
+
+
+def test_phase_is_taken_against_each_steps_drive(tmp_path):
+    # the drive moves by up to 14 points of the 128-point grid (39.4 degrees) from step to step, and the output
+    # with it, while the phase against the drive turns by 0.5 degrees a step: AM-PM is 7 degrees by hand
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    phases = [0.5 * index for index in range(15)]
+    sweep = Sweep(tmp_path, supplies, amplitudes, phases)
+    sweep.shifts = [0, 7, 3, 12, 5, 9, 1, 14, 4, 10, 2, 8, 6, 11, 13]
+    found = sweep.steps()
+    assert [step["phase"] - found[0]["phase"] for step in found] == pytest.approx(phases, abs=0.01)
+    figures, _ = sweep.run()
+    assert figures["ampm_deg"] == pytest.approx(7.0, abs=0.01)
+
+
 @pytest.mark.parametrize("first, second", [(0.04, 0.02), (0.02, 0.04)])
 def test_worst_settling_in_both_orders(tmp_path, first, second):
     supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
@@ -191,7 +266,8 @@ def test_worst_settling_in_both_orders(tmp_path, first, second):
 
 # Sweeps the measurement refuses
 
-@pytest.mark.parametrize("drift, fails", [(0.049, False), (0.051, True)])
+# a step that still grows (positive drift) or still falls (negative) between its last two groups
+@pytest.mark.parametrize("drift, fails", [(0.049, False), (0.051, True), (-0.049, False), (-0.051, True)])
 def test_range_step_settled_just_inside_and_past(tmp_path, drift, fails):
     supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
     drifts = [0.0] * 15
@@ -204,12 +280,30 @@ def test_range_step_settled_just_inside_and_past(tmp_path, drift, fails):
         assert sweep.run()[0]["settling_db"] == pytest.approx(0.049, abs=1e-4)
 
 
-def test_unsettled_step_outside_the_range_is_the_figure(tmp_path):
+@pytest.mark.parametrize("drift", [0.2, -0.2])
+def test_unsettled_step_outside_the_range_is_the_figure(tmp_path, drift):
     supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
     amplitudes[-1] *= 0.7
-    drifts = [0.0] * 14 + [0.2]
+    drifts = [0.0] * 14 + [drift]
     figures, _ = Sweep(tmp_path, supplies, amplitudes, drifts=drifts).run()
     assert figures["range_steps"] == 14 and figures["settling_db"] == pytest.approx(0.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("count", [15, 10], ids=["the whole sweep", "inside the sweep"])
+def test_last_step_of_the_range_alone_unsettled_fails(tmp_path, count):
+    supplies = ladder(1.05, 15)
+    amplitudes = [2 * supply - 0.1 for supply in supplies[:count]]
+    amplitudes += [amplitudes[-1] * 0.5 ** (index + 1) for index in range(15 - count)]
+    drifts = [0.0] * 15
+    drifts[count - 1] = 0.06
+    sweep = Sweep(tmp_path, supplies, amplitudes, drifts=drifts)
+    with pytest.raises(measure.MeasureError, match=rf"step {count - 1} of the range changes by 0\.06\d* dB"):
+        sweep.run()
+    # the same drift one step past the range's end is no fault of the range
+    if count < 15:
+        drifts[count - 1], drifts[count] = 0.0, 0.06
+        figures, _ = Sweep(tmp_path, supplies, amplitudes, drifts=drifts).run()
+        assert figures["range_steps"] == count and figures["settling_db"] == pytest.approx(0.06, abs=1e-3)
 
 
 @pytest.mark.parametrize("step_db, fails", [(0.9995, False), (1.001, True), (1.1, True)])

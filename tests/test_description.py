@@ -61,6 +61,9 @@ def test_missing_key_names_it(data, path, key):
     ("-5 um", "must be positive"),
     ("0 um", "must be positive"),
     ("5.002 um", "off the 5 nm grid"),
+    # text after the unit
+    ("5 um junk", "cannot read '5 um junk' as a length"),
+    ("5 um 3", "cannot read '5 um 3' as a length"),
 ])
 def test_bad_size_names_key(data, value, words):
     data["switch"]["bottom"]["finger_width"] = value
