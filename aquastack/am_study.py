@@ -11,6 +11,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -46,6 +47,40 @@ def decks(description):
                                        probes=list(named.values()))
     fine_setup["named_probes"] = named
     return {"signoff": (signoff_deck, signoff_setup), "fine": (fine_deck, fine_setup)}
+
+
+def verdicts(results, *paths):
+    """Every spec row of the am bench in the signoff files given, against the sign-off sweep's worst corner: the
+    least figure for a lower bound, the greatest for an upper one."""
+    found = []
+    for path in paths:
+        try:
+            rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DescriptionError(f"{path}: {error}") from None
+        for row in rows:
+            bench, _, figure = str(row.get("figure", "")).partition(".")
+            if bench != "am":
+                continue
+            senses = [sense for sense in ("min", "max") if sense in row]
+            if not senses:
+                raise DescriptionError(f"{path}: spec {row.get('name')!r}: neither min nor max")
+            values = {}
+            for corner, result in results.items():
+                if figure not in result["signoff"]["figures"]:
+                    raise DescriptionError(f"{path}: spec {row['name']!r}: the am bench printed no {figure} at "
+                                           f"{corner}")
+                values[corner] = result["signoff"]["figures"][figure]
+            for sense in senses:
+                bound = row[sense]
+                if isinstance(bound, bool) or not isinstance(bound, (int, float)):
+                    raise DescriptionError(f"{path}: spec {row['name']!r}: {sense}: expected a number, got {bound!r}")
+                corner = (min if sense == "min" else max)(values, key=values.get)
+                worst = values[corner]
+                found.append({"name": row["name"], "sense": sense, "bound": bound, "unit": row.get("unit", ""),
+                              "stretch": bool(row.get("stretch")), "worst": worst, "corner": corner,
+                              "met": worst >= bound if sense == "min" else worst <= bound})
+    return found
 
 
 def _run(deck, corner, folder, cells):
@@ -165,6 +200,8 @@ def main(argv=None):
     parser.add_argument("--doc", default="doc/am.rst")
     parser.add_argument("--figure", default="doc/figures/am_sweep.png")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each")
+    parser.add_argument("--limits", default="signoff/class_e_pa.limits.toml")
+    parser.add_argument("--config", default="signoff/class_e_pa.toml", help="signoff's file with the own rows")
     parser.add_argument("--from-results", action="store_true",
                         help="write the document and the plot again from OUT/results.json, running nothing")
     args = parser.parse_args(argv)
@@ -218,7 +255,14 @@ def main(argv=None):
         os.replace(stage, out)
 
     setup = rendered["signoff"][1]
+    try:
+        rows = verdicts(results, args.limits, args.config)
+    except DescriptionError as error:
+        print(f"aquastack: {error}", file=sys.stderr)
+        return 1
     text = netlist.ENVIRONMENT.get_template("am.rst.j2").render(
+        verdicts=rows, signoff_ranges=[results[corner]["signoff"]["figures"]["range_db"] for corner in spice.CORNERS],
+        signoff_past=[results[corner]["signoff"]["figures"]["past_range_steps"] for corner in spice.CORNERS],
         results=results, summaries={corner: summary(result) for corner, result in results.items()},
         corners=list(spice.CORNERS), made=made,
         fine_ranges=[results[corner]["fine"]["figures"]["range_db"] for corner in spice.CORNERS],

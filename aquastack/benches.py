@@ -33,10 +33,11 @@ WINDOW_CYCLES = 12
 
 # The am bench's staircase of vdd_main (architecture, Testbenches): V_main,max held until the output has
 # settled after the enable, then each step reached by a ramp and held, its last two groups of cycles measured.
-# The steps are at most AM_STEP_DB of supply apart, and enough of them for the output amplitude to fall at least
-# 12 dB below the top step's at every corner, with room for the extraction (doc/am.rst).
+# The steps are at most AM_STEP_DB of supply apart. They go 30 dB of supply down, as deep as the study's fine
+# sweep, which has the range ended by 23 dB at every corner (doc/am.rst), so that range_db is the stage's range
+# and not the sweep's length.
 AM_STEP_DB = 1.0
-AM_STEPS = 15
+AM_STEPS = 31
 AM_FIRST_CYCLES = 40
 AM_RAMP_CYCLES = 4
 AM_HOLD_CYCLES = 24

@@ -604,6 +604,7 @@ def am_figures(setup, steps, path):
         "ampm_deg": float(inside.max() - inside.min()),
         "settling_db": max(step["settling"] for step in steps),
         "range_steps": count,
+        "past_range_steps": len(steps) - count,
         "range_bottom_v": steps[count - 1]["supply"],
         "top_supply_v": steps[0]["supply"],
         "depth_db": depth,

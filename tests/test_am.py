@@ -159,6 +159,7 @@ def test_offset_line_measured_whole(tmp_path):
     supplies, amplitudes = linear()
     figures, notes = Sweep(tmp_path, supplies, amplitudes).run()
     assert figures["range_steps"] == 18 and figures["range_db"] == pytest.approx(12.1, abs=0.05)
+    assert figures["past_range_steps"] == 0
     assert len(notes) == 18 and notes[0].startswith("step 0: supply 1.4 V, amplitude 1.6 V")
 
 
@@ -220,7 +221,7 @@ def test_range_ends_inside_the_sweep_by_hand(tmp_path):
     assert fit_residual_db(supplies[:10], amplitudes[:10]) < 1e-9 and fit_residual_db(supplies[:11],
                                                                                       amplitudes[:11]) > 1
     figures, notes = Sweep(tmp_path, supplies, amplitudes).run()
-    assert figures["range_steps"] == 10
+    assert figures["range_steps"] == 10 and figures["past_range_steps"] == 4
     assert figures["range_db"] == pytest.approx(20 * math.log10(amplitudes[0] / amplitudes[9]), abs=1e-3)
     assert figures["range_db"] == pytest.approx(9.83, abs=0.01)
     assert figures["depth_db"] == pytest.approx(20 * math.log10(amplitudes[0] / amplitudes[-1]), abs=1e-3)

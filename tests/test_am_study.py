@@ -82,3 +82,76 @@ def test_summary_picks_by_hand():
     for row in rows:
         row["top_vds_max"] = 1.6
     assert am_study.summary(result)["always_on"] is None and am_study.summary(result)["always_on_db"] is None
+
+
+def _results(figure, values):
+    return {corner: {"signoff": {"figures": {figure: value}}} for corner, value in values.items()}
+
+
+def _rows(tmp_path, text):
+    path = tmp_path / "rows.toml"
+    path.write_text(text)
+    return path
+
+
+LOWER = '[[spec]]\nname = "am_range"\nfigure = "am.range_db"\nmin = 10\nunit = "dB"\n'
+UPPER = '[[spec]]\nname = "ampm"\nfigure = "am.ampm_deg"\nmax = 10\nunit = "degrees"\nstretch = true\n'
+
+
+@pytest.mark.parametrize("values, corner", [({"typical": 12.0, "slow_hot": 11.0}, "slow_hot"),
+                                            ({"typical": 11.0, "slow_hot": 12.0}, "typical")])
+def test_verdicts_take_the_least_of_a_lower_bound(tmp_path, values, corner):
+    found = am_study.verdicts(_results("range_db", values), _rows(tmp_path, LOWER))
+    assert found == [{"name": "am_range", "sense": "min", "bound": 10, "unit": "dB", "stretch": False,
+                      "worst": 11.0, "corner": corner, "met": True}]
+
+
+@pytest.mark.parametrize("values, corner", [({"typical": 9.0, "fast_cold": 8.0}, "typical"),
+                                            ({"typical": 8.0, "fast_cold": 9.0}, "fast_cold")])
+def test_verdicts_take_the_greatest_of_an_upper_bound(tmp_path, values, corner):
+    found = am_study.verdicts(_results("ampm_deg", values), _rows(tmp_path, UPPER))
+    assert (found[0]["worst"], found[0]["corner"], found[0]["met"], found[0]["stretch"]) == (9.0, corner, True, True)
+
+
+@pytest.mark.parametrize("rows, figure, value, met", [
+    (LOWER, "range_db", 10.0, True), (LOWER, "range_db", 9.999, False),
+    (UPPER, "ampm_deg", 10.0, True), (UPPER, "ampm_deg", 10.001, False)])
+def test_verdicts_at_and_just_past_each_bound(tmp_path, rows, figure, value, met):
+    found = am_study.verdicts(_results(figure, {"typical": value, "slow_hot": 5.0 if rows == UPPER else 15.0}),
+                              _rows(tmp_path, rows))
+    assert found[0]["met"] is met
+
+
+def test_verdicts_of_a_row_with_both_bounds_and_of_other_benches(tmp_path):
+    text = ('[[spec]]\nname = "window"\nfigure = "am.range_db"\nmin = 10\nmax = 20\n'
+            '[[spec]]\nname = "pout"\nfigure = "power.pout_dbm"\nmin = 14\n')
+    found = am_study.verdicts(_results("range_db", {"typical": 21.0, "slow_hot": 15.0}), _rows(tmp_path, text))
+    assert [(row["sense"], row["worst"], row["met"]) for row in found] == [("min", 15.0, True), ("max", 21.0, False)]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("[[spec]\nname = ", r"rows\.toml: "),
+    ('[[spec]]\nname = "am_range"\nfigure = "am.range_db"\n', "'am_range': neither min nor max"),
+    ('[[spec]]\nname = "am_range"\nfigure = "am.range_db"\nmin = "ten"\n', "min: expected a number, got 'ten'"),
+    ('[[spec]]\nname = "deep"\nfigure = "am.depth_db"\nmin = 12\n', "printed no depth_db at typical"),
+])
+def test_verdicts_of_bad_rows_fail(tmp_path, text, words):
+    from aquastack.description import DescriptionError
+    with pytest.raises(DescriptionError, match=words):
+        am_study.verdicts(_results("range_db", {"typical": 12.0}), _rows(tmp_path, text))
+
+
+def test_verdicts_of_a_missing_file_fail(tmp_path):
+    from aquastack.description import DescriptionError
+    with pytest.raises(DescriptionError, match="absent.toml"):
+        am_study.verdicts(_results("range_db", {"typical": 12.0}), tmp_path / "absent.toml")
+
+
+def test_verdicts_of_the_projects_own_files():
+    from conftest import ROOT
+    values = {"typical": 14.0}
+    results = {corner: {"signoff": {"figures": {"range_db": 14.0, "settling_db": 0.01, "ampm_deg": 12.0,
+                                                "past_range_steps": 3}}} for corner in values}
+    found = am_study.verdicts(results, ROOT / "signoff/class_e_pa.limits.toml", ROOT / "signoff/class_e_pa.toml")
+    assert [(row["name"], row["met"]) for row in found] == [("am_range", True), ("am_settling", True),
+                                                            ("ampm", False), ("am_range_ended", True)]

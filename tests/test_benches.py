@@ -245,9 +245,9 @@ def test_am_staircase_follows_the_setup(am_rendered):
     for index, step in enumerate(setup["steps"][1:], 1):
         assert (times[2 * index - 1], times[2 * index]) == pytest.approx((step["start"], step["end"]), rel=1e-8)
         assert levels[2 * index - 1] == levels[2 * index]
-    # successive levels at most 1 dB apart, 14 dB in all
+    # successive levels at most 1 dB apart, 30 dB in all
     steps = [20 * math.log10(upper / lower) for upper, lower in zip(levels[0::2], levels[2::2])]
-    assert max(steps) <= 1 and min(steps) > 0.999 and sum(steps) == pytest.approx(13.99, abs=0.01)
+    assert max(steps) <= 1 and min(steps) > 0.999 and sum(steps) == pytest.approx(29.985, abs=0.01)
     assert setup["step_db"] == pytest.approx(steps[0], abs=1e-6)
     # every step holds two groups, and the top step settles for 40 periods after the enable
     assert all(step["end"] - step["start"] >= 2 * setup["group"] * period for step in setup["steps"])

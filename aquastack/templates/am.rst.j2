@@ -27,6 +27,9 @@ The sign-off sweep has {{ signoff_steps }} steps of {{ "%.4f" | format(signoff_s
 {{ "%.4f" | format(results.typical.signoff.steps[-1].supply) }} V. The study adds a fine sweep of
 {{ fine_steps }} steps of {{ "%.4f" | format(fine_step_db) }} dB to
 {{ "%.4f" | format(results.typical.fine.steps[-1].supply) }} V, the first step 30 dB or more below V_main,max.
+The bench prints past_range_steps, the steps of the sweep below the range's last step, and the own row
+am_range_ended holds it to at least 2 at every corner, so that a range which reaches the end of the sweep, and
+so reads the sweep's length, fails.
 
 Figures
 -------
@@ -44,7 +47,7 @@ three rows are the am rows of ``signoff run`` at the same commit.
      - ampm_deg (at most 10)
      - settling_db (at most 0.05)
      - depth of the last step, dB
-     - steps in the range
+     - steps in the range, of the sweep's
      - run time, s
 {% for corner in corners %}
 {% set run = results[corner].signoff %}
@@ -67,14 +70,35 @@ three rows are the am rows of ``signoff run`` at the same commit.
      - {{ run.seconds | round | int }}
 {% endfor %}
 
-On the sign-off sweep every step fits the line at every corner, so the range is the whole sweep, and the row
-is set by how far the sweep goes, not by the stage: range_db and the depth are the same number. am_range and
-am_settling are met at the three corners on the schematic. ampm, a stretch row, is missed at every corner.
+{% set past = signoff_past %}
+{% if past | min >= 2 %}
+On the sign-off sweep the range ends inside the sweep at every corner, with {{ past | min | int }} to
+{{ past | max | int }} steps below its last step, so range_db is the range that the stage holds on 1 dB steps.
+{% else %}
+On the sign-off sweep the range reaches to within {{ past | min | int }} steps of the sweep's end at some
+corner, so there range_db is set by how far the sweep goes and not by the stage, and am_range_ended fails.
+{% endif %}
+The am rows on the sign-off sweep, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 22 34
+
+   * - Row
+     - Worst of the three corners
+     - Limit
+     - Verdict
+{% for row in verdicts %}
+   * - {{ row.name }}{{ " (stretch)" if row.stretch }}
+     - {{ "%.4g" | format(row.worst) }} {{ row.unit }} at {{ row.corner }}
+     - {{ "at least" if row.sense == "min" else "at most" }} {{ row.bound }} {{ row.unit }}
+     - {{ "met at every corner" if row.met else "missed" }}
+{% endfor %}
 
 .. figure:: figures/{{ figure }}
 
    Amplitude and phase of the fine sweep against vdd_main at the three corners; the dotted lines mark the
-   bottom of each corner's AM range. Drawn by ``make am-study``.
+   bottom of each corner's AM range. Drawn by ``make am-study`` at commit {{ made.commit }}.
 
 What ends the range
 -------------------
@@ -108,8 +132,9 @@ the next step {{ "%.3f" | format(results[corner].fine.widened_db) }} dB off the 
 interval{{ "." if loop.last else ";" }}
 {% endfor %}
 
-So the range that the stage holds is {{ "%.1f" | format(fine_ranges | min) }} to {{ "%.1f" | format(fine_ranges | max) }} dB,
-and the sign-off sweep's 14 dB is its own length. The AM-PM of the stage comes first from the top switch, while
+So the range that the stage holds is {{ "%.1f" | format(fine_ranges | min) }} to {{ "%.1f" | format(fine_ranges | max) }} dB
+on the fine sweep and {{ "%.1f" | format(signoff_ranges | min) }} to {{ "%.1f" | format(signoff_ranges | max) }} dB on
+the sign-off sweep, whose steps are twice as coarse. The AM-PM of the stage comes first from the top switch, while
 M2 stops turning off, and then from the floor at the bottom. Even the first 10 dB of amplitude, the least range that
 am_range allows, turn the phase by more than 10 degrees:
 {% for corner in corners %}{{ "%.1f" | format(summaries[corner].ten_db.phase | abs) }} at {{ corner }}{{ ", " if not loop.last else "." }}{% endfor %}
