@@ -22,16 +22,19 @@ on a step missing from the waveform, on two steps more than 1.0 dB of supply
 apart, on a step shorter than two groups, on a last step less than 12 dB of
 amplitude below the top step's, and on a step of the range that has not settled to 0.05 dB.
 
-The sign-off sweep has 15 steps of 0.9995 dB of supply
+The sign-off sweep has 31 steps of 0.9995 dB of supply
 (a ratio of 0.8913 each, rounded up so that no step exceeds 1 dB), from 1.05 V to
-0.2097 V. The study adds a fine sweep of
+0.0333 V. The study adds a fine sweep of
 62 steps of 0.4996 dB to
 0.0314 V, the first step 30 dB or more below V_main,max.
+The bench prints past_range_steps, the steps of the sweep below the range's last step, and the own row
+am_range_ended holds it to at least 2 at every corner, so that a range which reaches the end of the sweep, and
+so reads the sweep's length, fails.
 
 Figures
 -------
 
-All figures are from ``make am-study`` at commit ada0c62, on the schematic of class_e_pa, with
+All figures are from ``make am-study`` at commit e18c168, on the schematic of class_e_pa, with
 6 runs at once, one ngspice thread each. The sign-off sweep is the deck that signoff runs, so its
 three rows are the am rows of ``signoff run`` at the same commit.
 
@@ -44,59 +47,85 @@ three rows are the am rows of ``signoff run`` at the same commit.
      - ampm_deg (at most 10)
      - settling_db (at most 0.05)
      - depth of the last step, dB
-     - steps in the range
+     - steps in the range, of the sweep's
      - run time, s
    * - typical, sign-off sweep
-     - 14.57
-     - 19.2
+     - 19.42
+     - 24.8
      - 0.0038
-     - 14.57
-     - 15 of 15
-     - 68
+     - 28.51
+     - 20 of 31
+     - 238
    * - slow_hot, sign-off sweep
-     - 14.42
-     - 16.0
+     - 22.13
+     - 26.1
      - 0.0038
-     - 14.42
-     - 15 of 15
-     - 70
+     - 28.64
+     - 23 of 31
+     - 234
    * - fast_cold, sign-off sweep
-     - 14.62
-     - 22.2
+     - 18.49
+     - 26.9
      - 0.0016
-     - 14.62
-     - 15 of 15
-     - 70
+     - 28.20
+     - 19 of 31
+     - 234
    * - typical, fine sweep
      - 20.37
      - 26.3
      - 0.0019
      - 28.80
      - 41 of 62
-     - 275
+     - 414
    * - slow_hot, fine sweep
      - 23.04
      - 28.1
      - 0.0019
      - 28.95
      - 47 of 62
-     - 272
+     - 417
    * - fast_cold, fine sweep
      - 19.43
      - 28.4
      - 0.0008
      - 28.47
      - 39 of 62
-     - 271
+     - 407
 
-On the sign-off sweep every step fits the line at every corner, so the range is the whole sweep, and the row
-is set by how far the sweep goes, not by the stage: range_db and the depth are the same number. am_range and
-am_settling are met at the three corners on the schematic. ampm, a stretch row, is missed at every corner.
+On the sign-off sweep the range ends inside the sweep at every corner, with 8 to
+12 steps below its last step, so range_db is the range that the stage holds on 1 dB steps.
+
+The am rows on the sign-off sweep, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 22 34
+
+   * - Row
+     - Worst of the three corners
+     - Limit
+     - Verdict
+   * - am_range
+     - 18.49 dB at fast_cold
+     - at least 10 dB
+     - met at every corner
+   * - am_settling
+     - 0.003827 dB at slow_hot
+     - at most 0.05 dB
+     - met at every corner
+   * - ampm (stretch)
+     - 26.88 degrees at fast_cold
+     - at most 10 degrees
+     - missed
+   * - am_range_ended
+     - 8 steps at slow_hot
+     - at least 2 steps
+     - met at every corner
 
 .. figure:: figures/am_sweep.png
 
    Amplitude and phase of the fine sweep against vdd_main at the three corners; the dotted lines mark the
-   bottom of each corner's AM range. Drawn by ``make am-study``.
+   bottom of each corner's AM range. Drawn by ``make am-study`` at commit e18c168.
 
 What ends the range
 -------------------
@@ -112,7 +141,7 @@ turns off and is a series resistance in a single-switch class-E stage. That chan
 top, which lies +0.28 dB off the fine sweep's line at typical, and it
 turns the phase: by the supply at which M2 stays on, 5.0
 dB below V_main,max, the phase has moved by 13.7 of the sign-off
-sweep's 19.2 degrees.
+sweep's 24.8 degrees.
 
 Towards the bottom of the fine sweep the amplitude falls more slowly than a line. At the last step of the fine sweep,
 0.031 V, it is 0.101 V against
@@ -132,8 +161,9 @@ at fast_cold after 39 steps, at 0.118 V, with
 the next step 1.021 dB off the line of the widened
 interval.
 
-So the range that the stage holds is 19.4 to 23.0 dB,
-and the sign-off sweep's 14 dB is its own length. The AM-PM of the stage comes first from the top switch, while
+So the range that the stage holds is 19.4 to 23.0 dB
+on the fine sweep and 18.5 to 22.1 dB on
+the sign-off sweep, whose steps are twice as coarse. The AM-PM of the stage comes first from the top switch, while
 M2 stops turning off, and then from the floor at the bottom. Even the first 10 dB of amplitude, the least range that
 am_range allows, turn the phase by more than 10 degrees:
 16.0 at typical, 13.3 at slow_hot, 18.3 at fast_cold. A top gate bias that follows vdd_main, so that M2 keeps turning off, is the

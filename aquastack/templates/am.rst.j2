@@ -78,6 +78,7 @@ On the sign-off sweep the range ends inside the sweep at every corner, with {{ p
 On the sign-off sweep the range reaches to within {{ past | min | int }} steps of the sweep's end at some
 corner, so there range_db is set by how far the sweep goes and not by the stage, and am_range_ended fails.
 {% endif %}
+
 The am rows on the sign-off sweep, on the schematic:
 
 .. list-table::
