@@ -8,7 +8,7 @@ fresh review of the sizing, which moved the plan's numbers, added R5-1 to R5-8, 
 schematics and power bench added R6-1 to R6-5. A mutation audit of the own measurement and LVS added R8-1 to
 R8-4, and a first run of the project as a new user, on a fresh clone with an empty HOME, added R9-1 to R9-6.
 Building the am bench and its study added R10-1 to R10-3, from their own runs (``doc/am.rst``); no separate
-reviewer read them. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
+reviewer read them. A mutation probe of the am measurement after it landed added R11-1 to R11-6, and a second probe of our own added R11-7. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
 says so and names the step that builds it, and the rule it must follow is also on the pending list
 (``signoff/pending``).
 
@@ -22,7 +22,11 @@ arithmetic on the plan, with nothing simulated. Those of R3-1 to R3-8 are hand c
 layout as drawn from commit 36df5e5 to 533684c, and the 0.26 ohm of R3-3 is the hand calculation in
 ``doc/isolated_switch.rst``. Those of R8-1 to R8-3 are the audit's own counts on the tests of commit 2a5d8bf,
 one small change to the product at a time followed by that module's tests. The same changes were made again
-on the tests that these rows name, and each now fails at least one of them. Those of R9-1 to R9-6 were seen on
+on the tests that these rows name, and each now fails at least one of them. Those of R11-1 to R11-6 come from a
+probe made after the am bench landed, one change at a time to a copy of ``aquastack/measure.py`` or
+``aquastack/description.py`` followed by ``tests/test_am.py`` and ``tests/test_measure.py``. The same six changes
+were made again on commit ca6690c, and each now fails a test that its row names. R11-7 is the count of our own
+probe of the same four functions of the measurement, 76 changes on a copy of commit ca6690c. Those of R9-1 to R9-6 were seen on
 a clean clone of commit 2a5d8bf (``make`` in 5 min 13 s, ``make test`` in 6 min 28 s, both passing), except the
 crashes on a name given as a list and on a switch given as a string in R9-3, which the new tests of the
 description found.
@@ -484,9 +488,11 @@ description found.
      - On the sign-off sweep every step fits the line, so am_range reads the sweep's own 14 dB, not what the
        stage holds (19 to 23 dB on the fine sweep).
      - misleads the user
-     - None in the bench, which follows the specification's rule; ``doc/am.rst`` gives both sweeps and says
-       which sets the figure.
-     - ``make am-study``
+     - The sign-off sweep goes 30 dB of supply down in 31 steps, as deep as the fine sweep. The am measurement
+       prints past_range_steps, the steps below the range's last one, and the own row am_range_ended holds it
+       to at least 2. At e18c168 the range ends 8 to 12 steps before the sweep's end, at 18.5 to 22.1 dB.
+     - ``make am-study`` at e18c168 (``doc/am.rst``); the row am_range_ended of ``signoff run`` at three
+       corners.
    * - R10-3
      - AM-PM is 16 to 22 degrees over the sign-off sweep, against the stretch row's 10: the phase turns while M2
        stops turning off, about 5 dB below V_main,max.
@@ -494,3 +500,57 @@ description found.
      - None yet. A top gate bias that follows vdd_main, so that M2 keeps turning off, is the first thing to
        try; it was not tried.
      - The ampm row of ``signoff run`` at three corners; ``doc/am.rst``
+   * - R11-1
+     - The step's settling taken without its absolute value passed every test, because every synthetic step
+       grew towards its end. A step still falling by more than 0.05 dB between its last two groups would pass
+       as settled, and settling_db would drop it.
+     - weakens verification
+     - The synthetic sweep drifts either way, and the cases run both senses.
+     - ``tests/test_am.py::test_range_step_settled_just_inside_and_past`` at +-0.049 and +-0.051 dB,
+       ``test_unsettled_step_outside_the_range_is_the_figure`` at +-0.2 dB.
+   * - R11-2
+     - The settled check stopping one step short of the range passed every test, because no case had the
+       range's last step alone unsettled.
+     - weakens verification
+     - A case with only the range's last step unsettled, where the range is the whole sweep and where it ends
+       inside it, and the same drift one step past the range, which passes.
+     - ``tests/test_am.py::test_last_step_of_the_range_alone_unsettled_fails``.
+   * - R11-3
+     - range_db taken from the top step to the sweep's last step passed every test, because in every case
+       that checked range_db the range was the whole sweep.
+     - weakens verification
+     - A sweep exactly on a line for ten steps and halving after them, with range_db against 20 log10 of the
+       top amplitude over the tenth's.
+     - ``tests/test_am.py::test_range_ends_inside_the_sweep_by_hand``.
+   * - R11-4
+     - The step's supply averaged over the whole step passed every test, because every synthetic supply was
+       flat over its hold, so the line would be fitted to the wrong supplies without a test noticing.
+     - weakens verification
+     - Steps listed with their ramps inside and a supply that droops by 0.2 % a period over the hold, whose
+       mean over the last two groups is its level times 0.99 by hand.
+     - ``tests/test_am.py::test_step_supply_is_the_mean_of_its_last_two_groups``.
+   * - R11-5
+     - The phase taken without the drive's reference passed every test, because every synthetic drive stayed
+       on one phase grid.
+     - weakens verification
+     - A drive, and the output with it, delayed by up to 14 points of the grid from step to step, with the
+       phase against the drive turning by 0.5 degrees a step: AM-PM 7 degrees by hand.
+     - ``tests/test_am.py::test_phase_is_taken_against_each_steps_drive``.
+   * - R11-6
+     - ``description.quantity`` with ``match`` in place of ``fullmatch`` passed every test, so nothing showed
+       that '5 um junk' or '5 um 3' must fail.
+     - weakens verification
+     - Both values as cases of a bad size, each failing with the key and the value named.
+     - ``tests/test_description.py::test_bad_size_names_key``.
+   * - R11-7
+     - Our own probe of am_steps, fit_error_db, am_range and am_figures: of 76 single changes, 25 passed every
+       test. Among them a file ending just short of the last step, a drive with no fundamental and a
+       supply of 0 V were accepted or crashed, a depth of exactly 12 dB was refused, the top two steps were
+       never checked for their distance, and am_range's ends at three and two steps were never exercised.
+     - weakens verification
+     - 14 cases kill 14 survivors. The other 11 change no figure or verdict for any input that the bench can
+       give: ties at a limit that no floating-point ratio reaches (1 dB and 0.05 dB), a start or length
+       exactly on a bound that the bench's staircase never meets, a rounding of the slope or of the settling's
+       quotient, two limits of equal value, and an abs on a settling that is never negative.
+     - ``tests/test_am.py``, from ``test_last_step_one_point_short_is_missing`` to
+       ``test_range_step_settled_to_exactly_the_limit_by_hand``.

@@ -129,8 +129,10 @@ Any of these fails the measurement, and no figure is printed:
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/class_e_pa.toml`` (the post logs under ``build/signoff/class_e_pa/spec/power``), at
-k = 0.642 with the full run and the seven start-up windows:
+From ``signoff run signoff/class_e_pa.toml`` at commit 479ce37 (the post logs under
+``build/signoff/class_e_pa/spec/power``), at k = 0.642 with the full run and the seven start-up windows. Every
+figure but h2_dbc reads as it did before ``in_n`` became the exact complement of ``in_p``, to the digits given;
+h2_dbc, the residue of a harmonic that cancels in the symmetric schematic, fell from about -104 to -118 dBc.
 
 .. list-table::
    :header-rows: 1
@@ -162,9 +164,9 @@ k = 0.642 with the full run and the seven start-up windows:
      - 2.243
      - at most 2.4
    * - h2_dbc
-     - -103.9
-     - -102.4
-     - -104.5
+     - -119.2
+     - -117.6
+     - -117.1
      - at most -30 (stretch)
    * - cm_harmonic_dbm
      - 7.5
@@ -220,11 +222,11 @@ k = 0.642 with the full run and the seven start-up windows:
 The worst pair is M2's gate to source at typical and slow_hot (vg_top over an int pulled to vss, plus the
 ground bounce) and M2's drain to source at fast_cold, each in the full run about 2 ns after the enable, on
 the power-up ring. No window exceeds the full run. From the settled idle state the worst window reads
-2.078 V at typical and 2.209 V at fast_cold (``python3 -m aquastack.benches --run CORNER``). Both cmim and
+2.078 V at typical and 2.209 V at fast_cold, in the window that enables at seven eighths of a period. Both cmim and
 winding peaks are the drain against vss, across the shunt cmim and from the choke to the substrate. The differential second harmonic cancels in the symmetric schematic. The
 common-mode harmonics that it leaves on both loads carry 4 to 7 mW, and pout_check counts them. vdd_drv dips to
 1.0 V against vss about 0.9 ns after the enable, when the driver starts and the ground bounces, and stays
-between 1.15 and 1.23 V over the last 10 periods (typical, ``python3 -m aquastack.benches --run typical``). The on-chip vdd_main minimum is 0 V
+between 1.15 and 1.23 V over the last 10 periods at typical. The on-chip vdd_main minimum is 0 V
 because the run starts with the supply off.
 
 .. figure:: figures/power_typical.png
@@ -233,7 +235,7 @@ because the run starts with the supply off.
    output and the on-chip supplies, then the largest terminal-pair voltage of any transistor against the
    stress limit. The lower two show the last two periods of half p: its nodes (drain and int against board
    ground, M1's gate against the chip's vss), then the terminal pairs of M1 and M2 against the stress limit.
-   Drawn by ``make figures`` at commit 2689d1e, which runs ``python3 -m aquastack.benches --run typical``
+   Drawn by ``make figures`` at commit 479ce37, which runs ``python3 -m aquastack.benches --run typical``
    and ``python3 -m aquastack.figures`` and prints the commit in the figure's corner.
 
 The k rows run one full transient without windows at typical and fast_cold:
@@ -263,13 +265,14 @@ The k rows run one full transient without windows at typical and fast_cold:
      - 2.280
      - 2.132
 
-Over the 8 mismatch samples at typical (the same run), pout_dbm lies between 15.81 and 15.88 dBm and
+Over the 8 mismatch samples at typical (the same run at 479ce37), pout_dbm lies between 15.81 and 15.88 dBm and
 h2_dbc between -44.0 and -34.8 dBc. The stretch row h2_mismatch holds with 4.8 dB to spare.
 
-One full transient of the power bench (29.2 ns) took 11.5 s of ngspice on one core of this machine at
-typical, and a run with its seven windows 34.5 s (``python3 -m aquastack.benches --run typical``, held to one
-core), so a window costs about 3.3 s. The whole ``signoff run`` took 2 min 41 s on the 8 cores of this machine,
-of which spec took 56 s and the four faults 103 s. The clean clone's CI time on 2 cores is in the README.
+At commit 479ce37 one full transient of the power bench (29.2 ns) took 15.0 s of ngspice at typical, and a run
+with its seven windows 37.0 s (``benches.run`` as ``python3 -m aquastack.benches --run typical`` calls it, the
+two runs at once, each held to a core of its own), so a window costs about 3.1 s. The whole ``signoff run`` took
+4 min 35 s on the 8 cores of this machine, of which spec took 181 s and the four faults 93 s. The clean clone's
+CI time on 2 cores is in the README.
 
 Planted faults
 --------------

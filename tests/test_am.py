@@ -413,3 +413,167 @@ def test_command_line_prints_figures_and_steps(tmp_path, capsys):
     out = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in out[:3]] == ["range_db", "ampm_deg", "settling_db"]
     assert sum(line.startswith("step ") and " = " not in line for line in out) == 15
+
+
+# Cases from the mutation probe of am_steps, fit_error_db, am_range and am_figures
+
+def by_hand(supplies, amplitudes, settlings=None):
+    settlings = settlings if settlings is not None else [0.0] * len(supplies)
+    return [{"supply": supply, "amplitude": amplitude, "phase": 0.0, "settling": settling}
+            for supply, amplitude, settling in zip(supplies, amplitudes, settlings)]
+
+
+def rewrite(path, change):
+    """The waveform file with its columns changed in place by change(time, columns), or only the rows kept
+    that it returns, the header kept."""
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    data = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    rows = change(columns["time"], columns)
+    kept = numpy.column_stack([columns[name] for name in names])
+    if rows is not None:
+        kept = kept[rows]
+    numpy.savetxt(path, kept, fmt="%.12e", header=" ".join(names), comments="")
+
+
+def test_last_step_one_point_short_is_missing(tmp_path):
+    # the file ends one point of the grid, 1/128 of a period, before the last step's end
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    sweep = Sweep(tmp_path, supplies, amplitudes)
+    sweep.cut = sweep.setup()["steps"][14]["end"] - PERIOD / POINTS
+    with pytest.raises(measure.MeasureError, match=r"step 14 \(.*\) is missing"):
+        sweep.run()
+
+
+def test_waveform_starting_inside_the_first_steps_groups_is_missing(tmp_path):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    sweep = Sweep(tmp_path, supplies, amplitudes)
+    sweep.write()
+    first = sweep.setup()["steps"][0]["end"] - 1.5 * sweep.group * PERIOD
+    rewrite(tmp_path / "am.txt", lambda time, columns: time >= first)
+    with pytest.raises(measure.MeasureError, match=r"step 0 \(.*\) is missing"):
+        measure.run("am", tmp_path / "am.json", tmp_path, {})
+
+
+def test_drifting_step_amplitude_over_its_last_two_groups(tmp_path):
+    # 1 dB a group up to the step's end: the envelope's mean over the last two groups is its end level times
+    # (1 - 10^(-2 x 1 / 20)) / (2 x 1 x ln 10 / 20), 0.893, where over the last group alone it would be 0.944
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    drifts = [0.0] * 15
+    drifts[4] = 1.0
+    found = Sweep(tmp_path, supplies, amplitudes, drifts=drifts).steps()
+    scale = (1 - 10 ** (-2 / 20)) / (2 * math.log(10) / 20)
+    steady = found[3]["amplitude"] / amplitudes[3]
+    assert found[4]["amplitude"] / amplitudes[4] == pytest.approx(scale * steady, rel=1e-3)
+    assert found[4]["settling"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_phase_against_a_drive_that_moves_inside_the_step(tmp_path):
+    # over the first of step 5's last two groups the drive and the output come 14 points of the grid (39.4
+    # degrees) late, over the second on time: the phase against the drive stays that of the other steps
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    sweep = Sweep(tmp_path, supplies, amplitudes)
+    sweep.hold = 12
+    sweep.write()
+    end = sweep.setup()["steps"][5]["end"]
+
+    def delay(time, columns):
+        inside = numpy.flatnonzero((time >= end - 2 * sweep.group * PERIOD) & (time < end - sweep.group * PERIOD))
+        for name in ("v(load_p)", "v(load_n)", "v(in_p)", "v(in_n)"):
+            columns[name][inside] = columns[name][inside - 14]
+
+    rewrite(tmp_path / "am.txt", delay)
+    found = measure.am_steps(sweep.setup(), tmp_path)
+    assert found[5]["phase"] == pytest.approx(found[4]["phase"], abs=0.05)
+
+
+def test_output_that_stops_in_the_last_group_fails(tmp_path):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    sweep = Sweep(tmp_path, supplies, amplitudes)
+    sweep.write()
+    end = sweep.setup()["steps"][6]["end"]
+
+    def stop(time, columns):
+        quiet = (time >= end - (sweep.group + 0.1) * PERIOD) & (time <= end + 0.1 * PERIOD)
+        columns["v(load_n)"][quiet] = columns["v(load_p)"][quiet]
+
+    rewrite(tmp_path / "am.txt", stop)
+    with pytest.raises(measure.MeasureError, match="step 6 has no fundamental in the differential output"):
+        measure.am_steps(sweep.setup(), tmp_path)
+
+
+def test_drive_without_a_fundamental_fails(tmp_path):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    sweep = Sweep(tmp_path, supplies, amplitudes)
+    sweep.write()
+
+    def still(time, columns):
+        columns["v(in_p)"][:] = 0.6
+        columns["v(in_n)"][:] = 0.6
+
+    rewrite(tmp_path / "am.txt", still)
+    with pytest.raises(measure.MeasureError, match="step 0 has no fundamental in the drive"):
+        measure.am_steps(sweep.setup(), tmp_path)
+
+
+def test_fit_error_where_the_line_crosses_zero():
+    # the line through these falls to -1.25 V at the bottom supply and stays above zero at the other two
+    assert measure.fit_error_db([3.0, 2.0, 1.0], [10.0, 1.0, 0.1]) == math.inf
+
+
+def test_range_of_exactly_three_steps():
+    supplies, amplitudes = [1.0, 0.9, 0.8, 0.7], [2.0, 1.8, 1.6, 0.5]
+    assert measure.fit_error_db(supplies, amplitudes) > measure.FIT_DB
+    assert measure.am_range(supplies, amplitudes) == 3
+
+
+def test_range_of_two_steps_when_no_three_fit():
+    supplies, amplitudes = [1.0, 0.9, 0.8], [2.0, 1.8, 0.2]
+    assert measure.fit_error_db(supplies, amplitudes) > measure.FIT_DB
+    assert measure.am_range(supplies, amplitudes) == 2
+    assert measure.am_range(supplies[:2], amplitudes[:2]) == 2
+
+
+def test_top_two_steps_too_far_apart():
+    supplies = ladder(1.05, 16)
+    supplies[1:] = [supply * 10 ** (-0.1 / 20) for supply in supplies[1:]]
+    steps = by_hand(supplies, [2 * supply - 0.1 for supply in supplies])
+    with pytest.raises(measure.MeasureError, match=r"steps 0 and 1 are 1\.1 dB of supply apart"):
+        measure.am_figures({"group": 5}, steps, "am.txt")
+
+
+def test_step_at_zero_supply_fails():
+    supplies = ladder(1.05, 15)
+    supplies[-1] = 0.0
+    steps = by_hand(supplies, [2 * supply + 0.01 for supply in supplies])
+    with pytest.raises(measure.MeasureError, match="step 14: its supply of 0 V is not between 0 and step 13"):
+        measure.am_figures({"group": 5}, steps, "am.txt")
+
+
+@pytest.mark.parametrize("depth, fails", [(12.0, False), (11.999, True)])
+def test_depth_at_the_limit_by_hand(depth, fails):
+    # the top amplitude is the bottom's 0.5 V times 10^(depth / 20), and at 12 dB that ratio's level comes out
+    # as exactly 12.0 in floating point
+    supplies = ladder(1.05, 15)
+    top, bottom = 0.5 * 10 ** (depth / 20), 0.5
+    slope = (top - bottom) / (supplies[0] - supplies[-1])
+    amplitudes = [bottom + slope * (supply - supplies[-1]) for supply in supplies]
+    amplitudes[0], amplitudes[-1] = top, bottom
+    assert 20 * math.log10(top / bottom) == pytest.approx(depth, abs=1e-12)
+    steps = by_hand(supplies, amplitudes)
+    if fails:
+        with pytest.raises(measure.MeasureError, match=r"stops at step 14 with the amplitude 12 dB below"):
+            measure.am_figures({"group": 5}, steps, "am.txt")
+    else:
+        figures, _ = measure.am_figures({"group": 5}, steps, "am.txt")
+        assert figures["depth_db"] == measure.DEPTH_DB and figures["range_steps"] == 15
+
+
+def test_range_step_settled_to_exactly_the_limit_by_hand():
+    supplies = ladder(1.05, 15)
+    settlings = [0.0] * 15
+    settlings[6] = measure.SETTLED_DB
+    figures, _ = measure.am_figures({"group": 5}, by_hand(supplies, [2 * supply for supply in supplies], settlings),
+                                    "am.txt")
+    assert figures["settling_db"] == measure.SETTLED_DB

@@ -11,8 +11,9 @@ So far the sizing (`doc/sizing.rst`), the power stage's central cells (the two i
 small one, and the stacked pair, with their layouts), the schematics of the driver, pa_core and class_e_pa, and
 the power and am testbenches are built. The power bench runs on the schematic at the three corners, at both ends
 of the k span and under mismatch (`doc/power.rst`). The am bench steps vdd_main down from V_main,max at the three
-corners, and `make am-study` sweeps it further (`doc/am.rst`). On the schematic am_range and am_settling are met;
-the stretch row ampm is missed, at 16 to 22 degrees against 10. Everything else of the specification is listed
+corners, 30 dB of supply down so that the AM range ends inside the sweep, and `make am-study` also sweeps it in
+finer steps (`doc/am.rst`). On the schematic am_range (18.5 to 22.1 dB) and am_settling are met; the stretch row
+ampm is missed, at 25 to 27 degrees against 10. Everything else of the specification is listed
 in `signoff/pending`.
 
 ## Setting up
@@ -101,7 +102,7 @@ outer size, which is how the kit's deck measures it.
 | `make figures` | draws `doc/figures/sizing_waveforms.png` and `doc/figures/power_typical.png` from the sizing's runs and a run of the power bench at typical (installs matplotlib, outside `make` and CI) |
 | `make schematics` | writes `build/schematics/CELL.spice` |
 | `make benches` | writes the power testbench `build/benches/power.spice` and its terminal list `build/benches/power.json`, which `python3 -m aquastack.measure power` reads after each run, and the am testbench `build/benches/am.spice` with its steps `build/benches/am.json` for `python3 -m aquastack.measure am` |
-| `make am-study` | runs the am bench at the three corners with the sign-off's steps and with 0.5 dB steps to 30 dB below V_main,max (about 5 minutes with `AM_JOBS=6` runs at once), and writes `doc/am.rst` and `doc/figures/am_sweep.png` (installs matplotlib, outside `make` and CI) |
+| `make am-study` | runs the am bench at the three corners with the sign-off's steps and with 0.5 dB steps to 30 dB below V_main,max (about 7 minutes with `AM_JOBS=6` runs at once), and writes `doc/am.rst` and `doc/figures/am_sweep.png` (installs matplotlib, outside `make` and CI) |
 | `make layout` | writes `build/magic/CELL.tcl`, runs Magic in batch, and finishes `build/gds/CELL.gds` with KLayout (nSD and EXTBlock over each rhigh, the isolbox's recognition layer and text) |
 | `make own-lvs` | LVS of each cell with the kit's KLayout deck (see below) |
 | `make signoff` | the whole sign-off |
