@@ -155,3 +155,26 @@ def test_verdicts_of_the_projects_own_files():
     found = am_study.verdicts(results, ROOT / "signoff/class_e_pa.limits.toml", ROOT / "signoff/class_e_pa.toml")
     assert [(row["name"], row["met"]) for row in found] == [("am_range", True), ("am_settling", True),
                                                             ("ampm", False), ("am_range_ended", True)]
+
+# Cases from the mutation probe of verdicts
+
+def test_verdicts_of_a_true_bound_fail(tmp_path):
+    # TOML's true is an int to Python, so it must be turned away by name
+    from aquastack.description import DescriptionError
+    with pytest.raises(DescriptionError, match="min: expected a number, got True"):
+        am_study.verdicts(_results("range_db", {"typical": 12.0}),
+                          _rows(tmp_path, LOWER.replace("min = 10", "min = true")))
+
+
+def test_verdicts_of_a_row_without_a_unit(tmp_path):
+    found = am_study.verdicts(_results("range_db", {"typical": 12.0}),
+                              _rows(tmp_path, LOWER.replace('unit = "dB"\n', "")))
+    assert found[0]["unit"] == ""
+
+
+def test_verdicts_of_an_am_figure_with_a_second_dot_fail(tmp_path):
+    # the bench is the name before the first dot, so a stray dot later on reads as a missing am figure
+    from aquastack.description import DescriptionError
+    with pytest.raises(DescriptionError, match=r"printed no range\.db at typical"):
+        am_study.verdicts(_results("range_db", {"typical": 12.0}),
+                          _rows(tmp_path, LOWER.replace("am.range_db", "am.range.db")))
