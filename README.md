@@ -55,13 +55,18 @@ The first `make` runs the sizing, about 5 minutes of ngspice on one core, and wr
 `designs/class_e_pa.sizing.toml`, `doc/sizing.rst` and `models/inductor2.spice` that the commit holds; CI
 fails when they differ. The sizing runs again when `designs/class_e_pa.sizing.toml` is missing or newer than
 its last run, and a description whose sizing part is missing says so, naming the file and `make sizing`.
-On a clean clone of commit 586bbbd with an empty HOME, `bash .ci/run` with `CI=true`,
-held to two cores (taskset -c 0,1), took 14 min 0 s, with signoff's verdict OPEN. Of that, pytest took
-2 min 32 s, and signoff's spec check (the power bench at three corners with its start-up windows, the k rows
-and 8 mismatch samples, and the am bench at three corners) 244 s and its four planted faults 155 s. In that run
-the am bench took 70 to 73 s per corner (from the time stamps of its deck and waveform file in
-`build/signoff/class_e_pa/spec/am`). One full transient of the power bench takes about 12 s on one core
-(`doc/power.rst`).
+On clean clones with an empty HOME, `bash .ci/run` with `CI=true`, held to two cores (taskset -c 0,1), passed
+with signoff's verdict OPEN, before and after the am bench went 30 dB of supply down:
+
+| Commit | am steps | CI | pytest | signoff spec | signoff faults | am bench per corner |
+|---|---|---|---|---|---|---|
+| 03a6edb | 15 | 17 min 6 s | 3 min 13 s | 285 s | 198 s | 74 to 80 s |
+| 47c046c | 31 | 20 min 42 s | 3 min 26 s | 445 s | 192 s | 176 to 182 s |
+
+The spec check runs the power bench at three corners with its start-up windows, the k rows, 8 mismatch samples
+and the am bench at three corners. The am times come from the time stamps of its deck and waveform file in
+`build/signoff/class_e_pa/spec/am`. The run at 03a6edb shared the machine with other runs on its other cores, and the run at 47c046c had it to itself. One full
+transient of the power bench takes about 15 s on one core (`doc/power.rst`).
 
 ## Sign-off
 
