@@ -7,6 +7,7 @@ import numpy
 import pytest
 
 from aquastack import am_study, benches, measure
+from aquastack.description import DescriptionError
 from test_am import PERIOD, Sweep, linear
 
 
@@ -136,13 +137,11 @@ def test_verdicts_of_a_row_with_both_bounds_and_of_other_benches(tmp_path):
     ('[[spec]]\nname = "deep"\nfigure = "am.depth_db"\nmin = 12\n', "printed no depth_db at typical"),
 ])
 def test_verdicts_of_bad_rows_fail(tmp_path, text, words):
-    from aquastack.description import DescriptionError
     with pytest.raises(DescriptionError, match=words):
         am_study.verdicts(_results("range_db", {"typical": 12.0}), _rows(tmp_path, text))
 
 
 def test_verdicts_of_a_missing_file_fail(tmp_path):
-    from aquastack.description import DescriptionError
     with pytest.raises(DescriptionError, match="absent.toml"):
         am_study.verdicts(_results("range_db", {"typical": 12.0}), tmp_path / "absent.toml")
 
@@ -156,11 +155,11 @@ def test_verdicts_of_the_projects_own_files():
     assert [(row["name"], row["met"]) for row in found] == [("am_range", True), ("am_settling", True),
                                                             ("ampm", False), ("am_range_ended", True)]
 
+
 # Cases from the mutation probe of verdicts
 
 def test_verdicts_of_a_true_bound_fail(tmp_path):
     # TOML's true is an int to Python, so it must be turned away by name
-    from aquastack.description import DescriptionError
     with pytest.raises(DescriptionError, match="min: expected a number, got True"):
         am_study.verdicts(_results("range_db", {"typical": 12.0}),
                           _rows(tmp_path, LOWER.replace("min = 10", "min = true")))
@@ -174,7 +173,6 @@ def test_verdicts_of_a_row_without_a_unit(tmp_path):
 
 def test_verdicts_of_an_am_figure_with_a_second_dot_fail(tmp_path):
     # the bench is the name before the first dot, so a stray dot later on reads as a missing am figure
-    from aquastack.description import DescriptionError
     with pytest.raises(DescriptionError, match=r"printed no range\.db at typical"):
         am_study.verdicts(_results("range_db", {"typical": 12.0}),
                           _rows(tmp_path, LOWER.replace("am.range_db", "am.range.db")))

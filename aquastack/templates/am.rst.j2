@@ -70,12 +70,11 @@ three rows are the am rows of ``signoff run`` at the same commit.
      - {{ run.seconds | round | int }}
 {% endfor %}
 
-{% set past = signoff_past %}
-{% if past | min >= 2 %}
-On the sign-off sweep the range ends inside the sweep at every corner, with {{ past | min | int }} to
-{{ past | max | int }} steps below its last step, so range_db is the range that the stage holds on 1 dB steps.
+{% if signoff_past | min >= 2 %}
+On the sign-off sweep the range ends inside the sweep at every corner, with {{ signoff_past | min | int }} to
+{{ signoff_past | max | int }} steps below its last step, so range_db is the range that the stage holds on 1 dB steps.
 {% else %}
-On the sign-off sweep the range reaches to within {{ past | min | int }} steps of the sweep's end at some
+On the sign-off sweep the range reaches to within {{ signoff_past | min | int }} steps of the sweep's end at some
 corner, so there range_db is set by how far the sweep goes and not by the stage, and am_range_ended fails.
 {% endif %}
 
