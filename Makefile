@@ -22,7 +22,7 @@ FOUND := $(shell $(PYTHON) -P -c 'import os, $(IMPORTS); \
 	raise SystemExit(os.path.realpath(aquastack.__path__[0]) != os.path.realpath("$(CURDIR)/aquastack"))' \
 	2> /dev/null && echo yes)
 
-.PHONY: all install versions sizing model figures am-study cases schematics benches layout own-lvs compare test signoff lock \
+.PHONY: all install versions sizing model figures am-study choke-study cases schematics benches layout own-lvs compare test signoff lock \
 	clean FORCE
 
 # The steps depend on each other's output in the order given
@@ -87,6 +87,13 @@ am-study: benches
 	$(PYTHON) -P -c 'import matplotlib' 2> /dev/null || $(PYTHON) -m pip install -e ".[figures]"
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.am_study --design $(DESIGN) --out $(BUILD)/am_study --jobs $(AM_JOBS) \
 		--doc doc/am.rst --figure doc/figures/am_sweep.png
+
+# The choke study (doc/choke.rst): width, turns and feed inductance of the choke at diameters the kit's PCell
+# draws, with the winding held, in build/choke_study; outside make and CI, like the other studies
+CHOKE_JOBS ?= 3
+choke-study: install
+	OPENBLAS_NUM_THREADS=1 PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.design.choke_study --design $(DESIGN) \
+		--out $(BUILD)/choke_study --jobs $(CHOKE_JOBS) --doc doc/choke.rst
 
 # Other switch sizes, which signoff checks beside the block's own cells
 cases:

@@ -207,6 +207,13 @@ def windings(description):
         size["bridges"] = 0 if drawn == "choke" else count(_take(sized, "bridges", drawn), f"{drawn}.bridges", 0)
         size["lbridge_um"] = 0.0 if drawn == "choke" else _number(_take(sized, "lbridge_um", drawn),
                                                                   f"{drawn}.lbridge_um", -1e-9)
+        # the PCell's leads, crossovers and TopVia2 arrays, and the turns' crowding, ride on the choke's model
+        size["lead"] = None
+        if drawn == "choke":
+            size["lead"] = {"crowd": _number(_take(sized, "crowding", drawn), f"{drawn}.crowding", 1 - 1e-9),
+                            "rlead": _number(_take(sized, "r_lead_dc_ohm", drawn), f"{drawn}.r_lead_dc_ohm"),
+                            "rleadac": _number(_take(sized, "r_lead_ohm", drawn), f"{drawn}.r_lead_ohm"),
+                            "llead": _number(_take(sized, "l_lead_nh", drawn), f"{drawn}.l_lead_nh") * 1e-9}
         made.append({**winding, **size})
     return made, pairs, core
 

@@ -8,7 +8,7 @@ fresh review of the sizing, which moved the plan's numbers, added R5-1 to R5-8, 
 schematics and power bench added R6-1 to R6-5. A mutation audit of the own measurement and LVS added R8-1 to
 R8-4, and a first run of the project as a new user, on a fresh clone with an empty HOME, added R9-1 to R9-6.
 Building the am bench and its study added R10-1 to R10-3, from their own runs (``doc/am.rst``); no separate
-reviewer read them. A mutation probe of the am measurement after it landed added R11-1 to R11-6, and a second probe of our own added R11-7. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
+reviewer read them. A mutation probe of the am measurement after it landed added R11-1 to R11-6, and a second probe of our own added R11-7. The choke's whole model and the choke study answer rows BR2 and CR1 to CR5 of the plan's design review. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
 says so and names the step that builds it, and the rule it must follow is also on the pending list
 (``signoff/pending``).
 
@@ -554,3 +554,50 @@ description found.
        quotient, two limits of equal value, and an abs on a settling that is never negative.
      - ``tests/test_am.py``, from ``test_last_step_one_point_short_is_missing`` to
        ``test_range_step_settled_to_exactly_the_limit_by_hand``.
+   * - BR2
+     - The choke's model held its turns only. The kit's inductor2 PCell also draws two TopMetal1 leads, a
+       TopMetal1 crossover and four TopVia2 arrays, about 0.4 ohm on top of the turns' 2.05 ohm at 2.4 GHz.
+     - misses a row
+     - The leads, crossovers and arrays are read from a GDS that the kit's own PCell writes under
+       ``klayout -zz`` (``aquastack.design.pcell``). For 2 turns of 10 um they add 0.27 ohm of leads, 0.015 ohm
+       of crossover over the TopMetal2 it replaces and 0.176 ohm of arrays at 2.4 GHz, and 23.5 pH of lead loop.
+       The sizing, the sizing bench and the inductor2 model's instance values (rlead, rleadac, llead) carry
+       them.
+     - ``tests/test_pcell.py`` (a lead against sheet resistance by hand, the crossover against a Laplace
+       solve of the drawn polygon and the arrays by their cuts at two widths, the loop against Grover);
+       ``tests/test_inductor2_model.py::test_power_bench_choke_carries_the_sized_whole_instance``; ``make
+       sizing``.
+   * - CR1
+     - The PCell raises any diameter under its minimum to that minimum and still labels the one asked for.
+     - misses a row
+     - The sizing draws the PCell at a 1 um diameter to read its minimum, refuses a choke under it naming the
+       width, spacing and turns, and reads the drawn inner diameter of the sized choke back from the GDS.
+     - ``tests/test_choke.py`` (just under the minimum refused, at it accepted, the drawn diameter read back),
+       ``tests/test_pcell.py``.
+   * - CR2
+     - The sizing's ring under the outer turn grows with the choke, and the share sweep clamped r to 1.
+     - weakens a decision
+     - The choke study holds the winding at the sized point before it (``designs/choke_study.toml``), the
+       share sweep fails on r over 1 naming k and r, and the study counts the PCell's keep-out against
+       0.055 mm2 a choke.
+     - ``tests/test_sizing.py::test_int_swinging_more_than_the_drain_fails_the_share_sweep``,
+       ``tests/test_choke_study.py``; ``make choke-study`` (``doc/choke.rst``).
+   * - CR3
+     - The closed form takes even current across a turn.
+     - weakens a decision
+     - A current-distribution solve over 16 filaments a turn (``aquastack.design.crowding``) raises the turns'
+       R by 1.131 at 2 turns of 10 um and 1.204 at 13 um. The sizing and the model's crowd value use it.
+     - ``tests/test_crowding.py`` (8 against 16 filaments, a narrow strip near 1, a two-filament hand case).
+   * - CR4
+     - With a higher choke Q the quarter-width fault could clear the 30 % row at every corner.
+     - breaks the flow
+     - Both planted faults run at the three corners at the chosen point, in the sizing and in ``signoff run``.
+       The whole choke's Q fell (7.4 to about 5), so the faulted stage lost efficiency too, and no tighter row
+       was needed.
+     - ``signoff run`` (faults), ``doc/sizing.rst``.
+   * - CR5
+     - An extraction view that kept the leads for Magic would count them twice.
+     - misses a row
+     - The model carries the whole instance, so the extraction view must remove every inductor2 shape; the
+       row of the extraction in ``signoff/pending`` says so, and ``doc/sizing.rst`` too.
+     - Not built yet: the project's own extraction (``brief:extraction``).

@@ -85,8 +85,8 @@ def test_best_feed_takes_the_most_efficient_in_either_order():
 def test_series_filter_limit_is_kept():
     solved = classe.tune(package_stage())
     result = classe.figures(solved)
-    assert classe._usable((solved, result), solved.series * 1.001)
-    assert not classe._usable((solved, result), solved.series * 0.999)
+    assert classe.usable((solved, result), solved.series * 1.001)
+    assert not classe.usable((solved, result), solved.series * 0.999)
 
 
 def test_no_solution_fails_with_the_range():

@@ -3,7 +3,7 @@ import math
 import jinja2
 import pytest
 
-from aquastack import spice
+from aquastack import description, netlist, spice
 from aquastack.design import winding
 from aquastack.design.winding import Winding, WindingError
 
@@ -91,8 +91,8 @@ def test_model_file_is_fresh():
 
 def test_model_holds_no_capacitor():
     lines = [line.split()[0].lower() for line in winding.MODEL.read_text().splitlines()
-             if line.strip() and not line.startswith(("*", "."))]
-    assert lines == ["lw", "rw", "rskin", "lskin"]
+             if line.strip() and not line.startswith(("*", ".", "+"))]
+    assert lines == ["lw", "rw", "rskin", "lskin", "ll"]
 
 
 def main_inductance(item, frequency=2.4e9):
@@ -209,3 +209,39 @@ def test_unknown_parameter_fails():
 def test_parameters_must_be_a_mapping():
     with pytest.raises(WindingError, match="^parameters: .*mapping"):
         winding.from_parameters("w=10u s=2.1u")
+
+
+# The power bench's choke is the schematic's xchoke_p line, driven by 1 A from la to lb
+SCHEMATIC_CHOKE = jinja2.Template("""sized choke
+.include {{ model }}
+ip 0 la dc 0 ac 1
+x{{ line }}
+.ac lin 3 2.4e9 4.8e9
+.control
+set num_threads=1
+run
+let r = real(v(la))
+let l = imag(v(la))/(2*pi*2.4e9)
+set wr_singlescale
+set wr_vecnames
+wrdata {{ table }} r l
+.endc
+.end
+""", undefined=jinja2.StrictUndefined)
+
+
+def test_power_bench_choke_carries_the_sized_whole_instance(tmp_path):
+    design = description.load("designs/class_e_pa.toml")
+    line = next(line for line in netlist.render(design, design.cell("class_e_pa")).splitlines()
+                if line.startswith("xchoke_p "))
+    fields = line.split()
+    instance = " ".join(["choke la 0 0", *fields[4:]])
+    table = tmp_path / "choke.txt"
+    spice.run(SCHEMATIC_CHOKE.render(model=winding.MODEL, line=instance, table=table.name), tmp_path, "choke")
+    columns = spice.read_table(table, ["r", "l"])
+    sized = design.data["choke"]
+    assert columns["r"][0] == pytest.approx(sized["r_ohm"], rel=0.02)
+    assert columns["l"][0] * 1e9 == pytest.approx(sized["l_nh"], rel=0.02)
+    # the leads and crowding are in it: the turns alone with even current are well under
+    assert columns["r"][0] > 1.15 * winding.resistance(Winding(sized["w_um"] * UM, sized["s_um"] * UM,
+                                                               sized["d_um"] * UM, sized["nr_r"], "TopMetal2"), 2.4e9)

@@ -234,3 +234,9 @@ def test_bad_description_stops_the_sizing_before_any_run(tmp_path, capsys, chang
     said = capsys.readouterr().err
     assert f"aquastack: sizing: {path}: {words}" in said
     assert not out.exists()
+
+
+def test_int_swinging_more_than_the_drain_fails_the_share_sweep():
+    assert sizing.share_row(0.8, 0.99)["bottom"] == 0.99
+    with pytest.raises(classe.SizingError, match=r"k = 0\.800 int would swing 1\.010 times the drain"):
+        sizing.share_row(0.8, 1.01)

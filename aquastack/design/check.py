@@ -20,11 +20,11 @@ RUN = {"frequency": 2.4e9, "vdd_drv": 1.2, "edge": 20e-12, "cycles": 40, "group"
 
 REQUIRED = ("bottom_fingers", "top_fingers", "vdd_main", "vg_top", "choke", "int", "choke_q", "int_q",
             "shunt", "series")
-OPTIONAL = ("choke_resistance", "int_resistance", "choke_resistance_dc", "int_resistance_dc", "supply_package",
-            "decoupling_main", "decoupling_top", "damping", "enable", "int_short")
+OPTIONAL = ("choke_resistance", "int_resistance", "choke_resistance_dc", "int_resistance_dc", "choke_lead",
+            "supply_package", "decoupling_main", "decoupling_top", "damping", "enable", "int_short")
 
 # Values of the options when they are not given: ideal supplies, no decoupling, drive from the start
-DEFAULTS = {"choke_resistance_dc": None, "int_resistance_dc": None, "supply_package": False,
+DEFAULTS = {"choke_resistance_dc": None, "int_resistance_dc": None, "choke_lead": 0.0, "supply_package": False,
             "decoupling_main": None, "decoupling_top": None, "damping": 6.0, "enable": None, "int_short": False}
 
 # Plausible values for development, until the class-E sizing supplies its own
@@ -142,7 +142,7 @@ def resolve(values):
         _positive(resolved[name], name)
     period = 1 / resolved["frequency"]
     _positive(resolved["edge"], "edge", period / 4)
-    for name in ("rbond", "rsupply", "lsupply"):
+    for name in ("rbond", "rsupply", "lsupply", "choke_lead"):
         if _number(resolved[name], name) < 0:
             raise CheckError(f"{name}: must be zero or positive, got {resolved[name]!r}")
     for name in ("supply_package", "int_short"):

@@ -234,7 +234,7 @@ def _solved(stage):
     return tuned, figures(tuned, steps=128)
 
 
-def _usable(found, series_max):
+def usable(found, series_max):
     """A solution whose drain stays above ground (no reverse conduction) and whose filter is drawable."""
     if found is None:
         return False
@@ -261,7 +261,7 @@ def solutions(stage, series_max, grid=24):
             if error[row, column] > padded[row:row + 3, column:column + 3].min():
                 continue
             solved = _solved(replace(stage, shunt=shunts[row], series=series_values[column]))
-            if _usable(solved, series_max):
+            if usable(solved, series_max):
                 found[(round(math.log(solved[0].shunt), 3), round(math.log(solved[0].series), 3))] = solved
     return list(found.values())
 
@@ -289,9 +289,27 @@ def best_feed(stage, series_max, feeds, refine=0.02, walk=40):
         for _ in range(walk):
             solved = _solved(replace(at(current[0].feed * direction), shunt=current[0].shunt,
                                      series=current[0].series))
-            if not _usable(solved, series_max) or solved[1].drain_efficiency <= current[1].drain_efficiency:
+            if not usable(solved, series_max) or solved[1].drain_efficiency <= current[1].drain_efficiency:
                 break
             current = solved
         if current[1].drain_efficiency > best[1].drain_efficiency:
             best = current
     return best
+
+
+def follow_feed(stage, feed, series_max, refine=0.02):
+    """A solved stage carried along its own branch to another feed inductance, in steps of at most `refine`
+    of the feed, the feed's Q kept. The branches are narrow, so a solve from scratch at the new feed can land
+    on another one."""
+    if not feed > 0:
+        raise SizingError(f"feed: {feed!r} H is not positive")
+    quality = 2 * math.pi * stage.frequency * stage.feed / stage.feed_resistance if stage.feed_resistance else math.inf
+    count = max(1, math.ceil(abs(math.log(feed / stage.feed)) / math.log(1 + refine)))
+    for value in numpy.geomspace(stage.feed, feed, count + 1)[1:]:
+        resistance = 2 * math.pi * stage.frequency * value / quality if math.isfinite(quality) else 0.0
+        stage = tune(replace(stage, feed=float(value), feed_resistance=resistance))
+    result = figures(stage)
+    if not usable((stage, result), series_max):
+        raise SizingError(f"the branch at {feed * 1e9:.3f} nH needs {stage.series * 1e12:.2f} pF of series filter "
+                          f"or takes the drain {-result.drain.min():.3f} V under ground")
+    return stage, result

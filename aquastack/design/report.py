@@ -110,7 +110,7 @@ def context(result):
     inputs, chosen, stack = result["inputs"], result["chosen"], result["stack"]
     frequency = inputs["frequency"]
     choke, winding = chosen["choke"], chosen["winding"]
-    choke_figures = windings.report(choke, frequency, stack)
+    model = result["choke_model"]
     winding_figures = windings.report(winding, frequency, stack, other=choke)
     figures = result["figures"]
     top_drain = result["switches"]["typical"].drain_cap_f_per_um * result["widths"]["top"] * inputs["finger_width"] * 1e6
@@ -123,13 +123,24 @@ def context(result):
          ["Turns", choke.turns, winding.turns, ""],
          ["L, closed form", _f(lc * 1e9, 3), _f(li * 1e9, 3), "nH"],
          ["L, filament sum", _f(chosen["filament"]["choke"] * 1e9, 3), _f(chosen["filament"]["winding"] * 1e9, 3), "nH"],
-         ["R at DC", _f(windings.resistance(choke, 0.0, stack), 3), _f(windings.resistance(winding, 0.0, stack), 3),
-          "ohm"],
-         ["R at 2.4 GHz", _f(choke_figures["resistance"], 3), _f(winding_figures["resistance"], 3), "ohm"],
-         ["Q at 2.4 GHz", _f(choke_figures["q"], 1), _f(winding_figures["q"], 1), ""],
-         ["C to the substrate", _f(choke_figures["substrate_capacitance"] * 1e15, 1),
+         ["L with the leads", _f(model.inductance * 1e9, 3), _f(li * 1e9, 3), "nH"],
+         ["R at DC", _f(model.resistance_dc, 3), _f(windings.resistance(winding, 0.0, stack), 3), "ohm"],
+         ["R at 2.4 GHz", _f(model.resistance, 3), _f(winding_figures["resistance"], 3), "ohm"],
+         ["Q at 2.4 GHz", _f(model.q, 2), _f(winding_figures["q"], 2), ""],
+         ["C to the substrate", _f(windings.substrate_capacitance(choke, stack) * 1e15, 1),
           _f(winding_figures["substrate_capacitance"] * 1e15, 1), "fF"],
          ["C between the windings", "", _f(winding_figures["overlap_capacitance"] * 1e15, 1), "fF"]])
+    leads = model.leads
+    made["choke"] = table(
+        ["Part", "R at DC (ohm)", "R at 2.4 GHz (ohm)"],
+        [["Turns, even current (closed form)", _f(model.turns_dc, 3), _f(model.turns_even, 3)],
+         [f"Turns' crowding, x {model.crowding:.3f}", "", _f(model.turns_resistance - model.turns_even, 3)],
+         ["Leads, both", _f(leads.leads_dc, 3), _f(leads.leads_ac, 3)],
+         ["Crossovers, TopMetal1 in place of TopMetal2", _f(leads.crossovers_dc - leads.replaced_dc, 3),
+          _f(leads.crossovers_ac - leads.replaced_ac, 3)],
+         [f"TopVia2 arrays, {len(leads.via_arrays)} of {'/'.join(str(cuts) for cuts in sorted(set(leads.via_arrays)))} cuts",
+          _f(leads.vias, 3), _f(leads.vias, 3)],
+         ["Whole instance", _f(model.resistance_dc, 3), _f(model.resistance, 3)]])
     worst = result["worst_run"]
     made["operating"] = table(
         ["Quantity", "Value"],
@@ -157,6 +168,9 @@ def context(result):
          ["Filament sum", "Maxwell's formula for coaxial loops and the thin ring, 2 %", "tests/test_filament.py"],
          ["Winding R and C", "hand calculations from the kit's layer stack", "tests/test_winding.py"],
          ["inductor2 model", "ngspice DC and AC runs against the Python closed form", "tests/test_inductor2_model.py"],
+         ["Choke's leads, crossover and arrays", "hand values and a Laplace solve of the drawn crossover",
+          "tests/test_pcell.py"],
+         ["Turns' crowding", "a solve with twice the filaments and a two-filament hand case", "tests/test_crowding.py"],
          ["Coupled inductances", "sympy's solution of equations (1) and (2)", "tests/test_coupled.py"],
          ["Follow ratio r", "a hand calculation", "tests/test_coupled.py"],
          ["Switch Ron and charge", "AC admittance integrated over the swing", "tests/test_devices.py"],
@@ -167,7 +181,8 @@ def context(result):
     shorted = max(row["shorted"].stress_v for row in result["simulated"].values())
     k_inside = inputs["k_low"] <= result["k_filament"] <= inputs["k_high"]
     return {"inputs": inputs, "result": result, "stage": result["stage"], "figures": figures, "chosen": chosen,
-            "choke": choke, "winding": winding, "check": result["coupling"], "reference": REFERENCE,
+            "choke": choke, "winding": winding, "model": model, "via_cut": stack.via("TopVia2").resistance,
+            "check": result["coupling"], "reference": REFERENCE,
             "reference_n": coupled.implied_n(REFERENCE["choke_uncoupled"], REFERENCE["int_uncoupled"],
                                              REFERENCE["choke"], REFERENCE["int"], REFERENCE["k"]),
             "tables": made, "whole": whole, "dbm": dbm, "quarter_worst": quarter, "shorted_worst": shorted,

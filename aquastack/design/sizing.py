@@ -19,7 +19,7 @@ import numpy
 from .. import block, spice
 from .. import description as described
 from ..description import METAL2_TO_5_MA_PER_UM, DescriptionError, quantity
-from . import check, classe, coupled, devices, filament, report
+from . import check, choke as chokes, classe, coupled, crowding, devices, filament, pcell, report
 from . import stack as layer_stack
 from . import winding as windings
 
@@ -34,6 +34,9 @@ DIAMETER_GRID = 0.1e-6
 N_PASSES = 6
 N_SETTLED = 0.01
 N_RELAXATION = 0.75
+
+# N of the drawn stage for the estimates of the choke's Q before N is measured
+N_START = 6.0
 
 # Total efficiency given up for fewer fingers
 WIDTH_MARGIN = 0.005
@@ -129,8 +132,8 @@ def read_inputs(design_path, limits_path):
     if not isinstance(widths, list) or not widths:
         raise SizingInputError(f"winding.widths: expected a list of widths, got {widths!r}")
     turns = choke.get("turns")
-    if isinstance(turns, bool) or not isinstance(turns, int) or turns < 1:
-        raise SizingInputError(f"choke.turns: expected a whole number of at least 1, got {turns!r}")
+    if isinstance(turns, bool) or not isinstance(turns, int) or not 1 <= turns <= 3:
+        raise SizingInputError(f"choke.turns: expected a whole number from 1 to 3, got {turns!r}")
 
     vg_top = _value(sizing, "vg_top", "voltage", "sizing")
     if vg_top > VG_TOP_MAX:
@@ -149,6 +152,7 @@ def read_inputs(design_path, limits_path):
         "fingers": sorted(set(fingers)),
         "finger_width": _value(bottom, "finger_width", "length", "switch.bottom"),
         "choke_turns": turns,
+        "choke_feed": _value(choke, "feed", "inductance", "choke") if "feed" in choke else None,
         "choke_width": _value(choke, "width", "length", "choke"),
         "choke_spacing": _value(choke, "spacing", "length", "choke"),
         "winding_widths": [quantity(width, "length", "winding.widths") for width in widths],
@@ -198,6 +202,50 @@ def class_e(inputs, switches, feed_q, bottom, top):
                          on_resistance=on_resistance(switches, inputs, bottom, top),
                          shunt=1e-12, series=1e-12, network=network)
     return classe.best_feed(start, inputs["series_max"], feeds)
+
+
+def stage_at(inputs, switches, feed_q, widths, feed, best=None):
+    """The stage of highest drain efficiency for the given finger counts at a feed inductance. The branch of
+    the best stage at the middle finger count is carried to the widths and then along the feed, and the other
+    way round, beside a solve from scratch at the feed, because the branches are narrow."""
+    if best is None:
+        middle = inputs["fingers"][len(inputs["fingers"]) // 2]
+        best, _ = class_e(inputs, switches, feed_q, middle, middle)
+    resistance = on_resistance(switches, inputs, widths["bottom"], widths["top"])
+    found = []
+    try:
+        found.append(classe.follow_feed(_retune(best, resistance), feed, inputs["series_max"]))
+    except classe.SizingError:
+        pass
+    try:
+        stage = _retune(classe.follow_feed(best, feed, inputs["series_max"])[0], resistance)
+        found.append((stage, classe.figures(stage)))
+    except classe.SizingError:
+        pass
+    quality = 2 * math.pi * inputs["frequency"] * feed / feed_q
+    found += classe.solutions(replace(best, feed=feed, feed_resistance=quality, on_resistance=resistance),
+                              inputs["series_max"])
+    if not found:
+        raise classe.SizingError(f"no ZVS and ZDS solution at {feed * 1e9:.3f} nH with {widths['bottom']} and "
+                                 f"{widths['top']} fingers")
+    return max(found, key=lambda solved: solved[1].drain_efficiency)
+
+
+def at_feed(inputs, switches, feed_q, solved, width_table):
+    """Every pair of finger counts solved at the description's feed on its best branch, and the pick among them.
+    A pair's branch at the search's feed tells little about its branch at another feed."""
+    table = []
+    for row in ({"bottom": bottom, "top": top} for bottom in inputs["fingers"] for top in inputs["fingers"]):
+        try:
+            stage, result = stage_at(inputs, switches, feed_q, row, inputs["choke_feed"], best=solved)
+        except classe.SizingError:
+            continue
+        drain = switches.drain_cap_f_per_um * row["top"] * inputs["finger_width"] * 1e6
+        total = result.pout_fundamental / (result.pdc + drive_power(switches, inputs, row["bottom"]) / stage.vdd ** 2)
+        table.append(dict(row, stage=stage, figures=result, total_efficiency=total, fits=drain < stage.shunt))
+    if not table:
+        raise classe.SizingError(f"no width pair has a ZVS and ZDS stage at {inputs['choke_feed'] * 1e9:.3f} nH")
+    return pick_widths(table), table
 
 
 def choose_widths(inputs, switches, solved):
@@ -263,10 +311,15 @@ def transformer(inputs, stack, feed, n, winding_width):
         choke, winding = build(diameter)
         k = filament.coupling(choke, winding, stack, filaments=4)["k"]
         lc, li = windings.inductance(choke), windings.inductance(winding)
-        return lc + k * math.sqrt(lc * li) / n - feed
+        return lc + leads.inductance + k * math.sqrt(lc * li) / n - feed
 
-    low, high = DIAMETER_RANGE
-    if excess(low) > 0 or excess(high) < 0:
+    leads = inputs["choke_leads"]
+    low, high = max(DIAMETER_RANGE[0], leads.minimum_diameter), DIAMETER_RANGE[1]
+    if excess(low) > 0:
+        raise classe.SizingError(f"{feed * 1e9:.3f} nH at N = {n:.3f} needs a choke under the PCell's minimum "
+                                 f"diameter of {low * 1e6:.2f} um for a width of {inputs['choke_width'] * 1e6:g} um, "
+                                 f"a spacing of {inputs['choke_spacing'] * 1e6:g} um and {inputs['choke_turns']} turns")
+    if excess(high) < 0:
         raise classe.SizingError(f"no choke diameter from {low * 1e6:g} to {high * 1e6:g} um feeds "
                                  f"{feed * 1e9:.3f} nH at N = {n:.3f}")
     while high - low > DIAMETER_GRID:
@@ -275,20 +328,26 @@ def transformer(inputs, stack, feed, n, winding_width):
             high = middle
         else:
             low = middle
-    diameter = round(high / DIAMETER_GRID) * DIAMETER_GRID
+    diameter = max(round(high / DIAMETER_GRID), math.ceil(leads.minimum_diameter / DIAMETER_GRID - 1e-6)) * DIAMETER_GRID
     choke, winding = build(diameter)
     found = filament.coupling(choke, winding, stack, filaments=8)
     return choke, winding, found
 
 
+def share_row(k, r):
+    """Shares of the drain peak at one k. A winding that would swing int more than the drain (r over 1) fails,
+    because the shares' formula no longer holds there."""
+    if r > 1:
+        raise classe.SizingError(f"at k = {k:.3f} int would swing {r:.3f} times the drain (r over 1)")
+    bottom, top = coupled.shares(r)
+    return {"k": k, "r": r, "bottom": bottom, "top": top, "larger": max(bottom, top)}
+
+
 def share_sweep(inputs, choke, winding, c_int):
     """The larger switch share of the drain peak at every k of the rows' span, and the worst."""
     lc, li = windings.inductance(choke), windings.inductance(winding)
-    rows = []
-    for k in numpy.linspace(inputs["k_low"], inputs["k_high"], K_POINTS):
-        r = coupled.follow_ratio(float(k), li, lc, c_int, inputs["frequency"])
-        bottom, top = coupled.shares(min(r, 1.0))
-        rows.append({"k": float(k), "r": r, "bottom": bottom, "top": top, "larger": max(bottom, top)})
+    rows = [share_row(float(k), coupled.follow_ratio(float(k), li, lc, c_int, inputs["frequency"]))
+            for k in numpy.linspace(inputs["k_low"], inputs["k_high"], K_POINTS)]
     return rows, max(rows, key=lambda row: row["larger"])
 
 
@@ -308,24 +367,31 @@ def check_shares(sweep, peak, limit):
 def bench_values(inputs, widths, stage, choke, winding, vdd, switches, stack, n=None):
     """Values of the sizing bench for a stage: the drawn windings, or with N their uncoupled equivalents, with
     the package on the supplies and the decoupling of the description. Returns them with the filament k."""
-    lc, li = windings.inductance(choke), windings.inductance(winding)
     k = filament.coupling(choke, winding, stack, filaments=8)["k"]
+    return stage_values(inputs, widths, stage, choke, winding, vdd, switches, stack, k, n), k
+
+
+def stage_values(inputs, widths, stage, choke, winding, vdd, switches, stack, k, n=None):
+    """Values of the sizing bench for a stage with the coupling k given. The choke is the whole PCell instance,
+    its turns as the coupled inductor and its leads in series."""
+    whole = chokes.model(choke, inputs["choke_leads"], stack)
+    lc, li = windings.inductance(choke), windings.inductance(winding)
     choke_h, int_h = (lc, li) if n is None else coupled.uncoupled(lc, li, n, k)
     frequency = inputs["frequency"]
     drain = switches.drain_cap_f_per_um * widths["top"] * inputs["finger_width"] * 1e6
     if stage.shunt <= drain:
         raise classe.SizingError(f"M2 at {widths['top']} fingers holds {drain * 1e12:.3f} pF of drain capacitance, "
                                  f"more than the {stage.shunt * 1e12:.3f} pF shunt")
-    ac = {name: windings.resistance(part, frequency, stack) for name, part in (("choke", choke), ("int", winding))}
+    int_ac = windings.resistance(winding, frequency, stack)
     return {"bottom_fingers": widths["bottom"], "top_fingers": widths["top"], "vdd_main": vdd,
-            "vg_top": inputs["vg_top"], "choke": choke_h, "int": int_h,
-            "choke_resistance": ac["choke"], "int_resistance": ac["int"],
-            "choke_resistance_dc": windings.resistance(choke, 0.0, stack),
+            "vg_top": inputs["vg_top"], "choke": choke_h, "int": int_h, "choke_lead": whole.leads.inductance,
+            "choke_resistance": whole.resistance, "int_resistance": int_ac,
+            "choke_resistance_dc": whole.resistance_dc,
             "int_resistance_dc": windings.resistance(winding, 0.0, stack),
-            "choke_q": 2 * math.pi * frequency * lc / ac["choke"], "int_q": 2 * math.pi * frequency * li / ac["int"],
+            "choke_q": whole.q, "int_q": 2 * math.pi * frequency * li / int_ac,
             "shunt": stage.shunt - drain, "series": stage.series, "supply_package": True,
             "decoupling_main": inputs["decoupling_main"], "decoupling_top": inputs["decoupling_top"],
-            "damping": inputs["damping"]}, k
+            "damping": inputs["damping"]}
 
 
 def worst_stress(values, k_values, corners, folder, windows=0):
@@ -344,6 +410,23 @@ def worst_stress(values, k_values, corners, folder, windows=0):
                 runs.append((check.measure(short, k, corner, folder / f"{tag}_phase{phase}"), corner, k, phase))
     measured, corner, k, phase = max(runs, key=lambda run: run[0].stress_v)
     return (measured.stress_v, measured.stress_pair, corner, k, phase), runs
+
+
+def settle_supply(values, vdd, highest, target, k_values, corners, folder, say=print):
+    """V_main,max from the bench, lowered in passes until the worst pair of the full runs and the start-up
+    windows at the corners and k given meets the target. Returns the supply, the worst run and every run."""
+    for turn in range(V_PASSES):
+        worst_run, windows = worst_stress(dict(values, vdd_main=vdd), k_values, corners, folder / f"pass{turn}",
+                                          windows=WINDOWS)
+        predicted = min(check.supply_for(run[0], target, highest) for run in windows) * (1 - V_BACKOFF)
+        run = "the full run" if worst_run[4] is None else f"enable at {worst_run[4]}/{WINDOWS} of a period"
+        say(f"V_main,max {vdd:.3f} V: worst pair {worst_run[0]:.3f} V ({worst_run[1]}, {worst_run[2]}, "
+            f"k {worst_run[3]}, {run}); the runs predict {predicted:.3f} V")
+        if worst_run[0] <= target and (predicted <= vdd * (1 + V_SETTLED) or vdd >= highest):
+            return vdd, worst_run, windows
+        vdd = predicted
+    raise classe.SizingError(f"V_main,max did not settle in {V_PASSES} passes: the worst pair is "
+                             f"{worst_run[0]:.3f} V at {vdd:.3f} V against {target:g} V")
 
 
 def candidate_score(inputs, measured):
@@ -383,6 +466,8 @@ def size(inputs, folder, say=print):
     k_span = (inputs["k_low"], inputs["k_high"])
     switches = {corner: devices.characterise(corner, folder / "devices" / corner, inputs["vg_top"])
                 for corner in CORNERS}
+    inputs = dict(inputs, choke_leads=chokes.leads(inputs["choke_width"], inputs["choke_spacing"],
+                                                   inputs["choke_turns"], frequency, folder / "pcell", stack))
     typical = switches["typical"]
     say(f"Ron at typical: {typical.ron_bottom_ohm_um:.0f} ohm um (bottom), {typical.ron_top_ohm_um:.0f} ohm um (top)")
     implied = coupled.implied_n(1.21e-9, 700e-12, 890e-12, 363e-12, 0.7)
@@ -393,12 +478,17 @@ def size(inputs, folder, say=print):
     # winding (the choke's Q hardly moves with the winding, and the widest keeps the order of the list out)
     middle = inputs["fingers"][len(inputs["fingers"]) // 2]
     feed_q = 10.0
-    for _ in range(2):
+    if inputs["choke_feed"] is not None:
+        choke, _, _ = transformer(inputs, stack, inputs["choke_feed"], N_START, max(inputs["winding_widths"]))
+        feed_q = 2 * math.pi * frequency * inputs["choke_feed"] / chokes.model(choke, inputs["choke_leads"], stack).resistance
+    for _ in range(1 if inputs["choke_feed"] is not None else 2):
         stage, _ = class_e(inputs, typical, feed_q, middle, middle)
         best, width_table = choose_widths(inputs, typical, stage)
+        if inputs["choke_feed"] is not None:
+            best, width_table = at_feed(inputs, typical, feed_q, stage, width_table)
         stage = best["stage"]
-        choke, _, _ = transformer(inputs, stack, stage.feed, 1.0, max(inputs["winding_widths"]))
-        feed_q = 2 * math.pi * frequency * stage.feed / windings.resistance(choke, frequency, stack)
+        choke, _, _ = transformer(inputs, stack, stage.feed, N_START, max(inputs["winding_widths"]))
+        feed_q = 2 * math.pi * frequency * stage.feed / chokes.model(choke, inputs["choke_leads"], stack).resistance
     say(f"class-E: feed {stage.feed * 1e9:.3f} nH, shunt {stage.shunt * 1e12:.3f} pF, series "
         f"{stage.series * 1e12:.3f} pF, fingers {best['bottom']} and {best['top']}")
     ratio = classe.figures(stage).drain_peak / stage.vdd
@@ -414,21 +504,26 @@ def size(inputs, folder, say=print):
         pairs.append(larger)
     candidates, left_out = [], []
     for widths in pairs:
-        pair_stage = stage if widths == pairs[0] else _retune(stage, on_resistance(typical, inputs, **widths))
+        try:
+            pair_stage = stage if widths == pairs[0] else _retune(stage, on_resistance(typical, inputs, **widths))
+        except classe.SizingError as error:
+            say(f"  left out: M1 {widths['bottom']}, M2 {widths['top']}: {error}")
+            left_out.append((widths, None, str(error)))
+            continue
         c_int = typical.int_capacitance(widths["bottom"] * inputs["finger_width"],
                                         widths["top"] * inputs["finger_width"])
-        n = 1.0
+        n = N_START
         for width in sorted(inputs["winding_widths"], reverse=True):
             place = folder / "candidates" / f"m1_{widths['bottom']}_m2_{widths['top']}_w{width * 1e6:g}um"
             try:
                 n, history, choke, winding, found = settle_n(inputs, stack, pair_stage, widths, width, typical,
                                                              1.0, place / "n", say, start=n)
                 values, k = bench_values(inputs, widths, pair_stage, choke, winding, 1.0, typical, stack)
+                sweep, worst = share_sweep(inputs, choke, winding, c_int)
             except classe.SizingError as error:
                 say(f"  left out: {error}")
                 left_out.append((widths, width, str(error)))
                 continue
-            sweep, worst = share_sweep(inputs, choke, winding, c_int)
             by_formula = min(target / worst["larger"], inputs["vg_top"] + target) / ratio
             (stress, pair, corner, k_worst, _), runs = worst_stress(values, k_span, ("typical", "fast_cold"),
                                                                     place / "stress")
@@ -454,21 +549,12 @@ def size(inputs, folder, say=print):
     highest = min(vdd_formula, inputs["supply"])
     vdd = min(highest, chosen["vdd"])
     drawn, k_filament = bench_values(inputs, widths, stage, choke, winding, vdd, typical, stack)
-    for turn in range(V_PASSES):
-        worst_run, windows = worst_stress(dict(drawn, vdd_main=vdd), k_span, ("typical", "fast_cold"),
-                                          folder / "windows" / f"pass{turn}", windows=WINDOWS)
-        predicted = min(check.supply_for(run[0], target, highest) for run in windows) * (1 - V_BACKOFF)
-        run = "the full run" if worst_run[4] is None else f"enable at {worst_run[4]}/{WINDOWS} of a period"
-        say(f"V_main,max {vdd:.3f} V: worst pair {worst_run[0]:.3f} V ({worst_run[1]}, {worst_run[2]}, "
-            f"k {worst_run[3]}, {run}); the runs predict {predicted:.3f} V")
-        if worst_run[0] <= target and (predicted <= vdd * (1 + V_SETTLED) or vdd >= highest):
-            break
-        vdd = predicted
-    else:
-        raise classe.SizingError(f"V_main,max did not settle in {V_PASSES} passes: the worst pair is "
-                                 f"{worst_run[0]:.3f} V at {vdd:.3f} V against {target:g} V")
+    vdd, worst_run, windows = settle_supply(drawn, vdd, highest, target, k_span, ("typical", "fast_cold"),
+                                            folder / "windows", say)
     drawn = dict(drawn, vdd_main=vdd)
     check_shares(chosen["sweep"], vdd * ratio, inputs["stress"])
+    whole = chokes.model(choke, inputs["choke_leads"], stack)
+    outline = pcell.figures(chokes.confirm(choke, folder / "pcell"), frequency, stack)
     sized = replace(stage, vdd=vdd)
 
     # class-E model at the corners, whole and with M1 at a quarter width
@@ -544,7 +630,8 @@ def size(inputs, folder, say=print):
             "windows": windows, "chosen": chosen, "candidates": candidates, "corners": corners, "trap": trap,
             "coupling": coupling, "drawn_change": drawn_change, "values": values, "drawn": drawn,
             "k_filament": k_filament, "stack": stack, "simulated": simulated, "quarter_fingers": quarter_fingers,
-            "reference": reference, "dc_current": current, "left_out": left_out,
+            "reference": reference, "dc_current": current, "left_out": left_out, "choke_model": whole,
+            "keepout_area": outline["keep_out_area"],
             "feed_range": (FEED_SPAN[0] * inputs["network"].rload / (2 * math.pi * frequency),
                            FEED_SPAN[1] * inputs["network"].rload / (2 * math.pi * frequency))}
 
@@ -557,6 +644,7 @@ def description_tables(result):
     """What the sizing writes into the design description, as nested tables."""
     inputs, stage, chosen = result["inputs"], result["stage"], result["chosen"]
     choke, winding, stack = chosen["choke"], chosen["winding"], result["stack"]
+    whole = result["choke_model"]
     frequency = inputs["frequency"]
     current = result["dc_current"] * (1 + inputs["current_margin"])
     # the trunk width that the description's own check of Metal2 to Metal5 accepts, on a 0.5 um step
@@ -588,8 +676,15 @@ def description_tables(result):
                     "on_resistance_ohm": _round(stage.on_resistance), "trap": False},
         "choke": {"w_um": _round(choke.width * 1e6), "s_um": _round(choke.spacing * 1e6),
                   "d_um": _round(choke.inner_diameter * 1e6), "nr_r": choke.turns,
-                  "l_nh": _round(choke_figures["inductance"] * 1e9), "r_ohm": _round(choke_figures["resistance"]),
-                  "q": _round(choke_figures["q"], 3),
+                  "d_min_um": _round(whole.leads.minimum_diameter * 1e6),
+                  "l_turns_nh": _round(whole.turns_inductance * 1e9), "l_lead_nh": _round(whole.leads.inductance * 1e9),
+                  "l_nh": _round(whole.inductance * 1e9), "crowding": _round(whole.crowding),
+                  "r_turns_ohm": _round(whole.turns_resistance), "r_leads_ohm": _round(whole.leads.leads_ac),
+                  "r_crossovers_ohm": _round(whole.leads.crossovers_ac - whole.leads.replaced_ac),
+                  "r_vias_ohm": _round(whole.leads.vias), "r_lead_ohm": _round(whole.leads.resistance),
+                  "r_lead_dc_ohm": _round(whole.leads.resistance_dc), "r_ohm": _round(whole.resistance),
+                  "r_dc_ohm": _round(whole.resistance_dc), "q_turns": _round(whole.q_turns, 3),
+                  "q": _round(whole.q, 3), "keepout_mm2": _round(result["keepout_area"] * 1e6, 3),
                   "substrate_ff": _round(choke_figures["substrate_capacitance"] * 1e15, 3)},
         "winding": {"w_um": _round(winding.width * 1e6), "d_um": _round(winding.inner_diameter * 1e6),
                     "nr_r": winding.turns, "layer": 1, "bridges": winding.bridges,
@@ -657,7 +752,8 @@ def main(argv=None):
         inputs = read_inputs(args.design, args.limits)
         result = size(inputs, out / "runs", say=lambda line: print(f"sizing: {line}", flush=True))
     except (SizingInputError, classe.SizingError, check.CheckError, devices.DeviceError, spice.SpiceError,
-            windings.WindingError, filament.FilamentError, coupled.CouplingError) as error:
+            windings.WindingError, filament.FilamentError, coupled.CouplingError, pcell.PcellError,
+            crowding.CrowdingError) as error:
         print(f"aquastack: sizing: {error}", file=sys.stderr)
         return 2
     design = Path(args.design)

@@ -1,5 +1,10 @@
 * sizing bench: differential 2-stacked class-E of kit switches and ideal passives, {{ "k = %g" % k if k is not none else "uncoupled" }}, {{ corner }} corner
 {{ corner_lines }}
+{% if choke_lead %}
+* With the choke's leads in series, a start-up window at fast_cold stopped at its first steps with a time
+* step too small, depending on the order of the lines; 1 Tohm from every node to ground carries it through.
+.option rshunt=1e12
+{% endif %}
 
 {% if supply_package %}
 * supplies and ground through the package's bond wires
@@ -35,13 +40,18 @@ vdrive_{{ half.name }} g_{{ half.name }} vss pulse(0 {{ vdd_drv }} {{ half.delay
 xm1_{{ half.name }} int_{{ half.name }} g_{{ half.name }} vss vss sg13_lv_nmos w={{ bottom_width }} l={{ length }} ng={{ bottom_fingers }}
 xm2_{{ half.name }} d_{{ half.name }} vg_top int_{{ half.name }} int_{{ half.name }} sg13_lv_nmos w={{ top_width }} l={{ length }} ng={{ top_fingers }}
 lchoke_{{ half.name }} d_{{ half.name }} choke_{{ half.name }} {{ choke }}
+{% set tail = "lead_" ~ half.name if choke_lead else "vdd_main" %}
 {% if choke_resistance_dc is not none %}
 * DC resistance in series, the skin effect's extra above a twentieth of the carrier
 rchoke_{{ half.name }} choke_{{ half.name }} skin_choke_{{ half.name }} {{ choke_resistance_dc }}
-rskin_choke_{{ half.name }} skin_choke_{{ half.name }} vdd_main {{ choke_resistance - choke_resistance_dc }}
-lskin_choke_{{ half.name }} skin_choke_{{ half.name }} vdd_main {{ skin_choke }}
+rskin_choke_{{ half.name }} skin_choke_{{ half.name }} {{ tail }} {{ choke_resistance - choke_resistance_dc }}
+lskin_choke_{{ half.name }} skin_choke_{{ half.name }} {{ tail }} {{ skin_choke }}
 {% else %}
-rchoke_{{ half.name }} choke_{{ half.name }} vdd_main {{ choke_resistance }}
+rchoke_{{ half.name }} choke_{{ half.name }} {{ tail }} {{ choke_resistance }}
+{% endif %}
+{% if choke_lead %}
+* the choke's leads, in series at the supply end and outside the K line
+llead_{{ half.name }} {{ tail }} vdd_main {{ choke_lead }}
 {% endif %}
 lint_{{ half.name }} int_{{ half.name }} wint_{{ half.name }} {{ int }}
 {% if int_resistance_dc is not none %}

@@ -1,0 +1,93 @@
+import json
+
+import pytest
+
+from aquastack.design import choke_study
+from aquastack.design.choke_study import StudyError
+
+TARGET = 2.30
+AREA = choke_study.AREA_SHARE
+
+
+def finished(name="n2_w10_f1.10", pout=15.5, efficiency=40.0, stress=2.25, keepout=0.045e-6):
+    return {"name": name, "status": "finished", "turns": 2, "width": 10e-6, "feed": 1.1e-9, "keepout_area": keepout,
+            "stress_v": stress, "typical": {"pout_dbm": pout + 0.3, "drain_efficiency_pct": efficiency + 2},
+            "slow_hot": {"pout_dbm": pout, "drain_efficiency_pct": efficiency}}
+
+
+def kept(*results):
+    return choke_study.judged(list(results), TARGET, AREA)
+
+
+def test_better_candidate_is_kept_in_either_order():
+    low, high = finished("a", pout=15.2), finished("b", pout=15.6)
+    assert choke_study.pick(kept(low, high))["name"] == "b"
+    assert choke_study.pick(kept(high, low))["name"] == "b"
+
+
+def test_tie_within_a_tenth_of_a_db_goes_to_efficiency_in_either_order():
+    strong, efficient = finished("a", pout=15.60, efficiency=40.0), finished("b", pout=15.51, efficiency=43.0)
+    assert choke_study.pick(kept(strong, efficient))["name"] == "b"
+    assert choke_study.pick(kept(efficient, strong))["name"] == "b"
+    apart = finished("c", pout=15.49, efficiency=45.0)
+    assert choke_study.pick(kept(strong, apart))["name"] == "a"
+    assert choke_study.pick(kept(apart, strong))["name"] == "a"
+
+
+def test_stress_just_past_the_target_is_refused():
+    assert choke_study.verdict(finished(stress=2.299), TARGET, AREA) is None
+    assert "2.301 V over the 2.30 V" in choke_study.verdict(finished(stress=2.301), TARGET, AREA)
+    over, under = kept(finished("a", pout=16.0, stress=2.301), finished("b", pout=15.0, stress=2.299))
+    assert over["status"] == "refused" and choke_study.pick([over, under])["name"] == "b"
+
+
+def test_chokes_over_the_area_share_are_refused():
+    assert choke_study.verdict(finished(keepout=0.0549e-6), TARGET, AREA) is None
+    assert "over the 0.0550 mm2 share" in choke_study.verdict(finished(keepout=0.0551e-6), TARGET, AREA)
+    assert choke_study.short_reason(choke_study.area_reason(0.06e-6, AREA)) == "keep-out over the share"
+
+
+def test_no_kept_candidate_fails():
+    with pytest.raises(StudyError, match="no candidate was kept"):
+        choke_study.pick(kept(finished(stress=2.5)))
+
+
+def write(tmp_path, candidate, text):
+    folder = tmp_path / candidate["name"]
+    folder.mkdir()
+    (folder / choke_study.RESULT).write_text(text)
+
+
+def test_missing_run_stops_the_study_naming_the_candidate(tmp_path):
+    candidate = choke_study.candidates()[5]
+    with pytest.raises(StudyError, match=f"^{candidate['name']}: no "):
+        choke_study.read_result(tmp_path, candidate)
+
+
+def test_garbled_run_stops_the_study_naming_the_candidate(tmp_path):
+    candidate = choke_study.candidates()[0]
+    write(tmp_path, candidate, '{"name": "n1_w6')
+    with pytest.raises(StudyError, match=f"^{candidate['name']}: .* can't be read"):
+        choke_study.read_result(tmp_path, candidate)
+
+
+@pytest.mark.parametrize("change", [{"stress_v": "2.2"}, {"slow_hot": {"pout_dbm": 15.0}}, {"status": "done"},
+                                    {"name": "n3_w6_f0.90"}, {"keepout_area": float("nan")}])
+def test_result_without_its_figures_fails(tmp_path, change):
+    candidate = choke_study.candidates()[0]
+    write(tmp_path, candidate, json.dumps(dict(finished(candidate["name"]), **change)))
+    with pytest.raises(StudyError, match=f"^{candidate['name']}: "):
+        choke_study.read_result(tmp_path, candidate)
+
+
+def test_refused_result_needs_its_reason(tmp_path):
+    candidate = choke_study.candidates()[0]
+    write(tmp_path, candidate, json.dumps({"name": candidate["name"], "status": "refused"}))
+    with pytest.raises(StudyError, match="without its reason"):
+        choke_study.read_result(tmp_path, candidate)
+
+
+def test_candidates_keep_a_fixed_order():
+    listed = choke_study.candidates(widths=(10, 6), turns=(2, 1), feeds=(1.0, 0.9))
+    assert [item["name"] for item in listed] == ["n2_w10_f1.00", "n2_w10_f0.90", "n2_w6_f1.00", "n2_w6_f0.90",
+                                                 "n1_w10_f1.00", "n1_w10_f0.90", "n1_w6_f1.00", "n1_w6_f0.90"]
