@@ -8,7 +8,7 @@ fresh review of the sizing, which moved the plan's numbers, added R5-1 to R5-8, 
 schematics and power bench added R6-1 to R6-5. A mutation audit of the own measurement and LVS added R8-1 to
 R8-4, and a first run of the project as a new user, on a fresh clone with an empty HOME, added R9-1 to R9-6.
 Building the am bench and its study added R10-1 to R10-3, from their own runs (``doc/am.rst``); no separate
-reviewer read them. A mutation probe of the am measurement after it landed added R11-1 to R11-6, and a second probe of our own added R11-7. The choke's whole model and the choke study answer rows BR2 and CR1 to CR5 of the plan's design review. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
+reviewer read them. A mutation probe of the am measurement after it landed added R11-1 to R11-6, and a second probe of our own added R11-7. The choke's whole model and the choke study answer rows BR2 and CR1 to CR5 of the plan's design review, and their runs added R12-1 to R12-3. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
 says so and names the step that builds it, and the rule it must follow is also on the pending list
 (``signoff/pending``).
 
@@ -83,7 +83,7 @@ description found.
        fault built so far is a patch of the layout generator, caught by LVS. The two spec faults are patches
        of the description, whose build writes the schematics and the bench again.
      - ``[[fault]] body_resistor_bypassed``, ``bottom_switch_quarter_width`` and
-       ``intermediary_winding_shorted`` in ``signoff/class_e_pa.toml``.
+       ``intermediary_winding_shorted_headroom`` in ``signoff/class_e_pa.toml``.
    * - DR6
      - A quarter-width bottom switch may leave drain efficiency above 30 %, so that fault is not caught.
      - weakens verification
@@ -298,11 +298,11 @@ description found.
      - The sizing runs the fault at every corner and writes its worst pair
        (``winding_shorted_stress_max_v``). Where it does not clear 2.4 V with room, the project adds its own
        tighter stress row before the fault's entry (``brief:fault_winding_shorted``).
-     - ``make sizing`` (``doc/sizing.rst``, the planted faults). On the power bench the fault reaches 2.437 V
-       at fast_cold, so the specification's row catches it, by 0.037 V
-       (``[[fault]] intermediary_winding_shorted``, ``doc/power.rst``). That is little room, so the own row
-       stress_headroom holds fast_cold to 2.35 V, and the same patch is a second fault entry aimed at it
-       (``[[fault]] intermediary_winding_shorted_headroom``, R6-2).
+     - ``make sizing`` (``doc/sizing.rst``, the planted faults). On the power bench at 479ce37 the fault
+       reached 2.437 V at fast_cold, 0.037 V over the specification's row, so the own row stress_headroom
+       holds fast_cold to 2.35 V, and the same patch was a second fault entry aimed at it
+       (``[[fault]] intermediary_winding_shorted_headroom``, R6-2). Since 28bb3cf the fault reaches 2.397 V,
+       under 2.4 V, and only the own row catches it (R12-2).
    * - R5-6
      - The check of equations (1) and (2) ran on the pair solved from the uncoupled run, not on the drawn
        pair, and the sizing never read whether it passed.
@@ -592,12 +592,37 @@ description found.
      - With a higher choke Q the quarter-width fault could clear the 30 % row at every corner.
      - breaks the flow
      - Both planted faults run at the three corners at the chosen point, in the sizing and in ``signoff run``.
-       The whole choke's Q fell (7.4 to about 5), so the faulted stage lost efficiency too, and no tighter row
-       was needed.
-     - ``signoff run`` (faults), ``doc/sizing.rst``.
+       The whole choke's Q fell (7.4 to 5.0), so the faulted stage lost efficiency too: 16.8, 12.3 and
+       19.5 % at typical, slow_hot and fast_cold in ``signoff run`` at 28bb3cf, and no tighter row was needed.
+     - ``[[fault]] bottom_switch_quarter_width`` of ``signoff run``; ``doc/sizing.rst``, ``doc/power.rst``.
    * - CR5
      - An extraction view that kept the leads for Magic would count them twice.
      - misses a row
      - The model carries the whole instance, so the extraction view must remove every inductor2 shape; the
        row of the extraction in ``signoff/pending`` says so, and ``doc/sizing.rst`` too.
      - Not built yet: the project's own extraction (``brief:extraction``).
+   * - R12-1
+     - The whole choke's Q of 5.0 (7.4 for its turns by the closed form) costs about 10 points of drain
+       efficiency on the power bench. slow_hot holds 30.17 % against the row's 30 %, so the route and switch
+       metal that the layout adds (2.7 points at 0.2 ohm a path, architecture, Voltage and power budget) would
+       take it under.
+     - misses a row
+     - None yet. The choke study found no drawable choke with more Q on the class-E branch that delivers power
+       (R12-3). The stage without the intermediary winding is 3 points ahead on the sizing bench, so the
+       acceleration study decides the winding next; the margin is written in ``signoff/pending``.
+     - The drain_efficiency row of ``signoff run`` at three corners; ``doc/power.rst``; ``doc/choke.rst``.
+   * - R12-2
+     - With the whole choke the shorted-winding fault reaches 2.397 V at fast_cold, 3 mV under the
+       specification's 2.4 V, so the fault entry aimed at the stress row no longer caught it.
+     - breaks the flow
+     - That entry is removed. The same patch stays a fault entry aimed at the own row stress_headroom
+       (2.35 V at fast_cold, clean 2.254 V), which it fails, as R5-5 planned. The design was not changed for
+       the fault.
+     - ``[[fault]] intermediary_winding_shorted_headroom`` of ``signoff run``.
+   * - R12-3
+     - The study tunes each candidate for exact ZVS and ZDS. At the whole choke's Q the branch with a series
+       filter of a few picofarads ends below about 0.9 nH, and every wider choke lands on the branch of about
+       1 pF, 2 to 5 dB lower. A tuning near class-E that relaxes ZDS was not tried.
+     - weakens a decision
+     - None yet; ``doc/choke.rst`` shows every candidate's series filter with its figures.
+     - ``make choke-study`` (``doc/choke.rst``).

@@ -23,8 +23,8 @@ Schematics
        gate 6.6 um per device.
    * - pa_core
      - The driver, both stacked pairs (isolbox and body resistor in each switch, the top well on int, the
-       bottom well on vg_top), the class-E shunt cap_cmim that the sizing adds on each drain (1.247 pF, 28.78 um
-       square), the series filter cap_cmim from each drain to its pad (5.252 pF, 59.12 um square), and the
+       bottom well on vg_top), the class-E shunt cap_cmim that the sizing adds on each drain (1.746 pF, 34.065 um
+       square), the series filter cap_cmim from each drain to its pad (6.826 pF, 67.405 um square), and the
        decoupling of vdd_main (100 pF), vg_top (25 pF) and vdd_drv (25 pF). Half of each decoupling sits behind
        a 6 ohm rsil (10 um by 7.295 um) to damp the ring with the 1 nH bond wire. The units are squares of at
        most 75 um, the kit's largest cap_cmim.
@@ -50,9 +50,9 @@ that the post script ``python3 -m aquastack.measure power`` reads. The deck is:
   ground, then ``lbond`` and ``rbond`` to the 50 ohm load. vdd_main, vdd_drv, vg_top and vss each reach the
   chip through ``lsupply`` and ``rsupply``.
 - ``kp`` and ``kn``, the K lines of the two transformers on ``l.xdut.xchoke_p.lw`` and ``l.xdut.xint_p.lw``
-  (and the n pair), with ``k`` a parameter. Its default is the filament sum's 0.642 of the sized windings.
+  (and the n pair), with ``k`` a parameter. Its default is the filament sum's 0.626 of the sized windings.
 - An idle start: vg_top and vdd_drv are on from the operating point, ``en`` is low, and vdd_main ramps from
-  0 at 0.2 ns to V_main,max (1.05 V) at 2.2 ns. ``en`` rises after ten carrier periods, at 4.17 ns, on a
+  0 at 0.2 ns to V_main,max (1.10 V) at 2.2 ns. ``en`` rises after ten carrier periods, at 4.17 ns, on a
   rising edge of ``in_p``.
 - ``in_p`` and ``in_n``: 2.4 GHz, rail to rail in the vdd_drv domain with 20 ps edges, against the chip's
   vss. ``in_n`` is the complement of ``in_p`` from t = 0, written from the same times so that their edges
@@ -129,10 +129,12 @@ Any of these fails the measurement, and no figure is printed:
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/class_e_pa.toml`` at commit 479ce37 (the post logs under
-``build/signoff/class_e_pa/spec/power``), at k = 0.642 with the full run and the seven start-up windows. Every
-figure but h2_dbc reads as it did before ``in_n`` became the exact complement of ``in_p``, to the digits given;
-h2_dbc, the residue of a harmonic that cancels in the symmetric schematic, fell from about -104 to -118 dBc.
+From ``signoff run signoff/class_e_pa.toml`` at commit 28bb3cf (the post logs under
+``build/signoff/class_e_pa/spec/power``), at k = 0.626 with the full run and the seven start-up windows. The
+choke's model there counts its whole PCell instance, leads, crossovers, TopVia2 arrays and the turns' crowding
+(``doc/sizing.rst``), and its Q fell from 7.4 to 5.0. The choke study (``doc/choke.rst``) moved the feed to
+0.85 nH, and drain efficiency lost about 10 points at every corner against commit 479ce37 (42.7, 40.1 and
+43.2 %), which leaves slow_hot 0.17 points over the row.
 
 .. list-table::
    :header-rows: 1
@@ -144,63 +146,63 @@ h2_dbc, the residue of a harmonic that cancels in the symmetric schematic, fell 
      - fast_cold
      - Limit
    * - pout_dbm
-     - 15.85
-     - 15.47
-     - 15.99
+     - 15.89
+     - 15.37
+     - 16.10
      - at least 14
    * - drain_efficiency_pct
-     - 42.7
-     - 40.1
-     - 43.2
+     - 32.5
+     - 30.2
+     - 33.0
      - at least 30
    * - total_efficiency_pct
-     - 36.2
-     - 34.1
-     - 36.6
+     - 28.7
+     - 26.6
+     - 29.1
      - at least 25 (stretch)
    * - stress_v
-     - 2.104
-     - 2.063
-     - 2.243
+     - 2.097
+     - 2.088
+     - 2.254
      - at most 2.4
    * - h2_dbc
-     - -119.2
-     - -117.6
-     - -117.1
+     - -141.6
+     - -116.8
+     - -130.6
      - at most -30 (stretch)
    * - cm_harmonic_dbm
-     - 7.5
-     - 6.5
-     - 8.1
+     - 7.8
+     - 6.3
+     - 8.7
      -
    * - vds_peak_spread_pct
-     - 1.9
-     - 9.0
-     - 7.4
+     - 5.3
+     - 8.0
+     - 12.7
      - at most 25 (stretch)
    * - supply_v
-     - 1.05
-     - 1.05
-     - 1.05
+     - 1.10
+     - 1.10
+     - 1.10
      - at most 2.0
    * - vdd_drv_min_v
-     - 1.002
-     - 1.010
-     - 1.003
+     - 0.975
+     - 0.987
+     - 0.979
      -
    * - settling_db
      - 0.0003
      - 0.0004
-     - 0.0003
+     - 0.0002
      - at most 0.05
    * - pout_check_pct
      - 0.006
      - 0.006
-     - 0.006
+     - 0.007
      - at most 2
    * - vss_bounce_v
-     - 0.273
-     - 0.254
+     - 0.284
+     - 0.269
      - 0.307
      -
    * - int_min_v
@@ -209,25 +211,24 @@ h2_dbc, the residue of a harmonic that cancels in the symmetric schematic, fell 
      - -0.003
      -
    * - cmim_peak_v
-     - 3.87
-     - 3.61
-     - 4.05
+     - 3.85
+     - 3.62
+     - 4.06
      -
    * - winding_substrate_peak_v
-     - 3.87
-     - 3.61
-     - 4.05
+     - 3.85
+     - 3.62
+     - 4.06
      -
 
-The worst pair is M2's gate to source at typical and slow_hot (vg_top over an int pulled to vss, plus the
-ground bounce) and M2's drain to source at fast_cold, each in the full run about 2 ns after the enable, on
-the power-up ring. No window exceeds the full run. From the settled idle state the worst window reads
-2.078 V at typical and 2.209 V at fast_cold, in the window that enables at seven eighths of a period. Both cmim and
-winding peaks are the drain against vss, across the shunt cmim and from the choke to the substrate. The differential second harmonic cancels in the symmetric schematic. The
-common-mode harmonics that it leaves on both loads carry 4 to 7 mW, and pout_check counts them. vdd_drv dips to
-1.0 V against vss about 0.9 ns after the enable, when the driver starts and the ground bounces, and stays
-between 1.15 and 1.23 V over the last 10 periods at typical. The on-chip vdd_main minimum is 0 V
-because the run starts with the supply off.
+The worst pair is M2's gate to source at typical (half p, in the full run, 1.9 ns after the enable) and at
+slow_hot (half n, in a start-up window), and M2's drain to source of half n
+at fast_cold, in the full run 2.3 ns after the enable, on the power-up ring. Both cmim and winding peaks are
+the drain against vss, across the shunt cmim and from the choke to the substrate. The differential second
+harmonic cancels in the symmetric schematic. The common-mode harmonics that it leaves on both loads carry
+4 to 7 mW, and pout_check counts them. vdd_drv dips to 0.97 to 0.99 V against vss after the enable, when the
+driver starts and the ground bounces. The on-chip vdd_main minimum is 0 V because the run starts with the
+supply off.
 
 .. figure:: figures/power_typical.png
 
@@ -250,23 +251,23 @@ The k rows run one full transient without windows at typical and fast_cold:
      - fast_cold, k 0.6
      - fast_cold, k 0.8
    * - pout_dbm
-     - 15.83
-     - 15.89
+     - 15.87
      - 15.96
-     - 16.00
+     - 16.09
+     - 16.14
    * - drain_efficiency_pct
-     - 41.6
-     - 45.7
-     - 42.1
-     - 46.1
+     - 32.0
+     - 35.1
+     - 32.5
+     - 35.3
    * - stress_v
-     - 2.133
-     - 2.110
-     - 2.280
-     - 2.132
+     - 2.105
+     - 2.106
+     - 2.275
+     - 2.134
 
-Over the 8 mismatch samples at typical (the same run at 479ce37), pout_dbm lies between 15.81 and 15.88 dBm and
-h2_dbc between -44.0 and -34.8 dBc. The stretch row h2_mismatch holds with 4.8 dB to spare.
+Over the 8 mismatch samples at typical (the same run at 28bb3cf), pout_dbm lies between 15.86 and 15.91 dBm and
+h2_dbc between -45.0 and -34.7 dBc. The stretch row h2_mismatch holds with 4.7 dB to spare.
 
 At commit 479ce37 one full transient of the power bench (29.2 ns) took 15.0 s of ngspice at typical, and a run
 with its seven windows 37.0 s (``benches.run`` as ``python3 -m aquastack.benches --run typical`` calls it, the
@@ -291,27 +292,26 @@ the copy. The runs below are signoff's own runs of the faults, in the same signo
      - fast_cold
      - Caught by
    * - M1 at a quarter width (1.25 um fingers), drain_efficiency_pct
-     - 26.7
-     - 20.3
-     - 30.0
+     - 16.8
+     - 12.3
+     - 19.5
      - drain_efficiency on the schematic, below 30 % at every corner
    * - int_p shorted to mid, stress_v
-     - 2.240
-     - 2.123
-     - 2.437
-     - stress on the schematic, over 2.4 V at fast_cold, and the own row stress_headroom (2.35 V at
-       fast_cold)
+     - 2.180
+     - 2.121
+     - 2.397
+     - the own row stress_headroom (2.35 V at fast_cold)
 
-The quarter-width fault leaves 29.97 % at fast_cold, 0.03 points under the bar, and 3.3 and 9.7 points under it
-at typical and slow_hot. So the specification's own row catches it, and no tighter project row is added
-(design review DR6). The driver is sized from M1, so it shrinks with the fault.
+The quarter-width fault leaves 19.5 % at most, so the specification's own row catches it, and no tighter
+project row is added (design review DR6). The driver is sized from M1, so it shrinks with the fault.
 
-The shorted winding stays coupled to its choke as a shorted turn (20 ohm, Q 0.41), which loads choke_p, so
+The shorted winding stays coupled to its choke as a shorted turn (18.7 ohm, Q 0.36), which loads choke_p, so
 half p's drain swings less and its own M2 gets safer. The device that fails is M2 of half n, whose winding now
-ends on int_p instead of the virtual ground at mid, at start-up about 2.3 ns after the enable. It clears the
-specification's 2.4 V by only 0.037 V at fast_cold, so the project's own row stress_headroom holds fast_cold
-to 2.35 V (clean 2.243 V) and a second fault entry with the same patch aims at it (design review R5-5 and
-R6-2). The fault's drain efficiency also falls to 20 to 23 %.
+ends on int_p instead of the virtual ground at mid, at start-up in one of the start-up windows. It stays 3 mV under the specification's 2.4 V at fast_cold, so the
+project's own row stress_headroom, which holds fast_cold to 2.35 V (clean 2.254 V), is the row that the
+fault's entry aims at (design review R5-5, R6-2 and R12-2). The fault's drain efficiency also falls to 16 to
+18 %. The typical and slow_hot figures come from the same signoff run at 28bb3cf, which still held a second
+entry of the patch aimed at the stress row.
 
 Port rules
 ----------
