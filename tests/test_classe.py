@@ -109,3 +109,22 @@ def test_duty_at_the_limit_is_taken(duty):
     assert result.time[1024] == pytest.approx(duty / FREQUENCY, rel=1e-12, abs=0)
     bond_loss = result.pout_load * PACKAGE.rbond / PACKAGE.rload
     assert result.pdc == pytest.approx(result.pout_load + bond_loss + result.switch_loss + result.feed_loss, rel=0.002)
+
+
+@pytest.mark.parametrize("feed, steps", [(1.05e-9, 3), (0.95e-9, 3)])
+def test_follow_feed_walks_in_steps_of_two_percent_keeping_the_q(monkeypatch, feed, steps):
+    tuned, tune = classe.tune(package_stage()), classe.tune
+    feeds = []
+    monkeypatch.setattr(classe, "tune", lambda stage: feeds.append(stage.feed) or tune(stage))
+    stage, result = classe.follow_feed(tuned, feed, 10e-12)
+    assert len(feeds) == steps and stage.feed == pytest.approx(feed, rel=1e-12, abs=0)
+    assert OMEGA * stage.feed / stage.feed_resistance == pytest.approx(10, rel=1e-9)
+    assert abs(result.zvs_voltage) < 1e-6
+
+
+def test_follow_feed_refuses_a_bad_feed_or_an_undrawable_filter():
+    tuned = classe.tune(package_stage())
+    with pytest.raises(classe.SizingError, match="feed: 0.0 H is not positive"):
+        classe.follow_feed(tuned, 0.0, 10e-12)
+    with pytest.raises(classe.SizingError, match=r"at 1\.100 nH needs 14\.30 pF of series filter"):
+        classe.follow_feed(tuned, 1.1e-9, 10e-12)

@@ -105,3 +105,13 @@ def test_two_filaments_against_parallel_branches(stack):
 def test_bad_inputs_name_the_parameter(arguments, name):
     with pytest.raises(CrowdingError, match=f"^{name}: "):
         crowding.crowding_factor(*arguments)
+
+
+def test_turns_in_series_keep_their_mutual(stack):
+    # crowding lowers L by a percent or two; without the turns' mutual it would lose a third
+    solved = crowding.solve(choke(10), FREQUENCY, stack, filaments=4)
+    assert solved.inductance == pytest.approx(solved.even_inductance, rel=0.03, abs=0)
+
+
+def test_one_filament_a_turn_cannot_crowd(stack):
+    assert crowding.crowding_factor(choke(10), FREQUENCY, stack, filaments=1) == pytest.approx(1.0, abs=1e-9)

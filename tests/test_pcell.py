@@ -6,6 +6,7 @@ import pytest
 
 from aquastack.design import pcell
 from aquastack.design import stack as layer_stack
+from aquastack.design import winding as windings
 from aquastack.design.pcell import PcellError
 
 UM = 1e-6
@@ -133,7 +134,7 @@ def test_lead_loop_inductance_against_grover(choke):
     distance = math.exp((primitive(pitch + width) - 2 * primitive(pitch) + primitive(pitch - width)) / width ** 2)
     ratio = length / distance
     mutual = MU0 * length / (2 * math.pi) * (math.asinh(ratio) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
-    assert pcell.figures(choke, 2.4e9)["lead_inductance"] == pytest.approx(2 * (self_partial - mutual), rel=0.03)
+    assert pcell.figures(choke, 2.4e9)["lead_inductance"] == pytest.approx(2 * (self_partial - mutual), rel=0.03, abs=0)
 
 
 def test_diameter_under_minimum_drawn_at_minimum(folder):
@@ -188,18 +189,6 @@ def test_garbled_gds_fails(tmp_path):
         pcell.read(path)
 
 
-@pytest.mark.parametrize("values, words", [
-    ((-1e-5, 2.1 * UM, 117.6 * UM, 2), r"width: -1e-05 m must be a positive length"),
-    ((10 * UM, 0.0, 117.6 * UM, 2), r"spacing: 0.0 m must be a positive length"),
-    ((10 * UM, 2.1 * UM, float("nan"), 2), r"diameter: nan m"),
-    ((10 * UM, 2.1 * UM, 117.6 * UM, 4), r"turns: expected a whole number from 1 to 3, got 4"),
-    ((10 * UM, 2.1 * UM, 117.6 * UM, 2.5), r"turns: expected a whole number from 1 to 3, got 2.5"),
-])
-def test_bad_values_fail(tmp_path, values, words):
-    with pytest.raises(PcellError, match=words):
-        pcell.instance(*values, tmp_path)
-
-
 def test_missing_klayout_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(PcellError, match="klayout is not on PATH"):
@@ -212,3 +201,46 @@ def test_failed_draw_leaves_no_file(tmp_path, monkeypatch):
     with pytest.raises(PcellError, match=r"choke\.gds: klayout exited 1 .*sg13g2_pycell_lib"):
         pcell.draw(10 * UM, 2.1 * UM, 117.6 * UM, 2, path)
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("turns, lead_metal", [(1, "TopMetal2"), (2, "TopMetal1")])
+def test_resistances_at_the_frequency_take_each_metal_skin_factor(folder, turns, lead_metal):
+    stack = layer_stack.load()
+    figures = pcell.figures(pcell.instance(10 * UM, 2.1 * UM, 117.6 * UM, turns, folder), 2.4e9, stack)
+    lead = windings.skin_factor(stack.conductor(lead_metal), 2.4e9)
+    crossing = windings.skin_factor(stack.conductor("TopMetal1"), 2.4e9)
+    assert figures["leads_resistance_ac"] == pytest.approx(figures["leads_resistance_dc"] * lead, rel=1e-12)
+    assert figures["lead_resistance_ac"] == pytest.approx([value * lead for value in figures["lead_resistance_dc"]],
+                                                          rel=1e-12)
+    assert figures["crossover_resistance_ac"] == pytest.approx(figures["crossover_resistance_dc"] * crossing, rel=1e-12)
+
+
+def test_lead_loop_inductance_is_converged_in_filaments(choke, monkeypatch):
+    drawn = pcell.lead_inductance(choke)
+    monkeypatch.setattr(pcell, "FILAMENTS", 32)
+    assert drawn == pytest.approx(pcell.lead_inductance(choke), rel=0.002, abs=0)
+
+
+def test_minimum_of_the_smallest_choke(folder):
+    # one turn of 6 um: the smallest minimum of the study's sizes
+    assert pcell.minimum_diameter(6 * UM, 2.1 * UM, 1, folder) == pytest.approx(34.08 * UM, abs=1e-9)
+
+
+@pytest.mark.parametrize("values, words", [
+    ((-1e-5, 2.1 * UM, 117.6 * UM, 2), r"width: -1e-05 m must be a positive length"),
+    ((10 * UM, 0.0, 117.6 * UM, 2), r"spacing: 0.0 m must be a positive length"),
+    ((10 * UM, 2.1 * UM, float("nan"), 2), r"diameter: nan m"),
+    ((10 * UM, 2.1 * UM, 117.6 * UM, 4), r"turns: expected a whole number from 1 to 3, got 4"),
+    ((10 * UM, 2.1 * UM, 117.6 * UM, 2.5), r"turns: expected a whole number from 1 to 3, got 2.5"),
+    ((True, 2.1 * UM, 117.6 * UM, 2), r"width: expected a length in metres, got True"),
+    ((10 * UM, 2.1 * UM, 117.6 * UM, 0), r"turns: expected a whole number from 1 to 3, got 0"),
+])
+def test_bad_values_fail(tmp_path, values, words):
+    with pytest.raises(PcellError, match=words):
+        pcell.instance(*values, tmp_path)
+
+
+@pytest.mark.parametrize("frequency, words", [(-1.0, "is negative"), (math.nan, "expected hertz")])
+def test_bad_frequency_fails(choke, frequency, words):
+    with pytest.raises(PcellError, match=f"^frequency: .*{words}"):
+        pcell.figures(choke, frequency)

@@ -240,3 +240,8 @@ def test_int_swinging_more_than_the_drain_fails_the_share_sweep():
     assert sizing.share_row(0.8, 0.99)["bottom"] == 0.99
     with pytest.raises(classe.SizingError, match=r"k = 0\.800 int would swing 1\.010 times the drain"):
         sizing.share_row(0.8, 1.01)
+
+
+def test_share_row_at_r_of_one_is_taken():
+    assert sizing.share_row(0.8, 1.0) == {"k": 0.8, "r": 1.0, "bottom": 1.0, "top": 0.0, "larger": 1.0}
+    assert sizing.share_row(0.6, 0.3)["larger"] == pytest.approx(0.7)
