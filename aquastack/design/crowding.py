@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from . import filament
+from . import filament, values
 from . import stack as layer_stack
 from . import winding as windings
 
@@ -28,11 +28,7 @@ class Solution:
 
 
 def _frequency(frequency):
-    if isinstance(frequency, bool) or not isinstance(frequency, numbers.Real) or not math.isfinite(frequency):
-        raise CrowdingError(f"frequency: expected hertz, got {frequency!r}")
-    if frequency < 0:
-        raise CrowdingError(f"frequency: {frequency!r} Hz is negative")
-    return float(frequency)
+    return values.frequency(frequency, CrowdingError)
 
 
 def _filaments(filaments):

@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy
 
-from . import filament
+from . import filament, values
 from . import stack as layer_stack
 from . import winding as windings
 
@@ -62,11 +62,7 @@ def _turns(value):
 
 
 def _frequency(frequency):
-    if isinstance(frequency, bool) or not isinstance(frequency, numbers.Real) or not math.isfinite(frequency):
-        raise PcellError(f"frequency: expected hertz, got {frequency!r}")
-    if frequency < 0:
-        raise PcellError(f"frequency: {frequency!r} Hz is negative")
-    return float(frequency)
+    return values.frequency(frequency, PcellError)
 
 
 def _micrometres(value):

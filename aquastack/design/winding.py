@@ -11,6 +11,7 @@ import jinja2
 import numpy
 
 from . import stack as layer_stack
+from . import values
 
 MU0 = 4e-7 * math.pi
 
@@ -174,11 +175,7 @@ def inductance(winding):
 
 
 def _frequency(frequency):
-    if isinstance(frequency, bool) or not isinstance(frequency, numbers.Real) or not math.isfinite(frequency):
-        raise WindingError(f"frequency: expected hertz, got {frequency!r}")
-    if frequency < 0:
-        raise WindingError(f"frequency: {frequency!r} Hz is negative")
-    return float(frequency)
+    return values.frequency(frequency, WindingError)
 
 
 def skin_factor(conductor, frequency):
