@@ -51,10 +51,10 @@ as they were, and its half-written folders (Magic's logs among them) in `build/s
 sizing checks the whole hand-written design description before its first run, so a bad key stops `make`
 within seconds, naming the file, the key and the value.
 
-The first `make` runs the sizing, about 5 minutes of ngspice on one core, and writes the same
-`designs/class_e_pa.sizing.toml`, `doc/sizing.rst` and `models/inductor2.spice` that the commit holds; CI
-fails when they differ. The sizing runs again when `designs/class_e_pa.sizing.toml` is missing or newer than
-its last run, and a description whose sizing part is missing says so, naming the file and `make sizing`.
+The first `make` runs the sizing, about 10 minutes on one core (ngspice, and KLayout drawing the kit's choke),
+and writes the same `designs/class_e_pa.sizing.toml`, `doc/sizing.rst` and `models/inductor2.spice` that the
+commit holds; CI fails when they differ. The sizing runs again when `designs/class_e_pa.sizing.toml` is missing
+or newer than its last run, and a description whose sizing part is missing says so, naming the file and `make sizing`.
 On clean clones with an empty HOME, `bash .ci/run` with `CI=true`, held to two cores (taskset -c 0,1), passed
 with signoff's verdict OPEN, before and after the am bench went 30 dB of supply down:
 
