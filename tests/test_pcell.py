@@ -244,3 +244,20 @@ def test_bad_values_fail(tmp_path, values, words):
 def test_bad_frequency_fails(choke, frequency, words):
     with pytest.raises(PcellError, match=f"^frequency: .*{words}"):
         pcell.figures(choke, frequency)
+
+
+def test_each_draw_writes_under_a_name_of_its_own(tmp_path, monkeypatch):
+    # two draws of one file at once must not share the staged file, or one moves the other's away
+    run, outputs = pcell.subprocess.run, []
+
+    def record(command, **options):
+        outputs.append(next(part for part in command if part.startswith("out=")))
+        return run(command, **options)
+
+    monkeypatch.setattr(pcell.subprocess, "run", record)
+    path = tmp_path / "choke.gds"
+    for _ in range(2):
+        pcell.draw(10 * UM, 2.1 * UM, 117.6 * UM, 2, path)
+    assert len(set(outputs)) == 2
+    assert pcell.read(path).inner_diameter == pytest.approx(117.6 * UM, abs=1e-9)
+    assert [item.name for item in tmp_path.iterdir()] == ["choke.gds"]

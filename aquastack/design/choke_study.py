@@ -6,7 +6,6 @@ import json
 import math
 import os
 import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import replace
@@ -15,6 +14,7 @@ from pathlib import Path
 import jinja2
 
 from .. import spice
+from ..am_study import commit
 from ..description import DescriptionError, quantity
 from . import check, choke as chokes, classe, devices, pcell, report, sizing
 from . import stack as layer_stack
@@ -267,15 +267,6 @@ def _leads(width, spacing, turns, frequency, folder):
         return chokes.leads(width, spacing, turns, frequency, folder)
     except pcell.PcellError as error:
         return str(error)
-
-
-def commit():
-    try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
-                              text=True, check=True, cwd=Path(__file__).resolve().parents[2])
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return done.stdout.strip()
 
 
 def short_reason(reason):

@@ -144,8 +144,11 @@ def draw(width, spacing, diameter, turns, path):
     if executable is None:
         raise PcellError(f"{path}: klayout is not on PATH, so the inductor2 PCell can't be drawn")
     path.parent.mkdir(parents=True, exist_ok=True)
-    staged = path.with_name(path.name + ".new")
-    staged.unlink(missing_ok=True)
+    # a name of its own, so that two draws of one file at once do not move each other's
+    handle, name = tempfile.mkstemp(dir=path.parent, prefix=path.name + ".", suffix=".new")
+    os.close(handle)
+    staged = Path(name)
+    staged.unlink()
 
     values = {"w": _micrometres(width) + "u", "s": _micrometres(spacing) + "u", "d": _micrometres(diameter) + "u",
               "nr": str(turns), "out": str(staged)}
