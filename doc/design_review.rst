@@ -8,7 +8,7 @@ fresh review of the sizing, which moved the plan's numbers, added R5-1 to R5-8, 
 schematics and power bench added R6-1 to R6-5. A mutation audit of the own measurement and LVS added R8-1 to
 R8-4, and a first run of the project as a new user, on a fresh clone with an empty HOME, added R9-1 to R9-6.
 Building the am bench and its study added R10-1 to R10-3, from their own runs (``doc/am.rst``); no separate
-reviewer read them. A mutation probe of the am measurement after it landed added R11-1 to R11-6, and a second probe of our own added R11-7. The choke's whole model and the choke study answer rows BR2 and CR1 to CR5 of the plan's design review, and their runs added R12-1 to R12-3. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
+reviewer read them. A mutation probe of the am measurement after it landed added R11-1 to R11-6, and a second probe of our own added R11-7. The choke's whole model and the choke study answer rows BR2 and CR1 to CR5 of the plan's design review, and their runs added R12-1 to R12-3. A fresh review of that work added R13-1 to R13-5, with its own runs and an assumed temperature coefficient of the metal. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
 says so and names the step that builds it, and the rule it must follow is also on the pending list
 (``signoff/pending``).
 
@@ -602,14 +602,16 @@ description found.
        row of the extraction in ``signoff/pending`` says so, and ``doc/sizing.rst`` too.
      - Not built yet: the project's own extraction (``brief:extraction``).
    * - R12-1
-     - The whole choke's Q of 5.0 (7.4 for its turns by the closed form) costs about 10 points of drain
-       efficiency on the power bench. slow_hot holds 30.17 % against the row's 30 %, so the route and switch
-       metal that the layout adds (2.7 points at 0.2 ohm a path, architecture, Voltage and power budget) would
-       take it under.
+     - With the whole choke counted (Q 5.0, where its turns alone have 6.9) and the feed moved from 1.077 to
+       0.85 nH, drain efficiency on the power bench fell by about 10 points. slow_hot holds 30.17 % against the
+       row's 30 %, so the route and switch metal that the layout adds (2.7 points at 0.2 ohm a path,
+       architecture, Voltage and power budget) would take it under. The loss was not split into the choke's Q,
+       the feed and the winding by runs that change one of them at a time.
      - misses a row
-     - None yet. The choke study found no drawable choke with more Q on the class-E branch that delivers power
-       (R12-3). The stage without the intermediary winding is 3 points ahead on the sizing bench, so the
-       acceleration study decides the winding next; the margin is written in ``signoff/pending``.
+     - None yet. The choke study found no drawable choke that keeps the powered class-E branch within the
+       10 pF series filter (R12-3). The stage without the intermediary winding is 3 points ahead on the sizing
+       bench, so the acceleration study decides the winding next; the margin is written in
+       ``signoff/pending``.
      - The drain_efficiency row of ``signoff run`` at three corners; ``doc/power.rst``; ``doc/choke.rst``.
    * - R12-2
      - With the whole choke the shorted-winding fault reaches 2.397 V at fast_cold, 3 mV under the
@@ -620,9 +622,53 @@ description found.
        the fault.
      - ``[[fault]] intermediary_winding_shorted_headroom`` of ``signoff run``.
    * - R12-3
-     - The study tunes each candidate for exact ZVS and ZDS. At the whole choke's Q the branch with a series
-       filter of a few picofarads ends below about 0.9 nH, and every wider choke lands on the branch of about
-       1 pF, 2 to 5 dB lower. A tuning near class-E that relaxes ZDS was not tried.
+     - The study tunes each candidate for exact ZVS and ZDS with a series filter of at most 10 pF
+       (``sizing.series_max``). At the whole choke's Q the powered branch needs more than that once the feed
+       passes about 0.9 nH, and every wider choke lands on the branch of about 1 pF, 2 to 5 dB lower. With the
+       limit raised to 30 pF, ``choke_study.evaluate`` gave 2 turns of 12 um at 1.0 nH an 11.6 pF filter and
+       15.38 dBm at 39.5 % at slow_hot, against 14.67 dBm at 34.4 % for the chosen choke. The chosen point also
+       sits on a steep slope: its series filter moves from 6.8 to 10.8 pF when the feed's Q falls by 6 %. A
+       tuning near class-E that relaxes ZDS was not tried.
      - weakens a decision
-     - None yet; ``doc/choke.rst`` shows every candidate's series filter with its figures.
+     - None yet. A series filter over 10 pF needs the cmim array of several units (the primitives issue), and
+       the study then runs again at the array's limit. ``doc/choke.rst`` shows every candidate's series filter
+       with its figures and says that the limit decides.
      - ``make choke-study`` (``doc/choke.rst``).
+   * - R13-1
+     - No model takes the metal's resistance with temperature: the inductor2 model, the sizing bench and the
+       class-E model keep the typical sheet resistances at every corner, and the corners move only the kit's
+       own resistors. With an assumed 3.5e-3 per K for the top aluminium, drain efficiency at slow_hot falls
+       from 30.17 to 27.2 % and stress at fast_cold rises from 2.254 to 2.415 V.
+     - blocks the block
+     - None yet. The coefficient must come from the kit's own data, which this project has not read (the kit's
+       ITF gives none), and then the windings' resistance follows the corner's temperature in the model, the
+       sizing bench and the class-E model, and the sizing runs again.
+     - Not covered: every row is met on the schematic at the typical metal resistance.
+   * - R13-2
+     - slow_hot at k = 0.6 gives 29.66 % drain efficiency, under the 30 % row, and the own k rows of power ran
+       only at typical and fast_cold.
+     - misses a row
+     - pout_k_span and drain_efficiency_k_span run at slow_hot too. The miss is on ``signoff/pending``.
+     - The rows pout_k_span and drain_efficiency_k_span of ``signoff run``.
+   * - R13-3
+     - The choke study holds a 150.2 um ring of 0.547 nH at k = 0.642, which lies outside the chosen choke;
+       the sizing then puts a 125.8 um ring of 0.444 nH at k = 0.626 under it. So the study's figures for the
+       chosen choke (0.977 V, 14.67 dBm at slow_hot) are not the design's (1.098 V on the sizing bench).
+     - misleads the user
+     - ``doc/choke.rst`` says that the winding is held and gives its values; the design's figures are in
+       ``doc/sizing.rst`` and ``doc/power.rst``. The acceleration study searches the winding under the chosen
+       choke.
+     - ``doc/choke.rst``, ``doc/sizing.rst``.
+   * - R13-4
+     - The choke study keeps candidates under the pout and efficiency rows (21 of 22 kept ones), and would pick
+       one if none met them. A supply search that does not settle refuses the candidate instead of stopping.
+     - weakens verification
+     - None yet; the chosen choke meets both rows on the sizing bench, and the table gives every candidate's
+       figures.
+     - ``doc/choke.rst``.
+   * - R13-5
+     - The two leads run 2.1 um apart with opposite currents, and their proximity adds about 10 % (0.03 ohm) to
+       their AC resistance, which the model leaves out.
+     - misses a row
+     - None yet; it is a third of the crossover's term.
+     - Not covered.

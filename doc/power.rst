@@ -239,7 +239,7 @@ supply off.
    Drawn by ``make figures`` at commit 3af0d84, which runs ``python3 -m aquastack.benches --run typical``
    and ``python3 -m aquastack.figures`` and prints the commit in the figure's corner.
 
-The k rows run one full transient without windows at typical and fast_cold:
+The k rows run one full transient without windows at typical and fast_cold, and the power rows also at slow_hot:
 
 .. list-table::
    :header-rows: 1
@@ -265,6 +265,10 @@ The k rows run one full transient without windows at typical and fast_cold:
      - 2.106
      - 2.275
      - 2.134
+
+At slow_hot (``signoff run --only spec`` at a26f599 with the rows' new corner) k = 0.6 and 0.8 give 15.34 and
+15.49 dBm, 29.7 and 33.0 % and a worst pair of 2.069 and 2.076 V. At k = 0.6 the drain efficiency misses the
+30 % row by 0.34 points (design review R13-2), and the miss is on ``signoff/pending``.
 
 Over the 8 mismatch samples at typical (the same run at 28bb3cf), pout_dbm lies between 15.86 and 15.91 dBm and
 h2_dbc between -45.0 and -34.7 dBc. The stretch row h2_mismatch holds with 4.7 dB to spare.
@@ -318,13 +322,14 @@ Port rules
 
 Two sequences overstress M2 that the idle-start bench does not run (design review R6-1). Stopping the
 enable interrupts about 100 mA of vdd_main current in the bond wire, and the on-chip vdd_main rings up to
-1.4 V. A restart on that ring reaches 2.69 V at fast_cold and k = 0.6 with en low for 3 periods. A drive held
-for 5 periods while en is high leaves one M1 on, and its release reaches 2.80 V at typical. So the block has
-two rules beside its port table:
+1.4 V. A restart on that ring reaches 2.769 V at fast_cold and k = 0.6 with en low for 3 periods. A drive
+held for 5 periods while en is high leaves one M1 on, and its release reaches 2.681 V at typical and
+k = 0.626. So the block has two rules beside its port table:
 
 - en must stay low for at least 12 periods (5 ns) before it rises again. At fast_cold and k = 0.6 a 12-period
-  gap reads 2.294 V, while gaps of 9 to 11 periods still reach 2.33 to 2.40 V, because the decoupling damps the
-  ring poorly.
+  gap reads 2.299 V. In the review's runs (design review R6-1, not run again) gaps of 9 to 11 periods still
+  reached 2.33 to 2.40 V, because the decoupling damps the ring poorly.
 - en must fall before the drive stops, and the drive must run before en rises.
 
-``tests/cases/enable_sequence.toml`` holds the three cases, run by ``tests/test_benches.py``.
+``tests/cases/enable_sequence.toml`` holds the three cases, run by ``tests/test_benches.py``, which gave the
+figures above at a26f599 (``pytest -s -k enable_and_drive`` prints each case's worst pair).

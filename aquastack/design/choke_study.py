@@ -306,6 +306,7 @@ def render(results, chosen, shared, made):
     winding = shared["winding"]
     return ENVIRONMENT.get_template("choke.rst.j2").render(
         chosen=chosen, made=made, area=AREA_SHARE, tie=TIE_DB, held=shared, spacing=inputs["choke_spacing"],
+        series_max=inputs["series_max"],
         li=windings.inductance(winding), ri=windings.resistance(winding, inputs["frequency"]),
         k_low=inputs["k_low"], k_high=inputs["k_high"], target=inputs["stress"] - inputs["headroom"],
         run_table=run_table, refused_table=refused_table,

@@ -19,6 +19,6 @@ stress_at_most_v = 2.4
 [[case]]
 name = "drive_held_while_enabled"
 corner = "typical"
-k = 0.642
+k = 0.626
 hold_periods = 5
 stress_over_v = 2.4

@@ -56,17 +56,20 @@ and writes the same `designs/class_e_pa.sizing.toml`, `doc/sizing.rst` and `mode
 commit holds; CI fails when they differ. The sizing runs again when `designs/class_e_pa.sizing.toml` is missing
 or newer than its last run, and a description whose sizing part is missing says so, naming the file and `make sizing`.
 On clean clones with an empty HOME, `bash .ci/run` with `CI=true`, held to two cores (taskset -c 0,1), passed
-with signoff's verdict OPEN, before and after the am bench went 30 dB of supply down:
+with signoff's verdict OPEN, before and after the am bench went 30 dB of supply down, and after the choke's
+model came to count its whole PCell instance (a26f599, with the sizing's class-E search at the feed):
 
 | Commit | am steps | CI | pytest | signoff spec | signoff faults | am bench per corner |
 |---|---|---|---|---|---|---|
 | 03a6edb | 15 | 17 min 6 s | 3 min 13 s | 285 s | 198 s | 74 to 80 s |
 | 47c046c | 31 | 20 min 42 s | 3 min 26 s | 445 s | 192 s | 176 to 182 s |
+| a26f599 | 31 | 31 min 2 s | 7 min 47 s | 520 s | 168 s | 203 to 221 s |
 
 The spec check runs the power bench at three corners with its start-up windows, the k rows, 8 mismatch samples
 and the am bench at three corners. The am times come from the time stamps of its deck and waveform file in
-`build/signoff/class_e_pa/spec/am`. The run at 03a6edb shared the machine with other runs on its other cores, and the run at 47c046c had it to itself. One full
-transient of the power bench takes about 15 s on one core (`doc/power.rst`).
+`build/signoff/class_e_pa/spec/am`. The runs at 03a6edb and a26f599 shared the machine with other runs on its
+other cores, and the run at 47c046c had it to itself. One full transient of the power bench takes about 15 s on
+one core (`doc/power.rst`).
 
 ## Sign-off
 
