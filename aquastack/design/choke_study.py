@@ -156,15 +156,8 @@ def _diameter(inputs, leads, winding, k, feed, n):
                                 f"{low * 1e6:.2f} um")
     if excess(high) < 0:
         raise chokes.ChokeError(f"{feed * 1e9:.2f} nH is not reached at {high * 1e6:g} um")
-    while high - low > sizing.DIAMETER_GRID:
-        middle = (low + high) / 2
-        if excess(middle) > 0:
-            high = middle
-        else:
-            low = middle
-    grid = sizing.DIAMETER_GRID
-    diameter = max(round(high / grid), math.ceil(leads.minimum_diameter / grid - 1e-6)) * grid
-    return windings.Winding(inputs["choke_width"], inputs["choke_spacing"], diameter, inputs["choke_turns"],
+    return windings.Winding(inputs["choke_width"], inputs["choke_spacing"],
+                            sizing.solve_diameter(excess, low, high, leads.minimum_diameter), inputs["choke_turns"],
                             "TopMetal2")
 
 
@@ -187,8 +180,8 @@ def _figures(measured):
 
 
 def evaluate(candidate, shared, leads, folder):
-    """Size one candidate and run it, writing its result into its folder. A design reason refuses it; a run
-    that fails stops the study."""
+    """Size one candidate and run it, writing its result into its folder. A design reason, or a run that ngspice
+    can't carry through, refuses it; any other failure stops the study."""
     folder = Path(folder)
     stack = layer_stack.load()
     inputs = dict(shared["inputs"], choke_width=candidate["width"], choke_turns=candidate["turns"],
@@ -198,7 +191,6 @@ def evaluate(candidate, shared, leads, folder):
     typical = shared["switches"]["typical"]
     widths = shared["widths"]
     target = inputs["stress"] - inputs["headroom"]
-    frequency = inputs["frequency"]
     result = {"name": candidate["name"], "turns": candidate["turns"], "width": candidate["width"],
               "feed": candidate["feed"], "minimum_diameter": leads.minimum_diameter}
 
@@ -217,8 +209,7 @@ def evaluate(candidate, shared, leads, folder):
             model = chokes.model(choke, leads, stack)
             if turn == 0:
                 # a choke over the share at the first diameter is not run, as N moves it by a few percent
-                reason = area_reason(pcell.figures(chokes.confirm(choke, folder / "pcell"), frequency,
-                                                   stack)["keep_out_area"], AREA_SHARE)
+                reason = area_reason(chokes.confirm(choke, folder / "pcell").keep_out_area, AREA_SHARE)
                 if reason:
                     return write(dict(result, status="refused", reason=reason, diameter=choke.inner_diameter))
             stage = _stage(inputs, typical, widths, candidate["feed"], model.resistance, stage)
@@ -230,12 +221,12 @@ def evaluate(candidate, shared, leads, folder):
             n += sizing.N_RELAXATION * (measured - n)
         else:
             raise classe.SizingError(f"N did not settle in {sizing.N_PASSES} passes ({history})")
-        outline = pcell.figures(chokes.confirm(choke, folder / "pcell"), frequency, stack)
+        keepout = chokes.confirm(choke, folder / "pcell").keep_out_area
         result.update(diameter=choke.inner_diameter, n=n, n_history=history, shunt=stage.shunt, series=stage.series,
-                      keepout_area=outline["keep_out_area"], inductance=model.inductance, crowding=model.crowding,
+                      keepout_area=keepout, inductance=model.inductance, crowding=model.crowding,
                       resistance=model.resistance, resistance_dc=model.resistance_dc, q=model.q, q_turns=model.q_turns,
                       lead_resistance=model.leads.resistance, lead_inductance=model.leads.inductance)
-        reason = area_reason(outline["keep_out_area"], AREA_SHARE)
+        reason = area_reason(keepout, AREA_SHARE)
         if reason:
             return write(dict(result, status="refused", reason=reason))
 

@@ -266,6 +266,16 @@ def solutions(stage, series_max, grid=24):
     return list(found.values())
 
 
+def _feed_quality(stage):
+    return 2 * math.pi * stage.frequency * stage.feed / stage.feed_resistance if stage.feed_resistance else math.inf
+
+
+def _with_feed(stage, feed, quality):
+    """The stage at another feed inductance, its resistance scaled so that the feed keeps its Q."""
+    resistance = 2 * math.pi * stage.frequency * feed / quality if math.isfinite(quality) else 0.0
+    return replace(stage, feed=feed, feed_resistance=resistance)
+
+
 def best_feed(stage, series_max, feeds, refine=0.02, walk=40):
     """The ZVS and ZDS solution of highest drain efficiency over the feed inductances given.
 
@@ -273,11 +283,10 @@ def best_feed(stage, series_max, feeds, refine=0.02, walk=40):
     continuation in steps of `refine` times the feed until the efficiency falls, the branch ends or `walk`
     steps are taken.
     """
-    quality = 2 * math.pi * stage.frequency * stage.feed / stage.feed_resistance if stage.feed_resistance else math.inf
+    quality = _feed_quality(stage)
 
     def at(feed):
-        resistance = 2 * math.pi * stage.frequency * feed / quality if math.isfinite(quality) else 0.0
-        return replace(stage, feed=feed, feed_resistance=resistance)
+        return _with_feed(stage, feed, quality)
 
     found = [solved for feed in feeds for solved in solutions(at(feed), series_max)]
     if not found:
@@ -303,11 +312,10 @@ def follow_feed(stage, feed, series_max, refine=0.02):
     on another one."""
     if not feed > 0:
         raise SizingError(f"feed: {feed!r} H is not positive")
-    quality = 2 * math.pi * stage.frequency * stage.feed / stage.feed_resistance if stage.feed_resistance else math.inf
+    quality = _feed_quality(stage)
     count = max(1, math.ceil(abs(math.log(feed / stage.feed)) / math.log(1 + refine)))
     for value in numpy.geomspace(stage.feed, feed, count + 1)[1:]:
-        resistance = 2 * math.pi * stage.frequency * value / quality if math.isfinite(quality) else 0.0
-        stage = tune(replace(stage, feed=float(value), feed_resistance=resistance))
+        stage = tune(_with_feed(stage, float(value), quality))
     result = figures(stage)
     if not usable((stage, result), series_max):
         raise SizingError(f"the branch at {feed * 1e9:.3f} nH needs {stage.series * 1e12:.2f} pF of series filter "

@@ -222,8 +222,8 @@ def stage_at(inputs, switches, feed_q, widths, feed, best=None):
         found.append((stage, classe.figures(stage)))
     except classe.SizingError:
         pass
-    quality = 2 * math.pi * inputs["frequency"] * feed / feed_q
-    found += classe.solutions(replace(best, feed=feed, feed_resistance=quality, on_resistance=resistance),
+    feed_resistance = 2 * math.pi * inputs["frequency"] * feed / feed_q
+    found += classe.solutions(replace(best, feed=feed, feed_resistance=feed_resistance, on_resistance=resistance),
                               inputs["series_max"])
     if not found:
         raise classe.SizingError(f"no ZVS and ZDS solution at {feed * 1e9:.3f} nH with {widths['bottom']} and "
@@ -300,6 +300,18 @@ def winding_under(choke, width, clearance):
                             turns=1, layer="TopMetal1", bridges=bridges, bridge_length=span if bridges else 0.0)
 
 
+def solve_diameter(excess, low, high, minimum):
+    """The diameter on the grid where excess(diameter) crosses zero between low and high, by bisection, and
+    never under the PCell's minimum."""
+    while high - low > DIAMETER_GRID:
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return max(round(high / DIAMETER_GRID), math.ceil(minimum / DIAMETER_GRID - 1e-6)) * DIAMETER_GRID
+
+
 def transformer(inputs, stack, feed, n, winding_width):
     """Choke diameter whose choke and winding feed the drain like `feed` at N, by bisection on the grid."""
     def build(diameter):
@@ -322,14 +334,7 @@ def transformer(inputs, stack, feed, n, winding_width):
     if excess(high) < 0:
         raise classe.SizingError(f"no choke diameter from {low * 1e6:g} to {high * 1e6:g} um feeds "
                                  f"{feed * 1e9:.3f} nH at N = {n:.3f}")
-    while high - low > DIAMETER_GRID:
-        middle = (low + high) / 2
-        if excess(middle) > 0:
-            high = middle
-        else:
-            low = middle
-    diameter = max(round(high / DIAMETER_GRID), math.ceil(leads.minimum_diameter / DIAMETER_GRID - 1e-6)) * DIAMETER_GRID
-    choke, winding = build(diameter)
+    choke, winding = build(solve_diameter(excess, low, high, leads.minimum_diameter))
     found = filament.coupling(choke, winding, stack, filaments=8)
     return choke, winding, found
 
@@ -554,7 +559,7 @@ def size(inputs, folder, say=print):
     drawn = dict(drawn, vdd_main=vdd)
     check_shares(chosen["sweep"], vdd * ratio, inputs["stress"])
     whole = chokes.model(choke, inputs["choke_leads"], stack)
-    outline = pcell.figures(chokes.confirm(choke, folder / "pcell"), frequency, stack)
+    outline = chokes.confirm(choke, folder / "pcell")
     sized = replace(stage, vdd=vdd)
 
     # class-E model at the corners, whole and with M1 at a quarter width
@@ -631,7 +636,7 @@ def size(inputs, folder, say=print):
             "coupling": coupling, "drawn_change": drawn_change, "values": values, "drawn": drawn,
             "k_filament": k_filament, "stack": stack, "simulated": simulated, "quarter_fingers": quarter_fingers,
             "reference": reference, "dc_current": current, "left_out": left_out, "choke_model": whole,
-            "keepout_area": outline["keep_out_area"],
+            "keepout_area": outline.keep_out_area,
             "feed_range": (FEED_SPAN[0] * inputs["network"].rload / (2 * math.pi * frequency),
                            FEED_SPAN[1] * inputs["network"].rload / (2 * math.pi * frequency))}
 
