@@ -53,37 +53,12 @@ def _sized(description, table, key):
     return float(value)
 
 
-def _board(description):
-    """What every bench of the block shares: the top cell and the carrier frequency, and as the template context
-    of board.spice.j2 the idle start and enable, the drive and the transformers' K lines."""
-    top = next((cell for cell in description.cells if cell.primitive == "class_e_pa"), None)
-    if top is None:
-        raise DescriptionError("cell: no class_e_pa cell to test")
-    frequency = described.quantity(description.data["sizing"]["frequency"], "frequency", "sizing.frequency")
-    period = 1 / frequency
-    _, pairs, _ = block.windings(description)
-    context = dict(
-        cell=top.name, source=description.path.name, start="idle",
-        k=_sized(description, "coupling", "k_filament"),
-        vmain=_sized(description, "operating_point", "vdd_main_max_v"),
-        vg_top=_sized(description, "operating_point", "vg_top_v"),
-        enable=f"{ENABLE_CYCLES * period:.6g}", ramp=[f"{time:.6g}" for time in RAMP],
-        period=f"{period:.6g}", edge=f"{EDGE:.6g}",
-        pulse_width=f"{period / 2 - EDGE:.6g}", step=f"{period / POINTS_PER_CYCLE:.6g}",
-        transformers=sorted(pairs.items()))
-    return top, frequency, context
+def _node(vector):
+    return vector[2:-1] if vector.startswith("v(") and vector.endswith(")") else vector
 
 
-def power(description, start="idle", windows=WINDOWS):
-    """The power bench's deck and its setup for aquastack.measure. start is 'idle' or 'static'."""
-    if start not in ("idle", "static"):
-        raise ValueError(f"start: {start!r} is neither idle nor static")
-    top, frequency, board = _board(description)
-    period = 1 / frequency
-    enable = float(board["enable"])
-    stop = enable + CYCLES * period
-
-    # every transistor with its terminals, from the schematics
+def _devices(description, top):
+    """Every transistor and passive of the block with its terminals as vectors, and the two switches of each half."""
     texts = {cell.name: netlist.render(description, cell) for cell in description.cells}
     line = f"xdut vdd_main vdd_drv vg_top vss en in_p in_n out_p out_n {top.name}"
     found = hierarchy.devices(line, hierarchy.subcircuits(*texts.values()))
@@ -102,6 +77,65 @@ def power(description, start="idle", windows=WINDOWS):
         if len(bottom) != 1 or len(upper) != 1:
             raise DescriptionError(f"{top.name}: expected one bottom and one top switch in half {half}")
         halves[half] = {"bottom": bottom[0], "top": upper[0]}
+    return devices, passives, halves
+
+
+def _nodesets(devices, halves, supply):
+    """A nodeset on each switch's body and its source at the source's potential before the drive starts: vss for
+    the bottom switches, and for the top ones int, which M2 holds at the supply while M1 is off. Without them the
+    operating point can leave an isolated body volts below its source (design review R7-3)."""
+    named = {device["name"]: device for device in devices}
+    lines = []
+    for half in sorted(halves):
+        for level, value in (("bottom", "0"), ("top", supply)):
+            device = named[halves[half][level]]
+            for terminal in ("b", "s"):
+                node = _node(device[terminal])
+                if node not in ("0", "vss") and (node, value) not in lines:
+                    lines.append((node, value))
+    return [{"node": node, "value": value} for node, value in lines]
+
+
+def bodies(devices, halves):
+    """The isolated switches, the two of each half, with their body and source vectors."""
+    named = {device["name"]: device for device in devices}
+    return [{"name": name, "body": named[name]["b"], "source": named[name]["s"]}
+            for half in sorted(halves) for name in (halves[half]["bottom"], halves[half]["top"])]
+
+
+def _board(description, supply="0"):
+    """What every bench of the block shares: the top cell and the carrier frequency, and as the template context
+    of board.spice.j2 the idle start and enable, the drive, the bodies' nodesets and the transformers' K lines.
+    supply is the expression of vdd_main at the start."""
+    top = next((cell for cell in description.cells if cell.primitive == "class_e_pa"), None)
+    if top is None:
+        raise DescriptionError("cell: no class_e_pa cell to test")
+    devices, passives, halves = _devices(description, top)
+    frequency = described.quantity(description.data["sizing"]["frequency"], "frequency", "sizing.frequency")
+    period = 1 / frequency
+    _, pairs, _ = block.windings(description)
+    context = dict(
+        cell=top.name, source=description.path.name, start="idle",
+        k=_sized(description, "coupling", "k_filament"),
+        vmain=_sized(description, "operating_point", "vdd_main_max_v"),
+        vg_top=_sized(description, "operating_point", "vg_top_v"),
+        enable=f"{ENABLE_CYCLES * period:.6g}", ramp=[f"{time:.6g}" for time in RAMP],
+        period=f"{period:.6g}", edge=f"{EDGE:.6g}",
+        pulse_width=f"{period / 2 - EDGE:.6g}", step=f"{period / POINTS_PER_CYCLE:.6g}",
+        transformers=sorted(pairs.items()), nodesets=_nodesets(devices, halves, supply))
+    return top, frequency, context, (devices, passives, halves)
+
+
+def power(description, start="idle", windows=WINDOWS, probes=()):
+    """The power bench's deck and its setup for aquastack.measure. start is 'idle' or 'static'. probes are more
+    vectors to write, for a study."""
+    if start not in ("idle", "static"):
+        raise ValueError(f"start: {start!r} is neither idle nor static")
+    top, frequency, board, (devices, passives, halves) = _board(description,
+                                                                "{vmain}" if start == "static" else "{vfrom}")
+    period = 1 / frequency
+    enable = float(board["enable"])
+    stop = enable + CYCLES * period
 
     signals = {"supply": "v(main_pkg)", "supply_current": "i(vmain)", "driver_supply": "v(drv_pkg)",
                "driver_current": "i(vdrv)", "vdd_main": "v(vdd_main)", "vdd_drv": "v(vdd_drv)", "vss": "v(vss)",
@@ -112,7 +146,7 @@ def power(description, start="idle", windows=WINDOWS):
     vectors += [device[terminal] for device in devices for terminal in "dgsb" if device[terminal] != "0"]
     vectors += [device[terminal] for device in passives for terminal in hierarchy.PASSIVES[device["model"]]
                 if device[terminal] != "0"]
-    vectors = list(dict.fromkeys(vectors))
+    vectors = list(dict.fromkeys(vectors + list(probes)))
 
     phases = [(index + 1) / (windows + 1) for index in range(windows if start == "idle" else 0)]
     window_runs = [{"enable": f"{(WINDOW_START + phase) * period:.6g}",
@@ -125,7 +159,8 @@ def power(description, start="idle", windows=WINDOWS):
              "rload": PACKAGE["rload"], "windows": len(window_runs), "full": "power.txt",
              "window": "window{index}.txt", "enables": [float(run["enable"]) for run in window_runs],
              "enable": enable, "ramp": list(RAMP),
-             "signals": signals, "devices": devices, "passives": passives, "halves": halves}
+             "signals": signals, "devices": devices, "passives": passives, "halves": halves,
+             "bodies": bodies(devices, halves)}
     return deck, setup
 
 
@@ -143,7 +178,7 @@ def am(description, steps=AM_STEPS, step_db=AM_STEP_DB, probes=()):
     if isinstance(steps, bool) or not isinstance(steps, int) or steps < 2:
         raise ValueError(f"steps: {steps!r} is not a whole number of at least 2")
     ratio = step_ratio(step_db)
-    top, frequency, board = _board(description)
+    top, frequency, board, (devices, _, halves) = _board(description)
     period = 1 / frequency
     enable = float(board["enable"])
     # The staircase's corners lie a quarter period off the drive's edges, which fall on whole periods and half
@@ -158,13 +193,16 @@ def am(description, steps=AM_STEPS, step_db=AM_STEP_DB, probes=()):
             for index, (start, end) in enumerate(times)]
 
     signals = {"supply": "v(main_pkg)", "output": ["v(load_p)", "v(load_n)"], "drive": ["v(in_p)", "v(in_n)"]}
-    vectors = list(dict.fromkeys([signals["supply"], *signals["output"], *signals["drive"], *probes]))
+    switches = bodies(devices, halves)
+    vectors = [signals["supply"], *signals["output"], *signals["drive"]]
+    vectors += [switch[terminal] for switch in switches for terminal in ("body", "source") if switch[terminal] != "0"]
+    vectors = list(dict.fromkeys(vectors + list(probes)))
     deck = netlist.ENVIRONMENT.get_template("am.spice.j2").render(
         **board, steps=rows, ramp_cycles=AM_RAMP_CYCLES, hold_cycles=AM_HOLD_CYCLES,
         first_cycles=AM_FIRST_CYCLES, stop=rows[-1]["end"], file="am.txt", vectors=" ".join(vectors))
     setup = {"bench": "am", "frequency": frequency, "group": GROUP, "file": "am.txt", "signals": signals,
              "steps": [{"start": float(row["start"]), "end": float(row["end"])} for row in rows],
-             "step_db": -20 * math.log10(ratio), "enable": enable, "ramp": list(RAMP)}
+             "step_db": -20 * math.log10(ratio), "enable": enable, "ramp": list(RAMP), "bodies": switches}
     return deck, setup
 
 

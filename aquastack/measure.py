@@ -16,6 +16,9 @@ GRID_POINTS = 256
 # How far a window's last cycle may stand over the full run's steady worst pair
 WINDOW_MARGIN = 0.01
 
+# How far an isolated switch's body may sit from its source at t = 0 of a run (design review R7-3)
+BODY_OFFSET_V = 0.1
+
 GROUND = "0"
 HALVES = ("p", "n")
 SUPPLIES = ("supply", "supply_current", "driver_supply", "driver_current", "vdd_main", "vdd_drv", "vss")
@@ -164,6 +167,7 @@ def load_setup(path, environ):
         if not any(passive["model"] == model for passive in setup["passives"]):
             raise MeasureError(f"{path}: passives: no {model}, so {figure} can't be measured")
 
+    _bodies(setup, path)
     halves = _table(setup["halves"], f"{path}: halves", HALVES)
     for half in HALVES:
         _table(halves[half], f"{path}: halves: {half}", ("bottom", "top"))
@@ -173,9 +177,25 @@ def load_setup(path, environ):
     return setup
 
 
+def _bodies(setup, path):
+    """The isolated switches' body and source vectors, checked."""
+    switches = setup.get("bodies")
+    if not isinstance(switches, list) or not switches:
+        raise MeasureError(f"{path}: bodies: expected the isolated switches with their body and source, "
+                           f"got {switches!r}")
+    for place, switch in enumerate(switches):
+        where = f"{path}: bodies[{place}]"
+        _table(switch, where, ("name", "body", "source"))
+        _name(switch["name"], f"{where}: name")
+        _name(switch["body"], f"{where}: body")
+        _name(switch["source"], f"{where}: source")
+    return switches
+
+
 def _am_setup(setup, path):
     """The am bench's setup, every key checked."""
     _table(setup, path, ("bench", "frequency", "group", "file", "signals", "steps"))
+    _bodies(setup, path)
     _positive(setup["frequency"], f"{path}: frequency")
     _whole(setup["group"], f"{path}: group", 1)
     _name(setup["file"], f"{path}: file")
@@ -318,6 +338,22 @@ def average(time, values, start):
     return mean(time, values, start, time[-1])
 
 
+def _body_names(setup):
+    return [switch[key] for switch in setup["bodies"] for key in ("body", "source")]
+
+
+def check_bodies(record, switches, path):
+    """Fails naming the switch whose body sits more than BODY_OFFSET_V from its source at the record's first
+    point, where the operating point has put it."""
+    for switch in switches:
+        body = float(signal(record, switch["body"])[0])
+        source = float(signal(record, switch["source"])[0])
+        if abs(body - source) > BODY_OFFSET_V:
+            raise MeasureError(f"{path}: {switch['name']} has its body at {body:.4g} V and its source at "
+                               f"{source:.4g} V at t = {record['time'][0]:.3g} s, more than {BODY_OFFSET_V:g} V "
+                               f"apart, so the operating point did not hold the body")
+
+
 def worst_pair(record, devices, start=-math.inf):
     """The largest voltage between two terminals of any device from start to the record's end, as
     (volts, device, pair, time)."""
@@ -372,7 +408,8 @@ def windows(setup, folder, steady):
     worst, peaks = None, {}
     for index in range(setup["windows"]):
         path = folder / setup["window"].replace("{index}", str(index))
-        record = read(path, names)
+        record = read(path, names + _body_names(setup))
+        check_bodies(record, setup["bodies"], path)
         time = record["time"]
         enable = setup["enables"][index]
         if time[-1] - max(time[0], enable) < 2 * period:
@@ -410,7 +447,8 @@ def power(setup, folder):
     path = folder / setup["full"]
     names = [signals[key] for key in SUPPLIES] + [name for half in HALVES for name in loads[half]]
     names += [device[key] for device in setup["devices"] for key in TERMINALS] + _passive_names(setup)
-    full = read(path, names)
+    full = read(path, names + _body_names(setup))
+    check_bodies(full, setup["bodies"], path)
     time = full["time"]
     end = time[-1]
 
@@ -518,7 +556,8 @@ def am_steps(setup, folder):
         # the step whose ramp and hold hold the time; before the top step's start, the top step
         return f"step {max(0, int(numpy.searchsorted(starts, time, side='right')) - 1)}"
 
-    record = read(path, [signals["supply"], *signals["output"], *signals["drive"]], locate)
+    record = read(path, [signals["supply"], *signals["output"], *signals["drive"], *_body_names(setup)], locate)
+    check_bodies(record, setup["bodies"], path)
     time = record["time"]
     output = record[signals["output"][0]] - record[signals["output"][1]]
     drive = record[signals["drive"][0]] - record[signals["drive"][1]]

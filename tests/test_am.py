@@ -60,7 +60,7 @@ class Sweep:
         return {"bench": "am", "frequency": FREQUENCY, "group": self.group, "file": "am.txt",
                 "signals": {"supply": "v(main_pkg)", "output": ["v(load_p)", "v(load_n)"],
                             "drive": ["v(in_p)", "v(in_n)"]},
-                "steps": steps}
+                "steps": steps, "bodies": [{"name": "xtop_p", "body": "v(b_top_p)", "source": "v(int_p)"}]}
 
     def write(self):
         setup = self.setup()
@@ -94,8 +94,8 @@ class Sweep:
         levels = numpy.asarray(self.supplies, float)
         supply = numpy.where(time <= ends[index], levels[index] * (1 + self.droop * before_end),
                              levels[index] + (levels[after] * (1 - self.droop * self.hold) - levels[index]) * into)
-        waves = {"v(main_pkg)": supply, "v(load_p)": output / 2 + 0.1, "v(load_n)": -output / 2 + 0.1,
-                 "v(in_p)": drive, "v(in_n)": 1.2 - drive}
+        waves = {"v(b_top_p)": 0 * time + 0.02, "v(int_p)": 0 * time, "v(main_pkg)": supply,
+                 "v(load_p)": output / 2 + 0.1, "v(load_n)": -output / 2 + 0.1, "v(in_p)": drive, "v(in_n)": 1.2 - drive}
         names = ["time"] + list(waves)
         numpy.savetxt(self.folder / "am.txt", numpy.column_stack([time] + list(waves.values())), fmt="%.12e",
                       header=" ".join(names), comments="")
@@ -577,3 +577,21 @@ def test_range_step_settled_to_exactly_the_limit_by_hand():
     figures, _ = measure.am_figures({"group": 5}, by_hand(supplies, [2 * supply for supply in supplies], settlings),
                                     "am.txt")
     assert figures["settling_db"] == measure.SETTLED_DB
+
+
+@pytest.mark.parametrize("offset, fails", [(0.11, True), (0.09, False)])
+def test_am_body_off_its_source_at_t0(tmp_path, offset, fails):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    sweep = Sweep(tmp_path, supplies, amplitudes)
+    sweep.write()
+    path = tmp_path / "am.txt"
+    lines = path.read_text().splitlines()
+    first = lines[1].split()
+    first[lines[0].split().index("v(b_top_p)")] = f"{offset:.3f}"
+    lines[1] = " ".join(first)
+    path.write_text("\n".join(lines) + "\n")
+    if fails:
+        with pytest.raises(measure.MeasureError, match=r"am\.txt: xtop_p has its body at 0\.11 V"):
+            measure.run("am", tmp_path / "am.json", tmp_path, {})
+    else:
+        measure.run("am", tmp_path / "am.json", tmp_path, {})

@@ -60,6 +60,48 @@ def test_setup_lists_every_transistor_with_four_terminals(rendered):
     assert bodies[setup["halves"]["p"]["top"]] == "v(xdut.xcore.xpair_p.xtop.b)"
 
 
+def test_bodies_and_int_start_at_their_sources(rendered):
+    deck, setup = rendered
+    nodesets = dict(re.findall(r"(?m)^\.nodeset v\((\S+)\)=(\S+)$", deck))
+    for half in "pn":
+        assert nodesets[f"xdut.xcore.xpair_{half}.xbottom.b"] == "0"
+        assert nodesets[f"xdut.xcore.xpair_{half}.xtop.b"] == nodesets[f"xdut.int_{half}"] == "{vfrom}"
+    assert [switch["name"] for switch in setup["bodies"]] == [
+        setup["halves"][half][level] for half in "np" for level in ("bottom", "top")]
+
+
+def test_static_start_sets_int_at_the_supply(design):
+    deck, _ = benches.power(design, start="static")
+    assert ".nodeset v(xdut.int_p)={vmain}" in deck and ".nodeset v(xdut.xcore.xpair_p.xbottom.b)=0" in deck
+
+
+def test_am_bench_sets_and_writes_the_bodies(design):
+    deck, setup = benches.am(design, steps=2)
+    assert ".nodeset v(xdut.xcore.xpair_n.xtop.b)=0" in deck
+    written = deck.split("wrdata am.txt ", 1)[1].split("\n", 1)[0].split()
+    assert all(switch["body"] in written for switch in setup["bodies"])
+
+
+def test_vdd_drv_route_keeps_the_bodies(design, tmp_path):
+    """The design review's R7-3 case: with a route added in the vdd_drv path, the operating point at t = 0 must
+    leave every isolated body at its source, and the run under the stress limit."""
+    case = tomllib.loads((ROOT / "tests" / "cases" / "body_nodeset.toml").read_text())
+    deck, setup = benches.power(design, windows=0)
+    board = "rdrv drv_bond vdd_drv {rsupply}"
+    assert board in deck
+    deck = deck.replace(board, f"rdrv drv_bond drv_route {{rsupply}}\nlroute drv_route drv_end {case['route_inductance']}"
+                               f"\nrroute drv_end vdd_drv {case['route_resistance']}")
+    benches.run(deck, case["corner"], tmp_path / "run", {"windows": 0, "k": case["k"]},
+                benches.schematics(design, tmp_path / "cells"))
+    record = measure.read(tmp_path / "run" / "power.txt", [switch[key] for switch in setup["bodies"]
+                                                           for key in ("body", "source")])
+    for switch in setup["bodies"]:
+        offset = record[switch["body"]][0] - measure.signal(record, switch["source"])[0]
+        assert abs(offset) <= case["body_offset_max_v"], switch["name"]
+    figures, _ = measure.power(setup, tmp_path / "run")
+    assert figures["stress_v"] < case["stress_max_v"]
+
+
 def test_unknown_start_fails(design):
     with pytest.raises(ValueError, match="start"):
         benches.power(design, start="warm")
@@ -268,7 +310,9 @@ def test_am_corners_keep_off_the_drive_edges(am_rendered):
 def test_am_bench_shares_the_power_benchs_board(rendered, am_rendered):
     power, am = rendered[0], am_rendered[0]
     board = power[power.index("lmain main_pkg"):power.index("\n.control")]
-    assert board in am
+    # the top bodies start at the supply's start, which only the power bench's windows move
+    unset = re.compile(r"(?m)^(\.nodeset v\(\S+\))=\S+$")
+    assert unset.sub(r"\1", board) in unset.sub(r"\1", am)
     for line in (r"\.param k=\S+ vmain=\S+ vgtop=\S+", r"\.param ten=\S+"):
         assert re.search(f"(?m)^{line}", power)[0].split()[1:3] == re.search(f"(?m)^{line}", am)[0].split()[1:3]
 

@@ -32,6 +32,7 @@ SETUP = {
     "passives": [{"name": "xshunt_p", "model": "cap_cmim", "plus": "v(d_bottom_p)", "minus": "v(vss)"},
                  {"name": "xchoke_p", "model": "inductor2", "la": "v(d_top_p)", "lb": "v(main_pkg)", "sub": "0"}],
     "halves": {half: {level: f"x{level}_{half}" for level in ("bottom", "top")} for half in "pn"},
+    "bodies": [{"name": device["name"], "body": device["b"], "source": device["s"]} for device in DEVICES],
 }
 
 
@@ -160,7 +161,8 @@ def test_stress_picks_the_larger_of_two_devices(bench, larger):
 
 
 def test_stress_from_the_body(bench):
-    bench.waves["v(b_top_n)"] = -1.5 + 0 * bench.time
+    # at its source at t = 0, then pulled down
+    bench.waves["v(b_top_n)"] = numpy.where(bench.time < PERIOD, 0.2, -1.5)
     figures, notes = bench.run()
     assert figures["stress_v"] == pytest.approx(3.3, abs=1e-3)
     assert notes[0].startswith("worst pair: xtop_n drain to body")
@@ -556,3 +558,48 @@ def test_passive_peaks_of_the_windows_count(bench):
     figures, _ = bench.run()
     assert figures["cmim_peak_v"] == pytest.approx(1.8 * 1.02 * 1.3, abs=1e-3)
     assert figures["winding_substrate_peak_v"] == pytest.approx(1.8 * 1.02 * 1.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("offset, fails", [(0.101, True), (-0.101, True), (0.099, False), (-0.099, False)])
+def test_body_off_its_source_at_t0(bench, offset, fails):
+    # the top body of half n a little off its source at the first point only
+    bench.waves["v(b_top_n)"] = numpy.where(bench.time == 0, 0.2 + offset, 0.2)
+    if fails:
+        with pytest.raises(measure.MeasureError, match=r"power\.txt: xtop_n has its body at .* more than 0\.1 V"):
+            bench.run()
+    else:
+        bench.run()
+
+
+def test_body_off_its_source_in_a_window(bench):
+    bench.setup["windows"] = 2
+    bench.window(0)
+    bench.window(1)
+    path = bench.folder / "window1.txt"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    first = lines[1].split()
+    first[header.index("v(b_top_p)")] = "-7.3"
+    lines[1] = " ".join(first)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match=r"window1\.txt: xtop_p has its body at -7\.3 V"):
+        bench.run()
+
+
+def test_bottom_body_checked_against_vss(bench):
+    bench.setup["bodies"][0]["body"] = "v(b_top_p)"
+    with pytest.raises(measure.MeasureError, match="xbottom_p has its body at 0.2 V and its source at 0 V"):
+        bench.run()
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda setup: setup.pop("bodies"), "bodies: expected"),
+    (lambda setup: setup.update(bodies=[]), "bodies: expected"),
+    (lambda setup: setup["bodies"][1].pop("source"), r"bodies\[1\]: no key 'source'"),
+    (lambda setup: setup["bodies"][2].update(body=""), r"bodies\[2\]: body: expected a name"),
+    (lambda setup: setup["bodies"][3].update(body="v(nowhere)"), "no column 'v\\(nowhere\\)'"),
+], ids=["missing", "empty", "no source", "blank body", "unwritten body"])
+def test_bodies_setup_garbled(bench, change, words):
+    change(bench.setup)
+    with pytest.raises(measure.MeasureError, match=words):
+        bench.run()

@@ -33,6 +33,12 @@ vin_n in_n vss pulse({vdd} 0 0 {{ edge }} {{ edge }} {{ pulse_width }} {{ period
 ven en vss pwl(0 0 {ten} 0 {ten + {{ edge }}} {vdd})
 {% endif %}
 
+* the isolated switches' bodies and sources where the drive starts, so that the operating point can't leave
+* a body volts away from its source
+{% for nodeset in nodesets %}
+.nodeset v({{ nodeset.node }})={{ nodeset.value }}
+{% endfor %}
+
 * transformers, dots on la
 {% for name, pair in transformers %}
 k{{ name }} l.xdut.{{ pair[0] }}.lw l.xdut.{{ pair[1] }}.lw {k}
