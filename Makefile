@@ -22,7 +22,7 @@ FOUND := $(shell $(PYTHON) -P -c 'import os, $(IMPORTS); \
 	raise SystemExit(os.path.realpath(aquastack.__path__[0]) != os.path.realpath("$(CURDIR)/aquastack"))' \
 	2> /dev/null && echo yes)
 
-.PHONY: all install versions sizing model figures am-study choke-study cases schematics benches layout own-lvs compare test signoff lock \
+.PHONY: all install versions sizing model figures am-study choke-study acceleration-study cases schematics benches layout own-lvs compare test signoff lock \
 	clean FORCE
 
 # The steps depend on each other's output in the order given
@@ -94,6 +94,16 @@ CHOKE_JOBS ?= 3
 choke-study: install
 	OPENBLAS_NUM_THREADS=1 PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.design.choke_study --design $(DESIGN) \
 		--out $(BUILD)/choke_study --jobs $(CHOKE_JOBS) --doc doc/choke.rst
+
+# The charging-acceleration study (doc/charging_acceleration.rst): the conventional stack, an uncoupled
+# intermediary inductor and the coupled winding on the power bench, each at its own supply, in
+# build/acceleration_study; outside make and CI, like the other studies
+ACCEL_JOBS ?= 3
+acceleration-study: benches
+	$(PYTHON) -P -c 'import matplotlib' 2> /dev/null || $(PYTHON) -m pip install -e ".[figures]"
+	OPENBLAS_NUM_THREADS=1 PYTHONPATH=$(CURDIR) $(PYTHON) -m aquastack.design.acceleration_study --design $(DESIGN) \
+		--out $(BUILD)/acceleration_study --jobs $(ACCEL_JOBS) --doc doc/charging_acceleration.rst \
+		--figure doc/figures/acceleration_waveforms.png
 
 # Other switch sizes, which signoff checks beside the block's own cells
 cases:

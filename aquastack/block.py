@@ -192,6 +192,23 @@ def wiring(description):
     return made, dict(pairs), dict(core)
 
 
+def _bridge_sizes(sized, drawn, size):
+    """The optional Metal5 width and TopVia1 cuts of the bridges, None where the sizing wrote none."""
+    width = sized.get("wbridge_um")
+    cuts = sized.get("nvias")
+    if width is not None:
+        width = _number(width, f"{drawn}.wbridge_um")
+        if width < size["w_um"] - 1e-9:
+            raise DescriptionError(f"{drawn}.wbridge_um: {width!r} um is narrower than the winding's "
+                                   f"w_um of {size['w_um']!r} um")
+    if cuts is not None:
+        cuts = count(cuts, f"{drawn}.nvias")
+    for key, value in (("wbridge_um", width), ("nvias", cuts)):
+        if value is not None and not size["bridges"]:
+            raise DescriptionError(f"{drawn}.{key}: {value!r} given without bridges")
+    return width, cuts
+
+
 def windings(description):
     """The four inductor2 instances of class_e_pa with their nets and drawn sizes, and the transformers' pairs."""
     placed, pairs, core = wiring(description)
@@ -207,6 +224,7 @@ def windings(description):
         size["bridges"] = 0 if drawn == "choke" else count(_take(sized, "bridges", drawn), f"{drawn}.bridges", 0)
         size["lbridge_um"] = 0.0 if drawn == "choke" else _number(_take(sized, "lbridge_um", drawn),
                                                                   f"{drawn}.lbridge_um", -1e-9)
+        size["wbridge_um"], size["nvias"] = _bridge_sizes(sized, drawn, size)
         # the PCell's leads, crossovers and TopVia2 arrays, and the turns' crowding, ride on the choke's model
         size["lead"] = None
         if drawn == "choke":

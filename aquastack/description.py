@@ -18,6 +18,7 @@ UNITS = {
 # Largest DC current for 11 years at 105 C (SG13G2 Process Specification, section 2.15)
 METAL2_TO_5_MA_PER_UM = 2.0     # a line wider than 0.3 um
 NARROW_LINE_MA = 0.6            # a Metal2 to Metal5 line of 0.2 to 0.3 um
+VIA_MA = 0.4                    # a via cut
 
 _QUANTITY = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([A-Za-z]+)\s*")
 

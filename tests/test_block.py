@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from aquastack import block, description, spice
+from aquastack import block, description, netlist, spice
 from aquastack.description import DescriptionError
 from conftest import DESIGN
 
@@ -108,6 +108,44 @@ def test_windings_and_pairs(design):
 def test_bad_wiring_fails(change, match):
     with pytest.raises(DescriptionError, match=match):
         block.windings(_with(description.read(DESIGN), change))
+
+
+def _bridge_sizes(data, **sizes):
+    for key in ("wbridge_um", "nvias"):
+        data["winding"].pop(key, None)
+    data["winding"].update(sizes)
+
+
+def _winding_lines(design):
+    return [line for line in netlist.render(design, design.cell("class_e_pa")).splitlines()
+            if line.startswith(("xint_p ", "xint_n "))]
+
+
+def test_bridge_sizes_reach_the_winding_lines():
+    plain = _with(description.read(DESIGN), _bridge_sizes)
+    assert all(winding["wbridge_um"] is None and winding["nvias"] is None for winding in block.windings(plain)[0])
+    assert not any("wbridge" in line or "nvias" in line for line in _winding_lines(plain))
+
+    wide = _with(description.read(DESIGN), lambda data: _bridge_sizes(data, wbridge_um=5.0, nvias=12))
+    windings = block.windings(wide)[0]
+    assert (windings[1]["wbridge_um"], windings[1]["nvias"]) == (5.0, 12)
+    assert windings[0]["wbridge_um"] is None
+    for line in _winding_lines(wide):
+        assert line.endswith(" wbridge=5.0u nvias=12") and " lbridge=" in line
+
+
+@pytest.mark.parametrize("sizes, words", [
+    ({"wbridge_um": -5.0}, "winding.wbridge_um: expected a number over 0, got -5.0"),
+    ({"wbridge_um": "5 um"}, "winding.wbridge_um: expected a number over 0, got '5 um'"),
+    ({"wbridge_um": 1.0}, "winding.wbridge_um: 1.0 um is narrower than the winding's w_um"),
+    ({"nvias": 2.5}, "winding.nvias: expected a whole number, got 2.5"),
+    ({"nvias": 0}, "winding.nvias: must be at least 1, got 0"),
+    ({"nvias": 4, "bridges": 0, "lbridge_um": 0.0}, "winding.nvias: 4 given without bridges"),
+])
+def test_bad_bridge_sizes_fail(sizes, words):
+    with pytest.raises(DescriptionError) as raised:
+        block.windings(_with(description.read(DESIGN), lambda data: _bridge_sizes(data, **sizes)))
+    assert words in str(raised.value)
 
 
 def test_filter_refuses_a_trap():

@@ -81,6 +81,7 @@ def windings():
             "tm2": Winding(10 * UM, 2.1 * UM, 185.8 * UM, 2, "TopMetal2"),
             "tm1": Winding(3 * UM, 2.1 * UM, 217 * UM, 1, "TopMetal1"),
             "bridged": Winding(10 * UM, 2.1 * UM, 210 * UM, 1, "TopMetal1", 3, 30 * UM),
+            "wide": Winding(1.64 * UM, 1.64 * UM, 125.8 * UM, 1, "TopMetal1", 2, 28.66 * UM, 5 * UM, 12),
             "slow": Winding(6 * UM, 2.1 * UM, 60 * UM, 3, "TopMetal2")}
 
 
@@ -181,6 +182,12 @@ def test_benches_couple_the_model_by_full_name(tmp_path):
 def test_instance_parameters_round_trip():
     for item in windings().values():
         assert winding.from_parameters(item.parameters()) == item
+
+
+def test_bridge_sizes_are_written_only_when_given():
+    items = windings()
+    assert items["bridged"].instance() == "w=10u s=2.1u d=210u nr_r=1 layer=1 bridges=3 lbridge=30u"
+    assert items["wide"].instance().endswith(" bridges=2 lbridge=28.66u wbridge=5u nvias=12")
 
 
 @pytest.mark.parametrize("name", ["w", "s", "d", "nr_r", "layer"])

@@ -142,14 +142,15 @@ def test_resistance_against_hand_calculation(stack):
     assert winding.resistance(choke(), 0.0, stack) == pytest.approx(0.011 * squares, rel=1e-9)
 
 
+def skin(sheet, thickness):
+    depth = math.sqrt(sheet * thickness / (math.pi * 2.4e9 * MU0))
+    return thickness / depth / (1 - math.exp(-thickness / depth))
+
+
 def test_bridge_resistance_against_hand_calculation(stack):
     # The ring's centre line is 8 (sqrt2 - 1) 220 = 729.0 um long. Three bridges
     # of 30 um move 90 um onto Metal5 (88 mohm, 0.49 um, skin factor 1.12 at 2.4 GHz), and each has two
     # TopVia1 arrays of 11 x 11 cuts: (10 - 2 * 0.42 + 0.42) / (0.42 + 0.42) = 11.4.
-    def skin(sheet, thickness):
-        depth = math.sqrt(sheet * thickness / (math.pi * 2.4e9 * MU0))
-        return thickness / depth / (1 - math.exp(-thickness / depth))
-
     assert skin(0.088, 0.49 * UM) == pytest.approx(1.12, abs=0.01)
     ring_length = 8 * SIDE * 220
     hand = (0.018 * skin(0.018, 2 * UM) * (ring_length - 90) / 10 + 0.088 * skin(0.088, 0.49 * UM) * 90 / 10
@@ -157,6 +158,33 @@ def test_bridge_resistance_against_hand_calculation(stack):
     assert winding.via_cuts(10 * UM) == 121
     assert winding.resistance(intermediary(3, 30 * UM), 2.4e9, stack) == pytest.approx(hand, rel=0.01)
     assert winding.resistance(intermediary(3, 30 * UM), 2.4e9, stack) > winding.resistance(intermediary(), 2.4e9, stack)
+
+
+def narrow(bridge_width=0.0, bridge_cuts=0):
+    return Winding(1.64 * UM, 1.64 * UM, 125.8 * UM, 1, "TopMetal1", 2, 28.66 * UM, bridge_width, bridge_cuts)
+
+
+def test_wide_bridge_resistance_against_hand_calculation(stack):
+    # A 1.64 um ring of 8 (sqrt2 - 1) 127.44 um with two 28.66 um bridges of 5 um on Metal5, each landing
+    # on 12 cuts at both ends
+    ring_length = 8 * SIDE * 127.44
+    for frequency, metal1, metal5 in ((0.0, 1.0, 1.0), (2.4e9, skin(0.018, 2 * UM), skin(0.088, 0.49 * UM))):
+        hand = (0.018 * metal1 * (ring_length - 57.32) / 1.64 + 0.088 * metal5 * 57.32 / 5 + 4 * 2.2 / 12)
+        assert winding.resistance(narrow(5 * UM, 12), frequency, stack) == pytest.approx(hand, rel=1e-9, abs=0)
+    assert narrow(5 * UM, 12).bridge_metal_width == 5 * UM and narrow(5 * UM, 12).landing_cuts == 12
+
+
+def test_bridge_defaults_keep_todays_values(stack):
+    explicit = narrow(1.64 * UM, winding.via_cuts(1.64 * UM))
+    assert (narrow().bridge_metal_width, narrow().landing_cuts) == (1.64 * UM, 1)
+    for frequency in (0.0, 2.4e9):
+        assert winding.resistance(narrow(), frequency, stack) == winding.resistance(explicit, frequency, stack)
+    assert winding.substrate_capacitance(narrow(), stack) == winding.substrate_capacitance(explicit, stack)
+    assert "wbridge" not in narrow().instance() and "nvias" not in narrow().instance()
+
+
+def test_wide_bridges_add_substrate_capacitance(stack):
+    assert winding.substrate_capacitance(narrow(5 * UM), stack) > winding.substrate_capacitance(narrow(), stack)
 
 
 def test_via_cuts_at_narrow_widths():
@@ -252,6 +280,12 @@ def test_minimum_width_and_spacing(layer, width, spacing, good):
     ("layer", ["TopMetal1"], "not one of"),
     ("bridges", -1, "below 0"),
     ("bridge_length", -1 * UM, "must be positive"),
+    ("bridge_width", -5 * UM, "must be positive"),
+    ("bridge_width", "5u", "expected a length"),
+    ("bridge_width", 12 * UM, "given without bridges"),
+    ("bridge_cuts", -1, "below 0"),
+    ("bridge_cuts", 2.5, "whole number"),
+    ("bridge_cuts", 4, "4 given without bridges"),
 ])
 def test_bad_winding_input_fails(field, value, words):
     values = dict(width=10 * UM, spacing=2.1 * UM, inner_diameter=210 * UM, turns=1, layer="TopMetal1")
@@ -276,6 +310,8 @@ def test_bridge_edges():
     intermediary(2, ring_length / 2 * 0.999)
     with pytest.raises(WindingError, match="longer than the winding"):
         intermediary(2, ring_length / 2 * 1.001)
+    with pytest.raises(WindingError, match="^bridge_width: 1.000 um is narrower than the winding's 1.640 um"):
+        narrow(1 * UM)
 
 
 @pytest.mark.parametrize("frequency", [-1.0, "2.4G", None, float("inf")])

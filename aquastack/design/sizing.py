@@ -19,6 +19,7 @@ import numpy
 from .. import block, spice
 from .. import description as described
 from ..description import METAL2_TO_5_MA_PER_UM, DescriptionError, quantity
+from . import bridge as bridges
 from . import check, choke as chokes, classe, coupled, crowding, devices, filament, pcell, report
 from . import stack as layer_stack
 from . import winding as windings
@@ -58,6 +59,9 @@ WINDOW_GROUP = 5
 V_PASSES = 4
 V_BACKOFF = 0.005
 V_SETTLED = 0.01
+
+# Places of the intermediary winding under the choke, by its turns
+PLACES = {1: ("outer", "gap", "inner"), 2: ("outer", "both")}
 
 
 class SizingInputError(ValueError):
@@ -134,6 +138,16 @@ def read_inputs(design_path, limits_path):
     turns = choke.get("turns")
     if isinstance(turns, bool) or not isinstance(turns, int) or not 1 <= turns <= 3:
         raise SizingInputError(f"choke.turns: expected a whole number from 1 to 3, got {turns!r}")
+    winding_turns = winding.get("turns", 1)
+    if isinstance(winding_turns, bool) or not isinstance(winding_turns, int) or not 1 <= winding_turns <= 2:
+        raise SizingInputError(f"winding.turns: expected 1 or 2, got {winding_turns!r}")
+    place = winding.get("place", "outer")
+    if place not in PLACES.get(winding_turns, ()):
+        raise SizingInputError(f"winding.place: {place!r} is none of {', '.join(PLACES[winding_turns])} for "
+                               f"{winding_turns} turn{'s' if winding_turns > 1 else ''}")
+    cuts = winding.get("bridge_cuts", 0)
+    if isinstance(cuts, bool) or not isinstance(cuts, int) or cuts < 0:
+        raise SizingInputError(f"winding.bridge_cuts: expected a whole number, got {cuts!r}")
 
     vg_top = _value(sizing, "vg_top", "voltage", "sizing")
     if vg_top > VG_TOP_MAX:
@@ -157,6 +171,9 @@ def read_inputs(design_path, limits_path):
         "choke_spacing": _value(choke, "spacing", "length", "choke"),
         "winding_widths": [quantity(width, "length", "winding.widths") for width in widths],
         "clearance": _value(winding, "clearance", "length", "winding"),
+        "winding_turns": winding_turns, "winding_place": place,
+        "bridge_width": _value(winding, "bridge_width", "length", "winding") if "bridge_width" in winding else 0.0,
+        "bridge_cuts": cuts,
         "network": network,
         "decoupling_main": _value(decoupling, "vdd_main", "capacitance", "decoupling"),
         "decoupling_top": _value(decoupling, "vg_top", "capacitance", "decoupling"),
@@ -288,16 +305,47 @@ def pick_candidate(candidates):
                                             -row["widths"]["bottom"] - row["widths"]["top"]))
 
 
-def winding_under(choke, width, clearance):
-    """One TopMetal1 turn centred under the choke's outer turn, with a bridge over the choke's two leads and one
-    under its crossover. Each bridge spans the choke's TopMetal1 with TM1.b on both sides and lands a via
-    array of the winding's width at each end."""
-    outer_inner = choke.inner_diameter + 2 * (choke.turns - 1) * (choke.width + choke.spacing)
-    bridges = 2 if choke.turns > 1 else 0
+def winding_under(choke, width, clearance, turns=1, place="outer", bridge_width=0.0, bridge_cuts=0):
+    """The TopMetal1 winding at its place under the choke: one turn centred under the choke's outer or inner turn
+    or under the gap between its two innermost turns, or two turns at the least spacing under the outer turn or
+    one under each of the choke's turns. Each of its turns dives under the choke's leads and over its crossover
+    on a bridge, and a second turn adds its own crossover. A bridge spans the choke's TopMetal1 with TM1.b on
+    both sides and lands a TopVia1 array at each end."""
+    pitch = choke.width + choke.spacing
+    centres = [choke.inner_diameter + choke.width + 2 * turn * pitch for turn in range(choke.turns)]
+    _, spacing = windings.minimum_sizes("TopMetal1")
+    if place == "both":
+        if turns != choke.turns:
+            raise classe.SizingError(f"a winding of {turns} turns can't lie one under each of the choke's "
+                                     f"{choke.turns} turns")
+        spacing = pitch - width
+        if spacing < windings.minimum_sizes("TopMetal1")[1] - 1e-12:
+            raise classe.SizingError(f"a {width * 1e6:g} um winding under each turn of the choke leaves "
+                                     f"{spacing * 1e6:.2f} um between its turns")
+        centre = (centres[0] + centres[-1]) / 2
+    elif place == "outer":
+        centre = centres[-1]
+    elif place == "inner":
+        centre = centres[0]
+    elif place == "gap":
+        if choke.turns < 2:
+            raise classe.SizingError("a choke of one turn has no gap between turns")
+        centre = (centres[0] + centres[1]) / 2
+    else:
+        raise classe.SizingError(f"no winding place {place!r}")
+    inner = centre - turns * width - (turns - 1) * spacing
+    bridges = (2 * turns if choke.turns > 1 else 0) + turns - 1
     span = 2 * choke.width + choke.spacing + 2 * clearance + 2 * width
-    _, minimum_spacing = windings.minimum_sizes("TopMetal1")
-    return windings.Winding(width=width, spacing=minimum_spacing, inner_diameter=outer_inner + choke.width - width,
-                            turns=1, layer="TopMetal1", bridges=bridges, bridge_length=span if bridges else 0.0)
+    return windings.Winding(width=width, spacing=spacing, inner_diameter=inner, turns=turns, layer="TopMetal1",
+                            bridges=bridges, bridge_length=span if bridges else 0.0,
+                            bridge_width=bridge_width if bridges else 0.0, bridge_cuts=bridge_cuts if bridges else 0)
+
+
+def winding_of(inputs, choke, width):
+    """The description's winding at a width, under a choke."""
+    return winding_under(choke, width, inputs["clearance"], inputs.get("winding_turns", 1),
+                         inputs.get("winding_place", "outer"), inputs.get("bridge_width", 0.0),
+                         inputs.get("bridge_cuts", 0))
 
 
 def solve_diameter(excess, low, high, minimum):
@@ -317,7 +365,7 @@ def transformer(inputs, stack, feed, n, winding_width):
     def build(diameter):
         choke = windings.Winding(width=inputs["choke_width"], spacing=inputs["choke_spacing"],
                                  inner_diameter=diameter, turns=inputs["choke_turns"], layer="TopMetal2")
-        return choke, winding_under(choke, winding_width, inputs["clearance"])
+        return choke, winding_of(inputs, choke, winding_width)
 
     def excess(diameter):
         choke, winding = build(diameter)
@@ -614,6 +662,13 @@ def size(inputs, folder, say=print):
     current = max(run.supply_current_a for row in simulated.values()
                   for run in (row["whole"], *(row[k] for k in k_span))) / 2
 
+    # the winding's bridges against the current rule, at its fundamental rms current
+    winding_current = max(abs(run.current[name]) / math.sqrt(2) for row in simulated.values()
+                          for run in (row["whole"], *(row[k] for k in k_span)) for name in ("int_p", "int_n"))
+    refused = bridges.reason(winding, winding_current)
+    if refused:
+        raise classe.SizingError(f"the winding's bridges: {refused}")
+
     # for the record, the same stage without the intermediary winding (1 uH, so int only has its switches)
     reference = {"no winding": check.measure(dict(drawn, int=1e-6, int_resistance=0.02, int_resistance_dc=0.01),
                                              None, "typical", folder / "reference" / "no_winding"),
@@ -635,7 +690,7 @@ def size(inputs, folder, say=print):
             "windows": windows, "chosen": chosen, "candidates": candidates, "corners": corners, "trap": trap,
             "coupling": coupling, "drawn_change": drawn_change, "values": values, "drawn": drawn,
             "k_filament": k_filament, "stack": stack, "simulated": simulated, "quarter_fingers": quarter_fingers,
-            "reference": reference, "dc_current": current, "left_out": left_out, "choke_model": whole,
+            "reference": reference, "dc_current": current, "winding_current": winding_current, "left_out": left_out, "choke_model": whole,
             "keepout_area": outline.keep_out_area,
             "feed_range": (FEED_SPAN[0] * inputs["network"].rload / (2 * math.pi * frequency),
                            FEED_SPAN[1] * inputs["network"].rload / (2 * math.pi * frequency))}
@@ -691,9 +746,13 @@ def description_tables(result):
                   "r_dc_ohm": _round(whole.resistance_dc), "q_turns": _round(whole.q_turns, 3),
                   "q": _round(whole.q, 3), "keepout_mm2": _round(result["keepout_area"] * 1e6, 3),
                   "substrate_ff": _round(choke_figures["substrate_capacitance"] * 1e15, 3)},
-        "winding": {"w_um": _round(winding.width * 1e6), "d_um": _round(winding.inner_diameter * 1e6),
+        "winding": {"w_um": _round(winding.width * 1e6), "s_um": _round(winding.spacing * 1e6),
+                    "d_um": _round(winding.inner_diameter * 1e6),
                     "nr_r": winding.turns, "layer": 1, "bridges": winding.bridges,
                     "lbridge_um": _round(winding.bridge_length * 1e6),
+                    **({"wbridge_um": _round(winding.bridge_width * 1e6)} if winding.bridge_width else {}),
+                    **({"nvias": winding.bridge_cuts} if winding.bridge_cuts else {}),
+                    "current_rms_ma": _round(result["winding_current"] * 1e3, 3),
                     "l_nh": _round(winding_figures["inductance"] * 1e9), "r_ohm": _round(winding_figures["resistance"]),
                     "q": _round(winding_figures["q"], 3),
                     "substrate_ff": _round(winding_figures["substrate_capacitance"] * 1e15, 3),

@@ -25,6 +25,9 @@ LAYERS = {"TopMetal2": 2, "TopMetal1": 1}
 BRIDGE_LAYER = "Metal5"
 BRIDGE_VIA = "TopVia1"
 
+PARAMETERS = ("w", "s", "d", "nr_r", "layer", "bridges", "lbridge", "wbridge", "nvias")
+LENGTHS = ("w", "s", "d", "lbridge", "wbridge")
+
 # The PCell's defaults are its smallest width and spacing on TopMetal2 (inductor2, Wmin and Smin)
 PCELL_MIN_WIDTH = 2.0e-6
 PCELL_MIN_SPACING = 2.1e-6
@@ -83,6 +86,8 @@ class Winding:
     layer: str
     bridges: int = 0
     bridge_length: float = 0.0
+    bridge_width: float = 0.0
+    bridge_cuts: int = 0
 
     def __post_init__(self):
         if not isinstance(self.layer, str) or self.layer not in LAYERS:
@@ -93,6 +98,8 @@ class Winding:
         _count("turns", self.turns, 1)
         bridges = _count("bridges", self.bridges, 0)
         bridge_length = _size("bridge_length", self.bridge_length, allow_zero=True)
+        bridge_width = _size("bridge_width", self.bridge_width, allow_zero=True)
+        bridge_cuts = _count("bridge_cuts", self.bridge_cuts, 0)
 
         least_width, least_spacing = minimum_sizes(self.layer)
         if width < least_width - SLACK:
@@ -112,19 +119,43 @@ class Winding:
             raise WindingError(f"bridge_length: {bridges} bridges of {bridge_length * 1e6:.1f} um are longer "
                                f"than the winding ({length(self) * 1e6:.1f} um)")
 
+        # optional bridge sizes
+        if bridge_width and not bridges:
+            raise WindingError(f"bridge_width: {bridge_width!r} m given without bridges")
+        if bridge_cuts and not bridges:
+            raise WindingError(f"bridge_cuts: {bridge_cuts} given without bridges")
+        if bridge_width and bridge_width < width - SLACK:
+            raise WindingError(f"bridge_width: {bridge_width * 1e6:.3f} um is narrower than the winding's "
+                               f"{width * 1e6:.3f} um")
+
     @property
     def outer_diameter(self):
         return self.inner_diameter + 2 * self.turns * self.width + 2 * (self.turns - 1) * self.spacing
 
+    @property
+    def bridge_metal_width(self):
+        """Drawn width of each Metal5 bridge."""
+        return self.bridge_width or self.width
+
+    @property
+    def landing_cuts(self):
+        """TopVia1 cuts at each end of each bridge."""
+        return self.bridge_cuts or via_cuts(self.width)
+
     def parameters(self):
         """The inductor2 instance parameters, SI values under the model's names."""
-        return {"w": self.width, "s": self.spacing, "d": self.inner_diameter, "nr_r": self.turns,
-                "layer": LAYERS[self.layer], "bridges": self.bridges, "lbridge": self.bridge_length}
+        values = {"w": self.width, "s": self.spacing, "d": self.inner_diameter, "nr_r": self.turns,
+                  "layer": LAYERS[self.layer], "bridges": self.bridges, "lbridge": self.bridge_length}
+        if self.bridge_width:
+            values["wbridge"] = self.bridge_width
+        if self.bridge_cuts:
+            values["nvias"] = self.bridge_cuts
+        return values
 
     def instance(self):
         """The parameter list of an inductor2 instance line, lengths in micrometres."""
         values = self.parameters()
-        return " ".join(f"{name}={values[name] * 1e6:.9g}u" if name in ("w", "s", "d", "lbridge")
+        return " ".join(f"{name}={values[name] * 1e6:.9g}u" if name in LENGTHS
                         else f"{name}={values[name]}" for name in values)
 
 
@@ -135,7 +166,7 @@ def from_parameters(values):
     missing = [name for name in ("w", "s", "d", "nr_r", "layer") if name not in values]
     if missing:
         raise WindingError(f"{missing[0]}: missing from the inductor2 parameters")
-    unknown = sorted(set(values) - {"w", "s", "d", "nr_r", "layer", "bridges", "lbridge"})
+    unknown = sorted(set(values) - set(PARAMETERS))
     if unknown:
         raise WindingError(f"{unknown[0]}: no such inductor2 parameter")
     layer = values["layer"]
@@ -143,7 +174,8 @@ def from_parameters(values):
     if isinstance(layer, bool) or not isinstance(layer, numbers.Real) or layer not in names:
         raise WindingError(f"layer: {layer!r} is not 2 (TopMetal2) or 1 (TopMetal1)")
     return Winding(values["w"], values["s"], values["d"], values["nr_r"], names[layer],
-                   values.get("bridges", 0), values.get("lbridge", 0.0))
+                   values.get("bridges", 0), values.get("lbridge", 0.0), values.get("wbridge", 0.0),
+                   values.get("nvias", 0))
 
 
 def _winding(name, value):
@@ -215,8 +247,8 @@ def resistance(winding, frequency, stack=None):
     if winding.bridges:
         lower = stack.conductor(BRIDGE_LAYER)
         via = stack.via(BRIDGE_VIA)
-        total += lower.sheet_resistance * skin_factor(lower, frequency) * bridged / winding.width
-        total += 2 * winding.bridges * via.resistance / via_cuts(winding.width)
+        total += lower.sheet_resistance * skin_factor(lower, frequency) * bridged / winding.bridge_metal_width
+        total += 2 * winding.bridges * via.resistance / winding.landing_cuts
     return total
 
 
@@ -229,7 +261,7 @@ def substrate_capacitance(winding, stack=None):
     capacitance = (length(winding) - bridged) * winding.width * stack.capacitance_per_area(0.0, own.bottom)
     if winding.bridges:
         lower = stack.conductor(BRIDGE_LAYER)
-        capacitance += bridged * winding.width * stack.capacitance_per_area(0.0, lower.bottom)
+        capacitance += bridged * winding.bridge_metal_width * stack.capacitance_per_area(0.0, lower.bottom)
     return capacitance
 
 
