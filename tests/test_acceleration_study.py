@@ -122,8 +122,9 @@ def test_settled_takes_the_highest_supply_that_meets_the_target():
 
 
 def test_next_supply_secant_and_limits():
-    assert study.next_supply([(1.0, 2.0)], TARGET, 2.0) == pytest.approx(1.15)
-    assert study.next_supply([(1.0, 2.0), (1.15, 2.45)], TARGET, 2.0) == pytest.approx(1.1)
+    aim = TARGET - study.SETTLED_V / 2
+    assert study.next_supply([(1.0, 2.0)], TARGET, 2.0) == pytest.approx(round(aim / 2.0, 4))
+    assert study.next_supply([(1.0, 2.0), (1.15, 2.45)], TARGET, 2.0) == pytest.approx(round(1.0 + (aim - 2.0) / 3.0, 4))
     assert study.next_supply([(1.9, 1.5)], TARGET, 2.0) == 2.0
     assert study.next_supply([(1.0, 20.0)], TARGET, 2.0) == study.SUPPLY_LOW
 

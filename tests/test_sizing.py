@@ -245,3 +245,62 @@ def test_int_swinging_more_than_the_drain_fails_the_share_sweep():
 def test_share_row_at_r_of_one_is_taken():
     assert sizing.share_row(0.8, 1.0) == {"k": 0.8, "r": 1.0, "bottom": 1.0, "top": 0.0, "larger": 1.0}
     assert sizing.share_row(0.6, 0.3)["larger"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("added, words", [
+    ("turns = 3", "winding.turns: expected 1 or 2, got 3"),
+    ("turns = true", "winding.turns"),
+    ('place = "middle"', "winding.place: 'middle' is none of outer, gap, inner"),
+    ('turns = 2\nplace = "gap"', "winding.place: 'gap' is none of outer, both for 2 turns"),
+    ("bridge_cuts = -1", "winding.bridge_cuts: expected a whole number, got -1"),
+    ('bridge_width = "5 volt"', "bridge_width"),
+])
+def test_bad_winding_shape_fails(tmp_path, added, words):
+    change = [('clearance = "1.64 um"', f'clearance = "1.64 um"\n{added}')]
+    with pytest.raises(sizing.SizingInputError, match=words):
+        sizing.read_inputs(write_design(tmp_path, change), LIMITS)
+
+
+def test_winding_shape_is_read(tmp_path):
+    change = [('clearance = "1.64 um"', 'clearance = "1.64 um"\nturns = 2\nplace = "both"\nbridge_width = "6 um"\n'
+                                        'bridge_cuts = 30')]
+    found = sizing.read_inputs(write_design(tmp_path, change), LIMITS)
+    assert (found["winding_turns"], found["winding_place"], found["bridge_cuts"]) == (2, "both", 30)
+    assert found["bridge_width"] == pytest.approx(6e-6)
+
+
+UM = 1e-6
+CHOKE = windings.Winding(10 * UM, 2.1 * UM, 93.2 * UM, 2, "TopMetal2")
+
+
+@pytest.mark.parametrize("turns, place, centre", [
+    (1, "outer", 93.2 + 10 + 2 * 12.1), (1, "inner", 93.2 + 10), (1, "gap", 93.2 + 10 + 12.1),
+    (2, "outer", 93.2 + 10 + 2 * 12.1), (2, "both", 93.2 + 10 + 12.1)])
+def test_winding_sits_at_its_place(turns, place, centre):
+    winding = sizing.winding_under(CHOKE, 3 * UM, 1.64 * UM, turns, place)
+    # the middle of the winding's band, as a centre-line diameter
+    assert (winding.inner_diameter + winding.outer_diameter) / 2 == pytest.approx(centre * UM, abs=1e-12)
+    assert winding.turns == turns and winding.bridges == 3 * turns - 1
+    if place == "both":
+        assert winding.spacing + winding.width == pytest.approx(CHOKE.width + CHOKE.spacing)
+        assert windings.centre_diameters(winding) == pytest.approx(windings.centre_diameters(CHOKE))
+
+
+def test_winding_under_each_turn_needs_the_room():
+    assert sizing.winding_under(CHOKE, 10.46 * UM, 1.64 * UM, 2, "both").spacing == pytest.approx(1.64 * UM)
+    with pytest.raises(sizing.classe.SizingError, match="between its turns"):
+        sizing.winding_under(CHOKE, 10.47 * UM, 1.64 * UM, 2, "both")
+    with pytest.raises(sizing.classe.SizingError, match="one under each"):
+        sizing.winding_under(CHOKE, 3 * UM, 1.64 * UM, 1, "both")
+
+
+def test_one_turn_choke_has_no_gap_and_no_bridges():
+    single = windings.Winding(10 * UM, 2.1 * UM, 300 * UM, 1, "TopMetal2")
+    with pytest.raises(sizing.classe.SizingError, match="no gap"):
+        sizing.winding_under(single, 3 * UM, 1.64 * UM, 1, "gap")
+    assert sizing.winding_under(single, 3 * UM, 1.64 * UM, 1, "outer", 6 * UM, 30).bridges == 0
+
+
+def test_bridges_carry_their_sizes():
+    winding = sizing.winding_under(CHOKE, 1.64 * UM, 1.64 * UM, 1, "outer", 5 * UM, 26)
+    assert (winding.bridge_metal_width, winding.landing_cuts) == (5 * UM, 26)

@@ -35,8 +35,10 @@ UNCOUPLED_TURNS = (2, 3)
 # Keep-out of one inductor, as in the choke study
 AREA_SHARE = 0.055e-6
 
-# Supply passes: each lands the worst pair within SETTLED_V under the target or stops at the supply's limit
-PASSES = 5
+# Supply passes: each aims at half of SETTLED_V under the target, and the search ends with the worst pair
+# within SETTLED_V under it or at the supply's limit. A pair with vg_top in it moves little with the supply, so
+# some candidates take several passes.
+PASSES = 8
 SETTLED_V = 0.01
 SUPPLY_LOW = 0.3
 
@@ -223,13 +225,14 @@ def run_bench(description, geometry, vdd, corner, k, folder, windows=benches.WIN
 
 def next_supply(history, target, highest):
     """The next supply to try from the runs so far (supply, worst pair): in proportion from one run, then on the
-    secant through the last two, within SUPPLY_LOW and highest."""
+    secant through the last two, aimed at half of SETTLED_V under the target, within SUPPLY_LOW and highest."""
     vdd, stress = history[-1]
-    guess = vdd * target / stress
+    aim = target - SETTLED_V / 2
+    guess = vdd * aim / stress
     if len(history) > 1:
         before, stress_before = history[-2]
         if abs(stress - stress_before) > 1e-6 and abs(vdd - before) > 1e-6:
-            guess = vdd + (target - stress) * (vdd - before) / (stress - stress_before)
+            guess = vdd + (aim - stress) * (vdd - before) / (stress - stress_before)
     return round(min(max(guess, SUPPLY_LOW), highest), 4)
 
 
