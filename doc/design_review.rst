@@ -8,7 +8,7 @@ fresh review of the sizing, which moved the plan's numbers, added R5-1 to R5-8, 
 schematics and power bench added R6-1 to R6-5. A mutation audit of the own measurement and LVS added R8-1 to
 R8-4, and a first run of the project as a new user, on a fresh clone with an empty HOME, added R9-1 to R9-6.
 Building the am bench and its study added R10-1 to R10-3, from their own runs (``doc/am.rst``); no separate
-reviewer read them. A mutation probe of the am measurement after it landed added R11-1 to R11-6, and a second probe of our own added R11-7. The choke's whole model and the choke study answer rows BR2 and CR1 to CR5 of the plan's design review, and their runs added R12-1 to R12-3. A fresh review of that work added R13-1 to R13-5, with its own runs and an assumed temperature coefficient of the metal. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
+reviewer read them. A mutation probe of the am measurement after it landed added R11-1 to R11-6, and a second probe of our own added R11-7. The choke's whole model and the choke study answer rows BR2 and CR1 to CR5 of the plan's design review, and their runs added R12-1 to R12-3. A fresh review of that work added R13-1 to R13-5, with its own runs and an assumed temperature coefficient of the metal. Rows R7-1 to R7-5 come from the reviewer who was given the plan's three later steps (the acceleration study, the driver layout and pa_core's layout), and the acceleration study and the benches' body nodesets answer three of them. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
 says so and names the step that builds it, and the rule it must follow is also on the pending list
 (``signoff/pending``).
 
@@ -672,3 +672,49 @@ description found.
      - misses a row
      - None yet; it is a third of the crossover's term.
      - Not covered.
+   * - R7-1
+     - An inductance between the vg_top decoupling and M2's gates lifts M2's gate to source at start-up: 0.1 nH
+       and 0.1 ohm read 2.405 V at typical on the power bench.
+     - misses a row
+     - Each stacked pair gets its own vg_top cmim array beside it, with the loop through M2's gates at 0.02 nH
+       or less (BR3), and the routes' inductances run in a bench variant at fast_cold with k = 0.6.
+     - Not covered yet: the pa_core layout issue's route-inductance run.
+   * - R7-2
+     - A study that held every topology at 2.4 V, while the point was sized to 2.30 V, would hand the unchanged
+       point about 0.56 dB by supply alone.
+     - weakens a decision
+     - The acceleration study holds every candidate at the sizing's 2.30 V, with the start-up windows at
+       fast_cold and, for the coupled winding, both ends of the k span. The chosen point goes through
+       ``make sizing`` again, and stress_headroom and stress_k_span run on it in CI.
+     - ``tests/test_acceleration_study.py`` (2.299 V kept, 2.301 V refused; the settled supply);
+       ``make acceleration-study`` (``doc/charging_acceleration.rst``); the rows stress_headroom and
+       stress_k_span of ``signoff run``.
+   * - R7-3
+     - With 0.3 nH and 0.2 ohm added in the vdd_drv path, the operating point at fast_cold and k = 0.6 left the
+       bottom bodies at -7.3 V and the top bodies at -9.3 V, and stress read 11.28 V at t = 0.
+     - false failure
+     - The power and am benches set a nodeset on each isolated switch's body and on int at its source's
+       potential before the drive starts (0 for the bottom switches, the supply's start for the top ones), and
+       the measurement fails a run whose body sits more than 0.1 V from its source at t = 0, naming the
+       switch and the file. At 4199730 the perturbed case held the bodies even without the nodesets, so the
+       test shows that the case passes, not that the nodesets were what mended it.
+     - ``tests/test_benches.py`` (the perturbed vdd_drv route at fast_cold and k = 0.6, run in ngspice);
+       ``tests/test_measure.py`` and ``tests/test_am.py`` (a body 0.101 V off fails, 0.099 V passes, also in a
+       window).
+   * - R7-4
+     - The power bench draws 16.2 mW from vdd_drv at typical, against 12.8 mW in the sizing's model and 4 to
+       8 mW in the plan.
+     - misses a row
+     - The driver-power row is set from the bench figure with a stated margin, and the hand check adds each
+       stage's drain capacitance.
+     - Not covered yet: the driver layout issue's rows and its hand-check test.
+   * - R7-5
+     - The 1.64 um winding's Metal5 bridges ran at 6.2 mA per um against the description's 2.0 mA per um, with
+       one TopVia1 cut at each end carrying the whole current.
+     - misses a rule
+     - Every winding's bridges are widened and landed on enough TopVia1 cuts for its rms current within the
+       rule (2.0 mA/um, 0.4 mA a cut), and their resistance is in R and Q (inductor2 ``wbridge`` and
+       ``nvias``). The study sizes them from the power bench's current and refuses a winding over the rule;
+       the sizing fails when its bench's current is over the rule.
+     - ``tests/test_acceleration_study.py`` (a bridge and a landing just over the rule are refused);
+       ``make acceleration-study``; ``make sizing`` (``doc/sizing.rst``, Transformer).

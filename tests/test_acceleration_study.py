@@ -261,8 +261,8 @@ def test_winding_loss_against_the_power_balance(design, tmp_path):
     inputs = sizing.read_inputs(DESIGN, DESIGN.parents[1] / "signoff" / "class_e_pa.limits.toml")
     leads = chokes.leads(inputs["choke_width"], inputs["choke_spacing"], inputs["choke_turns"], inputs["frequency"],
                          tmp_path / "pcell")
-    point = study.current_point({"description": design, "inputs": inputs, "leads": leads,
-                                 "stack": sizing.layer_stack.load()})
+    point = study.current_point({"description": design, "inputs": inputs, "leads": {inputs["choke_width"]: leads},
+                                 "stack": sizing.layer_stack.load(), "stage": None})
     made = study.variant(design, point, design.data["operating_point"]["vdd_main_max_v"])
     placed, _, _ = block.windings(made)
     windings_probes = [f"i(l.xdut.{winding['name']}.lw)" for winding in placed]

@@ -27,6 +27,10 @@ from . import winding as windings
 WIDTHS_UM = (1.64, 2, 3, 4, 6, 10)
 SHAPES = ((1, "outer"), (1, "gap"), (1, "inner"), (2, "outer"), (2, "both"))
 
+# Narrower chokes for (c), widest first after the description's: the winding's coupled share feeds the drain
+# too, and the PCell's smallest diameter for the description's choke leaves little room for it
+NARROWER_CHOKES_UM = (8, 6)
+
 # (b), an uncoupled TopMetal2 inductor beside the choke: inductance, width and turns
 UNCOUPLED_NH = (0.75, 1.0, 1.5, 2.0, 3.0)
 UNCOUPLED_WIDTHS_UM = (6, 10)
@@ -49,6 +53,10 @@ BRIDGE_PASSES = 3
 
 # Scores within this many dB are a tie, which goes to the higher slow_hot Pout
 TIE_DB = 0.005
+
+# N passes of a coupled candidate. A wide winding's current, and so N, moves a long way from the sizing's
+# start, and the choke may change width on the way, so the study allows more passes than the sizing.
+N_PASSES = 12
 
 RESULT = "result.json"
 TOPOLOGIES = {"conventional": "(a)", "uncoupled": "(b)", "coupled": "(c)"}
@@ -137,6 +145,10 @@ def variant(description, geometry, vdd):
     data["operating_point"]["vdd_main_max_v"] = round(vdd, 4)
     choke, model = geometry["choke"], geometry["choke_model"]
     data["choke"].update(d_um=round(choke.inner_diameter * 1e6, 4), crowding=round(model.crowding, 5))
+    leads = geometry.get("leads")
+    if leads is not None and abs(choke.width * 1e6 - data["choke"]["w_um"]) > 1e-6:
+        data["choke"].update(w_um=round(choke.width * 1e6, 4), r_lead_ohm=round(leads.resistance, 5),
+                             r_lead_dc_ohm=round(leads.resistance_dc, 5), l_lead_nh=round(leads.inductance * 1e9, 5))
     topology = geometry["topology"]
     wiring = data["wiring"]
     if topology == "conventional":
@@ -158,6 +170,10 @@ def variant(description, geometry, vdd):
             table["nvias"] = winding.bridge_cuts
     if geometry["k"] is not None:
         data["coupling"]["k_filament"] = round(geometry["k"], 4)
+    stage = geometry.get("stage")
+    if stage is not None and geometry.get("drain") is not None:
+        data["class_e"].update(shunt_added_pf=round((stage.shunt - geometry["drain"]) * 1e12, 4),
+                               series_pf=round(stage.series * 1e12, 4))
     return replace(description, data=data)
 
 
@@ -295,10 +311,11 @@ def pick(results):
 def geometry_of(candidate, shared, folder):
     """The candidate's choke and intermediary element, with the choke fed at the description's feed. For (c) N
     is read on the sizing bench as in the sizing, and the bridges are sized for the current of those runs."""
-    inputs, leads, stack = shared["inputs"], shared["leads"], shared["stack"]
+    inputs, leads, stack = shared["inputs"], shared["leads"][shared["inputs"]["choke_width"]], shared["stack"]
     feed = inputs["choke_feed"]
     topology = candidate["topology"]
-    made = {"topology": topology, "winding": None, "k": None, "n": None, "area": 0.0}
+    made = {"topology": topology, "winding": None, "k": None, "n": None, "area": 0.0, "stage": shared["stage"],
+            "feed": feed}
 
     if topology != "coupled":
         choke = choke_at(inputs, leads, lambda choke: windings.inductance(choke) + leads.inductance - feed)
@@ -308,36 +325,64 @@ def geometry_of(candidate, shared, folder):
     else:
         own = dict(inputs, winding_turns=candidate["turns"], winding_place=candidate["place"], bridge_width=0.0,
                    bridge_cuts=0)
-        n, history = shared["n"], []
-        for turn in range(sizing.N_PASSES):
-            choke, winding, found = sizing.transformer(own, stack, feed, n, candidate["width"])
+        n, history, stage, estimate = shared["n"], [], shared["stage"], 0.0
+        for turn in range(N_PASSES):
+            choke, winding, found, fed, leads = transformer_or_least(own, shared, n, candidate["width"])
             k = found["k"]
             if turn == 0:
                 reason = k_reason(k, inputs["k_low"], inputs["k_high"])
                 if reason:
                     raise Refused(reason, {"k": k, "l_int": windings.inductance(winding),
                                            "diameter": choke.inner_diameter})
-            values = sizing.stage_values(own, shared["widths"], shared["stage"], choke, winding, 1.0,
-                                         shared["typical"], stack, k)
+            # a feed over the description's takes the class-E stage along its branch, within the series limit
+            stage = shared["stage"] if fed == feed else classe.follow_feed(shared["stage"], fed,
+                                                                            inputs["series_max"])[0]
+            values = sizing.stage_values(dict(own, choke_width=choke.width, choke_leads=leads), shared["widths"],
+                                         stage, choke, winding, 1.0, shared["typical"], stack, k)
             measured = check.measure(values, k, "typical", folder / f"n{turn}")
             found_n = check.n_from_run(measured).n
             history.append([n, found_n])
+            # the next pass's bridges carry this pass's current, scaled to the supply
+            estimate = max(estimate, shared["vdd"] * CURRENT_MARGIN * max(
+                abs(measured.current[name]) for name in ("int_p", "int_n")) / math.sqrt(2))
+            own["bridge_width"], own["bridge_cuts"] = bridges.bridge_for(candidate["width"], estimate)
             if abs(found_n - n) < sizing.N_SETTLED * n:
                 break
             n += sizing.N_RELAXATION * (found_n - n)
         else:
-            raise classe.SizingError(f"N did not settle in {sizing.N_PASSES} passes ({history})")
-        estimate = max(abs(measured.current[name]) for name in ("int_p", "int_n")) / math.sqrt(2)
-        estimate *= shared["vdd"] * CURRENT_MARGIN
-        made.update(winding=winding, k=k, n=n, n_history=history, current_estimate=estimate)
+            raise classe.SizingError(f"N did not settle in {N_PASSES} passes ({history})")
+        made.update(winding=winding, k=k, n=n, n_history=history, current_estimate=estimate, stage=stage, feed=fed,
+                    drain=None if fed == feed else shared["drain"])
     model = chokes.model(choke, leads, stack)
-    made.update(choke=choke, choke_model=model,
+    made.update(choke=choke, choke_model=model, leads=leads,
                 resistance={"choke": (model.resistance_dc, model.resistance)})
     if topology == "coupled":
         return with_bridges(made, candidate, shared, made["current_estimate"])
     if made["winding"] is not None:
         made["resistance"]["winding"] = _resistance(made["winding"], shared)
     return made
+
+
+def transformer_or_least(inputs, shared, n, width):
+    """The widest choke, from the description's down to the narrower ones, whose diameter with the winding's
+    coupled share at N feeds the description's feed. Where none does, the narrowest choke at the PCell's smallest
+    diameter with the feed it gives. Returns the choke, the winding, the filament sum, the feed and the choke's
+    leads."""
+    stack, feed = shared["stack"], inputs["choke_feed"]
+    for choke_width, leads in shared["leads"].items():
+        own = dict(inputs, choke_width=choke_width, choke_leads=leads)
+        try:
+            choke, winding, found = sizing.transformer(own, stack, feed, n, width)
+            return choke, winding, found, feed, leads
+        except classe.SizingError as error:
+            if "PCell's minimum" not in str(error):
+                raise
+    choke = windings.Winding(choke_width, inputs["choke_spacing"], leads.minimum_diameter, inputs["choke_turns"],
+                             "TopMetal2")
+    winding = sizing.winding_of(inputs, choke, width)
+    found = filament.coupling(choke, winding, stack, filaments=8)
+    lc, li = windings.inductance(choke), windings.inductance(winding)
+    return choke, winding, found, lc + leads.inductance + found["k"] * math.sqrt(lc * li) / n, leads
 
 
 def _resistance(winding, shared):
@@ -386,8 +431,10 @@ class Refused(Exception):
 def describe(geometry, frequency):
     """The candidate's geometry as plain numbers for its result."""
     choke, model, winding = geometry["choke"], geometry["choke_model"], geometry["winding"]
-    made = {"choke_diameter": choke.inner_diameter, "choke_l": model.inductance, "choke_r": model.resistance,
-            "choke_q": model.q, "k": geometry["k"], "n": geometry["n"], "area": geometry["area"]}
+    made = {"choke_width": choke.width, "choke_diameter": choke.inner_diameter, "choke_l": model.inductance,
+            "choke_r": model.resistance,
+            "choke_q": model.q, "k": geometry["k"], "n": geometry["n"], "area": geometry["area"],
+            "feed": geometry["feed"], "shunt": geometry["stage"].shunt, "series": geometry["stage"].series}
     if winding is not None:
         resistance = geometry["resistance"]["winding"][1]
         inductance = windings.inductance(winding)
@@ -549,9 +596,10 @@ def shared_inputs(design, limits, folder):
     stack = layer_stack.load()
     data = description.data
     frequency = inputs["frequency"]
-    leads = chokes.leads(inputs["choke_width"], inputs["choke_spacing"], inputs["choke_turns"], frequency,
-                         Path(folder) / "pcell", stack)
-    inputs = dict(inputs, choke_leads=leads)
+    leads = {width: chokes.leads(width, inputs["choke_spacing"], inputs["choke_turns"], frequency,
+                                 Path(folder) / "pcell" / f"w{width * 1e6:g}", stack)
+             for width in (inputs["choke_width"], *(width * 1e-6 for width in NARROWER_CHOKES_UM))}
+    inputs = dict(inputs, choke_leads=leads[inputs["choke_width"]])
     typical = devices.characterise("typical", Path(folder) / "devices" / "typical", inputs["vg_top"])
     widths = {role: data["switch"][role]["fingers"] for role in ("bottom", "top")}
     sized = data["class_e"]
@@ -559,7 +607,9 @@ def shared_inputs(design, limits, folder):
                          feed=inputs["choke_feed"], feed_resistance=data["choke"]["r_ohm"],
                          on_resistance=sized["on_resistance_ohm"], shunt=sized["shunt_pf"] * 1e-12,
                          series=sized["series_pf"] * 1e-12, network=inputs["network"])
+    drain = typical.drain_cap_f_per_um * widths["top"] * inputs["finger_width"] * 1e6
     return {"description": description, "inputs": inputs, "leads": leads, "stack": stack, "typical": typical,
+            "drain": drain,
             "widths": widths, "stage": stage, "vdd": data["operating_point"]["vdd_main_max_v"],
             "n": data["coupling"]["n_drawn"]}
 
@@ -573,9 +623,11 @@ def current_point(shared):
     winding = windings.Winding(table["w_um"] * 1e-6, table.get("s_um", 1.64) * 1e-6, table["d_um"] * 1e-6,
                                table["nr_r"], "TopMetal1", table["bridges"], table["lbridge_um"] * 1e-6,
                                table.get("wbridge_um", 0.0) * 1e-6, table.get("nvias", 0))
-    model = chokes.model(choke, shared["leads"], stack)
-    return {"topology": "coupled", "choke": choke, "choke_model": model, "winding": winding,
+    leads = shared["leads"][inputs["choke_width"]]
+    model = chokes.model(choke, leads, stack)
+    return {"topology": "coupled", "choke": choke, "choke_model": model, "winding": winding, "leads": leads,
             "k": data["coupling"]["k_filament"], "n": data["coupling"]["n_drawn"], "area": 0.0,
+            "stage": shared["stage"], "feed": inputs["choke_feed"],
             "resistance": {"choke": (model.resistance_dc, model.resistance),
                            "winding": (windings.resistance(winding, 0.0, stack),
                                        windings.resistance(winding, inputs["frequency"], stack))}}

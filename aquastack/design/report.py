@@ -190,7 +190,17 @@ def context(result):
             "finger_um": inputs["finger_width"] * 1e6, "k_inside": k_inside,
             "drawn_change": result["drawn_change"][1],
             "r_filament": coupled.follow_ratio(result["k_filament"], li, lc, result["c_int"], frequency),
-            "feed_low": result["feed_range"][0], "feed_high": result["feed_range"][1]}
+            "feed_low": result["feed_range"][0], "feed_high": result["feed_range"][1],
+            "shape": SHAPES[inputs.get("winding_turns", 1), inputs.get("winding_place", "outer")],
+            "winding_current": result.get("winding_current")}
+
+
+# The intermediary winding's place under the choke, in words
+SHAPES = {(1, "outer"): "one TopMetal1 turn centred under the choke's outer turn",
+          (1, "inner"): "one TopMetal1 turn centred under the choke's inner turn",
+          (1, "gap"): "one TopMetal1 turn centred under the gap between the choke's two turns",
+          (2, "outer"): "two TopMetal1 turns at the least spacing, centred under the choke's outer turn",
+          (2, "both"): "two TopMetal1 turns, one under each of the choke's turns"}
 
 
 def render(result):
