@@ -312,3 +312,43 @@ def test_winding_loss_against_the_power_balance(design, tmp_path):
     balance = supplied - delivered - switching - damped_loss
     assert loss > 1e-3
     assert balance == pytest.approx(loss, rel=0.10), (loss, supplied, delivered, switching, damped_loss)
+
+
+def test_winding_without_bridges_has_no_bridge_reason():
+    assert bridge.reason(windings.Winding(1.64 * UM, 1.64 * UM, 120 * UM, 1, "TopMetal1"), 0.05) is None
+
+
+def test_secant_runs_through_the_last_two_runs():
+    history = [(1.0, 2.0), (1.5, 2.8), (1.1, 2.2)]
+    aim = TARGET - study.SETTLED_V / 2
+    assert study.next_supply(history, TARGET, 2.0) == pytest.approx(round(1.1 + (aim - 2.2) * -0.4 / -0.6, 4))
+
+
+def test_settled_at_the_highest_supply():
+    assert study.settled([(2.0, 2.0)], TARGET, 2.0) == (2.0, 2.0)
+
+
+def test_settle_falls_back_to_the_highest_run_that_met_the_target():
+    vdd, stress, history = study.settle(lambda vdd: 2.2 if vdd < 1.5 else 2.4, 1.0, TARGET, 2.0)
+    assert stress == 2.2 and vdd == max(run[0] for run in history if run[1] <= TARGET)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_full_tie_goes_to_the_earlier_name(order):
+    pair = [finished("c_one", score=0.45, pout=15.0), finished("c_two", score=0.45, pout=15.0)]
+    assert study.pick(study.judged(pair if order == 0 else pair[::-1], TARGET))["name"] == "c_one"
+
+
+def test_result_of_another_mode_is_refused(tmp_path):
+    (tmp_path / "c_x").mkdir()
+    (tmp_path / "c_x" / study.RESULT).write_text('{"name": "c_x", "mode": "steady", "status": "refused", "reason": "r"}')
+    with pytest.raises(StudyError, match="holds no held result"):
+        study.read_result(tmp_path, {"name": "c_x"})
+
+
+def test_uncoupled_inductor_drops_the_descriptions_bridge_sizes(design):
+    from dataclasses import replace
+    data = json.loads(json.dumps(design.data))
+    data["winding"].update(wbridge_um=9.0, nvias=40)
+    text = _cell(replace(design, data=data), "uncoupled")
+    assert re.search(r"(?m)^xint_p int_p mid vss inductor2 w=10\.0u s=2\.1u d=120\.0u nr_r=2 layer=2$", text)

@@ -595,3 +595,13 @@ def test_am_body_off_its_source_at_t0(tmp_path, offset, fails):
             measure.run("am", tmp_path / "am.json", tmp_path, {})
     else:
         measure.run("am", tmp_path / "am.json", tmp_path, {})
+
+
+def test_am_setup_without_bodies_fails(tmp_path):
+    supplies, amplitudes = linear(top=1.05, count=15, offset=-0.05)
+    Sweep(tmp_path, supplies, amplitudes).write()
+    setup = json.loads((tmp_path / "am.json").read_text())
+    setup["bodies"] = []
+    (tmp_path / "am.json").write_text(json.dumps(setup))
+    with pytest.raises(measure.MeasureError, match="bodies: expected"):
+        measure.run("am", tmp_path / "am.json", tmp_path, {})

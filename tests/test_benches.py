@@ -328,3 +328,15 @@ def test_am_bench_refuses_a_bad_staircase(design, steps, step_db, words):
 def test_step_ratio_rounds_up(step_db, ratio):
     assert benches.step_ratio(step_db) == ratio
     assert -20 * math.log10(ratio) <= step_db
+
+
+def test_no_nodeset_on_vss(design):
+    for deck in (benches.power(design)[0], benches.am(design, steps=2)[0]):
+        assert not re.search(r"(?m)^\.nodeset v\(vss\)", deck)
+
+
+def test_bodies_name_the_body_and_the_source(rendered):
+    _, setup = rendered
+    named = {device["name"]: device for device in setup["devices"]}
+    for switch in setup["bodies"]:
+        assert (switch["body"], switch["source"]) == (named[switch["name"]]["b"], named[switch["name"]]["s"])

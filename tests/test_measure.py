@@ -603,3 +603,9 @@ def test_bodies_setup_garbled(bench, change, words):
     change(bench.setup)
     with pytest.raises(measure.MeasureError, match=words):
         bench.run()
+
+
+def test_body_exactly_at_the_offset_passes(bench):
+    bench.waves["v(b_top_n)"] = numpy.where(bench.time == 0, 0.1, 0.2)
+    bench.waves["v(s_top_n)"] = numpy.where(bench.time == 0, 0.0, 0.2)
+    bench.run()

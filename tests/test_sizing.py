@@ -304,3 +304,21 @@ def test_one_turn_choke_has_no_gap_and_no_bridges():
 def test_bridges_carry_their_sizes():
     winding = sizing.winding_under(CHOKE, 1.64 * UM, 1.64 * UM, 1, "outer", 5 * UM, 26)
     assert (winding.bridge_metal_width, winding.landing_cuts) == (5 * UM, 26)
+
+
+def test_winding_shape_defaults_to_one_turn_under_the_outer_turn(tmp_path):
+    found = sizing.read_inputs(write_design(tmp_path, []), LIMITS)
+    assert (found["winding_turns"], found["winding_place"], found["bridge_cuts"], found["bridge_width"]) == \
+        (1, "outer", 0, 0.0)
+
+
+def test_bridge_cuts_given_as_true_fails(tmp_path):
+    change = [('clearance = "1.64 um"', 'clearance = "1.64 um"\nbridge_cuts = true')]
+    with pytest.raises(sizing.SizingInputError, match="winding.bridge_cuts"):
+        sizing.read_inputs(write_design(tmp_path, change), LIMITS)
+
+
+def test_gap_of_a_three_turn_choke_lies_between_the_innermost_two():
+    choke = windings.Winding(10 * UM, 2.1 * UM, 93.2 * UM, 3, "TopMetal2")
+    winding = sizing.winding_under(choke, 3 * UM, 1.64 * UM, 1, "gap")
+    assert (winding.inner_diameter + winding.outer_diameter) / 2 == pytest.approx((93.2 + 10 + 12.1) * UM, abs=1e-12)
