@@ -352,3 +352,11 @@ def test_uncoupled_inductor_drops_the_descriptions_bridge_sizes(design):
     data["winding"].update(wbridge_um=9.0, nvias=40)
     text = _cell(replace(design, data=data), "uncoupled")
     assert re.search(r"(?m)^xint_p int_p mid vss inductor2 w=10\.0u s=2\.1u d=120\.0u nr_r=2 layer=2$", text)
+
+
+def test_k_that_a_narrower_choke_moved_out_of_the_span_is_refused():
+    moved = dict(finished("c_one"), k=0.592)
+    assert "0.592 outside" in study.verdict(moved, TARGET, (0.6, 0.8))
+    assert study.verdict(dict(moved, k=0.61), TARGET, (0.6, 0.8)) is None
+    results = study.judged([moved, finished("c_two", score=0.1)], TARGET, (0.6, 0.8))
+    assert study.pick(results)["name"] == "c_two"

@@ -289,12 +289,16 @@ def score(pout_dbm, efficiency_pct, pout_min, efficiency_min):
     return min(pout_dbm - pout_min, efficiency)
 
 
-def verdict(result, target):
-    """The reason a finished candidate is refused, or None: its worst pair over the target, or its bridges over
-    the current rule."""
+def verdict(result, target, k_span=(0.0, 1.0)):
+    """The reason a finished candidate is refused, or None: its worst pair over the target, its bridges over
+    the current rule, or a filament k that a narrower choke took outside the k rows' span."""
     if result["stress_v"] > target:
         return f"worst pair {result['stress_v']:.3f} V over the {target:.2f} V target"
-    return result.get("bridge_reason")
+    if result.get("bridge_reason"):
+        return result["bridge_reason"]
+    if result.get("k") is not None:
+        return k_reason(result["k"], *k_span)
+    return None
 
 
 def pick(results):
@@ -308,7 +312,7 @@ def pick(results):
     return max(sorted(near, key=lambda result: result["name"]), key=lambda result: result["slow_hot"]["pout_dbm"])
 
 
-def geometry_of(candidate, shared, folder):
+def geometry_of(candidate, shared, folder, n=None, bridge=None):
     """The candidate's choke and intermediary element, with the choke fed at the description's feed. For (c) N
     is read on the sizing bench as in the sizing, and the bridges are sized for the current of those runs."""
     inputs, leads, stack = shared["inputs"], shared["leads"][shared["inputs"]["choke_width"]], shared["stack"]
@@ -323,44 +327,63 @@ def geometry_of(candidate, shared, folder):
             winding = uncoupled_inductor(candidate["inductance"], candidate["width"], candidate["turns"])
             made.update(winding=winding, area=inductor_area(winding))
     else:
-        own = dict(inputs, winding_turns=candidate["turns"], winding_place=candidate["place"], bridge_width=0.0,
-                   bridge_cuts=0)
-        n, history, stage, estimate = shared["n"], [], shared["stage"], 0.0
-        for turn in range(N_PASSES):
-            choke, winding, found, fed, leads = transformer_or_least(own, shared, n, candidate["width"])
-            k = found["k"]
-            if turn == 0:
-                reason = k_reason(k, inputs["k_low"], inputs["k_high"])
-                if reason:
-                    raise Refused(reason, {"k": k, "l_int": windings.inductance(winding),
-                                           "diameter": choke.inner_diameter})
-            # a feed over the description's takes the class-E stage along its branch, within the series limit
-            stage = shared["stage"] if fed == feed else classe.follow_feed(shared["stage"], fed,
-                                                                            inputs["series_max"])[0]
-            values = sizing.stage_values(dict(own, choke_width=choke.width, choke_leads=leads), shared["widths"],
-                                         stage, choke, winding, 1.0, shared["typical"], stack, k)
-            measured = check.measure(values, k, "typical", folder / f"n{turn}")
-            found_n = check.n_from_run(measured).n
-            history.append([n, found_n])
-            # the next pass's bridges carry this pass's current, scaled to the supply
-            estimate = max(estimate, shared["vdd"] * CURRENT_MARGIN * max(
-                abs(measured.current[name]) for name in ("int_p", "int_n")) / math.sqrt(2))
-            own["bridge_width"], own["bridge_cuts"] = bridges.bridge_for(candidate["width"], estimate)
-            if abs(found_n - n) < sizing.N_SETTLED * n:
-                break
-            n += sizing.N_RELAXATION * (found_n - n)
-        else:
-            raise classe.SizingError(f"N did not settle in {N_PASSES} passes ({history})")
-        made.update(winding=winding, k=k, n=n, n_history=history, current_estimate=estimate, stage=stage, feed=fed,
-                    drain=None if fed == feed else shared["drain"])
+        found = settle_coupled(candidate, shared, folder / ("n" if bridge is None else "n_bridged"),
+                               shared["n"] if n is None else n, bridge)
+        choke, leads = found.pop("choke"), found.pop("leads")
+        made.update(found)
     model = chokes.model(choke, leads, stack)
     made.update(choke=choke, choke_model=model, leads=leads,
                 resistance={"choke": (model.resistance_dc, model.resistance)})
-    if topology == "coupled":
-        return with_bridges(made, candidate, shared, made["current_estimate"])
     if made["winding"] is not None:
         made["resistance"]["winding"] = _resistance(made["winding"], shared)
     return made
+
+
+def feed_stage(shared, fed):
+    """The class-E stage for a feed: the description's at its own feed, else carried along its branch to the
+    feed, and where the branch needs more series filter than the limit, the description's stage as it is, detuned
+    by the higher feed. Returns the stage and whether it is detuned."""
+    if abs(fed - shared["inputs"]["choke_feed"]) < 1e-15:
+        return shared["stage"], False
+    try:
+        return classe.follow_feed(shared["stage"], fed, shared["inputs"]["series_max"])[0], False
+    except classe.SizingError:
+        return shared["stage"], True
+
+
+def settle_coupled(candidate, shared, folder, n, bridge=None):
+    """The choke and the coupled winding with N read on the sizing bench, as the sizing does it. With bridge
+    (width, cuts) the bridges are held; without, each pass sizes them for its own current scaled to the supply,
+    and N has settled only once they stop changing too."""
+    inputs, stack = shared["inputs"], shared["stack"]
+    own = dict(inputs, winding_turns=candidate["turns"], winding_place=candidate["place"],
+               bridge_width=bridge[0] if bridge else 0.0, bridge_cuts=bridge[1] if bridge else 0)
+    history, estimate = [], 0.0
+    for turn in range(N_PASSES):
+        choke, winding, found, fed, leads = transformer_or_least(own, shared, n, candidate["width"])
+        k = found["k"]
+        if turn == 0:
+            reason = k_reason(k, inputs["k_low"], inputs["k_high"])
+            if reason:
+                raise Refused(reason, {"k": k, "l_int": windings.inductance(winding),
+                                       "diameter": choke.inner_diameter})
+        stage, detuned = feed_stage(shared, fed)
+        values = sizing.stage_values(dict(own, choke_width=choke.width, choke_leads=leads), shared["widths"], stage,
+                                     choke, winding, 1.0, shared["typical"], stack, k)
+        measured = check.measure(values, k, "typical", folder / f"pass{turn}")
+        found_n = check.n_from_run(measured).n
+        history.append([n, found_n])
+        used = (own["bridge_width"], own["bridge_cuts"])
+        estimate = max(estimate, shared["vdd"] * CURRENT_MARGIN * max(
+            abs(measured.current[name]) for name in ("int_p", "int_n")) / math.sqrt(2))
+        if bridge is None:
+            own["bridge_width"], own["bridge_cuts"] = bridges.bridge_for(candidate["width"], estimate)
+        if abs(found_n - n) < sizing.N_SETTLED * n and (own["bridge_width"], own["bridge_cuts"]) == used:
+            return {"choke": choke, "leads": leads, "winding": winding, "k": k, "n": n, "n_history": history,
+                    "current_estimate": estimate, "stage": stage, "feed": fed, "detuned": detuned,
+                    "drain": None if stage is shared["stage"] else shared["drain"]}
+        n += sizing.N_RELAXATION * (found_n - n)
+    raise classe.SizingError(f"N did not settle in {N_PASSES} passes ({history})")
 
 
 def transformer_or_least(inputs, shared, n, width):
@@ -434,7 +457,8 @@ def describe(geometry, frequency):
     made = {"choke_width": choke.width, "choke_diameter": choke.inner_diameter, "choke_l": model.inductance,
             "choke_r": model.resistance,
             "choke_q": model.q, "k": geometry["k"], "n": geometry["n"], "area": geometry["area"],
-            "feed": geometry["feed"], "shunt": geometry["stage"].shunt, "series": geometry["stage"].series}
+            "feed": geometry["feed"], "shunt": geometry["stage"].shunt, "series": geometry["stage"].series,
+            "detuned": geometry.get("detuned", False)}
     if winding is not None:
         resistance = geometry["resistance"]["winding"][1]
         inductance = windings.inductance(winding)
@@ -469,7 +493,14 @@ def evaluate(candidate, shared, folder, mode="held", geometry=None):
         if geometry is None:
             geometry = geometry_of(candidate, shared, folder)
             if candidate["topology"] == "coupled":
-                geometry = size_bridges(geometry, candidate, shared, folder)
+                sized = size_bridges(geometry, candidate, shared, folder)
+                drawn = (sized["winding"].bridge_metal_width, sized["winding"].landing_cuts)
+                if drawn != (geometry["winding"].bridge_metal_width, geometry["winding"].landing_cuts):
+                    # wider bridges carry more current and lower N, which moves the choke: settle it again
+                    geometry = dict(geometry_of(candidate, shared, folder, geometry["n"], drawn),
+                                    bridge_history=sized["bridge_history"])
+                else:
+                    geometry = sized
         result.update(describe(geometry, inputs["frequency"]))
         result["bridge_history"] = geometry.get("bridge_history")
         reason = area_reason(geometry["area"])
@@ -575,12 +606,12 @@ def _number(value, where):
     return value
 
 
-def judged(results, target):
+def judged(results, target, k_span=(0.0, 1.0)):
     """The results with each finished candidate kept or refused by its verdict."""
     made = []
     for result in results:
         if result["status"] == "finished":
-            reason = verdict(result, target)
+            reason = verdict(result, target, k_span)
             result = dict(result, status="refused" if reason else "kept", reason=reason)
         made.append(result)
     return made
@@ -662,7 +693,8 @@ def main(argv=None):
             shutil.rmtree(out, ignore_errors=True)
             os.replace(stage, out)
         target = shared["inputs"]["stress"] - shared["inputs"]["headroom"]
-        results = judged([read_result(out, candidate) for candidate in listed], target)
+        results = judged([read_result(out, candidate) for candidate in listed], target,
+                         (shared["inputs"]["k_low"], shared["inputs"]["k_high"]))
         chosen = {topology: pick([result for result in results if result["topology"] == topology])
                   for topology in TOPOLOGIES}
         extra = {(topology, mode): read_result(out / mode, chosen[topology], mode)
@@ -685,7 +717,8 @@ def run_all(shared, listed, stage, jobs):
     with concurrent.futures.ProcessPoolExecutor(jobs) as pool:
         work = [pool.submit(evaluate, candidate, shared, stage / candidate["name"]) for candidate in listed]
         _finish(listed, work)
-        results = judged([read_result(stage, candidate) for candidate in listed], target)
+        results = judged([read_result(stage, candidate) for candidate in listed], target,
+                         (shared["inputs"]["k_low"], shared["inputs"]["k_high"]))
         chosen = {topology: pick([result for result in results if result["topology"] == topology])
                   for topology in TOPOLOGIES}
         later = [(chosen[topology], mode) for topology in TOPOLOGIES for mode in ("steady", "today")]

@@ -490,21 +490,48 @@ def candidate_score(inputs, measured):
     return min(pout, efficiency)
 
 
+def least_transformer(inputs, stack, n, width):
+    """The choke at the PCell's smallest diameter with its winding, and the feed they give at N."""
+    leads = inputs["choke_leads"]
+    choke = windings.Winding(width=inputs["choke_width"], spacing=inputs["choke_spacing"],
+                             inner_diameter=leads.minimum_diameter, turns=inputs["choke_turns"], layer="TopMetal2")
+    winding = winding_of(inputs, choke, width)
+    found = filament.coupling(choke, winding, stack, filaments=8)
+    lc, li = windings.inductance(choke), windings.inductance(winding)
+    return choke, winding, found, lc + leads.inductance + found["k"] * math.sqrt(lc * li) / n
+
+
 def settle_n(inputs, stack, stage, widths, width, switches, vdd, folder, say, start=1.0):
     """Choke and winding with N read in the drawn, coupled stage. Equations (1) and (2) keep the currents of
     the coupled stage equal to the uncoupled ones, and N moves the choke's diameter a little, so a few
-    under-relaxed passes settle it."""
-    n, history = start, []
+    under-relaxed passes settle it. Where the winding's share needs a choke under the PCell's smallest
+    diameter, the smallest choke is taken and the stage follows its branch to the feed it gives, within the
+    series limit, or as tuned where the branch needs more. Returns N, the passes, the choke, the winding, the
+    filament sum, the stage and the feed that the choke and winding give."""
+    n, history, given = start, [], stage
     for turn in range(N_PASSES):
-        choke, winding, found = transformer(inputs, stack, stage.feed, n, width)
+        try:
+            choke, winding, found = transformer(inputs, stack, given.feed, n, width)
+            stage, feed = given, given.feed
+        except classe.SizingError as error:
+            if "PCell's minimum" not in str(error):
+                raise
+            choke, winding, found, feed = least_transformer(inputs, stack, n, width)
+            try:
+                stage = classe.follow_feed(given, feed, inputs["series_max"])[0]
+            except classe.SizingError:
+                # the branch needs more series filter than the limit, so the stage stays as tuned for the
+                # description's feed and the bench shows what the higher feed costs
+                stage = given
         values, k = bench_values(inputs, widths, stage, choke, winding, vdd, switches, stack)
         measured = check.measure(values, k, "typical", folder / f"pass{turn}")
         measured_n = check.n_from_run(measured).n
         history.append((n, measured_n))
         say(f"M1 {widths['bottom']}, M2 {widths['top']}, winding {width * 1e6:g} um, pass {turn + 1}: choke d "
-            f"{choke.inner_diameter * 1e6:.1f} um, k {k:.3f}, N assumed {n:.3f}, measured {measured_n:.3f}")
+            f"{choke.inner_diameter * 1e6:.1f} um, feed {feed * 1e9:.3f} nH (stage tuned at {stage.feed * 1e9:.3f}), "
+            f"k {k:.3f}, N assumed {n:.3f}, measured {measured_n:.3f}")
         if abs(measured_n - n) < N_SETTLED * n:
-            return n, history, choke, winding, found
+            return n, history, choke, winding, found, stage, feed
         # under-relaxed, because the measured N overshoots the assumed one by about a third of the change
         n += N_RELAXATION * (measured_n - n)
     raise classe.SizingError(f"N did not settle for the {width * 1e6:g} um winding in {N_PASSES} passes "
@@ -569,21 +596,24 @@ def size(inputs, folder, say=print):
         for width in sorted(inputs["winding_widths"], reverse=True):
             place = folder / "candidates" / f"m1_{widths['bottom']}_m2_{widths['top']}_w{width * 1e6:g}um"
             try:
-                n, history, choke, winding, found = settle_n(inputs, stack, pair_stage, widths, width, typical,
-                                                             1.0, place / "n", say, start=n)
-                values, k = bench_values(inputs, widths, pair_stage, choke, winding, 1.0, typical, stack)
+                n, history, choke, winding, found, fed_stage, fed = settle_n(inputs, stack, pair_stage, widths, width,
+                                                                             typical, 1.0, place / "n", say, start=n)
+                values, k = bench_values(inputs, widths, fed_stage, choke, winding, 1.0, typical, stack)
                 sweep, worst = share_sweep(inputs, choke, winding, c_int)
             except classe.SizingError as error:
                 say(f"  left out: {error}")
                 left_out.append((widths, width, str(error)))
                 continue
-            by_formula = min(target / worst["larger"], inputs["vg_top"] + target) / ratio
+            fed_ratio = classe.figures(fed_stage).drain_peak / fed_stage.vdd
+            by_formula = min(target / worst["larger"], inputs["vg_top"] + target) / fed_ratio
             (stress, pair, corner, k_worst, _), runs = worst_stress(values, k_span, ("typical", "fast_cold"),
                                                                     place / "stress")
             vdd = min(check.supply_for(run[0], target, inputs["supply"]) for run in runs)
             vdd = min(vdd, by_formula)
             slow = check.measure(dict(values, vdd_main=vdd), inputs["k_low"], "slow_hot", place / "slow_hot")
-            candidates.append({"widths": widths, "stage": pair_stage, "width": width, "n": n, "n_history": history,
+            candidates.append({"widths": widths, "stage": fed_stage, "feed": fed, "ratio": fed_ratio, "width": width,
+                               "n": n,
+                               "n_history": history,
                                "choke": choke, "winding": winding, "filament": found, "sweep": sweep,
                                "worst": worst, "c_int": c_int, "stress_per_volt": stress, "stress_pair": pair,
                                "stress_corner": corner, "stress_k": k_worst, "vdd": vdd, "slow": slow,
@@ -591,7 +621,7 @@ def size(inputs, folder, say=print):
             say(f"  worst pair {stress:.3f} V at 1 V ({pair}, {corner}, k {k_worst}), V_main,max {vdd:.3f} V, "
                 f"slow_hot {10 * math.log10(slow.pout_w * 1e3):.2f} dBm, {100 * slow.drain_efficiency:.1f} %")
     chosen = pick_candidate(candidates)
-    widths, stage, c_int = chosen["widths"], chosen["stage"], chosen["c_int"]
+    widths, stage, c_int, ratio = chosen["widths"], chosen["stage"], chosen["c_int"], chosen["ratio"]
     choke, winding = chosen["choke"], chosen["winding"]
 
     # V_main,max: the shares' formula at every k of the span, then the bench from the idle start with the
@@ -731,7 +761,8 @@ def description_tables(result):
                   "winding_shorted_stress_max_v": _round(max(row["shorted"].stress_v
                                                              for row in result["simulated"].values()), 3),
                   "dc_current_max_ma": _round(result["dc_current"] * 1e3, 4)},
-        "class_e": {"feed_nh": _round(stage.feed * 1e9), "shunt_pf": _round(stage.shunt * 1e12),
+        "class_e": {"feed_nh": _round(stage.feed * 1e9), "feed_drawn_nh": _round(chosen["feed"] * 1e9),
+                    "shunt_pf": _round(stage.shunt * 1e12),
                     "shunt_added_pf": _round((stage.shunt - drain) * 1e12), "series_pf": _round(stage.series * 1e12),
                     "on_resistance_ohm": _round(stage.on_resistance), "trap": False},
         "choke": {"w_um": _round(choke.width * 1e6), "s_um": _round(choke.spacing * 1e6),

@@ -1,0 +1,67 @@
+{% set a = chosen.conventional %}
+{% set b = chosen.uncoupled %}
+{% set c = chosen.coupled %}
+{% macro share(result) %}{{ "%.0f" | format(100 * result.typical.peaks.m1_vds / result.typical.peaks.drain) }} %{% endmacro %}
+What the coupling buys or costs
+-------------------------------
+
+{% if a.score > c.score and a.score > b.score %}
+On our process the conventional stack leads. At slow_hot (a) keeps {{ "%.2f" | format(a.score) }} dB of margin at
+{{ "%.3f" | format(a.vdd) }} V, the best uncoupled inductor {{ "%.2f" | format(b.score) }} dB at {{ "%.3f" | format(b.vdd) }} V and the best coupled winding
+{{ "%.2f" | format(c.score) }} dB at {{ "%.3f" | format(c.vdd) }} V.
+{% else %}
+At slow_hot (a) keeps {{ "%.2f" | format(a.score) }} dB of margin at {{ "%.3f" | format(a.vdd) }} V, the best uncoupled inductor
+{{ "%.2f" | format(b.score) }} dB at {{ "%.3f" | format(b.vdd) }} V and the best coupled winding {{ "%.2f" | format(c.score) }} dB at {{ "%.3f" | format(c.vdd) }} V.
+{% endif %}
+Three things decide it.
+
+{% set share_a = a.typical.peaks.m1_vds / a.typical.peaks.drain %}
+{% set share_c = c.typical.peaks.m1_vds / c.typical.peaks.drain %}
+The first is how the drain peak is shared. With nothing at int, int follows the drain through the switches'
+own capacitance, and M1 takes {{ share(a) }} of the drain peak at typical{% if share_a > 0.45 and share_a < 0.55 %}, so the two switches share it almost
+evenly and the supply can rise until both reach the target together{% endif %}. With the coupled winding M1 takes
+{{ share(c) }} of it at typical{% if share_c > share_a %}: the winding pulls int up with the drain while M1 is off and moves peak onto M1{% endif %}.
+Its supply is held at both ends of the k span, and it ends {{ "%.0f" | format(1000 * (a.vdd - c.vdd)) }} mV {{ "under" if c.vdd < a.vdd else "over" }} (a)'s.
+
+The second is the inductor loss. The choke carries the drain's AC current as well as the DC, and the windings
+of (a) lose {{ "%.1f" | format(1e3 * a.typical.inductor_loss_w) }} mW at typical, against {{ "%.1f" | format(10 ** (a.typical.pout_dbm / 10)) }} mW of output. The coupled winding
+and its choke lose {{ "%.1f" | format(1e3 * c.typical.inductor_loss_w) }} mW at typical at a lower supply. The winding's bridges must carry
+its rms current within the description's current rule, and widening them and landing them on more cuts lowers
+the winding's resistance (Q {{ "%.2f" | format(c.winding_q) }} for the chosen one), which raises the current it carries
+({{ "%.1f" | format(1e3 * c.winding_current) }} mA rms) and the coupling's pull on int.
+
+The third is start-up.
+{% for topology, result in chosen.items() %}
+{% set steady = extra[(topology, "steady")] %}
+{% if steady.status == "finished" %}
+{{ labels[topology] }} is held at {{ "%.3f" | format(result.vdd) }} V with its start-up windows and could take {{ "%.3f" | format(steady.vdd) }} V with
+only its steady-state peak held.
+{% endif %}
+{% endfor %}
+A soft start inside the block is worth the difference at most, as the table below shows.
+
+The reference's gain is measured against (b), with its uncoupled inductor sized for its own process. Here the
+winding's coupled share also feeds the drain, and the choke's smallest drawable diameter leaves little room
+for it{% if narrowed %}: {{ narrowed }} of the {{ coupled_ran }} coupled windings that ran needed a narrower choke than the
+description's to keep the {{ "%.2f" | format(feed * 1e9) }} nH feed, and the best of those scored {{ "%.2f" | format(best_narrowed) }} dB at slow_hot,
+{{ "%.2f" | format(c.score - best_narrowed) }} dB under the chosen one{% endif %}.
+
+Decision
+--------
+
+{% if beats_today %}
+(c) at its best point, {{ c.name }}, scores {{ "%.2f" | format(c.score) }} dB at slow_hot against {{ "%.2f" | format(today.score) }} dB for the
+description as it stood, with stress held at {{ "%.2f" | format(target) }} V, so the description takes it.
+{% else %}
+(c) at its best point, {{ c.name }}, scores {{ "%.2f" | format(c.score) }} dB at slow_hot against {{ "%.2f" | format(today.score) }} dB for the
+description as it stood at {{ "%.3f" | format(vdd) }} V{% if today.bridge_reason %}, whose winding's bridges do not meet the current rule
+({{ today.bridge_reason }}){% endif %}. The specification asks for the transformer, so the description takes
+(c)'s best point all the same.
+{% endif %}
+{% if behind %}
+(c) stays behind (a) by {{ "%.2f" | format(a.score - c.score) }} dB of slow_hot margin, which the README states as a finding.
+{% endif %}
+The winding is {{ c.winding_turns }} turn{{ "s" if c.winding_turns > 1 else "" }} of {{ "%g" | format(c.winding_width * 1e6) }} um, {{ c.place }}, with Metal5 bridges of
+{{ "%.1f" | format(c.bridge_width * 1e6) }} um landed on {{ c.bridge_cuts }} TopVia1 cuts at each end, under the
+{{ "%g" | format(c.choke_width * 1e6) }} um choke. ``make sizing`` sizes the block again with it, and its own figures are in
+``doc/sizing.rst``.
