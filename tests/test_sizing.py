@@ -322,3 +322,26 @@ def test_gap_of_a_three_turn_choke_lies_between_the_innermost_two():
     choke = windings.Winding(10 * UM, 2.1 * UM, 93.2 * UM, 3, "TopMetal2")
     winding = sizing.winding_under(choke, 3 * UM, 1.64 * UM, 1, "gap")
     assert (winding.inner_diameter + winding.outer_diameter) / 2 == pytest.approx((93.2 + 10 + 12.1) * UM, abs=1e-12)
+
+
+def _fake_supply(monkeypatch, stress_at, predictions):
+    """settle_supply over a made-up stage: the worst pair at each supply, and what the runs predict."""
+    asked = iter(predictions)
+    monkeypatch.setattr(sizing, "worst_stress", lambda values, k, corners, folder, windows=0: (
+        (stress_at(values["vdd_main"]), "M2 n drain to source", "fast_cold", 0.6, None), [(None,)]))
+    monkeypatch.setattr(sizing.check, "supply_for", lambda measured, target, highest: next(asked))
+
+
+def test_supply_that_keeps_swinging_takes_the_highest_pass_under_the_target(monkeypatch, tmp_path):
+    stress = {1.084: 2.420, 1.025: 2.215, 1.059: 2.337, 1.037: 2.259}
+    _fake_supply(monkeypatch, lambda vdd: stress[round(vdd, 3)], [1.025, 1.059, 1.037, 1.050])
+    monkeypatch.setattr(sizing, "V_BACKOFF", 0.0)
+    vdd, worst, _ = sizing.settle_supply({"vdd_main": 1.084}, 1.084, 2.0, 2.3, (0.6,), ("fast_cold",), tmp_path,
+                                         say=lambda line: None)
+    assert vdd == 1.037 and worst[0] == 2.259
+
+
+def test_supply_that_never_meets_the_target_fails(monkeypatch, tmp_path):
+    _fake_supply(monkeypatch, lambda vdd: 2.31, [1.0, 0.99, 0.98, 0.97])
+    with pytest.raises(sizing.classe.SizingError, match="did not settle in 4 passes"):
+        sizing.settle_supply({"vdd_main": 1.1}, 1.1, 2.0, 2.3, (0.6,), ("fast_cold",), tmp_path, say=lambda line: None)

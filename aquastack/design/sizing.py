@@ -468,6 +468,7 @@ def worst_stress(values, k_values, corners, folder, windows=0):
 def settle_supply(values, vdd, highest, target, k_values, corners, folder, say=print):
     """V_main,max from the bench, lowered in passes until the worst pair of the full runs and the start-up
     windows at the corners and k given meets the target. Returns the supply, the worst run and every run."""
+    passes = []
     for turn in range(V_PASSES):
         worst_run, windows = worst_stress(dict(values, vdd_main=vdd), k_values, corners, folder / f"pass{turn}",
                                           windows=WINDOWS)
@@ -475,11 +476,17 @@ def settle_supply(values, vdd, highest, target, k_values, corners, folder, say=p
         run = "the full run" if worst_run[4] is None else f"enable at {worst_run[4]}/{WINDOWS} of a period"
         say(f"V_main,max {vdd:.3f} V: worst pair {worst_run[0]:.3f} V ({worst_run[1]}, {worst_run[2]}, "
             f"k {worst_run[3]}, {run}); the runs predict {predicted:.3f} V")
+        passes.append((vdd, worst_run, windows))
         if worst_run[0] <= target and (predicted <= vdd * (1 + V_SETTLED) or vdd >= highest):
             return vdd, worst_run, windows
         vdd = predicted
+    # a worst pair that moves steeply with the supply can keep the passes from closing in; the highest supply
+    # whose pass met the target then holds
+    met = [found for found in passes if found[1][0] <= target]
+    if met:
+        return max(met, key=lambda found: found[0])
     raise classe.SizingError(f"V_main,max did not settle in {V_PASSES} passes: the worst pair is "
-                             f"{worst_run[0]:.3f} V at {vdd:.3f} V against {target:g} V")
+                             f"{worst_run[0]:.3f} V at {passes[-1][0]:.3f} V against {target:g} V")
 
 
 def candidate_score(inputs, measured):
