@@ -236,10 +236,21 @@ def test_bad_description_stops_the_sizing_before_any_run(tmp_path, capsys, chang
     assert not out.exists()
 
 
-def test_int_swinging_more_than_the_drain_fails_the_share_sweep():
+def test_int_swinging_more_than_the_drain_lies_outside_the_formula():
     assert sizing.share_row(0.8, 0.99)["bottom"] == 0.99
-    with pytest.raises(classe.SizingError, match=r"k = 0\.800 int would swing 1\.010 times the drain"):
-        sizing.share_row(0.8, 1.01)
+    assert sizing.share_row(0.8, 1.01) == {"k": 0.8, "r": 1.01, "bottom": None, "top": None, "larger": None}
+
+
+def test_rows_outside_the_formula_are_left_to_the_bench():
+    rows = [sizing.share_row(0.6, 0.62), sizing.share_row(0.7, 1.01), sizing.share_row(0.8, 1.2)]
+    # the inside row still fails just past the limit, in either order
+    for order in (rows, rows[::-1]):
+        assert sizing.check_shares(order, 2.4 / 0.62 * 0.999, 2.4)["k"] == 0.6
+        with pytest.raises(classe.SizingError, match="at k = 0.600, M1 takes 0.620"):
+            sizing.check_shares(order, 2.4 / 0.62 * 1.001, 2.4)
+    assert sizing.check_shares(rows[1:], 100.0, 2.4) is None
+    with pytest.raises(classe.SizingError, match="no k"):
+        sizing.check_shares([], 3.0, 2.4)
 
 
 def test_share_row_at_r_of_one_is_taken():

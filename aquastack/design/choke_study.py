@@ -234,7 +234,8 @@ def evaluate(candidate, shared, leads, folder):
         ratio = classe.figures(stage).drain_peak / stage.vdd
         c_int = typical.int_capacitance(widths["bottom"] * inputs["finger_width"], widths["top"] * inputs["finger_width"])
         _, worst = sizing.share_sweep(inputs, choke, winding, c_int)
-        highest = min(min(target / worst["larger"], inputs["vg_top"] + target) / ratio, inputs["supply"])
+        highest = min(min(target / worst["larger"] if worst else math.inf, inputs["vg_top"] + target) / ratio,
+                      inputs["supply"])
         _, runs = sizing.worst_stress(values, k_span, ("fast_cold",), folder / "stress")
         vdd = min(highest, *(check.supply_for(run[0], target, highest) for run in runs))
         vdd, worst_run, _ = sizing.settle_supply(values, vdd, highest, target, k_span, ("fast_cold",), folder / "supply",

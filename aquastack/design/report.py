@@ -102,7 +102,8 @@ def tables(result, top_drain, figures):
     made["shares"] = table(
         ["k", "r", "M1 share", "M2 share", "Larger share x peak (V)"],
         [[_f(row["k"], 2), _f(row["r"], 3), _f(row["bottom"], 3), _f(row["top"], 3),
-          _f(row["larger"] * result["peak"], 3)] for row in chosen["sweep"][::5]])
+          _f(row["larger"] * result["peak"], 3)] if row["larger"] is not None else
+         [_f(row["k"], 2), _f(row["r"], 3), "outside", "outside", "bench only"] for row in chosen["sweep"][::5]])
     return made
 
 
@@ -153,7 +154,8 @@ def context(result):
          ["Drain peak, model", f"{_f(result['peak'], 2)} V ({_f(result['peak_ratio'], 3)} times the supply)"],
          ["Larger share by the formula, worst k",
           f"{_f(chosen['worst']['larger'], 3)} at k = {_f(chosen['worst']['k'], 2)} "
-          f"({'M1' if chosen['worst']['bottom'] > chosen['worst']['top'] else 'M2'})"],
+          f"({'M1' if chosen['worst']['bottom'] > chosen['worst']['top'] else 'M2'})" if chosen["worst"] else
+          "no k of the span lies inside the formula"],
          ["Pout at typical, model and bench",
           f"{_f(dbm(2 * figures.pout_fundamental), 2)} and {_f(dbm(result['simulated']['typical']['whole'].pout_w), 2)} dBm"],
          ["Drain efficiency at typical, model and bench",

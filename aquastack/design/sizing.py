@@ -388,28 +388,39 @@ def transformer(inputs, stack, feed, n, winding_width):
 
 
 def share_row(k, r):
-    """Shares of the drain peak at one k. A winding that would swing int more than the drain (r over 1) fails,
-    because the shares' formula no longer holds there."""
+    """Shares of the drain peak at one k. A winding that would swing int more than the drain (r over 1) lies
+    outside the shares' formula: its row holds no shares, and the bench's worst pair alone bounds the stress
+    there (a coupled winding of two turns reads r over 1 by the formula where the bench puts about 0.7 of the
+    drain's peak on M1)."""
     if r > 1:
-        raise classe.SizingError(f"at k = {k:.3f} int would swing {r:.3f} times the drain (r over 1)")
+        return {"k": k, "r": r, "bottom": None, "top": None, "larger": None}
     bottom, top = coupled.shares(r)
     return {"k": k, "r": r, "bottom": bottom, "top": top, "larger": max(bottom, top)}
 
 
+def _inside(sweep):
+    return [row for row in sweep if row["larger"] is not None]
+
+
 def share_sweep(inputs, choke, winding, c_int):
-    """The larger switch share of the drain peak at every k of the rows' span, and the worst."""
+    """The larger switch share of the drain peak at every k of the rows' span, and the worst row inside the
+    formula, or None where no row is."""
     lc, li = windings.inductance(choke), windings.inductance(winding)
     rows = [share_row(float(k), coupled.follow_ratio(float(k), li, lc, c_int, inputs["frequency"]))
             for k in numpy.linspace(inputs["k_low"], inputs["k_high"], K_POINTS)]
-    return rows, max(rows, key=lambda row: row["larger"])
+    inside = _inside(rows)
+    return rows, max(inside, key=lambda row: row["larger"]) if inside else None
 
 
 def check_shares(sweep, peak, limit):
-    """The worst row of a share sweep; fails naming the k at which the larger share times the peak passes the
-    limit."""
+    """The worst row of a share sweep inside the formula, or None where no row is; fails naming the k at which
+    the larger share times the peak passes the limit."""
     if not sweep:
         raise classe.SizingError("no k in the share sweep")
-    worst = max(sweep, key=lambda row: row["larger"])
+    inside = _inside(sweep)
+    if not inside:
+        return None
+    worst = max(inside, key=lambda row: row["larger"])
     if worst["larger"] * peak > limit:
         switch = "M1" if worst["bottom"] > worst["top"] else "M2"
         raise classe.SizingError(f"at k = {worst['k']:.3f}, {switch} takes {worst['larger']:.3f} of the {peak:.3f} V "
@@ -612,7 +623,7 @@ def size(inputs, folder, say=print):
                 left_out.append((widths, width, str(error)))
                 continue
             fed_ratio = classe.figures(fed_stage).drain_peak / fed_stage.vdd
-            by_formula = min(target / worst["larger"], inputs["vg_top"] + target) / fed_ratio
+            by_formula = min(target / worst["larger"] if worst else math.inf, inputs["vg_top"] + target) / fed_ratio
             (stress, pair, corner, k_worst, _), runs = worst_stress(values, k_span, ("typical", "fast_cold"),
                                                                     place / "stress")
             vdd = min(check.supply_for(run[0], target, inputs["supply"]) for run in runs)
@@ -633,7 +644,7 @@ def size(inputs, folder, say=print):
 
     # V_main,max: the shares' formula at every k of the span, then the bench from the idle start with the
     # enable at eight phases, at typical and fast_cold and both ends of the k span
-    peak_by_share = target / chosen["worst"]["larger"]
+    peak_by_share = target / chosen["worst"]["larger"] if chosen["worst"] else math.inf
     peak_by_gate = inputs["vg_top"] + target
     vdd_formula = min(peak_by_share, peak_by_gate) / ratio
     highest = min(vdd_formula, inputs["supply"])
@@ -756,7 +767,8 @@ def description_tables(result):
         "operating_point": {"vdd_main_max_v": _round(result["vdd"], 3), "vg_top_v": _round(inputs["vg_top"], 3),
                             "vdd_main_by_formula_v": _round(result["vdd_formula"], 3),
                             "drain_peak_v": _round(result["peak"], 3), "peak_over_supply": _round(result["peak_ratio"]),
-                            "larger_share": _round(chosen["worst"]["larger"]), "share_at_k": _round(chosen["worst"]["k"], 3),
+                            **({"larger_share": _round(chosen["worst"]["larger"]),
+                                "share_at_k": _round(chosen["worst"]["k"], 3)} if chosen["worst"] else {}),
                             "stress_target_v": _round(inputs["stress"] - inputs["headroom"], 3),
                             "bench_worst_pair_v": _round(result["worst_run"][0], 3)},
         "bench": {"drain_efficiency_min_pct": _round(100 * min(row["whole"].drain_efficiency
