@@ -249,7 +249,7 @@ def test_candidates_are_listed_in_a_fixed_order():
     names = [candidate["name"] for candidate in study.candidates()]
     assert names[0] == "a" and len(names) == len(set(names))
     assert names.index("b_l0.75_w6_n2") < names.index("c_w1.64_n1_outer")
-    assert "c_w10_n2_both" in names
+    assert "c_w6_n2_both" in names and not any(name.startswith("c_w10") for name in names)
 
 
 def test_winding_loss_against_the_power_balance(design, tmp_path):

@@ -140,9 +140,8 @@ def write(results, chosen, extra, today, shared, made, out, doc, figure_path):
                   if extra[topology, "today"]["status"] == "finished"]
     rows_today.append(("description today", today))
     coupled, conventional = chosen["coupled"], chosen["conventional"]
-    choke_width = shared["inputs"]["choke_width"]
+    feed = shared["inputs"]["choke_feed"]
     ran = [result for result in results if result["topology"] == "coupled" and "score" in result]
-    narrowed = [result for result in ran if result["choke_width"] < choke_width - 1e-9]
     figure(chosen, out, figure_path)
     text = ENVIRONMENT.get_template("charging_acceleration.rst.j2").render(
         made=made, target=inputs["stress"] - inputs["headroom"], k_low=inputs["k_low"], k_high=inputs["k_high"],
@@ -152,8 +151,8 @@ def write(results, chosen, extra, today, shared, made, out, doc, figure_path):
         coupled_table=coupled_table(results, coupled), uncoupled_table=uncoupled_table(results, chosen["uncoupled"]),
         beats_today=coupled["score"] > today["score"], behind=coupled["score"] < conventional["score"],
         figure=Path(figure_path).name, results=results,
-        coupled_ran=len(ran), narrowed=len(narrowed),
-        best_narrowed=max((result["score"] for result in narrowed), default=float("nan")),
+        coupled_ran=len(ran), detuned=sum(bool(result.get("detuned")) for result in ran),
+        followed=sum(abs(result["feed"] - feed) > 1e-15 and not result.get("detuned") for result in ran),
         kept=sum(result["status"] == "kept" for result in results), total=len(results))
     staged = Path(doc).with_name(Path(doc).name + ".new")
     staged.write_text(text)

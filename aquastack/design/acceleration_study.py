@@ -24,12 +24,9 @@ from . import stack as layer_stack
 from . import winding as windings
 
 # (c), the coupled winding under the choke: widths, and turns with their places
-WIDTHS_UM = (1.64, 2, 3, 4, 6, 10)
+WIDTHS_UM = (1.64, 2, 3, 6)
 SHAPES = ((1, "outer"), (1, "gap"), (1, "inner"), (2, "outer"), (2, "both"))
 
-# Narrower chokes for (c), widest first after the description's: the winding's coupled share feeds the drain
-# too, and the PCell's smallest diameter for the description's choke leaves little room for it
-NARROWER_CHOKES_UM = (8, 6)
 
 # (b), an uncoupled TopMetal2 inductor beside the choke: inductance, width and turns
 UNCOUPLED_NH = (0.75, 1.0, 1.5, 2.0, 3.0)
@@ -387,10 +384,9 @@ def settle_coupled(candidate, shared, folder, n, bridge=None):
 
 
 def transformer_or_least(inputs, shared, n, width):
-    """The widest choke, from the description's down to the narrower ones, whose diameter with the winding's
-    coupled share at N feeds the description's feed. Where none does, the narrowest choke at the PCell's smallest
-    diameter with the feed it gives. Returns the choke, the winding, the filament sum, the feed and the choke's
-    leads."""
+    """The description's choke at the diameter whose turns with the winding's coupled share at N feed the
+    description's feed, or where that is under the PCell's smallest diameter, the smallest choke with the feed
+    it gives. Returns the choke, the winding, the filament sum, the feed and the choke's leads."""
     stack, feed = shared["stack"], inputs["choke_feed"]
     for choke_width, leads in shared["leads"].items():
         own = dict(inputs, choke_width=choke_width, choke_leads=leads)
@@ -538,7 +534,9 @@ def evaluate(candidate, shared, folder, mode="held", geometry=None):
         runs += list(at.values())
     except Refused as refused:
         return write(dict(result, status="refused", reason=refused.reason, **refused.found))
-    except (classe.SizingError, check.CheckError, windings.WindingError, measure.MeasureError) as error:
+    except (classe.SizingError, check.CheckError, windings.WindingError, measure.MeasureError,
+            described.DescriptionError) as error:
+        # a stage whose parts the description can't draw (a series filter over one cmim unit) is a design reason
         return write(dict(result, status="refused", reason=str(error)))
     except spice.SpiceError as error:
         # a stage that ngspice can't carry through is refused with its reason, not skipped
@@ -627,9 +625,8 @@ def shared_inputs(design, limits, folder):
     stack = layer_stack.load()
     data = description.data
     frequency = inputs["frequency"]
-    leads = {width: chokes.leads(width, inputs["choke_spacing"], inputs["choke_turns"], frequency,
-                                 Path(folder) / "pcell" / f"w{width * 1e6:g}", stack)
-             for width in (inputs["choke_width"], *(width * 1e-6 for width in NARROWER_CHOKES_UM))}
+    leads = {inputs["choke_width"]: chokes.leads(inputs["choke_width"], inputs["choke_spacing"], inputs["choke_turns"],
+                                                 frequency, Path(folder) / "pcell", stack)}
     inputs = dict(inputs, choke_leads=leads[inputs["choke_width"]])
     typical = devices.characterise("typical", Path(folder) / "devices" / "typical", inputs["vg_top"])
     widths = {role: data["switch"][role]["fingers"] for role in ("bottom", "top")}

@@ -42,9 +42,10 @@ A soft start inside the block is worth the difference at most, as the table belo
 
 The reference's gain is measured against (b), with its uncoupled inductor sized for its own process. Here the
 winding's coupled share also feeds the drain, and the choke's smallest drawable diameter leaves little room
-for it{% if narrowed %}: {{ narrowed }} of the {{ coupled_ran }} coupled windings that ran needed a narrower choke than the
-description's to keep the {{ "%.2f" | format(feed * 1e9) }} nH feed, and the best of those scored {{ "%.2f" | format(best_narrowed) }} dB at slow_hot,
-{{ "%.2f" | format(c.score - best_narrowed) }} dB under the chosen one{% endif %}.
+for it{% if detuned or followed %}: {{ detuned + followed }} of the {{ coupled_ran }} coupled windings that ran needed a choke under the PCell's
+smallest diameter for the {{ "%.2f" | format(feed * 1e9) }} nH feed, so they run on the smallest choke, whose feed with the winding's share
+is higher. {{ followed }} of them had the class-E stage carried along its branch to that feed, and {{ detuned }} kept the stage as tuned
+for {{ "%.2f" | format(feed * 1e9) }} nH, because the branch needs more series filter than the limit{% endif %}.
 
 Decision
 --------
