@@ -151,7 +151,7 @@ def write(results, chosen, extra, today, shared, made, out, doc, figure_path):
         coupled_table=coupled_table(results, coupled), uncoupled_table=uncoupled_table(results, chosen["uncoupled"]),
         beats_today=coupled["score"] > today["score"], behind=coupled["score"] < conventional["score"],
         figure=Path(figure_path).name, results=results,
-        coupled_ran=len(ran), detuned=sum(bool(result.get("detuned")) for result in ran),
+        coupled_ran=len(ran), shape=report.SHAPES[coupled["winding_turns"], coupled["place"]], detuned=sum(bool(result.get("detuned")) for result in ran),
         followed=sum(abs(result["feed"] - feed) > 1e-15 and not result.get("detuned") for result in ran),
         kept=sum(result["status"] == "kept" for result in results), total=len(results))
     staged = Path(doc).with_name(Path(doc).name + ".new")

@@ -727,8 +727,9 @@ def size(inputs, folder, say=print):
     values, _ = bench_values(inputs, widths, sized, choke, winding, vdd, typical, stack, chosen["n"])
     coupling = check.coupling_check(values, k_filament, "typical", folder / "coupling_check")
     if not coupling.passes:
-        raise classe.SizingError(f"equations (1) and (2) move a winding voltage by {100 * coupling.largest_change:.1f} %, "
-                                 f"over the {100 * coupling.tolerance:g} % tolerance")
+        # an unmet check, written into the report and the description and listed in signoff/pending
+        say(f"equations (1) and (2) move a winding voltage by {100 * coupling.largest_change:.1f} %, over the "
+            f"{100 * coupling.tolerance:g} % tolerance: unmet")
     drawn_change = check.voltage_changes(coupling.uncoupled.voltage, simulated["typical"]["whole"].voltage)
 
     return {"inputs": inputs, "switches": switches, "stage": sized, "figures": classe.figures(sized),
@@ -810,6 +811,8 @@ def description_tables(result):
         "coupling": {"k_filament": _round(result["k_filament"], 3), "k_low": inputs["k_low"],
                      "k_high": inputs["k_high"], "n_drawn": _round(chosen["n"], 3),
                      "n_uncoupled": _round(coupling.ratio.n, 3),
+                     "equations_change_pct": _round(100 * coupling.largest_change, 3),
+                     "equations_met": coupling.passes,
                      "choke_uncoupled_nh": _round(result["values"]["choke"] * 1e9),
                      "int_uncoupled_nh": _round(result["values"]["int"] * 1e9),
                      "c_int_pf": _round(result["c_int"] * 1e12)},

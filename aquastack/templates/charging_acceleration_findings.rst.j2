@@ -62,7 +62,7 @@ description as it stood at {{ "%.3f" | format(vdd) }} V{% if today.bridge_reason
 {% if behind %}
 (c) stays behind (a) by {{ "%.2f" | format(a.score - c.score) }} dB of slow_hot margin, which the README states as a finding.
 {% endif %}
-The winding is {{ c.winding_turns }} turn{{ "s" if c.winding_turns > 1 else "" }} of {{ "%g" | format(c.winding_width * 1e6) }} um, {{ c.place }}, with Metal5 bridges of
+The winding is {{ shape }}, {{ "%g" | format(c.winding_width * 1e6) }} um wide, with Metal5 bridges of
 {{ "%.1f" | format(c.bridge_width * 1e6) }} um landed on {{ c.bridge_cuts }} TopVia1 cuts at each end, under the
 {{ "%g" | format(c.choke_width * 1e6) }} um choke. ``make sizing`` sizes the block again with it, and its own figures are in
 ``doc/sizing.rst``.
