@@ -19,6 +19,8 @@ UNITS = {
 METAL2_TO_5_MA_PER_UM = 2.0     # a line wider than 0.3 um
 NARROW_LINE_MA = 0.6            # a Metal2 to Metal5 line of 0.2 to 0.3 um
 VIA_MA = 0.4                    # a via cut
+# The kit's technology LEF gives TopMetal1 15 mA/um (DCCURRENTDENSITY AVERAGE)
+TOPMETAL1_MA_PER_UM = 15.0
 
 _QUANTITY = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([A-Za-z]+)\s*")
 

@@ -315,7 +315,7 @@ def test_winding_loss_against_the_power_balance(design, tmp_path):
 
 
 def test_winding_without_bridges_has_no_bridge_reason():
-    assert bridge.reason(windings.Winding(1.64 * UM, 1.64 * UM, 120 * UM, 1, "TopMetal1"), 0.05) is None
+    assert bridge.reason(windings.Winding(1.64 * UM, 1.64 * UM, 120 * UM, 1, "TopMetal1"), 0.02) is None
 
 
 def test_secant_runs_through_the_last_two_runs():
@@ -360,3 +360,12 @@ def test_k_that_a_narrower_choke_moved_out_of_the_span_is_refused():
     assert study.verdict(dict(moved, k=0.61), TARGET, (0.6, 0.8)) is None
     results = study.judged([moved, finished("c_two", score=0.1)], TARGET, (0.6, 0.8))
     assert study.pick(results)["name"] == "c_two"
+
+
+def test_topmetal1_turn_just_over_the_rule_is_refused():
+    assert bridge.turn_reason(1.64 * UM, 24.599e-3) is None
+    assert "TopMetal1 turn" in bridge.turn_reason(1.64 * UM, 24.601e-3)
+    assert "TopMetal1 turn" in bridge.reason(bridged(cuts=200, bridge_width=20), 24.601e-3)
+    kept = dict(finished("c_one"), winding_width=1.64 * UM, winding_current=24.599e-3)
+    assert study.verdict(kept, TARGET) is None
+    assert "TopMetal1 turn" in study.verdict(dict(kept, winding_current=24.601e-3), TARGET)

@@ -99,7 +99,7 @@ def soft_start_table(chosen, extra):
                      f"{steady['slow_hot']['pout_dbm'] - result['slow_hot']['pout_dbm']:+.2f} dB, "
                      f"{steady['slow_hot']['drain_efficiency_pct'] - result['slow_hot']['drain_efficiency_pct']:+.1f} points"])
     return report.table(["Topology", "Supply, start-up held (V)", "Supply, steady peak held (V)",
-                         "Worst pair with start-up there (V)", "slow_hot gain"], rows)
+                         "Worst pair there, idle start and typical and slow_hot windows (V)", "slow_hot gain"], rows)
 
 
 def figure(chosen, out, path):
@@ -133,6 +133,11 @@ def figure(chosen, out, path):
     os.replace(staged, path)
 
 
+def study_margin():
+    from .acceleration_study import CURRENT_MARGIN
+    return CURRENT_MARGIN
+
+
 def write(results, chosen, extra, today, shared, made, out, doc, figure_path):
     inputs = shared["inputs"]
     rows_own = [(LABELS[topology], result) for topology, result in chosen.items()]
@@ -150,7 +155,7 @@ def write(results, chosen, extra, today, shared, made, out, doc, figure_path):
         soft_table=soft_start_table(chosen, extra),
         coupled_table=coupled_table(results, coupled), uncoupled_table=uncoupled_table(results, chosen["uncoupled"]),
         beats_today=coupled["score"] > today["score"], behind=coupled["score"] < conventional["score"],
-        figure=Path(figure_path).name, results=results,
+        figure=Path(figure_path).name, results=results, margin=study_margin(),
         coupled_ran=len(ran), shape=report.SHAPES[coupled["winding_turns"], coupled["place"]], detuned=sum(bool(result.get("detuned")) for result in ran),
         followed=sum(abs(result["feed"] - feed) > 1e-15 and not result.get("detuned") for result in ran),
         kept=sum(result["status"] == "kept" for result in results), total=len(results))

@@ -287,12 +287,16 @@ def score(pout_dbm, efficiency_pct, pout_min, efficiency_min):
 
 
 def verdict(result, target, k_span=(0.0, 1.0)):
-    """The reason a finished candidate is refused, or None: its worst pair over the target, its bridges over
-    the current rule, or a filament k that a narrower choke took outside the k rows' span."""
+    """The reason a finished candidate is refused, or None: its worst pair over the target, its bridges or its
+    TopMetal1 turn over the current rule, or a filament k outside the k rows' span."""
     if result["stress_v"] > target:
         return f"worst pair {result['stress_v']:.3f} V over the {target:.2f} V target"
     if result.get("bridge_reason"):
         return result["bridge_reason"]
+    if result.get("topology") == "coupled" and result.get("winding_width"):
+        found = bridges.turn_reason(result["winding_width"], result.get("winding_current", 0.0))
+        if found:
+            return found
     if result.get("k") is not None:
         return k_reason(result["k"], *k_span)
     return None

@@ -2,7 +2,7 @@
 
 import math
 
-from ..description import METAL2_TO_5_MA_PER_UM, VIA_MA
+from ..description import METAL2_TO_5_MA_PER_UM, TOPMETAL1_MA_PER_UM, VIA_MA
 from . import winding as windings
 
 # Bridge widths are drawn on this grid
@@ -23,9 +23,22 @@ def bridge_for(width, current):
     return bridge, cuts
 
 
+def turn_reason(width, current):
+    """Why a TopMetal1 turn of this width can't carry an rms current, or None."""
+    carried = TOPMETAL1_MA_PER_UM * width * 1e6
+    if current * 1e3 > carried * (1 + SLACK):
+        return (f"{current * 1e3:.2f} mA rms on the {width * 1e6:g} um TopMetal1 turn, over its {carried:.2f} mA "
+                f"({TOPMETAL1_MA_PER_UM:g} mA/um)")
+    return None
+
+
 def reason(winding, current):
-    """Why a winding's bridges can't carry an rms current, or None: a Metal5 bridge or a TopVia1 array at one
-    of its ends over the rule."""
+    """Why a winding or its bridges can't carry an rms current, or None: its own TopMetal1 turn, a Metal5 bridge
+    or a TopVia1 array at one of its ends over the rule."""
+    if winding.layer == "TopMetal1":
+        found = turn_reason(winding.width, current)
+        if found:
+            return found
     if not winding.bridges:
         return None
     metal = winding.bridge_metal_width

@@ -18,8 +18,7 @@ Three things decide it.
 {% set share_a = a.typical.peaks.m1_vds / a.typical.peaks.drain %}
 {% set share_c = c.typical.peaks.m1_vds / c.typical.peaks.drain %}
 The first is how the drain peak is shared. With nothing at int, int follows the drain through the switches'
-own capacitance, and M1 takes {{ share(a) }} of the drain peak at typical{% if share_a > 0.45 and share_a < 0.55 %}, so the two switches share it almost
-evenly and the supply can rise until both reach the target together{% endif %}. With the coupled winding M1 takes
+own capacitance, and M1 takes {{ share(a) }} of the drain peak at typical. With the coupled winding M1 takes
 {{ share(c) }} of it at typical{% if share_c > share_a %}: the winding pulls int up with the drain while M1 is off and moves peak onto M1{% endif %}.
 Its supply is held at both ends of the k span, and it ends {{ "%.0f" | format(1000 * (a.vdd - c.vdd)) }} mV {{ "under" if c.vdd < a.vdd else "over" }} (a)'s.
 
