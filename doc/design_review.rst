@@ -8,7 +8,7 @@ fresh review of the sizing, which moved the plan's numbers, added R5-1 to R5-8, 
 schematics and power bench added R6-1 to R6-5. A mutation audit of the own measurement and LVS added R8-1 to
 R8-4, and a first run of the project as a new user, on a fresh clone with an empty HOME, added R9-1 to R9-6.
 Building the am bench and its study added R10-1 to R10-3, from their own runs (``doc/am.rst``); no separate
-reviewer read them. A mutation probe of the am measurement after it landed added R11-1 to R11-6, and a second probe of our own added R11-7. The choke's whole model and the choke study answer rows BR2 and CR1 to CR5 of the plan's design review, and their runs added R12-1 to R12-3. A fresh review of that work added R13-1 to R13-5, with its own runs and an assumed temperature coefficient of the metal. Rows R7-1 to R7-5 come from the reviewer who was given the plan's three later steps (the acceleration study, the driver layout and pa_core's layout), and the acceleration study and the benches' body nodesets answer three of them. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
+reviewer read them. A mutation probe of the am measurement after it landed added R11-1 to R11-6, and a second probe of our own added R11-7. The choke's whole model and the choke study answer rows BR2 and CR1 to CR5 of the plan's design review, and their runs added R12-1 to R12-3. A fresh review of that work added R13-1 to R13-5, with its own runs and an assumed temperature coefficient of the metal. Rows R7-1 to R7-5 come from the reviewer who was given the plan's three later steps (the acceleration study, the driver layout and pa_core's layout), and the acceleration study and the benches' body nodesets answer three of them. A fresh review of the acceleration study and the sizing's changes for it added R14-1 to R14-8, from reading the code and its own short ngspice and PCell runs. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
 says so and names the step that builds it, and the rule it must follow is also on the pending list
 (``signoff/pending``).
 
@@ -290,7 +290,9 @@ description found.
        narrowest, most lossy winding still wins and the stage without a winding is still ahead, so the
        transformer's benefit at these sizes is an open finding for the block's power bench.
      - ``tests/test_sizing.py`` (the candidate choice in either order); ``doc/sizing.rst``, Choosing the stage
-       on the bench and Transformer.
+       on the bench and Transformer; ``make acceleration-study`` (``doc/charging_acceleration.rst``), which
+       compares the three topologies of the reference's Fig. 1 on the power bench: the conventional stack leads,
+       and the coupled winding stays behind it (the README's results).
    * - R5-5
      - The shorted-winding fault failed the stress row only at the over-stressed supply of the first sizing,
        and by less near 1.0 V.
@@ -311,7 +313,8 @@ description found.
        the drawn pair's change against the same uncoupled run beside it. Not fixed: N differs between the
        drawn and the uncoupled stage, so the drawn pair is not the solved one.
      - ``tests/test_coupling_check.py`` at the development values; ``make sizing`` (``doc/sizing.rst``,
-       Equations (1) and (2)).
+       Equations (1) and (2)) at the acceleration study's point, where the drawn pair's change against its
+       uncoupled pair is given; ``make acceleration-study``.
    * - R5-7
      - The sizing's own checks could not fail: the share check was given a peak made from the same share,
        the k sentence was fixed text, the staleness test compared two copies of one file, and the class-E
@@ -718,3 +721,64 @@ description found.
        the sizing fails when its bench's current is over the rule.
      - ``tests/test_acceleration_study.py`` (a bridge and a landing just over the rule are refused);
        ``make acceleration-study``; ``make sizing`` (``doc/sizing.rst``, Transformer).
+   * - R14-1
+     - The uncoupled inductor's area is its octagon, not the PCell's keep-out, which is 1.6 to 2 times larger
+       (0.0672 against 0.0418 mm2 for 2 nH of 6 um and 2 turns), so (b) candidates over the 0.055 mm2 share
+       are kept.
+     - weakens a decision
+     - None in this issue; ``doc/charging_acceleration.rst`` says that (b)'s figures flatter it. (b) is the
+       comparison, not the design's choice.
+     - Not covered.
+   * - R14-2
+     - (b)'s diameter is never held to the PCell's smallest (1.5 nH of 10 um and 3 turns is drawn at 150 um, not
+       84.5 um), and its model leaves out the PCell's leads, crossover, TopVia2 arrays and crowding.
+     - weakens a decision
+     - None in this issue, as for R14-1.
+     - Not covered.
+   * - R14-3
+     - Widened bridges lower the winding's resistance and raise its current, so a 1.64 um turn of one turn runs
+       at about 15.4 mA/um of TopMetal1, over the kit's 15 mA/um, which no check read.
+     - weakens a decision
+     - The winding's own TopMetal1 turn is held to 15 mA/um (the kit's technology LEF) in the study's verdict
+       and in the sizing's bridge check. TopVia1 stays at the description's 0.4 mA a cut, stricter than the
+       LEF's 1.4 mA, and whether the landing fits the turn is left to the stacked transformer's layout.
+     - ``tests/test_acceleration_study.py`` (a turn just over 15 mA/um is refused).
+   * - R14-4
+     - A run that ngspice stops with a time step too small refuses its candidate like a design reason, where the
+       issue asks a failed run to stop the study; four (b) candidates of 0.75 nH went this way.
+     - weakens a decision
+     - None; the refusals are listed with their reason in ``doc/charging_acceleration.rst``.
+     - Not covered.
+   * - R14-5
+     - The sizing checks the bridges at the winding's fundamental rms, about 11 % under its true rms.
+     - weakens verification
+     - None in the sizing; the study checks the true rms on the power bench, and it sized the description's
+       bridges with a 15 % margin.
+     - ``make acceleration-study``.
+   * - R14-6
+     - The miss of equations (1) and (2) was only said, not listed.
+     - weakens verification
+     - The sizing writes ``coupling.equations_met``, and a test fails when it is false and
+       ``signoff/pending`` holds no brief:equations_1_and_2 row.
+     - ``tests/test_sizing.py``.
+   * - R14-7
+     - The study's document misstated its bridge margin, labelled the steady-supply column as if its fast_cold
+       runs had windows, and explained (a)'s supply by an even share where start-up holds it.
+     - misleads the user
+     - The margin comes from the code, the column says which runs it holds, and the sentence is gone.
+     - ``doc/charging_acceleration.rst``.
+   * - R14-8
+     - The search leaves out the 4 and 10 um windings, holds vg_top at 2.0 V and refuses a winding 0.004 under
+       the k span without running it.
+     - weakens a decision
+     - The document states each of these, with the earlier run's figures for the wide windings.
+     - ``doc/charging_acceleration.rst``.
+   * - R14-9
+     - The study's best coupled winding, two turns of 1.64 um under the choke's two turns, runs at 0.881 V on the
+       power bench, but the sizing's shares' formula reads r = 0.996 at k = 0.64 where its bench reads 0.79, and
+       holds the supply at 0.739 V, 12.3 dBm at slow_hot.
+     - weakens a decision
+     - The description takes the best coupled winding that the sizing sizes well, one 2 um turn under the outer
+       turn (-0.65 dB on the study's bench, third of the coupled windings and second of those within the
+       current rule). The formula's cap for a lossy winding of two turns is not mended.
+     - A sizing run of the description with each of the two windings (the README's results).

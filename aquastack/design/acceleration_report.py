@@ -150,7 +150,7 @@ def write(results, chosen, extra, today, shared, made, out, doc, figure_path):
     figure(chosen, out, figure_path)
     text = ENVIRONMENT.get_template("charging_acceleration.rst.j2").render(
         made=made, target=inputs["stress"] - inputs["headroom"], k_low=inputs["k_low"], k_high=inputs["k_high"],
-        feed=inputs["choke_feed"], vdd=shared["vdd"], chosen=chosen, today=today, extra=extra, labels=LABELS,
+        feed=inputs["choke_feed"], vdd=today["vdd"], chosen=chosen, today=today, extra=extra, labels=LABELS,
         own_table=table_one(rows_own), today_table=table_one(rows_today),
         soft_table=soft_start_table(chosen, extra),
         coupled_table=coupled_table(results, coupled), uncoupled_table=uncoupled_table(results, chosen["uncoupled"]),

@@ -681,7 +681,7 @@ def main(argv=None):
     listed = candidates()
     try:
         if args.from_results:
-            made = json.loads((out / "made.json").read_text())
+            made = dict(json.loads((out / "made.json").read_text()), rendered=commit())
             shared = shared_inputs(args.design, args.limits, out)
         else:
             made = {"commit": commit(), "jobs": args.jobs}

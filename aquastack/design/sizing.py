@@ -519,6 +519,17 @@ def least_transformer(inputs, stack, n, width):
     return choke, winding, found, lc + leads.inductance + found["k"] * math.sqrt(lc * li) / n
 
 
+def feed_choke(inputs, stack, feed):
+    """The choke whose Q the class-E search takes: at the feed with the widest winding at N_START, or the
+    smallest the PCell draws where that feed needs one under it."""
+    try:
+        return transformer(inputs, stack, feed, N_START, max(inputs["winding_widths"]))[0]
+    except classe.SizingError as error:
+        if "PCell's minimum" not in str(error):
+            raise
+        return least_transformer(inputs, stack, N_START, max(inputs["winding_widths"]))[0]
+
+
 def settle_n(inputs, stack, stage, widths, width, switches, vdd, folder, say, start=1.0):
     """Choke and winding with N read in the drawn, coupled stage. Equations (1) and (2) keep the currents of
     the coupled stage equal to the uncoupled ones, and N moves the choke's diameter a little, so a few
@@ -577,7 +588,7 @@ def size(inputs, folder, say=print):
     middle = inputs["fingers"][len(inputs["fingers"]) // 2]
     feed_q = 10.0
     if inputs["choke_feed"] is not None:
-        choke, _, _ = transformer(inputs, stack, inputs["choke_feed"], N_START, max(inputs["winding_widths"]))
+        choke = feed_choke(inputs, stack, inputs["choke_feed"])
         feed_q = 2 * math.pi * frequency * inputs["choke_feed"] / chokes.model(choke, inputs["choke_leads"], stack).resistance
     for _ in range(1 if inputs["choke_feed"] is not None else 2):
         stage, _ = class_e(inputs, typical, feed_q, middle, middle)
@@ -585,7 +596,7 @@ def size(inputs, folder, say=print):
         if inputs["choke_feed"] is not None:
             best, width_table = at_feed(inputs, typical, feed_q, stage, width_table)
         stage = best["stage"]
-        choke, _, _ = transformer(inputs, stack, stage.feed, N_START, max(inputs["winding_widths"]))
+        choke = feed_choke(inputs, stack, stage.feed)
         feed_q = 2 * math.pi * frequency * stage.feed / chokes.model(choke, inputs["choke_leads"], stack).resistance
     say(f"class-E: feed {stage.feed * 1e9:.3f} nH, shunt {stage.shunt * 1e12:.3f} pF, series "
         f"{stage.series * 1e12:.3f} pF, fingers {best['bottom']} and {best['top']}")
