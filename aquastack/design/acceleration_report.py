@@ -138,8 +138,21 @@ def study_margin():
     return CURRENT_MARGIN
 
 
+def adopted(results, inputs):
+    """The coupled candidate that the description holds, by its width, turns and place, or None."""
+    widths = inputs["winding_widths"]
+    for result in results:
+        if (result["topology"] == "coupled" and len(widths) == 1 and abs(result["width"] - widths[0]) < 1e-9
+                and result["turns"] == inputs["winding_turns"] and result["place"] == inputs["winding_place"]):
+            return result
+    return None
+
+
 def write(results, chosen, extra, today, shared, made, out, doc, figure_path):
     inputs = shared["inputs"]
+    held = adopted(results, inputs)
+    if held is None:
+        raise ValueError("the description's winding is none of the study's coupled candidates")
     rows_own = [(LABELS[topology], result) for topology, result in chosen.items()]
     rows_today = [(LABELS[topology], extra[topology, "today"]) for topology in chosen
                   if extra[topology, "today"]["status"] == "finished"]
@@ -156,7 +169,7 @@ def write(results, chosen, extra, today, shared, made, out, doc, figure_path):
         coupled_table=coupled_table(results, coupled), uncoupled_table=uncoupled_table(results, chosen["uncoupled"]),
         beats_today=coupled["score"] > today["score"], behind=coupled["score"] < conventional["score"],
         figure=Path(figure_path).name, results=results, margin=study_margin(),
-        coupled_ran=len(ran), shape=report.SHAPES[coupled["winding_turns"], coupled["place"]], detuned=sum(bool(result.get("detuned")) for result in ran),
+        coupled_ran=len(ran), held=held, shape=report.SHAPES[held["winding_turns"], held["place"]], detuned=sum(bool(result.get("detuned")) for result in ran),
         followed=sum(abs(result["feed"] - feed) > 1e-15 and not result.get("detuned") for result in ran),
         kept=sum(result["status"] == "kept" for result in results), total=len(results))
     staged = Path(doc).with_name(Path(doc).name + ".new")

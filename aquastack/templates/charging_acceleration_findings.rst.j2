@@ -51,17 +51,23 @@ Decision
 
 {% if beats_today %}
 (c) at its best point, {{ c.name }}, scores {{ "%.2f" | format(c.score) }} dB at slow_hot against {{ "%.2f" | format(today.score) }} dB for the
-description as it stood, with stress held at {{ "%.2f" | format(target) }} V, so the description takes it.
+description as it stood, with stress held at {{ "%.2f" | format(target) }} V.
 {% else %}
 (c) at its best point, {{ c.name }}, scores {{ "%.2f" | format(c.score) }} dB at slow_hot against {{ "%.2f" | format(today.score) }} dB for the
 description as it stood at {{ "%.3f" | format(vdd) }} V{% if today.bridge_reason %}, whose winding's bridges do not meet the current rule
-({{ today.bridge_reason }}){% endif %}. The specification asks for the transformer, so the description takes
-(c)'s best point all the same.
+({{ today.bridge_reason }}){% endif %}.
 {% endif %}
 {% if behind %}
 (c) stays behind (a) by {{ "%.2f" | format(a.score - c.score) }} dB of slow_hot margin, which the README states as a finding.
 {% endif %}
-The winding is {{ shape }}, {{ "%g" | format(c.winding_width * 1e6) }} um wide, with Metal5 bridges of
-{{ "%.1f" | format(c.bridge_width * 1e6) }} um landed on {{ c.bridge_cuts }} TopVia1 cuts at each end, under the
-{{ "%g" | format(c.choke_width * 1e6) }} um choke. ``make sizing`` sizes the block again with it, and its own figures are in
-``doc/sizing.rst``.
+The specification asks for the transformer, so the description takes a coupled winding all the same.
+{% if held.name == c.name %}
+It takes (c)'s best point.
+{% else %}
+It takes {{ held.name }} ({{ "%.2f" | format(held.score) }} dB here), not {{ c.name }}: ``make sizing`` solves the class-E stage and the supply
+again on its own bench, and its shares' formula holds {{ c.name }} far under the supply that this bench allows,
+while {{ held.name }} keeps its supply there (design review R14-9).
+{% endif %}
+The winding is {{ shape }}, {{ "%g" | format(held.winding_width * 1e6) }} um wide, with Metal5 bridges of
+{{ "%.1f" | format(held.bridge_width * 1e6) }} um landed on {{ held.bridge_cuts }} TopVia1 cuts at each end, under the
+{{ "%g" | format(held.choke_width * 1e6) }} um choke. Its figures as sized are in ``doc/sizing.rst``.
