@@ -16,6 +16,19 @@ finer steps (`doc/am.rst`). On the schematic am_range (18.5 to 22.1 dB) and am_s
 ampm is missed, at 25 to 27 degrees against 10. Everything else of the specification is listed
 in `signoff/pending`.
 
+The acceleration study (`doc/charging_acceleration.rst`, `make acceleration-study` at a51af86) ran the
+reference's three topologies of the intermediary node on the power bench, each at the supply where its worst
+pair with the start-up windows meets 2.30 V. On our process the conventional stack leads, and this is a finding
+that stands: at slow_hot it keeps 0.77 dB of margin over the Pout and drain-efficiency rows at 1.181 V,
+against 0.45 dB for the best uncoupled inductor and -0.45 dB for the best coupled winding, so the transformer
+costs about 1.2 dB of margin here. Once its Metal5 bridges carry its current within the current rule, the
+winding's resistance falls and it carries two to three times the current. That moves the drain's peak onto
+M1, and its coupled share lifts the feed past what the choke's smallest drawable diameter allows. The
+specification asks for the transformer, so the description takes a coupled winding all the same: one 2 um
+TopMetal1 turn under the choke's outer turn, the best that the sizing sizes well (design review R14-9). The
+study's best, two turns of 1.64 um under the choke's two turns, sized at 0.739 V and 12.3 dBm at slow_hot in a
+sizing run of the description with that winding, held there by the shares' formula.
+
 ## Setting up
 
 The machine must have these tools on PATH and the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default).
