@@ -129,12 +129,14 @@ Any of these fails the measurement, and no figure is printed:
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/class_e_pa.toml`` at commit 28bb3cf (the post logs under
-``build/signoff/class_e_pa/spec/power``), at k = 0.626 with the full run and the seven start-up windows. The
-choke's model there counts its whole PCell instance, leads, crossovers, TopVia2 arrays and the turns' crowding
-(``doc/sizing.rst``), and its Q fell from 7.4 to 5.0. The choke study (``doc/choke.rst``) moved the feed to
-0.85 nH, and drain efficiency lost about 10 points at every corner against commit 479ce37 (42.7, 40.1 and
-43.2 %), which leaves slow_hot 0.17 points over the row.
+From ``signoff run signoff/class_e_pa.toml`` at commit 1931ba7 with the sizing of the acceleration study's
+winding (the post logs under ``build/signoff/class_e_pa/spec/power``), at k = 0.632 with the full run and the
+seven start-up windows. The winding is one 2 um TopMetal1 turn under the choke's outer turn, and its Metal5
+bridges now carry its current within the current rule (``doc/charging_acceleration.rst``). The winding's lower
+resistance raises its current and its coupled share, which leaves the choke at the PCell's smallest diameter
+feeding 0.914 nH with the class-E stage tuned for 0.85 nH (``doc/sizing.rst``). Against commit 28bb3cf (15.89,
+15.37 and 16.10 dBm, 32.5, 30.2 and 33.0 %) Pout fell by 0.6 to 0.7 dB and drain efficiency by 3 to 4 points,
+and the drain-efficiency row is missed at typical and slow_hot (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -146,29 +148,29 @@ choke's model there counts its whole PCell instance, leads, crossovers, TopVia2 
      - fast_cold
      - Limit
    * - pout_dbm
-     - 15.89
-     - 15.37
-     - 16.10
+     - 15.28
+     - 14.67
+     - 15.53
      - at least 14
    * - drain_efficiency_pct
-     - 32.5
+     - 29.5
+     - 26.5
      - 30.2
-     - 33.0
      - at least 30
    * - total_efficiency_pct
-     - 28.7
+     - 25.9
+     - 23.3
      - 26.6
-     - 29.1
      - at least 25 (stretch)
    * - stress_v
-     - 2.097
-     - 2.088
-     - 2.254
+     - 2.116
+     - 2.121
+     - 2.183
      - at most 2.4
    * - h2_dbc
-     - -141.6
-     - -116.8
-     - -130.6
+     - -113.8
+     - -115.7
+     - -113.0
      - at most -30 (stretch)
    * - cm_harmonic_dbm
      - 7.8
@@ -176,23 +178,23 @@ choke's model there counts its whole PCell instance, leads, crossovers, TopVia2 
      - 8.7
      -
    * - vds_peak_spread_pct
-     - 5.3
-     - 8.0
-     - 12.7
+     - 2.4
+     - 11.3
+     - 9.8
      - at most 25 (stretch)
    * - supply_v
-     - 1.10
-     - 1.10
-     - 1.10
+     - 1.02
+     - 1.02
+     - 1.02
      - at most 2.0
    * - vdd_drv_min_v
-     - 0.975
-     - 0.987
-     - 0.979
+     - 0.966
+     - 0.980
+     - 0.970
      -
    * - settling_db
+     - 0.0002
      - 0.0003
-     - 0.0004
      - 0.0002
      - at most 0.05
    * - pout_check_pct
@@ -201,32 +203,31 @@ choke's model there counts its whole PCell instance, leads, crossovers, TopVia2 
      - 0.007
      - at most 2
    * - vss_bounce_v
-     - 0.284
-     - 0.269
-     - 0.307
+     - 0.283
+     - 0.264
+     - 0.330
      -
    * - int_min_v
-     - -0.003
-     - -0.003
-     - -0.003
+     - -0.002
+     - -0.002
+     - -0.017
      -
    * - cmim_peak_v
-     - 3.85
-     - 3.62
-     - 4.06
+     - 3.72
+     - 3.55
+     - 3.95
      -
    * - winding_substrate_peak_v
-     - 3.85
-     - 3.62
-     - 4.06
+     - 3.72
+     - 3.55
+     - 3.95
      -
 
-The worst pair is M2's gate to source at typical (half p, in the full run, 1.9 ns after the enable) and at
-slow_hot (half n, in a start-up window), and M2's drain to source of half n
-at fast_cold, in the full run 2.3 ns after the enable, on the power-up ring. Both cmim and winding peaks are
+The worst pair is M2's gate to source of half n at typical (in the full run) and at slow_hot (in a start-up
+window), and M2's drain to source of half n at fast_cold, in the full run on the power-up ring. Both cmim and winding peaks are
 the drain against vss, across the shunt cmim and from the choke to the substrate. The differential second
 harmonic cancels in the symmetric schematic. The common-mode harmonics that it leaves on both loads carry
-4 to 7 mW, and pout_check counts them. vdd_drv dips to 0.97 to 0.99 V against vss after the enable, when the
+4 to 7 mW, and pout_check counts them. vdd_drv dips to 0.97 to 0.98 V against vss after the enable, when the
 driver starts and the ground bounces. The on-chip vdd_main minimum is 0 V because the run starts with the
 supply off.
 
@@ -239,7 +240,8 @@ supply off.
    Drawn by ``make figures`` at commit 3af0d84, which runs ``python3 -m aquastack.benches --run typical``
    and ``python3 -m aquastack.figures`` and prints the commit in the figure's corner.
 
-The k rows run one full transient without windows at typical and fast_cold, and the power rows also at slow_hot:
+The k rows run one full transient without windows at typical and fast_cold, and the power rows also at slow_hot
+(the same run at 1931ba7):
 
 .. list-table::
    :header-rows: 1
@@ -251,27 +253,26 @@ The k rows run one full transient without windows at typical and fast_cold, and 
      - fast_cold, k 0.6
      - fast_cold, k 0.8
    * - pout_dbm
-     - 15.87
-     - 15.96
-     - 16.09
-     - 16.14
+     - 15.24
+     - 15.42
+     - 15.50
+     - 15.63
    * - drain_efficiency_pct
-     - 32.0
-     - 35.1
-     - 32.5
-     - 35.3
+     - 28.5
+     - 34.1
+     - 29.2
+     - 34.4
    * - stress_v
-     - 2.105
-     - 2.106
-     - 2.275
-     - 2.134
+     - 2.115
+     - 2.119
+     - 2.205
+     - 2.150
 
-At slow_hot (``signoff run --only spec`` at a26f599 with the rows' new corner) k = 0.6 and 0.8 give 15.34 and
-15.49 dBm, 29.7 and 33.0 % and a worst pair of 2.069 and 2.076 V. At k = 0.6 the drain efficiency misses the
-30 % row by 0.34 points (design review R13-2), and the miss is on ``signoff/pending``.
+At slow_hot k = 0.6 and 0.8 give 14.61 and 14.91 dBm and 25.5 and 31.4 % drain efficiency. At k = 0.6 the
+drain efficiency misses the 30 % row by 4.5 points, and the miss is on ``signoff/pending``.
 
-Over the 8 mismatch samples at typical (the same run at 28bb3cf), pout_dbm lies between 15.86 and 15.91 dBm and
-h2_dbc between -45.0 and -34.7 dBc. The stretch row h2_mismatch holds with 4.7 dB to spare.
+Over the 8 mismatch samples at typical (the same run), pout_dbm lies between 15.26 and 15.30 dBm and h2_dbc
+between -43.8 and -33.9 dBc. The stretch row h2_mismatch holds with 3.9 dB to spare.
 
 At commit 479ce37 one full transient of the power bench (29.2 ns) took 15.0 s of ngspice at typical, and a run
 with its seven windows 37.0 s (``benches.run`` as ``python3 -m aquastack.benches --run typical`` calls it, the
