@@ -12,9 +12,10 @@ small one, and the stacked pair, with their layouts), the schematics of the driv
 the power and am testbenches are built. The power bench runs on the schematic at the three corners, at both ends
 of the k span and under mismatch (`doc/power.rst`). The am bench steps vdd_main down from V_main,max at the three
 corners, 30 dB of supply down so that the AM range ends inside the sweep, and `make am-study` also sweeps it in
-finer steps (`doc/am.rst`). On the schematic am_range (18.5 to 22.1 dB) and am_settling are met; the stretch row
-ampm is missed, at 25 to 27 degrees against 10. Everything else of the specification is listed
-in `signoff/pending`.
+finer steps (`doc/am.rst`). On the schematic (`signoff run` at 1931ba7) am_range (16.0 to 20.5 dB) and
+am_settling are met; the stretch row ampm is missed, at 15.5 to 19.0 degrees against 10. Drain efficiency is
+missed at typical and slow_hot (29.5 and 26.5 % against 30 %) since the intermediary winding meets the current
+rule (below). Everything else of the specification is listed in `signoff/pending`.
 
 The acceleration study (`doc/charging_acceleration.rst`, `make acceleration-study` at a51af86) ran the
 reference's three topologies of the intermediary node on the power bench, each at the supply where its worst
@@ -125,7 +126,7 @@ outer size, which is how the kit's deck measures it.
 | `make benches` | writes the power testbench `build/benches/power.spice` and its terminal list `build/benches/power.json`, which `python3 -m aquastack.measure power` reads after each run, and the am testbench `build/benches/am.spice` with its steps `build/benches/am.json` for `python3 -m aquastack.measure am` |
 | `make am-study` | runs the am bench at the three corners with the sign-off's steps and with 0.5 dB steps to 30 dB below V_main,max (about 7 minutes with `AM_JOBS=6` runs at once), and writes `doc/am.rst` and `doc/figures/am_sweep.png` (installs matplotlib, outside `make` and CI) |
 | `make choke-study` | sizes and runs every choke of 1 to 3 turns and 6 to 16 um at feed inductances from 0.75 to 1.7 nH, at diameters the kit's inductor2 PCell draws, with the winding held, and writes `doc/choke.rst` (about 15 minutes with `CHOKE_JOBS=4` candidates at once, outside `make` and CI) |
-| `make acceleration-study` | runs the reference's three topologies of the intermediary node on the power bench (the conventional stack, an uncoupled TopMetal2 inductor beside the choke, and the coupled winding at its widths, turns and places under the choke), each at the supply where its worst pair with the start-up windows meets 2.30 V, and writes `doc/charging_acceleration.rst` and `doc/figures/acceleration_waveforms.png` (ACCEL_TIME with `ACCEL_JOBS=6` candidates at once, outside `make` and CI) |
+| `make acceleration-study` | runs the reference's three topologies of the intermediary node on the power bench (the conventional stack, an uncoupled TopMetal2 inductor beside the choke, and the coupled winding at its widths, turns and places under the choke), each at the supply where its worst pair with the start-up windows meets 2.30 V, and writes `doc/charging_acceleration.rst` and `doc/figures/acceleration_waveforms.png` (about 37 minutes with `ACCEL_JOBS=7` candidates at once, outside `make` and CI) |
 | `make layout` | writes `build/magic/CELL.tcl`, runs Magic in batch, and finishes `build/gds/CELL.gds` with KLayout (nSD and EXTBlock over each rhigh, the isolbox's recognition layer and text) |
 | `make own-lvs` | LVS of each cell with the kit's KLayout deck (see below) |
 | `make signoff` | the whole sign-off |
