@@ -237,7 +237,7 @@ supply off.
    output and the on-chip supplies, then the largest terminal-pair voltage of any transistor against the
    stress limit. The lower two show the last two periods of half p: its nodes (drain and int against board
    ground, M1's gate against the chip's vss), then the terminal pairs of M1 and M2 against the stress limit.
-   Drawn by ``make figures`` at commit 3af0d84, which runs ``python3 -m aquastack.benches --run typical``
+   Drawn by ``make figures`` at commit c8c80ee, which runs ``python3 -m aquastack.benches --run typical``
    and ``python3 -m aquastack.figures`` and prints the commit in the figure's corner.
 
 The k rows run one full transient without windows at typical and fast_cold, and the power rows also at slow_hot
