@@ -660,9 +660,7 @@ def current_point(shared):
     return {"topology": "coupled", "choke": choke, "choke_model": model, "winding": winding, "leads": leads,
             "k": data["coupling"]["k_filament"], "n": data["coupling"]["n_drawn"], "area": 0.0,
             "stage": shared["stage"], "feed": inputs["choke_feed"],
-            "resistance": {"choke": (model.resistance_dc, model.resistance),
-                           "winding": (windings.resistance(winding, 0.0, stack),
-                                       windings.resistance(winding, inputs["frequency"], stack))}}
+            "resistance": {"choke": (model.resistance_dc, model.resistance), "winding": _resistance(winding, shared)}}
 
 
 def main(argv=None):
