@@ -19,7 +19,7 @@ from .. import benches, block, measure, spice
 from .. import description as described
 from ..am_study import commit
 from . import bridge as bridges
-from . import check, choke as chokes, classe, devices, filament, report, sizing
+from . import check, choke as chokes, classe, devices, sizing
 from . import stack as layer_stack
 from . import winding as windings
 
@@ -346,10 +346,7 @@ def feed_stage(shared, fed):
     by the higher feed. Returns the stage and whether it is detuned."""
     if abs(fed - shared["inputs"]["choke_feed"]) < 1e-15:
         return shared["stage"], False
-    try:
-        return classe.follow_feed(shared["stage"], fed, shared["inputs"]["series_max"])[0], False
-    except classe.SizingError:
-        return shared["stage"], True
+    return sizing.follow_or_hold(shared["stage"], fed, shared["inputs"]["series_max"])
 
 
 def settle_coupled(candidate, shared, folder, n, bridge=None):
@@ -391,21 +388,15 @@ def transformer_or_least(inputs, shared, n, width):
     """The description's choke at the diameter whose turns with the winding's coupled share at N feed the
     description's feed, or where that is under the PCell's smallest diameter, the smallest choke with the feed
     it gives. Returns the choke, the winding, the filament sum, the feed and the choke's leads."""
-    stack, feed = shared["stack"], inputs["choke_feed"]
-    for choke_width, leads in shared["leads"].items():
-        own = dict(inputs, choke_width=choke_width, choke_leads=leads)
-        try:
-            choke, winding, found = sizing.transformer(own, stack, feed, n, width)
-            return choke, winding, found, feed, leads
-        except classe.SizingError as error:
-            if "PCell's minimum" not in str(error):
-                raise
-    choke = windings.Winding(choke_width, inputs["choke_spacing"], leads.minimum_diameter, inputs["choke_turns"],
-                             "TopMetal2")
-    winding = sizing.winding_of(inputs, choke, width)
-    found = filament.coupling(choke, winding, stack, filaments=8)
-    lc, li = windings.inductance(choke), windings.inductance(winding)
-    return choke, winding, found, lc + leads.inductance + found["k"] * math.sqrt(lc * li) / n, leads
+    (choke_width, leads), = shared["leads"].items()
+    own = dict(inputs, choke_width=choke_width, choke_leads=leads)
+    try:
+        choke, winding, found = sizing.transformer(own, shared["stack"], inputs["choke_feed"], n, width)
+        return choke, winding, found, inputs["choke_feed"], leads
+    except classe.SizingError as error:
+        if "PCell's minimum" not in str(error):
+            raise
+    return (*sizing.least_transformer(own, shared["stack"], n, width), leads)
 
 
 def _resistance(winding, shared):

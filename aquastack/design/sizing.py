@@ -318,8 +318,8 @@ def winding_under(choke, width, clearance, turns=1, place="outer", bridge_width=
         if turns != choke.turns:
             raise classe.SizingError(f"a winding of {turns} turns can't lie one under each of the choke's "
                                      f"{choke.turns} turns")
-        spacing = pitch - width
-        if spacing < windings.minimum_sizes("TopMetal1")[1] - 1e-12:
+        least, spacing = spacing, pitch - width
+        if spacing < least - 1e-12:
             raise classe.SizingError(f"a {width * 1e6:g} um winding under each turn of the choke leaves "
                                      f"{spacing * 1e6:.2f} um between its turns")
         centre = (centres[0] + centres[-1]) / 2
@@ -519,6 +519,16 @@ def least_transformer(inputs, stack, n, width):
     return choke, winding, found, lc + leads.inductance + found["k"] * math.sqrt(lc * li) / n
 
 
+def follow_or_hold(stage, feed, series_max):
+    """The stage carried along its branch to another feed, or where the branch needs more series filter than
+    the limit, the stage as tuned, which the higher feed detunes and the bench judges. Returns the stage and
+    whether it is held."""
+    try:
+        return classe.follow_feed(stage, feed, series_max)[0], False
+    except classe.SizingError:
+        return stage, True
+
+
 def feed_choke(inputs, stack, feed):
     """The choke whose Q the class-E search takes: at the feed with the widest winding at N_START, or the
     smallest the PCell draws where that feed needs one under it."""
@@ -546,12 +556,7 @@ def settle_n(inputs, stack, stage, widths, width, switches, vdd, folder, say, st
             if "PCell's minimum" not in str(error):
                 raise
             choke, winding, found, feed = least_transformer(inputs, stack, n, width)
-            try:
-                stage = classe.follow_feed(given, feed, inputs["series_max"])[0]
-            except classe.SizingError:
-                # the branch needs more series filter than the limit, so the stage stays as tuned for the
-                # description's feed and the bench shows what the higher feed costs
-                stage = given
+            stage, _ = follow_or_hold(given, feed, inputs["series_max"])
         values, k = bench_values(inputs, widths, stage, choke, winding, vdd, switches, stack)
         measured = check.measure(values, k, "typical", folder / f"pass{turn}")
         measured_n = check.n_from_run(measured).n
