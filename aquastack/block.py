@@ -40,6 +40,12 @@ def _number(value, key, least=0.0):
     return float(value)
 
 
+def _real(value, key):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DescriptionError(f"{key}: expected a number, got {value!r}")
+    return float(value)
+
+
 def snap(value):
     return round(round(value / GRID_UM) * GRID_UM, 3)
 
@@ -229,9 +235,17 @@ def windings(description):
         size["lead"] = None
         if drawn == "choke":
             size["lead"] = {"crowd": _number(_take(sized, "crowding", drawn), f"{drawn}.crowding", 1 - 1e-9),
-                            "rlead": _number(_take(sized, "r_lead_dc_ohm", drawn), f"{drawn}.r_lead_dc_ohm"),
-                            "rleadac": _number(_take(sized, "r_lead_ohm", drawn), f"{drawn}.r_lead_ohm"),
+                            "crowd1": _real(_take(sized, "crowding_per_k", drawn), f"{drawn}.crowding_per_k"),
+                            "crowd2": _real(_take(sized, "crowding_per_k2", drawn), f"{drawn}.crowding_per_k2"),
+                            "leadlayer": count(_take(sized, "lead_layer", drawn), f"{drawn}.lead_layer"),
+                            "leadsq": _number(_take(sized, "lead_squares", drawn), f"{drawn}.lead_squares"),
+                            "crosssq": _number(_take(sized, "crossover_squares", drawn),
+                                               f"{drawn}.crossover_squares", -1e-9),
+                            "rarrays": _number(_take(sized, "r_vias_ohm", drawn), f"{drawn}.r_vias_ohm", -1e-9),
                             "llead": _number(_take(sized, "l_lead_nh", drawn), f"{drawn}.l_lead_nh") * 1e-9}
+            if size["lead"]["leadlayer"] not in (1, 2):
+                raise DescriptionError(f"{drawn}.lead_layer: {size['lead']['leadlayer']!r} is not 1 (TopMetal1) "
+                                       f"or 2 (TopMetal2)")
         made.append({**winding, **size})
     return made, pairs, core
 

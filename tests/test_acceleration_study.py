@@ -1,6 +1,8 @@
+import functools
 import json
 import math
 import re
+import tempfile
 from types import SimpleNamespace
 
 import numpy
@@ -9,6 +11,7 @@ import pytest
 from aquastack import benches, description
 from aquastack.design import acceleration_study as study
 from aquastack.design import bridge, sizing
+from aquastack.design import choke as chokes
 from aquastack.design import winding as windings
 from aquastack.design.acceleration_study import StudyError
 from conftest import DESIGN
@@ -22,12 +25,17 @@ def design():
     return description.load(DESIGN)
 
 
+@functools.cache
+def _leads(width, spacing, turns):
+    return chokes.leads(width, spacing, turns, 2.4e9, tempfile.mkdtemp(prefix="leads_"))
+
+
 def geometry(topology, design):
     data = design.data
     choke = windings.Winding(data["choke"]["w_um"] * UM, data["choke"]["s_um"] * UM, data["choke"]["d_um"] * UM,
                              data["choke"]["nr_r"], "TopMetal2")
-    made = {"topology": topology, "choke": choke, "choke_model": SimpleNamespace(crowding=1.2), "winding": None,
-            "k": None}
+    model = chokes.model(choke, _leads(choke.width, choke.spacing, choke.turns))
+    made = {"topology": topology, "choke": choke, "choke_model": model, "winding": None, "k": None}
     if topology == "uncoupled":
         made["winding"] = windings.Winding(10 * UM, 2.1 * UM, 120 * UM, 2, "TopMetal2")
     if topology == "coupled":

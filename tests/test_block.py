@@ -94,7 +94,8 @@ def test_windings_and_pairs(design):
     assert (choke["layer"], choke["nr_r"], choke["s_um"]) == (2, 2, 2.1)
     assert windings[1]["s_um"] is None and windings[1]["bridges"] == 2
     # the PCell's leads and the turns' crowding ride on the choke alone
-    assert choke["lead"]["crowd"] > 1 and choke["lead"]["rleadac"] > choke["lead"]["rlead"] > 0
+    assert choke["lead"]["crowd"] > 1 and choke["lead"]["crowd1"] < 0
+    assert choke["lead"]["leadlayer"] == 1 and choke["lead"]["leadsq"] > choke["lead"]["crosssq"] > 0
     assert choke["lead"]["llead"] == pytest.approx(design.data["choke"]["l_lead_nh"] * 1e-9)
     assert windings[1]["lead"] is None
 

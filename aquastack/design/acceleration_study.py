@@ -141,11 +141,13 @@ def variant(description, geometry, vdd):
     data = copy.deepcopy(description.data)
     data["operating_point"]["vdd_main_max_v"] = round(vdd, 4)
     choke, model = geometry["choke"], geometry["choke_model"]
-    data["choke"].update(d_um=round(choke.inner_diameter * 1e6, 4), crowding=round(model.crowding, 5))
-    leads = geometry.get("leads")
-    if leads is not None and abs(choke.width * 1e6 - data["choke"]["w_um"]) > 1e-6:
-        data["choke"].update(w_um=round(choke.width * 1e6, 4), r_lead_ohm=round(leads.resistance, 5),
-                             r_lead_dc_ohm=round(leads.resistance_dc, 5), l_lead_nh=round(leads.inductance * 1e9, 5))
+    data["choke"].update(d_um=round(choke.inner_diameter * 1e6, 4))
+    leads = geometry.get("leads") or model.leads
+    if abs(choke.width * 1e6 - data["choke"]["w_um"]) > 1e-6:
+        data["choke"].update(w_um=round(choke.width * 1e6, 4))
+    instance = chokes.instance_values(choke, leads, [spice.CORNERS[corner][1] for corner in spice.CORNERS])
+    data["choke"].update({key: float(f"{value:.6g}") if isinstance(value, float) else value
+                          for key, value in instance.items()})
     topology = geometry["topology"]
     wiring = data["wiring"]
     if topology == "conventional":

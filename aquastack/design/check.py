@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy
 
 from .. import spice
+from . import stack as layer_stack
 from . import values as checked
 from .coupled import coupled
 from .devices import FINGER_WIDTH, LENGTH, TEMPLATES
@@ -21,11 +22,12 @@ RUN = {"frequency": 2.4e9, "vdd_drv": 1.2, "edge": 20e-12, "cycles": 40, "group"
 REQUIRED = ("bottom_fingers", "top_fingers", "vdd_main", "vg_top", "choke", "int", "choke_q", "int_q",
             "shunt", "series")
 OPTIONAL = ("choke_resistance", "int_resistance", "choke_resistance_dc", "int_resistance_dc", "choke_lead",
-            "supply_package", "decoupling_main", "decoupling_top", "damping", "enable", "int_short")
+            "supply_package", "decoupling_main", "decoupling_top", "damping", "enable", "int_short", "metal")
 
 # Values of the options when they are not given: ideal supplies, no decoupling, drive from the start
 DEFAULTS = {"choke_resistance_dc": None, "int_resistance_dc": None, "choke_lead": 0.0, "supply_package": False,
-            "decoupling_main": None, "decoupling_top": None, "damping": 6.0, "enable": None, "int_short": False}
+            "decoupling_main": None, "decoupling_top": None, "damping": 6.0, "enable": None, "int_short": False,
+            "metal": None}
 
 # Plausible values for development, until the class-E sizing supplies its own
 DEVELOPMENT = {"bottom_fingers": 100, "top_fingers": 100, "vdd_main": 1.4, "vg_top": 1.9,
@@ -155,6 +157,9 @@ def resolve(values):
     if resolved["enable"] is not None and resolved["enable"] > (resolved["cycles"] - 2 * resolved["group"]) * period:
         raise CheckError(f"enable: {resolved['enable']!r} s leaves under two groups of cycles to measure")
 
+    if resolved["metal"] is not None:
+        _metal(resolved["metal"])
+
     omega = 2 * math.pi * resolved["frequency"]
     for winding in ("choke", "int"):
         name = f"{winding}_resistance"
@@ -166,6 +171,43 @@ def resolve(values):
         if low is not None and not 0 < _number(low, f"{name}_dc") < resolved[name]:
             raise CheckError(f"{name}_dc: must lie between 0 and the {name} at the carrier, got {low!r}")
     return resolved
+
+
+def _metal(metal):
+    """Each corner's (DC, carrier) factors of the choke's and the winding's resistance, checked."""
+    if not isinstance(metal, dict):
+        raise CheckError(f"metal: expected a table of corners, got {metal!r}")
+    for corner in spice.CORNERS:
+        factors = metal.get(corner)
+        if not isinstance(factors, dict):
+            raise CheckError(f"metal.{corner}: missing, or not a table of the choke's and winding's factors")
+        for winding in ("choke", "int"):
+            pair = factors.get(winding)
+            if not isinstance(pair, (tuple, list)) or len(pair) != 2:
+                raise CheckError(f"metal.{corner}.{winding}: expected (DC, carrier) factors, got {pair!r}")
+            for value, kind in zip(pair, ("DC", "carrier")):
+                _positive(value, f"metal.{corner}.{winding} {kind} factor")
+    return metal
+
+
+def heated(values, corner):
+    """The bench values with the windings' resistances at the corner's temperature: by the factors in metal
+    where the sizing gave them, else by the kit's metal coefficient alone."""
+    if values["metal"] is not None:
+        factors = values["metal"][corner]
+    else:
+        factor = layer_stack.metal_factor(spice.CORNERS[corner][1])
+        factors = {"choke": (factor, factor), "int": (factor, factor)}
+    scaled = dict(values)
+    for winding in ("choke", "int"):
+        low, high = factors[winding]
+        scaled[f"{winding}_resistance"] = values[f"{winding}_resistance"] * high
+        if values[f"{winding}_resistance_dc"] is not None:
+            scaled[f"{winding}_resistance_dc"] = values[f"{winding}_resistance_dc"] * low
+            if not scaled[f"{winding}_resistance_dc"] < scaled[f"{winding}_resistance"]:
+                raise CheckError(f"metal.{corner}.{winding}: the factors put the DC resistance at or over the "
+                                 f"carrier's")
+    return scaled
 
 
 def drive(start, period, edge, stop, level, enable):
@@ -187,9 +229,11 @@ def bench(values, k, corner):
     values, k = resolve(values), _coupling(k)
     if corner not in spice.CORNERS:
         raise CheckError(f"corner: no corner {corner!r}; the corners are {', '.join(spice.CORNERS)}")
+    values = heated(values, corner)
     period = 1 / values["frequency"]
     width = {name: values[f"{name}_fingers"] * FINGER_WIDTH for name in ("bottom", "top")}
-    context = {name: value for name, value in values.items() if name not in ("cycles", "group", "points_per_cycle")}
+    context = {name: value for name, value in values.items()
+               if name not in ("cycles", "group", "points_per_cycle", "metal")}
     stop = values["cycles"] * period
     halves = []
     for name, delay in (("p", 0.0), ("n", period / 2)):

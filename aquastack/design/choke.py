@@ -1,9 +1,11 @@
 """The whole choke as the kit's inductor2 PCell draws it, turns, leads, crossovers and TopVia2 arrays."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
+
+import numpy
 
 from . import classe
 from . import crowding as crowding_solve
@@ -39,6 +41,10 @@ class Leads:
     vias: float
     via_arrays: tuple        # cut count of each TopVia2 array
     frequency: float
+    lead_layer: str = "TopMetal1"
+    lead_squares: float = 0.0
+    crossover_squares: float = 0.0
+    temperature: float = layer_stack.NOMINAL_TEMPERATURE
 
     @property
     def resistance_dc(self):
@@ -84,6 +90,33 @@ class Choke:
         return 2 * math.pi * self.leads.frequency * self.turns_inductance / self.turns_even
 
 
+def crowding_polynomial(winding, frequency, temperatures, stack=None):
+    """The crowding factor as c0 + c1 (T - T0) + c2 (T - T0)^2 through three temperatures, T0 the nominal one,
+    which the inductor2 model takes as crowd, crowd1 and crowd2."""
+    stack = stack or layer_stack.load()
+    temperatures = sorted(set(float(temperature) for temperature in temperatures))
+    if len(temperatures) != 3:
+        raise ChokeError(f"temperatures: expected three different ones, got {temperatures!r}")
+    rises = [temperature - layer_stack.NOMINAL_TEMPERATURE for temperature in temperatures]
+    factors = [crowding(winding, frequency, stack.at(temperature)) for temperature in temperatures]
+    return tuple(float(value) for value in numpy.linalg.solve(numpy.vander(rises, 3, increasing=True), factors))
+
+
+def instance_values(winding, drawn_leads, temperatures, stack=None):
+    """What the sizing writes for the choke's inductor2 instance beside its sizes: the crowding and its
+    temperature terms, the leads' squares and layer, the crossovers' squares and the arrays' resistance."""
+    stack = stack or layer_stack.load()
+    if stack.temperature != layer_stack.NOMINAL_TEMPERATURE:
+        raise ChokeError(f"stack: the instance values hold at {layer_stack.NOMINAL_TEMPERATURE:g} C, "
+                         f"not at {stack.temperature:g} C")
+    nominal = leads_at(drawn_leads, stack)
+    crowd, per_k, per_k2 = crowding_polynomial(winding, drawn_leads.frequency, temperatures, stack)
+    return {"crowding": crowd, "crowding_per_k": per_k, "crowding_per_k2": per_k2,
+            "lead_layer": windings.LAYERS[nominal.lead_layer], "lead_squares": nominal.lead_squares,
+            "crossover_squares": nominal.crossover_squares, "r_vias_ohm": nominal.vias,
+            "l_lead_nh": nominal.inductance * 1e9}
+
+
 def refuse_undrawable(winding, minimum):
     """A choke whose diameter the PCell would raise to its minimum fails, naming the width, spacing and turns."""
     if winding.inner_diameter < minimum - DRAWN_TOLERANCE:
@@ -107,16 +140,50 @@ def leads(width, spacing, turns, frequency, folder, stack=None):
                  crossovers_ac=parts["crossover_resistance_ac"], replaced_dc=upper.sheet_resistance * squares,
                  replaced_ac=upper.sheet_resistance * windings.skin_factor(upper, frequency) * squares,
                  vias=parts["array_resistance"], via_arrays=tuple(array.cuts for array in drawn.arrays),
-                 frequency=frequency)
+                 frequency=frequency, lead_layer=drawn.lead_layer,
+                 lead_squares=sum(lead.length / lead.width for lead in drawn.leads), crossover_squares=squares,
+                 temperature=stack.temperature)
+
+
+def leads_at(drawn_leads, stack):
+    """The same leads with their resistances at the stack's temperature, from their squares and cuts."""
+    if not isinstance(drawn_leads, Leads):
+        raise ChokeError(f"leads: expected what leads() returns, got {drawn_leads!r}")
+    if drawn_leads.temperature == stack.temperature:
+        return drawn_leads
+    frequency = drawn_leads.frequency
+    own = stack.conductor(drawn_leads.lead_layer)
+    lower, upper = stack.conductor("TopMetal1"), stack.conductor("TopMetal2")
+    squares = drawn_leads.crossover_squares
+    leads_dc = own.sheet_resistance * drawn_leads.lead_squares
+    crossovers_dc = lower.sheet_resistance * squares
+    replaced_dc = upper.sheet_resistance * squares
+    via = stack.via(pcell.VIA)
+    return replace(drawn_leads, leads_dc=leads_dc, leads_ac=leads_dc * windings.skin_factor(own, frequency),
+                   crossovers_dc=crossovers_dc,
+                   crossovers_ac=crossovers_dc * windings.skin_factor(lower, frequency), replaced_dc=replaced_dc,
+                   replaced_ac=replaced_dc * windings.skin_factor(upper, frequency),
+                   vias=sum((via.resistance / cuts for cuts in drawn_leads.via_arrays), 0.0),
+                   temperature=stack.temperature)
 
 
 @lru_cache(maxsize=256)
-def _crowding(winding, frequency):
-    return crowding_solve.crowding_factor(winding, frequency, filaments=FILAMENTS)
+def _crowding(winding, frequency, temperature):
+    stack = layer_stack.load().at(temperature)
+    return crowding_solve.crowding_factor(winding, frequency, stack, filaments=FILAMENTS)
+
+
+def crowding(winding, frequency, stack=None):
+    """The turns' crowding factor at the stack's temperature, the kit's stack otherwise as it is."""
+    stack = stack or layer_stack.load()
+    if stack.conductors != layer_stack.load().at(stack.temperature).conductors:
+        return crowding_solve.crowding_factor(winding, frequency, stack, filaments=FILAMENTS)
+    return _crowding(winding, frequency, stack.temperature)
 
 
 def model(winding, drawn_leads, stack=None):
-    """The whole choke at the leads' frequency: the closed form's turns with their crowding, and the leads."""
+    """The whole choke at the leads' frequency and the stack's temperature: the closed form's turns with their
+    crowding, and the leads."""
     if not isinstance(winding, windings.Winding) or winding.layer != "TopMetal2":
         raise ChokeError(f"winding: expected a TopMetal2 Winding, got {winding!r}")
     if (abs(winding.width - drawn_leads.width) > windings.SLACK or abs(winding.spacing - drawn_leads.spacing) > windings.SLACK
@@ -127,7 +194,7 @@ def model(winding, drawn_leads, stack=None):
     refuse_undrawable(winding, drawn_leads.minimum_diameter)
     stack = stack or layer_stack.load()
     frequency = drawn_leads.frequency
-    return Choke(winding=winding, leads=drawn_leads, crowding=_crowding(winding, frequency),
+    return Choke(winding=winding, leads=leads_at(drawn_leads, stack), crowding=crowding(winding, frequency, stack),
                  turns_inductance=windings.inductance(winding), turns_dc=windings.resistance(winding, 0.0, stack),
                  turns_even=windings.resistance(winding, frequency, stack))
 

@@ -4,7 +4,10 @@ import math
 
 import jinja2
 
+from .. import spice
+from . import choke as chokes
 from . import coupled
+from . import stack as layer_stack
 from . import winding as windings
 
 ENVIRONMENT = jinja2.Environment(loader=jinja2.PackageLoader("aquastack", "templates"),
@@ -142,6 +145,20 @@ def context(result):
          [f"TopVia2 arrays, {len(leads.via_arrays)} of {'/'.join(str(cuts) for cuts in sorted(set(leads.via_arrays)))} cuts",
           _f(leads.vias, 3), _f(leads.vias, 3)],
          ["Whole instance", _f(model.resistance_dc, 3), _f(model.resistance, 3)]])
+    heated = {}
+    for name in result["corners"]:
+        temperature = spice.CORNERS[name][1]
+        stack_at = stack.at(temperature)
+        whole_at = chokes.model(choke, inputs["choke_leads"], stack_at)
+        heated[name] = (temperature, layer_stack.metal_factor(temperature), whole_at,
+                        windings.resistance(winding, 0.0, stack_at), windings.resistance(winding, frequency, stack_at))
+    made["metal"] = table(
+        ["Corner", "T (C)", "Metal factor", "Choke crowding", "Choke R at DC (ohm)", "Choke R at 2.4 GHz (ohm)",
+         "Choke Q", "Winding R at DC (ohm)", "Winding R at 2.4 GHz (ohm)", "Winding Q"],
+        [[name, f"{temperature:g}", _f(factor, 3), _f(whole_at.crowding, 3), _f(whole_at.resistance_dc, 3),
+          _f(whole_at.resistance, 3), _f(whole_at.q, 2), _f(winding_dc, 3), _f(winding_ac, 3),
+          _f(2 * math.pi * frequency * li / winding_ac, 2)]
+         for name, (temperature, factor, whole_at, winding_dc, winding_ac) in heated.items()])
     worst = result["worst_run"]
     made["operating"] = table(
         ["Quantity", "Value"],
@@ -170,6 +187,8 @@ def context(result):
          ["Filament sum", "Maxwell's formula for coaxial loops and the thin ring, 2 %", "tests/test_filament.py"],
          ["Winding R and C", "hand calculations from the kit's layer stack", "tests/test_winding.py"],
          ["inductor2 model", "ngspice DC and AC runs against the Python closed form", "tests/test_inductor2_model.py"],
+         ["Metal at temperature", "hand values of a lead at 125 and -40 C, the model's AC run at 125 C against the "
+          "closed form with the crowding solve", "tests/test_metal_temperature.py"],
          ["Choke's leads, crossover and arrays", "hand values and a Laplace solve of the drawn crossover",
           "tests/test_pcell.py"],
          ["Turns' crowding", "a solve with twice the filaments and a two-filament hand case", "tests/test_crowding.py"],
@@ -194,7 +213,9 @@ def context(result):
             "r_filament": coupled.follow_ratio(result["k_filament"], li, lc, result["c_int"], frequency),
             "feed_low": result["feed_range"][0], "feed_high": result["feed_range"][1],
             "shape": SHAPES[inputs.get("winding_turns", 1), inputs.get("winding_place", "outer")],
-            "winding_current": result.get("winding_current")}
+            "winding_current": result.get("winding_current"),
+            "metal_coefficients": layer_stack.metal_coefficients(), "metal_model": layer_stack.PARASITIC_MODEL,
+            "metal_library": layer_stack.resistor_library_path().name}
 
 
 # The intermediary winding's place under the choke, in words

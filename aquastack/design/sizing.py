@@ -435,9 +435,37 @@ def bench_values(inputs, widths, stage, choke, winding, vdd, switches, stack, n=
     return stage_values(inputs, widths, stage, choke, winding, vdd, switches, stack, k, n), k
 
 
+def corner_temperature(corner):
+    if corner not in spice.CORNERS:
+        raise classe.SizingError(f"corner: no corner {corner!r}; the corners are {', '.join(spice.CORNERS)}")
+    return spice.CORNERS[corner][1]
+
+
+def metal_at(inputs, choke, winding, stack, corner):
+    """The whole choke and the winding's DC and carrier resistance with the metal at a corner's temperature."""
+    heated = stack.at(corner_temperature(corner))
+    whole = chokes.model(choke, inputs["choke_leads"], heated)
+    return {"choke": (whole.resistance_dc, whole.resistance),
+            "int": (windings.resistance(winding, 0.0, heated), windings.resistance(winding, inputs["frequency"], heated))}
+
+
+def metal_factors(inputs, choke, winding, stack):
+    """Each corner's DC and carrier resistance of the choke and the winding over their values in the stack given,
+    which the sizing bench scales its resistors by."""
+    whole = chokes.model(choke, inputs["choke_leads"], stack)
+    own = {"choke": (whole.resistance_dc, whole.resistance),
+           "int": (windings.resistance(winding, 0.0, stack), windings.resistance(winding, inputs["frequency"], stack))}
+    factors = {}
+    for corner in spice.CORNERS:
+        heated = metal_at(inputs, choke, winding, stack, corner)
+        factors[corner] = {name: (heated[name][0] / own[name][0], heated[name][1] / own[name][1]) for name in own}
+    return factors
+
+
 def stage_values(inputs, widths, stage, choke, winding, vdd, switches, stack, k, n=None):
     """Values of the sizing bench for a stage with the coupling k given. The choke is the whole PCell instance,
-    its turns as the coupled inductor and its leads in series."""
+    its turns as the coupled inductor and its leads in series, and the bench scales the metal to each corner's
+    temperature."""
     whole = chokes.model(choke, inputs["choke_leads"], stack)
     lc, li = windings.inductance(choke), windings.inductance(winding)
     choke_h, int_h = (lc, li) if n is None else coupled.uncoupled(lc, li, n, k)
@@ -455,7 +483,7 @@ def stage_values(inputs, widths, stage, choke, winding, vdd, switches, stack, k,
             "choke_q": whole.q, "int_q": 2 * math.pi * frequency * li / int_ac,
             "shunt": stage.shunt - drain, "series": stage.series, "supply_package": True,
             "decoupling_main": inputs["decoupling_main"], "decoupling_top": inputs["decoupling_top"],
-            "damping": inputs["damping"]}
+            "damping": inputs["damping"], "metal": metal_factors(inputs, choke, winding, stack)}
 
 
 def worst_stress(values, k_values, corners, folder, windows=0):
@@ -674,16 +702,19 @@ def size(inputs, folder, say=print):
     outline = chokes.confirm(choke, folder / "pcell")
     sized = replace(stage, vdd=vdd)
 
-    # class-E model at the corners, whole and with M1 at a quarter width
+    # class-E model at the corners, whole and with M1 at a quarter width, the feed's metal at temperature
     corners = {}
+    heat = metal_factors(inputs, choke, winding, stack)
     for corner in CORNERS:
         resistance = on_resistance(switches[corner], inputs, widths["bottom"], widths["top"])
         quarter = (switches[corner].on_resistance(widths["bottom"] * inputs["finger_width"] / 4, "bottom")
                    + switches[corner].on_resistance(widths["top"] * inputs["finger_width"], "top"))
-        nominal = classe.figures(replace(sized, on_resistance=resistance))
-        faulted = classe.figures(replace(sized, on_resistance=quarter))
+        heated = replace(sized, feed_resistance=sized.feed_resistance * heat[corner]["choke"][1])
+        nominal = classe.figures(replace(heated, on_resistance=resistance))
+        faulted = classe.figures(replace(heated, on_resistance=quarter))
         drive = drive_power(switches[corner], inputs, widths["bottom"])
         corners[corner] = {"on_resistance": resistance, "quarter_on_resistance": quarter,
+                           "feed_resistance": heated.feed_resistance, "metal": heat[corner],
                            "pout_dbm": 10 * math.log10(2 * nominal.pout_fundamental * 1e3),
                            "drain_efficiency": nominal.drain_efficiency,
                            "total_efficiency": nominal.pout_fundamental / (nominal.pdc + drive),
@@ -774,6 +805,8 @@ def description_tables(result):
     current = result["dc_current"] * (1 + inputs["current_margin"])
     # the trunk width that the description's own check of Metal2 to Metal5 accepts, on a 0.5 um step
     trunk = math.ceil(current * 1e3 / (4 * METAL2_TO_5_MA_PER_UM) / 0.5) * 0.5
+    instance = chokes.instance_values(choke, inputs["choke_leads"], [spice.CORNERS[corner][1] for corner in CORNERS],
+                                      stack)
     choke_figures = windings.report(choke, frequency, stack)
     winding_figures = windings.report(winding, frequency, stack, other=choke)
     drain = result["switches"]["typical"].drain_cap_f_per_um * result["widths"]["top"] * inputs["finger_width"] * 1e6
@@ -805,7 +838,11 @@ def description_tables(result):
                   "d_um": _round(choke.inner_diameter * 1e6), "nr_r": choke.turns,
                   "d_min_um": _round(whole.leads.minimum_diameter * 1e6),
                   "l_turns_nh": _round(whole.turns_inductance * 1e9), "l_lead_nh": _round(whole.leads.inductance * 1e9),
-                  "l_nh": _round(whole.inductance * 1e9), "crowding": _round(whole.crowding),
+                  "l_nh": _round(whole.inductance * 1e9), "crowding": _round(instance["crowding"]),
+                  "crowding_per_k": _round(instance["crowding_per_k"]),
+                  "crowding_per_k2": _round(instance["crowding_per_k2"]), "lead_layer": instance["lead_layer"],
+                  "lead_squares": _round(instance["lead_squares"]),
+                  "crossover_squares": _round(instance["crossover_squares"]),
                   "r_turns_ohm": _round(whole.turns_resistance), "r_leads_ohm": _round(whole.leads.leads_ac),
                   "r_crossovers_ohm": _round(whole.leads.crossovers_ac - whole.leads.replaced_ac),
                   "r_vias_ohm": _round(whole.leads.vias), "r_lead_ohm": _round(whole.leads.resistance),

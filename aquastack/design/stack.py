@@ -4,7 +4,7 @@ import json
 import math
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -19,6 +19,14 @@ _SETTING = re.compile(r"\w+\s*=\s*\S+\s*")
 _PAIR = re.compile(r"(\w+)\s*=\s*(\S+)")
 _FIELDS = {"DIELECTRIC": ("THICKNESS", "ER"), "CONDUCTOR": ("THICKNESS", "RPSQ"),
            "VIA": ("FROM", "TO", "AREA", "RPV")}
+
+# The ITF's sheet resistances hold at the kit's nominal temperature, where its resistor models are fitted
+NOMINAL_TEMPERATURE = 27.0
+
+# The kit's interconnect resistor in its ngspice resistor library, whose temperature coefficients every metal
+# resistance of the project follows
+PARASITIC_MODEL = "Rparasitic"
+_SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 
 
 class StackError(ValueError):
@@ -72,6 +80,17 @@ class Stack:
     dielectrics: tuple
     conductors: dict
     vias: dict
+    temperature: float = NOMINAL_TEMPERATURE
+
+    def at(self, temperature):
+        """The same stack with every conductor and via at a temperature, by the kit's metal coefficients."""
+        if isinstance(temperature, bool) or not isinstance(temperature, (int, float)) or not math.isfinite(temperature):
+            raise StackError(f"temperature: expected degrees Celsius, got {temperature!r}")
+        factor = metal_factor(temperature) / metal_factor(self.temperature)
+        conductors = {name: replace(conductor, sheet_resistance=conductor.sheet_resistance * factor)
+                      for name, conductor in self.conductors.items()}
+        vias = {name: replace(via, resistance=via.resistance * factor) for name, via in self.vias.items()}
+        return replace(self, conductors=conductors, vias=vias, temperature=float(temperature))
 
     def conductor(self, name):
         if name not in self.conductors:
@@ -103,6 +122,53 @@ def kit_root():
 
 def itf_path():
     return kit_root() / "parasitics" / "itf" / "sg13g2_typ.itf"
+
+
+def resistor_library_path():
+    return kit_root() / "ngspice" / "models" / "resistors_mod.lib"
+
+
+def read_metal_coefficients(path):
+    """TC1 (per K) and TC2 (per K squared) of the kit's interconnect resistor, from its ngspice library."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise StackError(f"{path}: {error.strerror or error}") from None
+    bodies = {name.lower(): body for name, body in _SUBCIRCUIT.findall(text)}
+    body = bodies.get(PARASITIC_MODEL.lower())
+    if body is None:
+        raise StackError(f"{path}: no subcircuit {PARASITIC_MODEL}")
+    found = {}
+    for line in body.splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+            found[key.upper()] = value
+    coefficients = []
+    for key in ("TC1", "TC2"):
+        if key not in found:
+            raise StackError(f"{path}: {PARASITIC_MODEL} has no {key}")
+        try:
+            value = float(found[key])
+        except ValueError:
+            raise StackError(f"{path}: {PARASITIC_MODEL} {key}={found[key]} is not a number") from None
+        if not math.isfinite(value) or abs(value) > 0.1:
+            raise StackError(f"{path}: {PARASITIC_MODEL} {key}={found[key]} is no temperature coefficient")
+        coefficients.append(value)
+    return tuple(coefficients)
+
+
+@lru_cache(maxsize=1)
+def metal_coefficients():
+    return read_metal_coefficients(resistor_library_path())
+
+
+def metal_factor(temperature):
+    """Metal resistance at a temperature over its value at the nominal temperature."""
+    tc1, tc2 = metal_coefficients()
+    rise = temperature - NOMINAL_TEMPERATURE
+    return 1 + tc1 * rise + tc2 * rise * rise
 
 
 def rules_path():

@@ -337,8 +337,12 @@ def report(winding, frequency, stack=None, other=None):
 
 
 def model_text(stack=None):
-    """The inductor2 model file, rendered from its template with the stack's layer values."""
+    """The inductor2 model file, rendered from its template with the stack's layer values at the nominal
+    temperature and the kit's metal coefficients."""
     stack = stack or layer_stack.load()
+    if stack.temperature != layer_stack.NOMINAL_TEMPERATURE:
+        raise WindingError(f"stack: the model takes the layers at {layer_stack.NOMINAL_TEMPERATURE:g} C, "
+                           f"not at {stack.temperature:g} C")
     size, space, enclosure = via_rules()
 
     def number(value):
@@ -351,7 +355,9 @@ def model_text(stack=None):
     return ENVIRONMENT.get_template("inductor2.spice.j2").render(
         command=MODEL_COMMAND, mu0=number(MU0), pi=number(math.pi), c1=number(C1), c2=number(C2), c3=number(C3),
         c4=number(C4), side=number(OCTAGON_SIDE), frequency=number(MODEL_FREQUENCY),
-        ratio=number(SKIN_BRANCH_RATIO),
+        ratio=number(SKIN_BRANCH_RATIO), parasitic=layer_stack.PARASITIC_MODEL,
+        tc1=number(layer_stack.metal_coefficients()[0]), tc2=number(layer_stack.metal_coefficients()[1]),
+        nominal=f"{layer_stack.NOMINAL_TEMPERATURE:g}",
         layers={index: layer(name) for name, index in LAYERS.items()}, bridge=layer(BRIDGE_LAYER),
         via_resistance=number(stack.via(BRIDGE_VIA).resistance),
         via_size=number(size), via_space=number(space), via_enclosure=number(enclosure))
