@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -283,7 +284,8 @@ def test_fault_patch_bypassing_the_pair_body_resistors_is_caught(built, tmp_path
     subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "body_resistor_bypassed.patch")],
                    cwd=copy, check=True, capture_output=True)
     env = {key: value for key, value in os.environ.items() if not key.startswith("MAKE")}
-    subprocess.run(["make", "schematics", "layout"], cwd=copy, env=env, check=True, capture_output=True, timeout=300)
+    subprocess.run(["make", "schematics", "layout", f"VENV_PYTHON={sys.executable}"], cwd=copy, env=env, check=True,
+                   capture_output=True, timeout=300)
 
     schematic = [copy / "build" / "schematics" / f"{name}.spice" for name in PAIR]
     passed, lines = lvs.check(copy / "build" / "gds" / "stacked_pair.gds", schematic, "stacked_pair", tmp_path / "faulted")

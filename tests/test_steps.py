@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 import time
 
 import pytest
@@ -14,8 +15,9 @@ OUTPUTS = ("design", "schematics", "magic", "gds")
 def make(folder, *words, env=None, timeout=300):
     environment = (env or os.environ) | {}
     environment.pop("MAKEFLAGS", None)
-    return subprocess.run(["make", "--no-print-directory", "-o", "build/installed.stamp", *words], cwd=folder,
-                          env=environment, capture_output=True, text=True, timeout=timeout)
+    # the copies have no environment of their own, so they run with this one's Python
+    return subprocess.run(["make", "--no-print-directory", "-o", "build/installed.stamp", f"VENV_PYTHON={sys.executable}",
+                           *words], cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout)
 
 
 @pytest.fixture
@@ -115,8 +117,9 @@ def install_dry_run(tmp_path, python_path):
     stamp.touch()
     environment = os.environ | {"PYTHONPATH": str(python_path)}
     environment.pop("MAKEFLAGS", None)
-    done = subprocess.run(["make", "--no-print-directory", "-n", "install", f"INSTALLED={stamp}"], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["make", "--no-print-directory", "-n", "install", f"INSTALLED={stamp}",
+                           f"VENV_PYTHON={sys.executable}"], cwd=ROOT, env=environment, capture_output=True, text=True,
+                          timeout=120)
     assert done.returncode == 0, done.stderr
     return "pip install -e" in done.stdout
 
