@@ -49,14 +49,23 @@ On a fresh clone, two commands set up, build and test everything:
     make          # installs the package, sizes the stage, then writes schematics and layouts under build/
     make test     # pytest, the own LVS, then `signoff run signoff/class_e_pa.toml`
 
-Both install the package with its test extras (`python3 -m pip install -e ".[test]"`) into the Python that
-`PYTHON` names, which is the `python3` first on PATH unless it is set. They install again when that Python can't
-import the package or its requirements, when the `aquastack` it imports is another checkout's, or when
-`pyproject.toml` is newer than the stamp `build/installed.stamp`. So two clones that share one Python take the
-install in turn; a virtual environment per clone (`python3 -m venv --system-site-packages .venv`, then
-`make PYTHON=.venv/bin/python`) keeps them apart. A failed install stops make with pip's message. `make test`
-fails when signoff's verdict is FAIL or ERROR. CI runs the same through `.ci/run`, which first checks that
-Magic, KLayout, ngspice and signoff are on PATH and prints their versions.
+The Python environment is the clone's own, in `build/venv`. make creates it from the `python3` first on PATH
+(or from the Python that `PYTHON` names) and installs the package there with its test extras
+(`pip install -e ".[test]"`), so a distribution's Python that refuses pip's own installs (PEP 668) is fine.
+On Debian that takes the package `python3-venv`. The environment sees none of the system's packages, and its
+requirements come from PyPI. Every step runs with its Python, and `make test` and `make signoff` put
+`build/venv/bin` first on PATH for signoff, whose post commands call `python3`. make installs again when the
+environment can't import the package or its requirements, when the `aquastack` it imports is another
+checkout's, or when `pyproject.toml` is newer than the stamp `build/installed.stamp`. It creates the
+environment again when the environment's pip doesn't run, for example after its Python was removed. To move to
+another Python, delete `build/venv`. A failed venv or pip stops make with its message. `make test` fails when
+signoff's verdict is FAIL or ERROR.
+
+CI runs the same through `.ci/run`, which first checks that Magic, KLayout, ngspice and signoff are on PATH and
+prints their versions. Before `make test`, it clones the commit afresh and runs `make` in that clone with
+`PATH=/usr/local/bin:/usr/bin:/bin`, where the first `python3` is the distribution's and refuses pip's system
+install, as on a new user's machine. That run leaves out the sizing (`make -o build/design/sizing.stamp`) to
+save its 10 minutes, and takes about 30 s. The sizing runs in `make test`, with the `python3` of CI's PATH.
 
 Each step writes its outputs aside and moves them into place only when it has succeeded: the folders
 `build/design`, `build/schematics`, `build/magic` and `build/gds` from `build/stage`, and the bench, the
@@ -93,7 +102,9 @@ one core (`doc/power.rst`).
 `signoff` is a required tool, and only a run whose last line is `SIGNOFF PASS` is signed off. A verdict of
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason; no release is
 cut while that file holds a row. `signoff/class_e_pa.limits.toml` is a locked copy of the specification's limits.
-It is never edited; `make lock` copies it again.
+It is never edited; `make lock` copies it again. To run signoff by hand, put the environment first on PATH
+(`PATH=$PWD/build/venv/bin:$PATH signoff run signoff/class_e_pa.toml`), because its post commands call
+`python3 -m aquastack.measure`.
 
 ## Cells
 
@@ -121,8 +132,8 @@ outer size, which is how the kit's deck measures it.
 
 | Target | What it does |
 |---|---|
-| `make install` | installs the package with its test extras when it is missing, is another checkout's, or `pyproject.toml` has changed |
-| `make versions` | prints the versions of Magic, KLayout, ngspice, the kit, Python and signoff |
+| `make install` | creates the environment `build/venv` where it is missing or its pip doesn't run, and installs the package there with its test extras when it is missing, is another checkout's, or `pyproject.toml` has changed |
+| `make versions` | prints the versions of Magic, KLayout, ngspice, the kit, Python (the environment's once it exists) and signoff |
 | `make sizing` | sizes the class-E stage, the switches and the transformer (`aquastack.design`), writes `designs/class_e_pa.sizing.toml` and `doc/sizing.rst`, and renders the inductor2 model `models/inductor2.spice` |
 | `make figures` | draws `doc/figures/sizing_waveforms.png` and `doc/figures/power_typical.png` from the sizing's runs and a run of the power bench at typical (installs matplotlib, outside `make` and CI) |
 | `make schematics` | writes `build/schematics/CELL.spice` |
@@ -141,6 +152,6 @@ own, to the net that the schematic gives the isolbox. The LVS rows in `signoff/p
 
 ## Packages
 
-Python 3.11 with Jinja2, klayout, NumPy, pytest and SymPy, all from PyPI, installed by `make`. SymPy is for
-the tests only, and matplotlib, which `make figures` and `make am-study` install, for the figures only. SciPy is not used: the elliptic integrals and the matrix exponential are written out in
-`aquastack.design`. `.ci/run` installs Debian's `patch` and `make` where they are missing.
+Python 3.11 or later with Jinja2, klayout, NumPy, pytest and SymPy, all from PyPI, installed by `make` into
+`build/venv`. SymPy is for the tests only, and matplotlib, which `make figures` and `make am-study` install, for the figures only. SciPy is not used: the elliptic integrals and the matrix exponential are written out in
+`aquastack.design`. `.ci/run` installs Debian's `patch`, `make` and `python3-venv` where they are missing.
