@@ -111,6 +111,18 @@ def test_bad_wiring_fails(change, match):
         block.windings(_with(description.read(DESIGN), change))
 
 
+@pytest.mark.parametrize("change, match", [
+    (lambda data: data["choke"].update(lead_layer=3), r"choke.lead_layer: 3 is not 1"),
+    (lambda data: data["choke"].update(crowding_per_k="fast"), r"choke.crowding_per_k: expected a number, got 'fast'"),
+    (lambda data: data["choke"].update(crowding_per_k2=float("nan")), r"choke.crowding_per_k2: expected a number"),
+    (lambda data: data["choke"].pop("lead_squares"), r"choke.lead_squares: missing"),
+    (lambda data: data["choke"].update(crossover_squares=-1.0), r"choke.crossover_squares: expected a number over"),
+])
+def test_bad_choke_instance_values_fail(change, match):
+    with pytest.raises(DescriptionError, match=match):
+        block.windings(_with(description.read(DESIGN), change))
+
+
 def _bridge_sizes(data, **sizes):
     for key in ("wbridge_um", "nvias"):
         data["winding"].pop(key, None)
