@@ -8,7 +8,7 @@ fresh review of the sizing, which moved the plan's numbers, added R5-1 to R5-8, 
 schematics and power bench added R6-1 to R6-5. A mutation audit of the own measurement and LVS added R8-1 to
 R8-4, and a first run of the project as a new user, on a fresh clone with an empty HOME, added R9-1 to R9-6.
 Building the am bench and its study added R10-1 to R10-3, from their own runs (``doc/am.rst``); no separate
-reviewer read them. A mutation probe of the am measurement after it landed added R11-1 to R11-6, and a second probe of our own added R11-7. The choke's whole model and the choke study answer rows BR2 and CR1 to CR5 of the plan's design review, and their runs added R12-1 to R12-3. A fresh review of that work added R13-1 to R13-5, with its own runs and an assumed temperature coefficient of the metal. Rows R7-1 to R7-5 come from the reviewer who was given the plan's three later steps (the acceleration study, the driver layout and pa_core's layout), and the acceleration study and the benches' body nodesets answer three of them. A fresh review of the acceleration study and the sizing's changes for it added R14-1 to R14-8, from reading the code and its own short ngspice and PCell runs. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
+reviewer read them. A mutation probe of the am measurement after it landed added R11-1 to R11-6, and a second probe of our own added R11-7. The choke's whole model and the choke study answer rows BR2 and CR1 to CR5 of the plan's design review, and their runs added R12-1 to R12-3. A fresh review of that work added R13-1 to R13-5, with its own runs and an assumed temperature coefficient of the metal. Rows R7-1 to R7-5 come from the reviewer who was given the plan's three later steps (the acceleration study, the driver layout and pa_core's layout), and the acceleration study and the benches' body nodesets answer three of them. A fresh review of the acceleration study and the sizing's changes for it added R14-1 to R14-8, from reading the code and its own short ngspice and PCell runs. Rows OR1 to OR5 are the plan's review of the operating point and the metal's temperature, and putting the metal at temperature added R15-1 and R15-2 from its own runs. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
 says so and names the step that builds it, and the rule it must follow is also on the pending list
 (``signoff/pending``).
 
@@ -643,10 +643,13 @@ description found.
        own resistors. With an assumed 3.5e-3 per K for the top aluminium, drain efficiency at slow_hot falls
        from 30.17 to 27.2 % and stress at fast_cold rises from 2.254 to 2.415 V.
      - blocks the block
-     - None yet. The coefficient must come from the kit's own data, which this project has not read (the kit's
-       ITF gives none), and then the windings' resistance follows the corner's temperature in the model, the
-       sizing bench and the class-E model, and the sizing runs again.
-     - Not covered: every row is met on the schematic at the typical metal resistance.
+     - The coefficient is the kit's own: its resistor library models the interconnect as Rparasitic with
+       TC1 = 3.53e-3 per K and TC2 = 0, which the code reads from that file. The layer stack is taken at each
+       corner's temperature for every resistance the project computes (skin depth and crowding solve
+       included), the sizing bench and the class-E model take the windings at the corner, and the inductor2
+       model heats its metal from ngspice's temperature. The sizing ran again (V_main,max 0.978 V), and
+       ``signoff run`` at 0120212 reads 13.85 dBm and 23.5 % at slow_hot, both on ``signoff/pending``.
+     - ``tests/test_metal_temperature.py``; ``signoff run`` (``doc/power.rst``).
    * - R13-2
      - slow_hot at k = 0.6 gives 29.66 % drain efficiency, under the 30 % row, and the own k rows of power ran
        only at typical and fast_cold.
@@ -782,3 +785,51 @@ description found.
        turn (-0.65 dB on the study's bench, third of the coupled windings and second of those within the
        current rule). The formula's cap for a lossy winding of two turns is not mended.
      - A sizing run of the description with each of the two windings (the README's results).
+   * - OR1
+     - The plan gave the gain of a joint move of vg_top and the feed to a study candidate's share. The described
+       point is held by M2 n drain to source at fast_cold and k = 0.6, and a lower vg_top alone raises M2's drain
+       to source and drain to gate by about as much.
+     - misleads a decision
+     - None yet. The operating-point search (vg_top, supply, feed, shunt and series together on the power bench)
+       is the next issue, and no margin is counted until it has run.
+     - Not covered yet; the drain efficiency rows stay on ``signoff/pending``.
+   * - OR2
+     - The metal budget of 0.2 ohm a path was priced at 27 C with plain resistors, and the kit spreads its metal
+       by res_rpara (6.7 % one sigma), which the windings' model ignores.
+     - misses a row
+     - Every resistance the project computes is now at the corner's temperature (R13-1). The path budget at
+       125 C waits for the power cells, the parasitic resistor in the own extraction waits for the extraction,
+       and the res_rpara spread waits for the Monte Carlo study; their rows on ``signoff/pending`` say so.
+     - ``tests/test_metal_temperature.py``; brief:extraction and brief:monte_carlo on ``signoff/pending``.
+   * - OR3
+     - The restart case of the port rules (en low 12 periods at fast_cold, k = 0.6) was never held to the 2.30 V
+       target by a search, and cold metal lifts start-up stress.
+     - misses a row
+     - None yet. The operating-point search must hold the restart case to 2.30 V and set the port rules again.
+     - Not covered yet (the next issue).
+   * - OR4
+     - A joint search costs 6 to 13 core-minutes a point, too much for ``make sizing`` in CI.
+     - breaks the flow
+     - The search is to be a study target outside CI that writes its values into the description.
+     - Not covered yet (the next issue).
+   * - OR5
+     - A top gate bias brought up after en is no soft start: while vg_top is still low, M2's drain to source
+       reaches about 2.8 V.
+     - misses a row
+     - Nothing in the project ramps vg_top; the plan struck it.
+     - The power bench's start-up windows, with vg_top at its DC value from t = 0.
+   * - R15-1
+     - ngspice drops an inductor whose value follows temper from every K line ("coupling to non-existent
+       inductor l.xdut.xchoke_p.lw"), and a ternary that takes a parameter following temper stops the parse.
+     - blocks the block
+     - lw takes the skin branch's reactance at the nominal temperature, so only resistors and the skin branch's
+       own inductor follow temper, and each choice of layer is made on nominal values and heated after. L at
+       2.4 GHz then moves by under 0.1 % over the corners.
+     - ``tests/test_metal_temperature.py`` (the model's AC run at 125 C); every power bench run, which couples
+       the windings by K lines.
+   * - R15-2
+     - With the metal at temperature, the sizing's point gives 13.85 dBm and 23.5 % at slow_hot on the power bench,
+       and fast_cold's stress rises to 2.198 V at a lower supply (0.978 V against 1.02 V).
+     - misses a row
+     - None here. The operating point is searched again in the next issue, as the plan asks (OR1, OR3).
+     - ``signoff run`` at 0120212; the rows on ``signoff/pending``.
