@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import description as described
-from . import block, hierarchy, netlist, spice
+from . import block, hierarchy, measure, netlist, spice
 from .description import DescriptionError
 
 # Package model of the specification, the defaults of a run by hand
@@ -43,6 +43,17 @@ AM_RAMP_CYCLES = 4
 AM_HOLD_CYCLES = 24
 
 INCLUDES = ("models/inductor2.spice",)
+
+# The kit's MOS subcircuits each hold one PSP device, named after the subcircuit with an n in front. No zero-volt
+# source can go inside them from the bench, so a gate's terminal current is read across PSP's gate resistance,
+# from the gate to the device's inner node gp, over its operating-point value rg. Nothing else of the model
+# touches the gate node.
+PSP = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
+
+# The inductor2 model's resistance lies between these two inner nodes, in series with its inductor lw, and the
+# kit's cap_cmim has its series resistor r1 between plus and the inner node 1
+WINDING_RESISTANCE = ("inner", "lead")
+CMIM_RESISTOR = ("r1", "1")
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -78,6 +89,150 @@ def _devices(description, top):
             raise DescriptionError(f"{top.name}: expected one bottom and one top switch in half {half}")
         halves[half] = {"bottom": bottom[0], "top": upper[0]}
     return devices, passives, halves
+
+
+def _leaves(description, top):
+    """Every kit device and winding of the block with its nodes as vectors, ground as "0"."""
+    texts = [netlist.render(description, cell) for cell in description.cells]
+    line = f"xdut vdd_main vdd_drv vg_top vss en in_p in_n out_p out_n {top.name}"
+    found = hierarchy.leaves(line, hierarchy.subcircuits(*texts))
+    for leaf in found:
+        leaf["nodes"] = ["0" if node in hierarchy.GROUND else f"v({node})" for node in leaf["nodes"]]
+    return found
+
+
+def _leaving(leaf, node):
+    """The current from node into one device at the terminals it has there, as signed probes, or None where the
+    bench can't read it."""
+    name, model, nodes = leaf["name"], leaf["model"], leaf["nodes"]
+    if model == "inductor2":
+        probe = f"i(l.{name}.lw)"
+        signs = (1, -1, 0)
+    elif model == "cap_cmim":
+        probe = f"@r.{name}.{CMIM_RESISTOR[0]}[i]"
+        signs = (1, -1)
+    elif model in PSP:
+        probe = name
+        signs = (None, 1, None, None)
+    else:
+        return None
+    found = []
+    for terminal, sign in zip(nodes, signs):
+        if terminal != node:
+            continue
+        if sign is None:
+            return None
+        if sign:
+            found.append([sign, probe])
+    return found
+
+
+def _into(node, leaves, group, board=()):
+    """The current into the devices of group at node, by Kirchhoff's law from every other device there and the
+    board's currents into the block at that node."""
+    found = [[-sign, probe] for sign, probe in board]
+    for leaf in leaves:
+        if leaf["name"] in group or node not in leaf["nodes"]:
+            continue
+        leaving = _leaving(leaf, node)
+        if leaving is None:
+            raise DescriptionError(f"{leaf['name']}: the bench can't read its current at {node}, so the loss split "
+                                   f"can't take the current into {', '.join(sorted(group))} there")
+        found += [[-sign, probe] for sign, probe in leaving]
+    return found
+
+
+def _term(plus, minus, currents):
+    return {"plus": plus, "minus": minus, "currents": currents}
+
+
+def _split(leaves, devices, halves, signals):
+    """The loss split's parts, each as terms of a voltage times a sum of signed currents: the parts that vdd_main
+    feeds, the inputs from the other supplies into them, and the parts of the driver's supply beside them."""
+    named = {device["name"]: device for device in devices}
+    gates = {}
+
+    def gate(name):
+        device = named[name]
+        inner = f"n.{name}.{PSP[device['model']]}"
+        gates[name] = {"outer": device["g"], "inner": f"v({inner}#gp)", "resistance": f"@{inner}[rg]"}
+        return [[1, name]]
+
+    def under(path):
+        return {leaf["name"] for leaf in leaves if leaf["name"].startswith(path + ".")}
+
+    parts, inputs, outside, turn_on = [], [], [], {}
+    vss, bias = signals["vss"], "v(vg_top)"
+
+    # switches
+    drive = []
+    for half in ("p", "n"):
+        bottom, top = named[halves[half]["bottom"]], named[halves[half]["top"]]
+        drain, middle = top["d"], bottom["d"]
+        if top["s"] != middle or bottom["s"] != vss:
+            raise DescriptionError(f"half {half}: expected M2's source on M1's drain and M1's source on {vss}")
+        cell = top["name"].rsplit(".", 1)[0]
+        pair = cell.rsplit(".", 1)[0]
+        into_drain = _into(drain, leaves, under(cell))
+        parts.append({"name": f"m2_{half}", "terms": [_term(drain, middle, into_drain),
+                                                       _term(top["g"], middle, gate(top["name"]))]})
+        into_middle = _into(middle, leaves, under(pair)) + into_drain + gate(top["name"])
+        parts.append({"name": f"m1_{half}", "terms": [_term(middle, vss, into_middle),
+                                                       _term(bottom["g"], vss, gate(bottom["name"]))]})
+        drive.append(_term(bottom["g"], vss, gate(bottom["name"])))
+        turn_on[half] = {"gate": bottom["g"], "source": vss, "int": middle, "drain": drain}
+
+    # bottom isolation wells on vg_top, whose current is what the bond wire brings less the rest of vg_top's
+    wells = {leaf["name"] for leaf in leaves if leaf["model"] == "isolbox" and bias in leaf["nodes"]}
+    if wells:
+        parts.append({"name": "bottom_wells", "terms": [_term(bias, vss, _into(bias, leaves, wells,
+                                                                              [[-1, "i(ltop)"]]))]})
+
+    # windings
+    for leaf in leaves:
+        if leaf["model"] == "inductor2":
+            ends = [f"v({leaf['name']}.{node})" for node in WINDING_RESISTANCE]
+            parts.append({"name": leaf["name"].rsplit(".", 1)[1],
+                          "terms": [_term(*ends, [[1, f"i(l.{leaf['name']}.lw)"]])]})
+
+    # damping resistors and the series resistance of the cmim units
+    driver_nets = {signals["vdd_drv"]}
+    for leaf in leaves:
+        if leaf["model"] != "rsil":
+            continue
+        damped, low, substrate = leaf["nodes"]
+        if substrate != low:
+            raise DescriptionError(f"{leaf['name']}: its substrate terminal is not on its low end, {low}")
+        units = [other for other in leaves if other["model"] == "cap_cmim" and other["nodes"][1] == damped]
+        supplies = {unit["nodes"][0] for unit in units}
+        if len(supplies) != 1:
+            raise DescriptionError(f"{leaf['name']}: expected the cmim units of one supply on {damped}")
+        supply = supplies.pop()
+        part = {"name": f"damping_{supply[2:-1]}", "terms": [_term(damped, low, _into(damped, leaves, {leaf['name']}))]}
+        if supply == signals["vdd_drv"]:
+            driver_nets.add(damped)
+            outside.append(part)
+        else:
+            parts.append(part)
+    cmim = [_term(leaf["nodes"][0], f"v({leaf['name']}.{CMIM_RESISTOR[1]})",
+                  [[1, f"@r.{leaf['name']}.{CMIM_RESISTOR[0]}[i]"]])
+            for leaf in leaves if leaf["model"] == "cap_cmim" and not driver_nets & set(leaf["nodes"])]
+    parts.append({"name": "cmim", "terms": cmim})
+
+    # bond wires
+    parts.append({"name": "bond_out", "terms": [_term(f"v(bond_{half})", f"v(load_{half})", [[1, f"i(lbond_{half})"]])
+                                                for half in ("p", "n")]})
+    parts.append({"name": "bond_vdd_main", "terms": [_term("v(main_bond)", "v(vdd_main)", [[1, "i(lmain)"]])]})
+    parts.append({"name": "bond_vss", "terms": [_term("v(vss_bond)", "0", [[1, "i(lvss)"]])]})
+    parts.append({"name": "bond_vg_top", "terms": [_term("v(top_bond)", "v(vg_top)", [[1, "i(ltop)"]])]})
+    outside.append({"name": "bond_vdd_drv", "terms": [_term("v(drv_bond)", "v(vdd_drv)", [[1, "i(ldrv)"]])]})
+
+    # Power that the other supplies put into those parts: vg_top's source, the driver's drive into M1's gates,
+    # and the driver's return current, which shares the vss bond wire with the stage's
+    inputs.append({"name": "vg_top_source", "terms": [_term("v(top_pkg)", "0", [[-1, "i(vtop)"]])]})
+    inputs.append({"name": "gate_drive", "terms": drive})
+    inputs.append({"name": "driver_return", "terms": [_term(vss, "0", [[-1, signals["driver_current"]]])]})
+    return {"gates": gates, "parts": parts, "inputs": inputs, "outside": outside, "turn_on": turn_on}
 
 
 def _nodesets(devices, halves, supply):
@@ -147,6 +302,10 @@ def power(description, start="idle", windows=WINDOWS, probes=()):
     vectors += [device[terminal] for device in passives for terminal in hierarchy.PASSIVES[device["model"]]
                 if device[terminal] != "0"]
     vectors = list(dict.fromkeys(vectors + list(probes)))
+    split = _split(_leaves(description, top), devices, halves, signals)
+    extra = measure.split_names(split)
+    saves = [name for name in extra if name.startswith("@")]
+    full_vectors = list(dict.fromkeys(vectors + extra))
 
     phases = [(index + 1) / (windows + 1) for index in range(windows if start == "idle" else 0)]
     window_runs = [{"enable": f"{(WINDOW_START + phase) * period:.6g}",
@@ -154,13 +313,14 @@ def power(description, start="idle", windows=WINDOWS, probes=()):
                     "file": f"window{index}.txt"} for index, phase in enumerate(phases)]
     deck = netlist.ENVIRONMENT.get_template("power.spice.j2").render(
         **dict(board, start=start), windows=len(window_runs), stop=f"{stop:.6g}", full="power.txt",
-        vectors=" ".join(vectors), window_runs=window_runs)
+        vectors=" ".join(vectors), full_vectors=" ".join(full_vectors), saves=" ".join(saves),
+        window_runs=window_runs)
     setup = {"bench": "power", "frequency": frequency, "fft_cycles": FFT_CYCLES, "group": GROUP,
              "rload": PACKAGE["rload"], "windows": len(window_runs), "full": "power.txt",
              "window": "window{index}.txt", "enables": [float(run["enable"]) for run in window_runs],
              "enable": enable, "ramp": list(RAMP),
              "signals": signals, "devices": devices, "passives": passives, "halves": halves,
-             "bodies": bodies(devices, halves)}
+             "bodies": bodies(devices, halves), "split": split}
     return deck, setup
 
 

@@ -54,26 +54,17 @@ def instance(words):
     return words[0], plain[:-1], plain[-1]
 
 
-def devices(line, cells):
-    """The MOS devices and the reported passives below one X line of the top level, each with its terminals
-    as node names."""
+def leaves(line, cells):
+    """Every instance below one X line of the top level whose model is no subcircuit of cells (the kit's devices
+    and the windings), with its nodes in port order as ngspice names them."""
     found = []
 
     def walk(words, path, mapping, depth):
         name, nodes, model = instance(words)
         full = f"{path}.{name}" if path else name
         outer = [mapping.get(node, node if node in GROUND or not path else f"{path}.{node}") for node in nodes]
-        if model in MOS_MODELS:
-            if len(outer) != 4:
-                raise HierarchyError(f"{full}: a {model} takes 4 nodes, got {len(outer)}")
-            found.append({"name": full, "model": model, **dict(zip("dgsb", outer))})
-            return
-        if model in PASSIVES:
-            if len(outer) != len(PASSIVES[model]):
-                raise HierarchyError(f"{full}: a {model} takes {len(PASSIVES[model])} nodes, got {len(outer)}")
-            found.append({"name": full, "model": model, **dict(zip(PASSIVES[model], outer))})
-            return
-        if model not in cells:
+        if model not in cells or model in MOS_MODELS or model in PASSIVES:
+            found.append({"name": full, "model": model, "nodes": outer})
             return
         if depth > 20:
             raise HierarchyError(f"{full}: the hierarchy is deeper than 20 levels; is a cell its own child?")
@@ -85,4 +76,21 @@ def devices(line, cells):
             walk(child, full, inner, depth + 1)
 
     walk(line.lower().split(), "", {}, 0)
+    return found
+
+
+def devices(line, cells):
+    """The MOS devices and the reported passives below one X line of the top level, each with its terminals
+    as node names."""
+    found = []
+    for leaf in leaves(line, cells):
+        model, nodes = leaf["model"], leaf["nodes"]
+        if model in MOS_MODELS:
+            if len(nodes) != 4:
+                raise HierarchyError(f"{leaf['name']}: a {model} takes 4 nodes, got {len(nodes)}")
+            found.append({"name": leaf["name"], "model": model, **dict(zip("dgsb", nodes))})
+        elif model in PASSIVES:
+            if len(nodes) != len(PASSIVES[model]):
+                raise HierarchyError(f"{leaf['name']}: a {model} takes {len(PASSIVES[model])} nodes, got {len(nodes)}")
+            found.append({"name": leaf["name"], "model": model, **dict(zip(PASSIVES[model], nodes))})
     return found

@@ -29,6 +29,12 @@ TERMINALS = {"d": "drain", "g": "gate", "s": "source", "b": "body"}
 PASSIVES = {"cmim_peak_v": ("cap_cmim", (("plus", "minus"),)),
             "winding_substrate_peak_v": ("inductor2", (("la", "sub"), ("lb", "sub")))}
 
+# How far the loss split's parts, less what the other supplies put into them, may miss vdd_main's power, in
+# percent of that power
+BALANCE_PCT = 2.0
+SPLIT_GROUPS = ("parts", "inputs", "outside")
+SPLIT_OWN = ("supply", "loads", "load_fundamental", "load_harmonics", "load_common", "balance")
+
 # The AM range (specification, Definitions; architecture, Testbenches): every step of the range within FIT_DB of
 # the least-squares line of amplitude against supply, successive steps at most STEP_DB of supply apart, the last
 # step at least DEPTH_DB of amplitude below the top step's, and each range step settled to SETTLED_DB
@@ -168,6 +174,7 @@ def load_setup(path, environ):
             raise MeasureError(f"{path}: passives: no {model}, so {figure} can't be measured")
 
     _bodies(setup, path)
+    _split(setup, path)
     halves = _table(setup["halves"], f"{path}: halves", HALVES)
     for half in HALVES:
         _table(halves[half], f"{path}: halves: {half}", ("bottom", "top"))
@@ -190,6 +197,69 @@ def _bodies(setup, path):
         _name(switch["body"], f"{where}: body")
         _name(switch["source"], f"{where}: source")
     return switches
+
+
+def _split(setup, path):
+    """The loss split's gates, parts, inputs and turn-on nodes, checked."""
+    where = f"{path}: split"
+    split = _table(setup.get("split"), where, ("gates",) + SPLIT_GROUPS + ("turn_on",))
+    gates = _table(split["gates"], f"{where}: gates", ())
+    for name, gate in gates.items():
+        _table(gate, f"{where}: gates: {name}", ("outer", "inner", "resistance"))
+        for key in ("outer", "inner", "resistance"):
+            _name(gate[key], f"{where}: gates: {name}: {key}")
+        for key in ("inner", "resistance"):
+            _vector(gate[key], f"{where}: gates: {name}: {key}")
+    names = set(SPLIT_OWN)
+    for group in SPLIT_GROUPS:
+        if not isinstance(split[group], list):
+            raise MeasureError(f"{where}: {group}: expected a list, got {split[group]!r}")
+        for place, part in enumerate(split[group]):
+            at = f"{where}: {group}[{place}]"
+            _table(part, at, ("name", "terms"))
+            if not isinstance(part["name"], str) or not part["name"].isidentifier():
+                raise MeasureError(f"{at}: name: expected a word, got {part['name']!r}")
+            if part["name"] in names:
+                raise MeasureError(f"{at}: {part['name']} is named twice")
+            names.add(part["name"])
+            if not isinstance(part["terms"], list) or not part["terms"]:
+                raise MeasureError(f"{at}: {part['name']} has no terms")
+            for index, term in enumerate(part["terms"]):
+                _table(term, f"{at}: terms[{index}]", ("plus", "minus", "currents"))
+                for key in ("plus", "minus"):
+                    _name(term[key], f"{at}: terms[{index}]: {key}")
+                currents = term["currents"]
+                if not isinstance(currents, list) or not currents:
+                    raise MeasureError(f"{at}: terms[{index}]: currents: expected signed probes, got {currents!r}")
+                for current in currents:
+                    if not (isinstance(current, list) and len(current) == 2 and current[0] in (1, -1)
+                            and not isinstance(current[0], bool)):
+                        raise MeasureError(f"{at}: terms[{index}]: currents: expected a sign of 1 or -1 and a "
+                                           f"probe, got {current!r}")
+                    if current[1] not in gates:
+                        _vector(current[1], f"{at}: terms[{index}]: currents")
+    turn_on = _table(split["turn_on"], f"{where}: turn_on", HALVES)
+    for half in HALVES:
+        nodes = _table(turn_on[half], f"{where}: turn_on: {half}", ("gate", "source", "int", "drain"))
+        for key in ("gate", "int", "drain"):
+            _vector(nodes[key], f"{where}: turn_on: {half}: {key}")
+        _name(nodes["source"], f"{where}: turn_on: {half}: source")
+    return split
+
+
+def split_names(split):
+    """Every vector that the loss split reads."""
+    names = []
+    for group in SPLIT_GROUPS:
+        for part in split[group]:
+            for term in part["terms"]:
+                names += [term["plus"], term["minus"]]
+                names += [probe for _, probe in term["currents"] if probe not in split["gates"]]
+    for gate in split["gates"].values():
+        names += [gate["outer"], gate["inner"], gate["resistance"]]
+    for nodes in split["turn_on"].values():
+        names += list(nodes.values())
+    return [name for name in dict.fromkeys(names) if name != GROUND]
 
 
 def _am_setup(setup, path):
@@ -432,6 +502,77 @@ def windows(setup, folder, steady):
     return worst, peaks
 
 
+def gate_current(record, gate, path):
+    """A switch's gate current, across PSP's gate resistance from the gate to its inner node."""
+    resistance = record[gate["resistance"]]
+    if not numpy.all(resistance > 0):
+        raise MeasureError(f"{path}: {gate['resistance']} is not positive at every time point")
+    return (signal(record, gate["outer"]) - record[gate["inner"]]) / resistance
+
+
+def part_power(record, split, part, start, path):
+    """Mean power of one part of the loss split from start to the record's end: each term's voltage times its
+    sum of signed currents."""
+    time, total = record["time"], 0.0
+    for term in part["terms"]:
+        current = numpy.zeros(len(time))
+        for sign, probe in term["currents"]:
+            gate = split["gates"].get(probe)
+            current += sign * (gate_current(record, gate, path) if gate else record[probe])
+        total += average(time, (signal(record, term["plus"]) - signal(record, term["minus"])) * current, start)
+    return total
+
+
+def turn_on(record, nodes, start, cycles, path, half):
+    """int's and the drain's mean voltage against M1's source where M1's gate rises through the middle of its
+    swing, over the cycles from start."""
+    time = record["time"]
+    source = signal(record, nodes["source"])
+    gate = record[nodes["gate"]] - source
+    last = time >= start
+    level = (gate[last].max() + gate[last].min()) / 2
+    above = gate >= level
+    rising = numpy.flatnonzero(~above[:-1] & above[1:] & (time[:-1] >= start))
+    if not cycles - 1 <= len(rising) <= cycles + 1:
+        raise MeasureError(f"{path}: M1's gate of half {half} rises through {level:.4g} V {len(rising)} times in the "
+                           f"last {cycles} cycles, not once a cycle")
+    moments = time[rising] + (level - gate[rising]) * (time[rising + 1] - time[rising]) / (
+        gate[rising + 1] - gate[rising])
+    return {key: float(numpy.mean(numpy.interp(moments, time, record[nodes[key]] - source)))
+            for key in ("int", "drain")}
+
+
+def split_figures(record, setup, start, supply, loads, spectra, path):
+    """The loss split in mW, its balance against vdd_main's power in percent, and the turn-on voltages; and a
+    line naming the largest loss. loads is the loads' mean v times i, spectra the phasors of the differential and
+    the common-mode load voltage."""
+    split, rload = setup["split"], setup["rload"]
+    difference, common = spectra
+    powers = {group: {part["name"]: part_power(record, split, part, start, path) for part in split[group]}
+              for group in SPLIT_GROUPS}
+    balance = 100 * (loads + sum(powers["parts"].values()) - sum(powers["inputs"].values()) - supply) / supply
+    if abs(balance) > BALANCE_PCT:
+        raise MeasureError(f"{path}: the loss split's parts less the other supplies' inputs come to "
+                           f"{balance:+.3g} % of vdd_main's {1e3 * supply:.4g} mW, more than {BALANCE_PCT:g} % off")
+    figures = {
+        "split_supply_mw": 1e3 * supply,
+        "split_load_fundamental_mw": 1e3 * abs(difference[1]) ** 2 / (4 * rload),
+        "split_load_harmonics_mw": 1e3 * (abs(difference[0]) ** 2 / (2 * rload)
+                                          + float(numpy.sum(numpy.abs(difference[2:]) ** 2)) / (4 * rload)),
+        "split_load_common_mw": 1e3 * (2 * abs(common[0]) ** 2 / rload
+                                       + float(numpy.sum(numpy.abs(common[1:]) ** 2)) / rload),
+    }
+    for group in SPLIT_GROUPS:
+        figures.update({f"split_{name}_mw": 1e3 * value for name, value in powers[group].items()})
+    figures["split_balance_pct"] = balance
+    for half in HALVES:
+        found = turn_on(record, split["turn_on"][half], start, setup["fft_cycles"], path, half)
+        figures.update({f"turn_on_{key}_{half}_v": value for key, value in found.items()})
+    name, value = max(powers["parts"].items(), key=lambda item: item[1])
+    note = f"largest loss: {name}, {1e3 * value:.4g} mW, {100 * value / supply:.3g} % of vdd_main's power"
+    return figures, note
+
+
 def _dbm(watts, what):
     if not watts > 0:
         raise MeasureError(f"{what} is {watts:.6g} W, which has no level in dBm")
@@ -447,7 +588,7 @@ def power(setup, folder):
     path = folder / setup["full"]
     names = [signals[key] for key in SUPPLIES] + [name for half in HALVES for name in loads[half]]
     names += [device[key] for device in setup["devices"] for key in TERMINALS] + _passive_names(setup)
-    full = read(path, names + _body_names(setup))
+    full = read(path, list(dict.fromkeys(names + split_names(setup["split"]) + _body_names(setup))))
     check_bodies(full, setup["bodies"], path)
     time = full["time"]
     end = time[-1]
@@ -536,9 +677,11 @@ def power(setup, folder):
         "int_min_v": min(float(numpy.min(node(devices[halves[half]["bottom"]]["d"]) - vss)) for half in HALVES),
         **peaks,
     }
+    split, largest = split_figures(full, setup, start, main, load_vi, (output, common), path)
+    figures.update(split)
     volts, device, pair, moment, file = worst
     note = f"worst pair: {device} {pair}, {volts:.4g} V at {moment * 1e9:.4g} ns in {file}"
-    return figures, [note]
+    return figures, [note, largest]
 
 
 # The AM sweep

@@ -7,7 +7,7 @@ import tomllib
 import numpy
 import pytest
 
-from aquastack import benches, description, figures, hierarchy, measure, netlist
+from aquastack import benches, description, figures, hierarchy, measure, netlist, spice
 from conftest import DESIGN, ROOT
 
 
@@ -340,3 +340,133 @@ def test_bodies_name_the_body_and_the_source(rendered):
     named = {device["name"]: device for device in setup["devices"]}
     for switch in setup["bodies"]:
         assert (switch["body"], switch["source"]) == (named[switch["name"]]["b"], named[switch["name"]]["s"])
+
+
+def _resistance(line, corner, folder):
+    """A winding's resistance at DC and at the carrier's first ten harmonics, from an operating point and an AC
+    run of its inductor2 line alone."""
+    parameters = line.split(maxsplit=4)[4]
+    deck = "\n".join([f"{line.split()[0]} alone", f".temp {spice.CORNERS[corner][1]}",
+                      f".include {ROOT / 'models' / 'inductor2.spice'}", f"xl a 0 0 {parameters}",
+                      "vac a 0 dc 1 ac 1", ".control", "op", "let rdc = -1/i(vac)", "print rdc",
+                      "ac lin 10 2.4g 24g", "let r = real(-1/i(vac))", "set wr_singlescale", "set wr_vecnames",
+                      "wrdata resistance.txt r", ".endc", ".end", ""])
+    log = spice.run(deck, folder, "resistance")
+    dc = float(re.search(r"(?m)^rdc = (\S+)$", log)[1])
+    table = numpy.loadtxt(folder / "resistance.txt", skiprows=1)
+    return dc, table[:, 1]
+
+
+def test_winding_losses_against_their_currents_and_resistance(design, tmp_path):
+    """Each winding's loss in the split, from the voltage across its resistance, against its current's harmonics
+    times the model's own resistance at each, which catches a factor of 2 or a swapped sign. The loads' three
+    parts must add up to their v times i, and the whole split balance far inside its 2 %."""
+    deck, setup = benches.power(design, windows=0)
+    benches.run(deck, "typical", tmp_path / "run", {"windows": 0}, benches.schematics(design, tmp_path / "cells"))
+    figures, notes = measure.power(setup, tmp_path / "run")
+    print(notes[1], f"balance {figures['split_balance_pct']:+.4f} %")
+    assert abs(figures["split_balance_pct"]) < 0.5
+
+    top = netlist.render(design, next(cell for cell in design.cells if cell.primitive == "class_e_pa"))
+    period, cycles = 1 / setup["frequency"], setup["fft_cycles"]
+    for name in ("xchoke_p", "xint_n"):
+        line = re.search(rf"(?m)^{name} .*$", top)[0]
+        dc, harmonic = _resistance(line, "typical", tmp_path / name)
+        record = measure.read(tmp_path / "run" / "power.txt", [f"i(l.xdut.{name}.lw)"])
+        current = measure.harmonics(record["time"], record[f"i(l.xdut.{name}.lw)"], setup["frequency"], cycles,
+                                    record["time"][-1])
+        resistance = numpy.concatenate(([dc], harmonic, numpy.full(len(current) - 11, harmonic[-1])))
+        loss = abs(current[0]) ** 2 * dc + float(numpy.sum(numpy.abs(current[1:]) ** 2 * resistance[1:])) / 2
+        print(f"{name}: {figures[f'split_{name}_mw']:.4f} mW in the split, {1e3 * loss:.4f} mW as I^2 R")
+        assert figures[f"split_{name}_mw"] == pytest.approx(1e3 * loss, rel=0.01)
+
+    parts = sum(figures[f"split_load_{name}_mw"] for name in ("fundamental", "harmonics", "common"))
+    assert figures["split_load_fundamental_mw"] == pytest.approx(10 ** (figures["pout_dbm"] / 10), rel=1e-6)
+    names = [name for pair in setup["signals"]["loads"].values() for name in pair]
+    record = measure.read(tmp_path / "run" / "power.txt", names)
+    start = record["time"][-1] - cycles * period
+    loads = sum(measure.average(record["time"], record[voltage] * record[current], start)
+                for voltage, current in setup["signals"]["loads"].values())
+    assert parts == pytest.approx(1e3 * loads, rel=1e-3)
+
+
+def test_split_reads_only_what_the_deck_writes(rendered):
+    deck, setup = rendered
+    split = setup["split"]
+    full = re.search(r"(?m)^wrdata power\.txt (.*)$", deck)[1].split()
+    saved = re.search(r"(?m)^save all (.*)$", deck)[1].split()
+    names = measure.split_names(split)
+    assert set(names) <= set(full)
+    assert {name for name in names if name.startswith("@")} == set(saved)
+    # the windows write no split column
+    window = re.search(r"(?m)^\s*wrdata window0\.txt (.*)$", deck)[1].split()
+    assert not {name for name in names if name.startswith(("@", "i(l.xdut"))} & set(window)
+    parts = {part["name"] for part in split["parts"]}
+    assert {"xchoke_p", "xint_p", "xchoke_n", "xint_n", "m1_p", "m2_p", "m1_n", "m2_n", "bottom_wells",
+            "damping_vdd_main", "damping_vg_top", "cmim", "bond_out", "bond_vdd_main", "bond_vss",
+            "bond_vg_top"} == parts
+    assert [part["name"] for part in split["inputs"]] == ["vg_top_source", "gate_drive", "driver_return"]
+    assert [part["name"] for part in split["outside"]] == ["damping_vdd_drv", "bond_vdd_drv"]
+    # every switch's gate current is read across its own gate resistance
+    assert set(split["gates"]) == {setup["halves"][half][level] for half in "pn" for level in ("bottom", "top")}
+
+
+def test_split_drain_current_by_kirchhoff(rendered):
+    _, setup = rendered
+    m2 = next(part for part in setup["split"]["parts"] if part["name"] == "m2_p")
+    drain = m2["terms"][0]
+    assert (drain["plus"], drain["minus"]) == ("v(xdut.d_p)", "v(xdut.int_p)")
+    assert sorted(map(tuple, drain["currents"])) == [(-1, "@r.xdut.xcore.xcseries_p.r1[i]"),
+                                                    (-1, "@r.xdut.xcore.xcshunt_p.r1[i]"),
+                                                    (-1, "i(l.xdut.xchoke_p.lw)")]
+
+
+def test_split_fails_on_a_device_whose_current_it_cant_read():
+    leaves = [{"name": "xdut.xm2", "model": "sg13_lv_nmos", "nodes": ["v(d)", "v(g)", "v(s)", "v(b)"]},
+              {"name": "xdut.xtrap", "model": "rsil", "nodes": ["v(d)", "v(x)", "v(x)"]},
+              {"name": "xdut.xchoke", "model": "inductor2", "nodes": ["v(d)", "v(vdd)", "0"]}]
+    assert benches._into("v(g)", leaves, set()) == [[-1, "xdut.xm2"]]
+    with pytest.raises(description.DescriptionError, match=r"xdut\.xtrap: the bench can't read its current at v\(d"):
+        benches._into("v(d)", leaves, {"xdut.xm2"})
+
+
+def test_switch_losses_against_ammeters(design, tmp_path):
+    """Each switch's loss in the split, from Kirchhoff's law and the gate resistance, against the power into the
+    device's four terminals through zero-volt sources that this test alone puts in its copy of the cells, and the
+    bottom wells' share against ammeters in their well terminals."""
+    deck, setup = benches.power(design, windows=0)
+    switches = [f"xdut.xcore.xpair_{half}.x{level}" for half in "pn" for level in ("bottom", "top")]
+    terminals = ("d", "g", "s", "b", "w")
+    ammeters = [f"i(v.{path}.vprobe_{terminal})" for path in switches for terminal in terminals]
+    deck = deck.replace("wrdata power.txt ", f"wrdata power.txt {' '.join(ammeters)} ", 1)
+    cells = benches.schematics(design, tmp_path / "cells")
+    for path in cells:
+        if path.stem in ("isolated_switch_top", "isolated_switch_bottom"):
+            text = path.read_text()
+            assert "\nXM1 d g s b " in text and "\nXD1 b w sub " in text
+            probes = "".join(f"\nvprobe_{terminal} {terminal} {terminal}m 0" for terminal in terminals)
+            path.write_text(text.replace("\nXM1 d g s b ", f"{probes}\nXM1 dm gm sm bm ")
+                            .replace("\nXD1 b w sub ", "\nXD1 b wm sub "))
+    benches.run(deck, "typical", tmp_path / "run", {"windows": 0}, cells)
+    figures, _ = measure.power(setup, tmp_path / "run")
+
+    named = {device["name"]: device for device in setup["devices"]}
+    names = ammeters + measure.split_names(setup["split"]) + [named[f"{path}.xm1"][key] for path in switches
+                                                             for key in "dgsb"]
+    record = measure.read(tmp_path / "run" / "power.txt", list(dict.fromkeys(names)))
+    start = record["time"][-1] - setup["fft_cycles"] / setup["frequency"]
+    wells = 0.0
+    for path in switches:
+        device = named[f"{path}.xm1"]
+        current = {terminal: record[f"i(v.{path}.vprobe_{terminal})"] for terminal in terminals}
+        gate = measure.gate_current(record, setup["split"]["gates"][device["name"]], "")
+        assert numpy.max(numpy.abs(gate - current["g"])) < 1e-4 * numpy.max(numpy.abs(current["g"]))
+        power = measure.average(record["time"], sum(measure.signal(record, device[terminal]) * current[terminal]
+                                                    for terminal in "dgsb"), start)
+        level = "m1" if path.endswith("bottom") else "m2"
+        part = figures[f"split_{level}_{path.split('xpair_')[1][0]}_mw"]
+        print(f"{path}: {part:.4f} mW in the split, {1e3 * power:.4f} mW into its terminals")
+        assert part == pytest.approx(1e3 * power, rel=1e-3)
+        if level == "m1":
+            wells += measure.average(record["time"], (record["v(vg_top)"] - record["v(vss)"]) * current["w"], start)
+    assert figures["split_bottom_wells_mw"] == pytest.approx(1e3 * wells, rel=0.02, abs=1e-4)

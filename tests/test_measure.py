@@ -22,6 +22,40 @@ DEVICES = [{"name": f"x{level}_{half}", "model": "sg13_lv_nmos", "d": f"v(d_{lev
             "b": "0" if level == "bottom" else f"v(b_{level}_{half})"}
            for half in "pn" for level in ("bottom", "top")]
 
+# A made-up loss split: a choke of 1 ohm at DC and 2 ohm at the carrier, two switches whose currents come from
+# Kirchhoff's law over other probes, M1's gate current across a 0.5 ohm gate resistance, and a sink that takes
+# what the rest leaves of the supply's power, so that every run balances unless a test says otherwise
+SPLIT = {
+    "gates": {"xm1": {"outer": "v(gate_m1)", "inner": "v(gp_m1)", "resistance": "@n.m1[rg]"}},
+    "parts": [
+        {"name": "xchoke_p", "terms": [{"plus": "v(choke_inner)", "minus": "v(choke_lead)",
+                                        "currents": [[1, "i(l.choke.lw)"]]}]},
+        {"name": "m1_p", "terms": [{"plus": "v(int_p)", "minus": "v(vss)",
+                                    "currents": [[-1, "i(l.winding.lw)"], [1, "@r.shunt[i]"]]},
+                                   {"plus": "v(gate_m1)", "minus": "v(vss)", "currents": [[1, "xm1"]]}]},
+        {"name": "m2_p", "terms": [{"plus": "v(d2)", "minus": "0",
+                                    "currents": [[-1, "i(l.choke.lw)"], [-1, "@r.series[i]"]]}]},
+    ],
+    "inputs": [
+        {"name": "gate_drive", "terms": [{"plus": "v(gate_m1)", "minus": "v(vss)", "currents": [[1, "xm1"]]}]},
+        {"name": "sink", "terms": [{"plus": "v(sink)", "minus": "0", "currents": [[-1, "i(sink)"]]}]},
+    ],
+    "outside": [
+        {"name": "damping_vdd_drv", "terms": [{"plus": "v(damped_drv)", "minus": "v(vss)",
+                                               "currents": [[1, "@r.damped_drv[i]"]]}]},
+    ],
+    "turn_on": {half: {"gate": f"v(drive_{half})", "source": "v(vss)", "int": f"v(int_{half})",
+                       "drain": f"v(drain_{half})"} for half in "pn"},
+}
+
+# The split of the settled run by hand, in mW: the choke 0.1^2 * 1 + 0.05^2 / 2 * 2, M1 0.3 * 0.04 + 0.2 * 0.02 / 2
+# through its drain and 0.6 * 0.01 + 0.6 * 0.02 / 2 through its gate, M2 0.6 * 0.03 + 0.2 * 0.04 / 2, the loads
+# 2 * (1 / 2 + 0.05^2 / 2) / 50 W, and the sink what is left of 150 mW
+BY_HAND = {"split_supply_mw": 150.0, "split_load_fundamental_mw": 20.0, "split_load_common_mw": 0.05,
+           "split_xchoke_p_mw": 12.5, "split_m1_p_mw": 26.0, "split_m2_p_mw": 22.0, "split_gate_drive_mw": 12.0,
+           "split_sink_mw": -(150 + 12 - 20.05 - 12.5 - 26 - 22), "split_damping_vdd_drv_mw": 1.0,
+           "turn_on_int_p_v": 0.5, "turn_on_drain_p_v": 1.4, "turn_on_int_n_v": 0.1, "turn_on_drain_n_v": 1.4}
+
 SETUP = {
     "bench": "power", "frequency": FREQUENCY, "fft_cycles": 10, "group": 5, "rload": RLOAD, "windows": 0,
     "full": "power.txt", "window": "window{index}.txt", "enables": [0.0] * 4,
@@ -33,6 +67,7 @@ SETUP = {
                  {"name": "xchoke_p", "model": "inductor2", "la": "v(d_top_p)", "lb": "v(main_pkg)", "sub": "0"}],
     "halves": {half: {level: f"x{level}_{half}" for level in ("bottom", "top")} for half in "pn"},
     "bodies": [{"name": device["name"], "body": device["b"], "source": device["s"]} for device in DEVICES],
+    "split": SPLIT,
 }
 
 
@@ -61,6 +96,15 @@ def steady(time, amplitude=2.0):
             waves[f"v(g_{level}_{half})"] = 0.6 * flat
         waves[f"v(s_top_{half})"] = 0.2 * flat
         waves[f"v(b_top_{half})"] = 0.2 * flat
+    sine, cosine = numpy.sin(phase), numpy.cos(phase)
+    waves |= {"v(choke_inner)": 1.6 + 0.1 * sine, "v(choke_lead)": 1.5 * flat, "i(l.choke.lw)": 0.1 + 0.05 * sine,
+              "v(int_p)": 0.3 + 0.2 * cosine, "i(l.winding.lw)": -0.04 * flat, "@r.shunt[i]": 0.02 * cosine,
+              "v(gate_m1)": 0.6 + 0.6 * sine, "v(gp_m1)": 0.6 + 0.6 * sine - 0.5 * (0.01 + 0.02 * sine),
+              "@n.m1[rg]": 0.5 * flat, "v(d2)": 0.6 + 0.2 * sine, "@r.series[i]": -0.13 - 0.09 * sine,
+              "v(sink)": flat, "i(sink)": 0.0 * flat, "v(damped_drv)": 0.1 * sine, "@r.damped_drv[i]": 0.02 * sine,
+              "v(drive_p)": 0.6 + 0.6 * sine, "v(drive_n)": 0.6 - 0.6 * sine, "v(int_n)": 0.3 + 0.2 * cosine,
+              "v(drain_p)": 1 + 0.8 * numpy.sin(phase + math.pi / 6),
+              "v(drain_n)": 1 - 0.8 * numpy.sin(phase + math.pi / 6)}
     return waves
 
 
@@ -76,8 +120,32 @@ class Bench:
         self.setup = copy.deepcopy(SETUP)
         self.time = uneven()
         self.waves = steady(self.time)
+        # the sink's current is set on each save so that the split balances, off by this many percent
+        self.off_pct = 0.0
+
+    def sink(self):
+        """The sink's current that leaves the split off_pct of the supply's power from balance."""
+        record = self.waves | {"time": self.time}
+        start = self.time[-1] - self.setup["fft_cycles"] * PERIOD
+        split = self.setup["split"]
+
+        def mean(values):
+            return measure.average(self.time, values, start)
+
+        supply = mean(record["v(main_pkg)"] * -record["i(vmain)"])
+        loads = sum(mean(record[voltage] * record[current])
+                    for voltage, current in self.setup["signals"]["loads"].values())
+        parts = sum(measure.part_power(record, split, part, start, "") for part in split["parts"])
+        inputs = sum(measure.part_power(record, split, part, start, "") for part in split["inputs"]
+                     if part["name"] != "sink")
+        return (supply * (1 + self.off_pct / 100) + inputs - loads - parts) * numpy.ones_like(self.time)
 
     def save(self):
+        if self.off_pct is not None:
+            try:
+                self.waves["i(sink)"] = self.sink()
+            except (KeyError, measure.MeasureError):
+                pass
         write(self.folder / "power.txt", self.time, self.waves)
         (self.folder / "power.json").write_text(json.dumps(self.setup))
 
@@ -341,7 +409,10 @@ def test_no_folder(bench, capsys):
 
 FIGURES = ("pout_dbm", "drain_efficiency_pct", "total_efficiency_pct", "stress_v", "h2_dbc", "cm_harmonic_dbm",
            "vds_peak_spread_pct", "supply_v", "vdd_drv_min_v", "settling_db", "pout_check_pct", "vdd_main_min_v",
-           "vss_bounce_v", "int_min_v", "cmim_peak_v", "winding_substrate_peak_v")
+           "vss_bounce_v", "int_min_v", "cmim_peak_v", "winding_substrate_peak_v", "split_supply_mw",
+           "split_load_fundamental_mw", "split_load_harmonics_mw", "split_load_common_mw", "split_xchoke_p_mw",
+           "split_m1_p_mw", "split_m2_p_mw", "split_gate_drive_mw", "split_sink_mw", "split_damping_vdd_drv_mw",
+           "split_balance_pct", "turn_on_int_p_v", "turn_on_drain_p_v", "turn_on_int_n_v", "turn_on_drain_n_v")
 
 
 def test_command_line(bench):
@@ -359,7 +430,7 @@ def test_command_line(bench):
     for name in FIGURES:
         assert float(printed[name]) == pytest.approx(expected[name], rel=1e-5, abs=1e-9), name
     assert float(printed["vss_bounce_v"]) == pytest.approx(0.08, abs=1e-4)
-    assert lines[-1] == notes[0] and notes[0].startswith("worst pair: xtop_n drain to source")
+    assert lines[-2:] == notes and notes[0].startswith("worst pair: xtop_n drain to source")
 
 
 def test_passive_peaks_by_hand(bench):
@@ -609,3 +680,109 @@ def test_body_exactly_at_the_offset_passes(bench):
     bench.waves["v(b_top_n)"] = numpy.where(bench.time == 0, 0.1, 0.2)
     bench.waves["v(s_top_n)"] = numpy.where(bench.time == 0, 0.0, 0.2)
     bench.run()
+
+
+# Loss split
+
+def test_split_by_hand(bench):
+    figures, notes = bench.run()
+    for name, value in BY_HAND.items():
+        assert figures[name] == pytest.approx(value, rel=0.005), name
+    assert abs(figures["split_load_harmonics_mw"]) < 1e-3
+    assert abs(figures["split_balance_pct"]) < 1e-6
+    assert notes[1] == "largest loss: m1_p, 26 mW, 17.3 % of vdd_main's power"
+
+
+def test_split_of_a_start_up_counts_the_last_cycles_only(bench):
+    start_up(bench)
+    figures, _ = bench.run()
+    for name in ("split_supply_mw", "split_xchoke_p_mw", "split_m1_p_mw", "split_m2_p_mw"):
+        assert figures[name] == pytest.approx(BY_HAND[name], rel=0.005), name
+
+
+@pytest.mark.parametrize("probe", ["i(l.choke.lw)", "@r.shunt[i]", "@r.series[i]", "@n.m1[rg]", "v(gp_m1)",
+                                   "v(choke_lead)", "i(sink)", "v(drain_n)"])
+def test_missing_split_probe_fails_naming_it(bench, capsys, probe):
+    bench.save()
+    del bench.waves[probe]
+    write(bench.folder / "power.txt", bench.time, bench.waves)
+    status, out, err = bench.main(capsys, "--folder", str(bench.folder))
+    assert status == 1 and out == ""
+    assert err.startswith("measure: ") and f"power.txt: no column '{probe}'" in err, err
+
+
+@pytest.mark.parametrize("off, passes", [(2.1, False), (-2.1, False), (1.9, True), (-1.9, True)])
+def test_balance_within_two_percent_of_the_supply(bench, capsys, off, passes):
+    bench.off_pct = off
+    bench.save()
+    status, out, err = bench.main(capsys, "--folder", str(bench.folder))
+    if passes:
+        assert status == 0, err
+        printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+        assert float(printed["split_balance_pct"]) == pytest.approx(off, abs=1e-4)
+    else:
+        assert status == 1 and out == ""
+        assert f"power.txt: the loss split's parts less the other supplies' inputs come to {off:+.3g} %" in err, err
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["listed first", "listed last"])
+@pytest.mark.parametrize("larger", ["m1_p", "m2_p"])
+def test_largest_loss_in_both_orders(bench, larger, reverse):
+    # M2 at 0.6 * 0.03 + 0.2 * 0.04 / 2 = 22 mW stays under M1's 26, at 0.6 * 0.03 + 0.6 * 0.04 / 2 = 30 over it
+    phase = 2 * math.pi * FREQUENCY * bench.time
+    bench.waves["v(d2)"] = 0.6 + (0.6 if larger == "m2_p" else 0.2) * numpy.sin(phase)
+    if reverse:
+        bench.setup["split"]["parts"].reverse()
+    figures, notes = bench.run()
+    expected = {"m1_p": 26.0, "m2_p": 30.0}[larger]
+    assert figures["split_m1_p_mw"] == pytest.approx(26.0, rel=0.005)
+    assert figures["split_m2_p_mw"] == pytest.approx(30.0 if larger == "m2_p" else 22.0, rel=0.005)
+    assert notes[1].startswith(f"largest loss: {larger}, {expected:.4g} mW")
+
+
+def test_garbled_split_value_fails_naming_the_file(bench, capsys):
+    bench.save()
+    path = bench.folder / "power.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    column = lines[0].split().index("i(l.choke.lw)")
+    words = lines[700].split()
+    words[column] = "0.1O"
+    lines[700] = " ".join(words) + "\n"
+    path.write_text("".join(lines))
+    status, out, err = bench.main(capsys, "--folder", str(bench.folder))
+    assert status == 1 and out == ""
+    assert f"{path}: " in err and "line 701 holds a word that is not a number" in err, err
+
+
+def test_gate_resistance_not_positive_fails(bench):
+    bench.waves["@n.m1[rg]"] = numpy.where(bench.time > 15 * PERIOD, 0.0, 0.5)
+    with pytest.raises(measure.MeasureError, match=r"power\.txt: @n\.m1\[rg\] is not positive"):
+        bench.run()
+
+
+@pytest.mark.parametrize("drive, words", [(lambda phase: 0.6 + 0 * phase, "0 times"),
+                                          (lambda phase: 0.6 + 0.6 * numpy.sin(2 * phase), "(19|20|21) times")],
+                         ids=["held", "twice a cycle"])
+def test_turn_on_needs_one_rising_gate_a_cycle(bench, drive, words):
+    bench.waves["v(drive_n)"] = drive(2 * math.pi * FREQUENCY * bench.time)
+    with pytest.raises(measure.MeasureError, match=f"power.txt: M1's gate of half n rises through .* {words}"):
+        bench.run()
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda split: split.clear(), "split: no key 'gates'"),
+    (lambda split: split["parts"][0]["terms"][0]["currents"].append([2, "i(l.choke.lw)"]),
+     r"parts\[0\]: terms\[0\]: currents: expected a sign of 1 or -1"),
+    (lambda split: split["parts"][1].update(name="xchoke_p"), r"parts\[1\]: xchoke_p is named twice"),
+    (lambda split: split["inputs"][0].update(name="balance"), r"inputs\[0\]: balance is named twice"),
+    (lambda split: split["parts"][2].update(terms=[]), r"parts\[2\]: m2_p has no terms"),
+    (lambda split: split["parts"][2]["terms"][0]["currents"].append([1, "0"]), "is the ground node"),
+    (lambda split: split["gates"]["xm1"].pop("inner"), r"gates: xm1: no key 'inner'"),
+    (lambda split: split["turn_on"].pop("n"), r"turn_on: no key 'n'"),
+    (lambda split: split["parts"][0]["terms"][0]["currents"].append([1, "xm2"]), r"no column 'xm2'"),
+], ids=["empty", "sign", "twice", "own name", "no terms", "ground current", "gate", "turn-on half", "unknown gate"])
+def test_split_setup_garbled(bench, change, words):
+    change(bench.setup["split"])
+    bench.off_pct = None
+    with pytest.raises(measure.MeasureError, match=words):
+        bench.run()

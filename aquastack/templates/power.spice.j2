@@ -19,10 +19,12 @@ vmain main_pkg 0 pwl(0 {vfrom} {{ ramp[0] }} {vfrom} {{ ramp[1] }} {vmain})
 {% include "board.spice.j2" %}
 
 .control
+* the loss split reads the cmim units' resistor currents and each switch's gate resistance
+save all {{ saves }}
 tran {{ step }} {{ stop }} 0 {{ step }}
 set wr_singlescale
 set wr_vecnames
-wrdata {{ full }} {{ vectors }}
+wrdata {{ full }} {{ full_vectors }}
 {% if window_runs %}
 * The windows start from the idle state with vdd_main settled, and run only at the corners and in the first
 * mismatch sample, so the samples and k rows cost one transient each.
