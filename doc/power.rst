@@ -113,6 +113,11 @@ before the FFT.
    * - pout_check_pct
      - Each load's v times i, by the trapezoid rule on the simulator's own points, against that load's FFT
        power over DC and every harmonic, both loads summed
+   * - split_*_mw, split_balance_pct
+     - The loss split of vdd_main's power and its balance (below, Loss split)
+   * - turn_on_int_p_v, turn_on_drain_p_v (and n)
+     - int and the top drain against vss where M1's gate rises through the middle of its swing, the mean over
+       the last 10 periods
 
 A window counts only if it caught its start-up peak. Its last period may exceed the full run's steady worst
 pair by at most 1 %, unless its envelope has fallen by 1 % since the enable. Every time point after the
@@ -124,7 +129,9 @@ Any of these fails the measurement, and no figure is printed:
 - a missing column, or a record shorter than the FFT's periods or than two settling groups;
 - a window that ends less than two periods after its enable, or on a rising envelope;
 - a setup that lists a device twice, names a passive of another model than cap_cmim or inductor2, holds no
-  cap_cmim or no winding, or gives the ground node for a supply, its current or a load.
+  cap_cmim or no winding, or gives the ground node for a supply, its current or a load;
+- a loss split whose balance is off by more than 2 % of vdd_main's power, a gate resistance that is not
+  positive, or an M1 gate that does not rise once a period.
 
 Results on the schematic
 ------------------------
@@ -279,6 +286,142 @@ with its seven windows 37.0 s (``benches.run`` as ``python3 -m aquastack.benches
 two runs at once, each held to a core of its own), so a window costs about 3.1 s. The whole ``signoff run`` took
 4 min 35 s on the 8 cores of this machine, of which spec took 181 s and the four faults 93 s. The clean clone's
 CI time on 2 cores is in the README.
+
+Loss split
+----------
+
+The power bench also splits vdd_main's power over the last 10 periods into the parts that take it, so that
+each next change can aim at the largest loss. Every part is the mean of a voltage times a current over the
+same periods as the supply's power, and ``build/benches/power.json`` lists each part's nodes and current
+probes under ``split``. ``aquastack.benches`` finds them in the rendered netlists. A probe that the waveform
+file lacks fails the run, naming it. The split reads inner nodes and devices of the windings, the cmim units
+and the PSP switches by their schematic paths, so the extracted view must keep those paths, or its power runs
+fail on the first probe they lack.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Part
+     - How it is measured
+   * - load_fundamental, load_harmonics, load_common
+     - The FFT of the load voltages: the differential fundamental (Pout), the differential harmonics, and the
+       common mode that both loads take in phase, every harmonic. The balance takes the loads' v times i.
+   * - xchoke_p, xint_p (and n)
+     - Each whole inductor2 instance, turns, leads and bridges: the voltage across its model resistance (the
+       model's nodes ``inner`` and ``lead``) times the current of its inductor ``lw``. The voltage across the
+       terminals would also count the power that the choke hands to the winding through k.
+   * - m1_p, m2_p (and n)
+     - Each isolated switch with its body resistor and isolbox. M2's drain current is the choke's, the shunt's
+       and the series cmim's by Kirchhoff's law at the drain, M1's drain current follows at int, and each gate
+       current is read across PSP's gate resistance (the device's inner node ``gp`` and its operating-point
+       value ``rg``), since no zero-volt source can go inside the kit's subcircuit. The top isolbox's junction
+       to the substrate lies between int and vss and is counted with M1.
+   * - bottom_wells
+     - The bottom isolation wells on vg_top, whose current is what vg_top's bond wire brings less the
+       decoupling's and M2's gates
+   * - damping_vdd_main, damping_vg_top
+     - Each 6 ohm rsil, with the current of its half of the decoupling
+   * - cmim
+     - The 55 mohm series resistor inside every cap_cmim unit on the stage's side
+   * - bond_out, bond_vdd_main, bond_vss, bond_vg_top
+     - The package's rbond and rsupply resistors (lbond and lsupply are lossless)
+   * - gate_drive, driver_return, vg_top_source
+     - Power from the other supplies: the driver's drive into M1's gates against vss, the driver's supply
+       current in the vss bond wire that it shares with the stage, and vg_top's source. These are the inputs.
+   * - damping_vdd_drv, bond_vdd_drv
+     - The driver's supply side, printed for the datasheet and outside the balance
+
+The balance is the parts and the loads' v times i, less the inputs, against vdd_main's power. A run whose
+balance is off by more than 2 % fails. ``tests/test_benches.py`` holds two second calculations on real runs:
+the windings' loss against their current's harmonics times the resistance that an AC run of their own model
+gives, within 0.01 %, and each switch's part against the power into its four terminals through zero-volt
+sources that the test puts in its own copy of the cells, within 0.01 %.
+
+From ``signoff sim signoff/class_e_pa.toml power --corner CORNER --schematic`` at commit 52ac3ab for each of
+the three corners, in mW and in percent of vdd_main's power (the post logs under
+``build/signoff/class_e_pa.sim.power/spec/power``). Both halves are summed, and they agree within 0.01 mW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Part
+     - typical
+     - slow_hot
+     - fast_cold
+   * - vdd_main, the supply
+     - 114.33
+     - 110.79
+     - 118.35
+   * - Loads, differential fundamental
+     - 33.73 (29.5 %)
+     - 29.34 (26.5 %)
+     - 35.76 (30.2 %)
+   * - Loads, differential harmonics
+     - 0.73 (0.6 %)
+     - 0.39 (0.3 %)
+     - 1.09 (0.9 %)
+   * - Loads, common mode
+     - 6.04 (5.3 %)
+     - 4.22 (3.8 %)
+     - 7.45 (6.3 %)
+   * - Chokes
+     - 31.65 (27.7 %)
+     - 27.31 (24.6 %)
+     - 34.23 (28.9 %)
+   * - Intermediary windings
+     - 8.86 (7.7 %)
+     - 9.12 (8.2 %)
+     - 8.71 (7.4 %)
+   * - M1
+     - 17.31 (15.1 %)
+     - 23.70 (21.4 %)
+     - 14.98 (12.7 %)
+   * - M2
+     - 11.08 (9.7 %)
+     - 12.46 (11.2 %)
+     - 10.53 (8.9 %)
+   * - Bond wires (vss 1.57, 1.47 and 1.67)
+     - 2.91 (2.5 %)
+     - 2.72 (2.5 %)
+     - 3.11 (2.6 %)
+   * - Damping resistors
+     - 0.57 (0.5 %)
+     - 0.25 (0.2 %)
+     - 0.94 (0.8 %)
+   * - cmim series resistance
+     - 0.25 (0.2 %)
+     - 0.21 (0.2 %)
+     - 0.25 (0.2 %)
+   * - Bottom wells
+     - 0.003
+     - 0.006
+     - -0.001
+   * - Input: gate drive from vdd_drv
+     - -1.31 (-1.1 %)
+     - -1.17 (-1.1 %)
+     - -1.40 (-1.2 %)
+   * - Input: driver return and vg_top's source
+     - 0.10 (0.1 %)
+     - 0.11 (0.1 %)
+     - 0.11 (0.1 %)
+   * - split_balance_pct
+     - 0.0001
+     - 0.0008
+     - -0.0002
+   * - turn_on_int_p_v, turn_on_drain_p_v
+     - 0.238, 0.246
+     - 0.331, 0.343
+     - 0.138, 0.146
+
+The chokes are the largest loss at every corner, then M1, whose drain still holds 0.14 to 0.33 V when its
+gate rises, so it does not quite switch at zero voltage. The gate drive is negative: through M1's
+gate-drain capacitance the drain's swing pushes about 1.3 mW back into the driver, more than the driver puts
+into the gates. The balance holds within 0.001 % in every run of the same commands, the 8 mismatch samples and
+the k rows included. The inductor2 model does not follow temperature yet, so the windings' loss at slow_hot
+and fast_cold is taken at the typical metal resistance. These figures must be run again, with the same three
+commands, once it does.
 
 Planted faults
 --------------
