@@ -1,10 +1,13 @@
 import math
+from dataclasses import replace
+from types import SimpleNamespace
 
 import jinja2
 import pytest
 
 from aquastack import description, netlist, spice
 from aquastack.design import bridge, check, choke, pcell, sizing
+from aquastack.design import crowding as crowding_solve
 from aquastack.design import stack as layer_stack
 from aquastack.design import winding as windings
 from aquastack.design.stack import StackError
@@ -38,6 +41,28 @@ let r = real(v(la))
 set wr_singlescale
 set wr_vecnames
 wrdata {{ table }} r
+.endc
+.end
+""", trim_blocks=True, undefined=jinja2.StrictUndefined)
+
+# The schematic's choke and winding lines, 1 A each. At 1 Hz the skin branch's inductor shorts it, so the first
+# row is the DC resistance and the second the carrier's.
+WINDINGS_AC = jinja2.Template("""sized windings at temperature
+.include {{ model }}
+ichoke 0 c dc 0 ac 1
+iring 0 r dc 0 ac 1
+x{{ choke }}
+x{{ ring }}
+.temp {{ temperature }}
+.ac lin 3 1 4.8e9
+.control
+set num_threads=1
+run
+let rc = real(v(c))
+let rr = real(v(r))
+set wr_singlescale
+set wr_vecnames
+wrdata {{ table }} rc rr
 .endc
 .end
 """, trim_blocks=True, undefined=jinja2.StrictUndefined)
@@ -79,6 +104,27 @@ def test_library_without_the_resistor_or_missing_fails(tmp_path):
         layer_stack.read_metal_coefficients(tmp_path / "nowhere.lib")
 
 
+def test_library_is_read_in_either_case(tmp_path):
+    path = tmp_path / "resistors_mod.lib"
+    path.write_text(PARASITIC.format(settings="tc1=0.004 tc2=2e-6").replace(".param", ".PARAM"))
+    assert layer_stack.read_metal_coefficients(path) == (0.004, 2e-6)
+
+
+@pytest.mark.parametrize("value", ["0.5", "-0.5", "nan"])
+def test_coefficient_out_of_range_fails_naming_the_file(tmp_path, value):
+    path = tmp_path / "resistors_mod.lib"
+    path.write_text(PARASITIC.format(settings=f"TC1={value} TC2=0"))
+    with pytest.raises(StackError, match=rf"{path}: Rparasitic TC1={value} is no temperature coefficient"):
+        layer_stack.read_metal_coefficients(path)
+
+
+def test_second_order_coefficient_against_hand(monkeypatch):
+    # 1 + 0.004 (T - 27) + 2e-5 (T - 27)^2, by hand
+    monkeypatch.setattr(layer_stack, "metal_coefficients", lambda: (0.004, 2e-5))
+    assert layer_stack.metal_factor(125) == pytest.approx(1.58408, rel=1e-9)
+    assert layer_stack.metal_factor(-40) == pytest.approx(0.82178, rel=1e-9)
+
+
 def test_stack_at_a_temperature_heats_every_metal_and_via():
     stack = layer_stack.load()
     hot = stack.at(125)
@@ -90,6 +136,12 @@ def test_stack_at_a_temperature_heats_every_metal_and_via():
     assert back.conductor("Metal5").sheet_resistance == pytest.approx(0.088, rel=1e-12)
     with pytest.raises(StackError, match="temperature"):
         stack.at("125")
+
+
+@pytest.mark.parametrize("temperature", [True, float("nan"), math.inf])
+def test_stack_at_no_temperature_fails(temperature):
+    with pytest.raises(StackError, match="temperature: expected degrees Celsius"):
+        layer_stack.load().at(temperature)
 
 
 # Hand values
@@ -114,6 +166,14 @@ def test_leads_follow_the_stack_and_come_back(leads):
     assert back.resistance == pytest.approx(leads.resistance, rel=1e-12)
 
 
+def test_leads_on_topmetal2_heat_as_topmetal2(tmp_path):
+    one = choke.leads(10 * UM, 2.1 * UM, 1, 2.4e9, tmp_path)
+    assert (one.lead_layer, one.crossover_squares, one.via_arrays) == ("TopMetal2", 0.0, ())
+    hot = choke.leads_at(one, layer_stack.load().at(125))
+    # TopMetal2's 0.011 ohm a square over the leads' squares, by hand
+    assert hot.resistance_dc == pytest.approx(0.011 * HOT * one.lead_squares, rel=1e-9)
+
+
 def test_crowding_eases_as_the_metal_heats(leads):
     turns = windings.Winding(10 * UM, 2.1 * UM, 91.8 * UM, 2, "TopMetal2")
     cold, typical, hot = (choke.model(turns, leads, layer_stack.load().at(temperature)).crowding
@@ -130,6 +190,37 @@ def test_crowding_polynomial_passes_through_the_corners(leads):
         assert c0 + c1 * rise + c2 * rise * rise == pytest.approx(solved, rel=1e-9)
     with pytest.raises(choke.ChokeError, match="three different"):
         choke.crowding_polynomial(turns, 2.4e9, (27, 27, 125))
+
+
+def test_crowding_on_a_stack_other_than_the_kits_is_solved_on_it():
+    turns = windings.Winding(10 * UM, 2.1 * UM, 91.8 * UM, 2, "TopMetal2")
+    stack = layer_stack.load()
+    upper = replace(stack.conductor("TopMetal2"), sheet_resistance=2 * 0.011)
+    doubled = replace(stack, conductors={**stack.conductors, "TopMetal2": upper})
+    solved = crowding_solve.crowding_factor(turns, 2.4e9, doubled, filaments=choke.FILAMENTS)
+    assert choke.crowding(turns, 2.4e9, doubled) == pytest.approx(solved, rel=1e-12)
+    assert abs(solved / choke.crowding(turns, 2.4e9, stack) - 1) > 0.01
+
+
+def test_instance_values_against_hand_and_the_polynomial(leads):
+    turns = windings.Winding(10 * UM, 2.1 * UM, 91.8 * UM, 2, "TopMetal2")
+    temperatures = (-40, 27, 125)
+    values = choke.instance_values(turns, leads, temperatures)
+    polynomial = choke.crowding_polynomial(turns, 2.4e9, temperatures)
+    assert (values["crowding"], values["crowding_per_k"], values["crowding_per_k2"]) == pytest.approx(polynomial,
+                                                                                                     rel=1e-12)
+    # leads on TopMetal1 at 0.018 ohm a square, crossovers at 0.018 - 0.011 and four arrays of 25 cuts at 1.1 ohm
+    assert values["lead_layer"] == 1
+    assert values["lead_squares"] == pytest.approx(leads.leads_dc / 0.018, rel=1e-9)
+    assert values["crossover_squares"] == pytest.approx((leads.crossovers_dc - leads.replaced_dc) / 0.007, rel=1e-9)
+    assert values["r_vias_ohm"] == pytest.approx(4 * 1.1 / 25, rel=1e-9)
+    assert values["l_lead_nh"] == pytest.approx(leads.inductance * 1e9, rel=1e-12)
+
+    # the same values from leads heated first, and none from a heated stack
+    hot = choke.instance_values(turns, choke.leads_at(leads, layer_stack.load().at(125)), temperatures)
+    assert hot["r_vias_ohm"] == pytest.approx(4 * 1.1 / 25, rel=1e-9)
+    with pytest.raises(choke.ChokeError, match="at 27 C, not at 125 C"):
+        choke.instance_values(turns, leads, temperatures, layer_stack.load().at(125))
 
 
 def test_model_refuses_a_heated_stack():
@@ -165,6 +256,30 @@ def test_sized_choke_at_slow_hot_matches_the_closed_form(tmp_path, leads):
 def test_choke_without_the_corner_temperature_misses_it(tmp_path, leads):
     measured, sized = _choke_ac(tmp_path, None)
     assert abs(measured / _closed_form(sized, leads, 125) - 1) > 0.02
+
+
+@pytest.mark.parametrize("temperature", [-40, 125])
+def test_sized_windings_match_the_closed_form_at_dc_and_the_carrier(tmp_path, leads, temperature):
+    design = description.load("designs/class_e_pa.toml")
+    lines = {line.split()[0]: line.split() for line in netlist.render(design, design.cell("class_e_pa")).splitlines()
+             if line.startswith(("xchoke_p ", "xint_p "))}
+    deck = WINDINGS_AC.render(model=windings.MODEL, choke=" ".join(["choke c 0 0", *lines["xchoke_p"][4:]]),
+                              ring=" ".join(["ring r 0 0", *lines["xint_p"][4:]]), temperature=temperature,
+                              table="windings.txt")
+    spice.run(deck, tmp_path, "windings")
+    columns = spice.read_table(tmp_path / "windings.txt", ["rc", "rr"])
+
+    sized, ring = design.data["choke"], design.data["winding"]
+    layer = {index: name for name, index in windings.LAYERS.items()}[ring["layer"]]
+    turns = windings.Winding(sized["w_um"] * UM, sized["s_um"] * UM, sized["d_um"] * UM, sized["nr_r"], "TopMetal2")
+    bridged = windings.Winding(ring["w_um"] * UM, ring["s_um"] * UM, ring["d_um"] * UM, ring["nr_r"], layer,
+                               ring["bridges"], ring["lbridge_um"] * UM, ring["wbridge_um"] * UM, ring["nvias"])
+    stack = layer_stack.load().at(temperature)
+    whole = choke.model(turns, leads, stack)
+    assert columns["rc"][0] == pytest.approx(whole.resistance_dc, rel=0.002)
+    assert columns["rc"][1] == pytest.approx(whole.resistance, rel=0.002)
+    assert columns["rr"][0] == pytest.approx(windings.resistance(bridged, 0.0, stack), rel=0.002)
+    assert columns["rr"][1] == pytest.approx(windings.resistance(bridged, 2.4e9, stack), rel=0.002)
 
 
 # The sizing bench
@@ -214,6 +329,23 @@ def test_sizing_bench_refuses_garbled_factors():
         check.bench(values, 0.7, "fast_cold")
 
 
+@pytest.mark.parametrize("metal, match", [
+    ("hot", "metal: expected a table of corners"),
+    ({corner: {"choke": (1.0, 1.0, 1.0), "int": (1.0, 1.0)} for corner in spice.CORNERS},
+     r"metal.typical.choke: expected \(DC, carrier\) factors"),
+])
+def test_sizing_bench_refuses_factors_of_the_wrong_shape(metal, match):
+    with pytest.raises(check.CheckError, match=match):
+        check.bench(dict(check.DEVELOPMENT, metal=metal), 0.7, "typical")
+
+
+def test_factors_that_bring_the_dc_part_up_to_the_carriers_fail():
+    metal = {corner: {"choke": (2.0, 1.0), "int": (1.0, 1.0)} for corner in spice.CORNERS}
+    values = dict(check.DEVELOPMENT, choke_resistance=2.0, choke_resistance_dc=1.0, metal=metal)
+    with pytest.raises(check.CheckError, match="metal.typical.choke: the factors put the DC resistance at or over"):
+        check.bench(values, 0.7, "typical")
+
+
 def test_stage_factors_are_the_whole_chokes_at_each_corner(leads):
     turns = windings.Winding(10 * UM, 2.1 * UM, 91.8 * UM, 2, "TopMetal2")
     ring = windings.Winding(2 * UM, 1.64 * UM, 124 * UM, 1, "TopMetal1", 2, 29.38 * UM, 16.2 * UM, 81)
@@ -226,6 +358,32 @@ def test_stage_factors_are_the_whole_chokes_at_each_corner(leads):
     hot = choke.model(turns, leads, stack.at(125)).resistance / choke.model(turns, leads, stack).resistance
     assert factors["slow_hot"]["choke"][1] == pytest.approx(hot, rel=1e-12)
     assert factors["slow_hot"]["choke"][1] < HOT
+
+    # the winding's carrier part, whose skin depth grows as well
+    hot = windings.resistance(ring, 2.4e9, stack.at(125)) / windings.resistance(ring, 2.4e9, stack)
+    assert factors["slow_hot"]["int"][1] == pytest.approx(hot, rel=1e-12)
+    assert 1.0 < hot < HOT
+
+
+def test_stage_values_carry_the_factors_to_the_bench(leads):
+    turns = windings.Winding(10 * UM, 2.1 * UM, 91.8 * UM, 2, "TopMetal2")
+    ring = windings.Winding(2 * UM, 1.64 * UM, 124 * UM, 1, "TopMetal1", 2, 29.38 * UM, 16.2 * UM, 81)
+    inputs = {"choke_leads": leads, "frequency": 2.4e9, "finger_width": 2 * UM, "vg_top": 1.9,
+              "decoupling_main": None, "decoupling_top": None, "damping": 6.0}
+    stage = SimpleNamespace(shunt=2e-12, series=1e-12)
+    switches = SimpleNamespace(drain_cap_f_per_um=1e-15)
+    values = sizing.stage_values(inputs, {"bottom": 100, "top": 100}, stage, turns, ring, 1.4, switches,
+                                 layer_stack.load(), 0.7)
+    assert values["metal"]["slow_hot"]["choke"][0] == pytest.approx(HOT, rel=1e-9)
+    assert values["metal"]["fast_cold"]["int"][0] == pytest.approx(COLD, rel=1e-9)
+    hot = check.bench(values, 0.7, "slow_hot")
+    assert _resistor(hot, "rchoke_p") == pytest.approx(values["choke_resistance_dc"] * HOT, rel=1e-5)
+
+
+def test_corner_temperature_refuses_an_unknown_corner():
+    assert sizing.corner_temperature("fast_cold") == -40
+    with pytest.raises(sizing.classe.SizingError, match="no corner 'hot'"):
+        sizing.corner_temperature("hot")
 
 
 # The bridge rule at its limits
