@@ -114,6 +114,7 @@ def test_bad_wiring_fails(change, match):
 @pytest.mark.parametrize("change, match", [
     (lambda data: data["choke"].update(lead_layer=3), r"choke.lead_layer: 3 is not 1"),
     (lambda data: data["choke"].update(crowding_per_k="fast"), r"choke.crowding_per_k: expected a number, got 'fast'"),
+    (lambda data: data["choke"].update(crowding_per_k=True), r"choke.crowding_per_k: expected a number, got True"),
     (lambda data: data["choke"].update(crowding_per_k2=float("nan")), r"choke.crowding_per_k2: expected a number"),
     (lambda data: data["choke"].pop("lead_squares"), r"choke.lead_squares: missing"),
     (lambda data: data["choke"].update(crossover_squares=-1.0), r"choke.crossover_squares: expected a number over"),
@@ -121,6 +122,15 @@ def test_bad_wiring_fails(change, match):
 def test_bad_choke_instance_values_fail(change, match):
     with pytest.raises(DescriptionError, match=match):
         block.windings(_with(description.read(DESIGN), change))
+
+
+def test_choke_without_crossovers_or_arrays_is_taken():
+    # a one-turn choke has neither
+    def change(data):
+        data["choke"].update(crossover_squares=0.0, r_vias_ohm=0.0)
+
+    choke = block.windings(_with(description.read(DESIGN), change))[0][0]
+    assert (choke["lead"]["crosssq"], choke["lead"]["rarrays"]) == (0.0, 0.0)
 
 
 def _bridge_sizes(data, **sizes):
