@@ -6,7 +6,7 @@ import jinja2
 import pytest
 
 from aquastack import description, netlist, spice
-from aquastack.design import bridge, check, choke, pcell, sizing
+from aquastack.design import bridge, check, choke, classe, pcell, sizing
 from aquastack.design import crowding as crowding_solve
 from aquastack.design import stack as layer_stack
 from aquastack.design import winding as windings
@@ -400,3 +400,20 @@ def test_landing_exactly_at_its_per_cut_limit_passes():
 def test_bridge_for_no_current_is_the_narrowest():
     assert bridge.bridge_for(1.64 * UM, 0.0) == (1.64 * UM, windings.via_cuts(1.64 * UM))
     assert math.isclose(bridge.bridge_for(2 * UM, 0.0)[0], 2 * UM)
+
+
+def test_class_e_corners_take_the_feed_at_the_corners_carrier_factor():
+    stage = classe.Stage(frequency=2.4e9, vdd=1.0, feed=0.85e-9, feed_resistance=2.4, on_resistance=1.2,
+                         shunt=2.4e-12, series=6.7e-12, network=classe.Network(80e-15, 1e-9, 0.1, 50.0))
+    same = SimpleNamespace(on_resistance=lambda width, gate="bottom": 1.0 / (width * 1e6) * 150,
+                           gate_charge_c_per_um=1e-15)
+    switches = {corner: same for corner in sizing.CORNERS}
+    inputs = {"finger_width": 5 * UM, "driver_taper": 3.0, "vdd_drv": 1.2, "frequency": 2.4e9}
+    heat = {corner: {"choke": (1.0, 1.0), "int": (1.0, 1.0)} for corner in sizing.CORNERS}
+    heat["slow_hot"] = {"choke": (2.0, 1.5), "int": (2.0, 1.5)}
+    corners = sizing.class_e_corners(stage, switches, inputs, {"bottom": 160, "top": 240}, heat)
+    assert corners["slow_hot"]["feed_resistance"] == pytest.approx(3.6, rel=1e-12)
+    assert corners["typical"]["feed_resistance"] == pytest.approx(2.4, rel=1e-12)
+    # the same switches everywhere, so only the hotter feed moves the figures
+    assert corners["slow_hot"]["drain_efficiency"] < corners["typical"]["drain_efficiency"]
+    assert corners["fast_cold"]["drain_efficiency"] == pytest.approx(corners["typical"]["drain_efficiency"])

@@ -462,6 +462,29 @@ def metal_factors(inputs, choke, winding, stack):
     return factors
 
 
+def class_e_corners(stage, switches, inputs, widths, heat):
+    """The class-E model at each corner, whole and with M1 at a quarter width, with each corner's switches and
+    the feed's carrier resistance at the corner's temperature."""
+    corners = {}
+    for corner in CORNERS:
+        resistance = on_resistance(switches[corner], inputs, widths["bottom"], widths["top"])
+        quarter = (switches[corner].on_resistance(widths["bottom"] * inputs["finger_width"] / 4, "bottom")
+                   + switches[corner].on_resistance(widths["top"] * inputs["finger_width"], "top"))
+        heated = replace(stage, feed_resistance=stage.feed_resistance * heat[corner]["choke"][1])
+        nominal = classe.figures(replace(heated, on_resistance=resistance))
+        faulted = classe.figures(replace(heated, on_resistance=quarter))
+        drive = drive_power(switches[corner], inputs, widths["bottom"])
+        corners[corner] = {"on_resistance": resistance, "quarter_on_resistance": quarter,
+                           "feed_resistance": heated.feed_resistance, "metal": heat[corner],
+                           "pout_dbm": 10 * math.log10(2 * nominal.pout_fundamental * 1e3),
+                           "drain_efficiency": nominal.drain_efficiency,
+                           "total_efficiency": nominal.pout_fundamental / (nominal.pdc + drive),
+                           "drain_peak": nominal.drain_peak, "quarter_efficiency": faulted.drain_efficiency,
+                           "harmonic_fraction": nominal.harmonic_fraction,
+                           "second_harmonic_dbc": nominal.second_harmonic_dbc, "drive_w": drive}
+    return corners
+
+
 def stage_values(inputs, widths, stage, choke, winding, vdd, switches, stack, k, n=None):
     """Values of the sizing bench for a stage with the coupling k given. The choke is the whole PCell instance,
     its turns as the coupled inductor and its leads in series, and the bench scales the metal to each corner's
@@ -702,25 +725,8 @@ def size(inputs, folder, say=print):
     outline = chokes.confirm(choke, folder / "pcell")
     sized = replace(stage, vdd=vdd)
 
-    # class-E model at the corners, whole and with M1 at a quarter width, the feed's metal at temperature
-    corners = {}
-    heat = metal_factors(inputs, choke, winding, stack)
-    for corner in CORNERS:
-        resistance = on_resistance(switches[corner], inputs, widths["bottom"], widths["top"])
-        quarter = (switches[corner].on_resistance(widths["bottom"] * inputs["finger_width"] / 4, "bottom")
-                   + switches[corner].on_resistance(widths["top"] * inputs["finger_width"], "top"))
-        heated = replace(sized, feed_resistance=sized.feed_resistance * heat[corner]["choke"][1])
-        nominal = classe.figures(replace(heated, on_resistance=resistance))
-        faulted = classe.figures(replace(heated, on_resistance=quarter))
-        drive = drive_power(switches[corner], inputs, widths["bottom"])
-        corners[corner] = {"on_resistance": resistance, "quarter_on_resistance": quarter,
-                           "feed_resistance": heated.feed_resistance, "metal": heat[corner],
-                           "pout_dbm": 10 * math.log10(2 * nominal.pout_fundamental * 1e3),
-                           "drain_efficiency": nominal.drain_efficiency,
-                           "total_efficiency": nominal.pout_fundamental / (nominal.pdc + drive),
-                           "drain_peak": nominal.drain_peak, "quarter_efficiency": faulted.drain_efficiency,
-                           "harmonic_fraction": nominal.harmonic_fraction,
-                           "second_harmonic_dbc": nominal.second_harmonic_dbc, "drive_w": drive}
+    # class-E model at the corners, whole and with M1 at a quarter width
+    corners = class_e_corners(sized, switches, inputs, widths, metal_factors(inputs, choke, winding, stack))
 
     # the same stage with a 2f trap of the choke's Q on each drain, for the record
     trap = None
