@@ -136,14 +136,15 @@ Any of these fails the measurement, and no figure is printed:
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/class_e_pa.toml`` at commit 1931ba7 with the sizing of the acceleration study's
-winding (the post logs under ``build/signoff/class_e_pa/spec/power``), at k = 0.632 with the full run and the
-seven start-up windows. The winding is one 2 um TopMetal1 turn under the choke's outer turn, and its Metal5
-bridges now carry its current within the current rule (``doc/charging_acceleration.rst``). The winding's lower
-resistance raises its current and its coupled share, which leaves the choke at the PCell's smallest diameter
-feeding 0.914 nH with the class-E stage tuned for 0.85 nH (``doc/sizing.rst``). Against commit 28bb3cf (15.89,
-15.37 and 16.10 dBm, 32.5, 30.2 and 33.0 %) Pout fell by 0.6 to 0.7 dB and drain efficiency by 3 to 4 points,
-and the drain-efficiency row is missed at typical and slow_hot (``signoff/pending``).
+From ``signoff run signoff/class_e_pa.toml`` at commit 0120212 (``make test``), the first run with the
+windings' metal at each corner's temperature (the post logs under ``build/signoff/class_e_pa/spec/power``), at
+k = 0.632 with the full run and the seven start-up windows. The inductor2 model heats its metal by the kit's
+interconnect coefficient (``doc/sizing.rst``, Metal at the corner's temperature), so at slow_hot the choke's Q
+falls from 4.99 to 4.10 and the winding's from 1.13 to 0.89, and at fast_cold the colder metal lifts the
+start-up stress. The sizing lowered V_main,max from 1.02 to 0.978 V for it. Against commit 1931ba7 (15.28,
+14.67 and 15.53 dBm, 29.5, 26.5 and 30.2 %, all with the metal at 27 C) slow_hot lost 0.82 dB and 3.0 points,
+and Pout and drain efficiency are now both missed at slow_hot (``signoff/pending``). The operating point is
+searched again in the next step.
 
 .. list-table::
    :header-rows: 1
@@ -155,49 +156,49 @@ and the drain-efficiency row is missed at typical and slow_hot (``signoff/pendin
      - fast_cold
      - Limit
    * - pout_dbm
-     - 15.28
-     - 14.67
-     - 15.53
+     - 14.87
+     - 13.85
+     - 15.44
      - at least 14
    * - drain_efficiency_pct
-     - 29.5
-     - 26.5
-     - 30.2
+     - 28.8
+     - 23.5
+     - 31.9
      - at least 30
    * - total_efficiency_pct
-     - 25.9
-     - 23.3
-     - 26.6
+     - 25.1
+     - 20.5
+     - 27.9
      - at least 25 (stretch)
    * - stress_v
-     - 2.116
-     - 2.121
-     - 2.183
+     - 2.109
+     - 2.060
+     - 2.198
      - at most 2.4
    * - h2_dbc
-     - -113.8
-     - -115.7
-     - -113.0
+     - -113.7
+     - -119.1
+     - -111.8
      - at most -30 (stretch)
    * - cm_harmonic_dbm
-     - 7.8
-     - 6.3
-     - 8.7
+     - 7.3
+     - 4.9
+     - 8.8
      -
    * - vds_peak_spread_pct
-     - 2.4
-     - 11.3
-     - 9.8
+     - 5.1
+     - 33.3
+     - 8.7
      - at most 25 (stretch)
    * - supply_v
-     - 1.02
-     - 1.02
-     - 1.02
+     - 0.978
+     - 0.978
+     - 0.978
      - at most 2.0
    * - vdd_drv_min_v
-     - 0.966
-     - 0.980
-     - 0.970
+     - 0.973
+     - 0.992
+     - 0.971
      -
    * - settling_db
      - 0.0002
@@ -210,33 +211,33 @@ and the drain-efficiency row is missed at typical and slow_hot (``signoff/pendin
      - 0.007
      - at most 2
    * - vss_bounce_v
-     - 0.283
-     - 0.264
-     - 0.330
+     - 0.269
+     - 0.235
+     - 0.345
      -
    * - int_min_v
      - -0.002
      - -0.002
-     - -0.017
+     - -0.108
      -
    * - cmim_peak_v
-     - 3.72
-     - 3.55
-     - 3.95
+     - 3.54
+     - 3.10
+     - 3.96
      -
    * - winding_substrate_peak_v
-     - 3.72
-     - 3.55
-     - 3.95
+     - 3.54
+     - 3.10
+     - 3.96
      -
 
 The worst pair is M2's gate to source of half n at typical (in the full run) and at slow_hot (in a start-up
-window), and M2's drain to source of half n at fast_cold, in the full run on the power-up ring. Both cmim and winding peaks are
-the drain against vss, across the shunt cmim and from the choke to the substrate. The differential second
-harmonic cancels in the symmetric schematic. The common-mode harmonics that it leaves on both loads carry
-4 to 7 mW, and pout_check counts them. vdd_drv dips to 0.97 to 0.98 V against vss after the enable, when the
-driver starts and the ground bounces. The on-chip vdd_main minimum is 0 V because the run starts with the
-supply off.
+window), and M2's drain to source of half n at fast_cold, in the full run on the power-up ring. Both cmim and
+winding peaks are the drain against vss, across the shunt cmim and from the choke to the substrate. The
+differential second harmonic cancels in the symmetric schematic. The common-mode harmonics that it leaves on
+both loads carry 3 to 8 mW, and pout_check counts them. vdd_drv dips to 0.97 to 0.99 V against vss after the
+enable, when the driver starts and the ground bounces. The on-chip vdd_main minimum is 0 V because the run
+starts with the supply off.
 
 .. figure:: figures/power_typical.png
 
@@ -248,7 +249,7 @@ supply off.
    and ``python3 -m aquastack.figures`` and prints the commit in the figure's corner.
 
 The k rows run one full transient without windows at typical and fast_cold, and the power rows also at slow_hot
-(the same run at 1931ba7):
+(the same run at 0120212):
 
 .. list-table::
    :header-rows: 1
@@ -260,26 +261,25 @@ The k rows run one full transient without windows at typical and fast_cold, and 
      - fast_cold, k 0.6
      - fast_cold, k 0.8
    * - pout_dbm
-     - 15.24
-     - 15.42
-     - 15.50
-     - 15.63
+     - 14.82
+     - 15.02
+     - 15.41
+     - 15.52
    * - drain_efficiency_pct
-     - 28.5
-     - 34.1
-     - 29.2
-     - 34.4
+     - 27.8
+     - 33.7
+     - 30.8
+     - 36.8
    * - stress_v
-     - 2.115
-     - 2.119
-     - 2.205
-     - 2.150
+     - 2.108
+     - 2.113
+     - 2.220
+     - 2.156
 
-At slow_hot k = 0.6 and 0.8 give 14.61 and 14.91 dBm and 25.5 and 31.4 % drain efficiency. At k = 0.6 the
-drain efficiency misses the 30 % row by 4.5 points, and the miss is on ``signoff/pending``.
+At slow_hot k = 0.6 and 0.8 give 13.78 and 14.13 dBm and 22.7 and 27.8 % drain efficiency. Both power rows
+of the k span are missed there, and the misses are on ``signoff/pending``.
 
-Over the 8 mismatch samples at typical (the same run), pout_dbm lies between 15.26 and 15.30 dBm and h2_dbc
-between -43.8 and -33.9 dBc. The stretch row h2_mismatch holds with 3.9 dB to spare.
+Over the 8 mismatch samples at typical (the same run), pout_dbm lies between 14.85 and 14.88 dBm and h2_dbc between -43.8 and -34.0 dBc.
 
 At commit 479ce37 one full transient of the power bench (29.2 ns) took 15.0 s of ngspice at typical, and a run
 with its seven windows 37.0 s (``benches.run`` as ``python3 -m aquastack.benches --run typical`` calls it, the
@@ -338,9 +338,10 @@ the windings' loss against their current's harmonics times the resistance that a
 gives, within 0.01 %, and each switch's part against the power into its four terminals through zero-volt
 sources that the test puts in its own copy of the cells, within 0.01 %.
 
-From ``signoff sim signoff/class_e_pa.toml power --corner CORNER --schematic`` at commit 52ac3ab for each of
-the three corners, in mW and in percent of vdd_main's power (the post logs under
-``build/signoff/class_e_pa.sim.power/spec/power``). Both halves are summed, and they agree within 0.01 mW.
+From ``signoff sim signoff/class_e_pa.toml power --corner CORNER --schematic`` at commit 1e8abde for each of
+the three corners, with the windings' metal at each corner's temperature, in mW and in percent of vdd_main's
+power (the post logs under ``build/signoff/class_e_pa.sim.power/spec/power``). Both halves are summed, and they
+agree within 0.01 mW.
 
 .. list-table::
    :header-rows: 1
@@ -351,77 +352,76 @@ the three corners, in mW and in percent of vdd_main's power (the post logs under
      - slow_hot
      - fast_cold
    * - vdd_main, the supply
-     - 114.33
-     - 110.79
-     - 118.35
+     - 106.48
+     - 103.08
+     - 109.57
    * - Loads, differential fundamental
-     - 33.73 (29.5 %)
-     - 29.34 (26.5 %)
-     - 35.76 (30.2 %)
+     - 30.66 (28.8 %)
+     - 24.26 (23.5 %)
+     - 34.96 (31.9 %)
    * - Loads, differential harmonics
-     - 0.73 (0.6 %)
-     - 0.39 (0.3 %)
-     - 1.09 (0.9 %)
+     - 0.64 (0.6 %)
+     - 0.30 (0.3 %)
+     - 1.07 (1.0 %)
    * - Loads, common mode
-     - 6.04 (5.3 %)
-     - 4.22 (3.8 %)
-     - 7.45 (6.3 %)
+     - 5.37 (5.0 %)
+     - 3.09 (3.0 %)
+     - 7.58 (6.9 %)
    * - Chokes
-     - 31.65 (27.7 %)
-     - 27.31 (24.6 %)
-     - 34.23 (28.9 %)
+     - 28.63 (26.9 %)
+     - 28.92 (28.1 %)
+     - 27.15 (24.8 %)
    * - Intermediary windings
-     - 8.86 (7.7 %)
-     - 9.12 (8.2 %)
-     - 8.71 (7.4 %)
+     - 9.41 (8.8 %)
+     - 10.57 (10.3 %)
+     - 8.19 (7.5 %)
    * - M1
-     - 17.31 (15.1 %)
-     - 23.70 (21.4 %)
-     - 14.98 (12.7 %)
+     - 16.08 (15.1 %)
+     - 21.15 (20.5 %)
+     - 14.34 (13.1 %)
    * - M2
-     - 11.08 (9.7 %)
-     - 12.46 (11.2 %)
-     - 10.53 (8.9 %)
-   * - Bond wires (vss 1.57, 1.47 and 1.67)
-     - 2.91 (2.5 %)
-     - 2.72 (2.5 %)
-     - 3.11 (2.6 %)
+     - 11.04 (10.4 %)
+     - 11.04 (10.7 %)
+     - 10.68 (9.7 %)
+   * - Bond wires (vss 1.49, 1.39 and 1.57)
+     - 2.75 (2.6 %)
+     - 2.56 (2.5 %)
+     - 2.92 (2.7 %)
    * - Damping resistors
-     - 0.57 (0.5 %)
-     - 0.25 (0.2 %)
-     - 0.94 (0.8 %)
+     - 0.53 (0.5 %)
+     - 0.20 (0.2 %)
+     - 1.00 (0.9 %)
    * - cmim series resistance
-     - 0.25 (0.2 %)
-     - 0.21 (0.2 %)
+     - 0.22 (0.2 %)
+     - 0.17 (0.2 %)
      - 0.25 (0.2 %)
    * - Bottom wells
      - 0.003
      - 0.006
-     - -0.001
+     - -0.002
    * - Input: gate drive from vdd_drv
-     - -1.31 (-1.1 %)
-     - -1.17 (-1.1 %)
-     - -1.40 (-1.2 %)
+     - -1.25 (-1.2 %)
+     - -0.93 (-0.9 %)
+     - -1.54 (-1.4 %)
    * - Input: driver return and vg_top's source
      - 0.10 (0.1 %)
      - 0.11 (0.1 %)
-     - 0.11 (0.1 %)
+     - 0.10 (0.1 %)
    * - split_balance_pct
      - 0.0001
      - 0.0008
-     - -0.0002
+     - -0.0003
    * - turn_on_int_p_v, turn_on_drain_p_v
-     - 0.238, 0.246
-     - 0.331, 0.343
-     - 0.138, 0.146
+     - 0.247, 0.255
+     - 0.434, 0.446
+     - 0.061, 0.068
 
-The chokes are the largest loss at every corner, then M1, whose drain still holds 0.14 to 0.33 V when its
-gate rises, so it does not quite switch at zero voltage. The gate drive is negative: through M1's
-gate-drain capacitance the drain's swing pushes about 1.3 mW back into the driver, more than the driver puts
-into the gates. The balance holds within 0.001 % in every run of the same commands, the 8 mismatch samples and
-the k rows included. The inductor2 model does not follow temperature yet, so the windings' loss at slow_hot
-and fast_cold is taken at the typical metal resistance. These figures must be run again, with the same three
-commands, once it does.
+The chokes are the largest loss at every corner (25 to 28 % of the supply's power), then M1, whose drain still
+holds 0.06 to 0.43 V when its gate rises, so it does not quite switch at zero voltage, least of all at
+slow_hot. At slow_hot the chokes and M1 together take 49 % of the supply's power against 24 % that reaches
+the loads at the fundamental. The gate drive is negative: through M1's gate-drain capacitance the drain's
+swing pushes about 1 to 1.5 mW back into the driver, more than the driver puts into the gates. The balance
+holds within 0.001 % in every run of the same commands, the 8 mismatch samples and the k rows included.
 
 Planted faults
 --------------

@@ -12,10 +12,13 @@ small one, and the stacked pair, with their layouts), the schematics of the driv
 the power and am testbenches are built. The power bench runs on the schematic at the three corners, at both ends
 of the k span and under mismatch (`doc/power.rst`). The am bench steps vdd_main down from V_main,max at the three
 corners, 30 dB of supply down so that the AM range ends inside the sweep, and `make am-study` also sweeps it in
-finer steps (`doc/am.rst`). On the schematic (`signoff run` at 1931ba7) am_range (16.0 to 20.5 dB) and
-am_settling are met; the stretch row ampm is missed, at 15.5 to 19.0 degrees against 10. Drain efficiency is
-missed at typical and slow_hot (29.5 and 26.5 % against 30 %) since the intermediary winding meets the current
-rule (below). Everything else of the specification is listed in `signoff/pending`.
+finer steps (`doc/am.rst`). Every metal resistance that the project computes, and the inductor2 model in
+ngspice, follows the corner's temperature with the kit's own coefficient for its interconnect (TC1 = 3.53e-3
+per K, read from the kit's resistor library), and the power bench splits vdd_main's power into its losses
+(`doc/power.rst`). On the schematic (`signoff run` at 0120212) am_range (16.0 to 23.2 dB) and am_settling are
+met; the stretch row ampm is missed, at 15.1 to 25.6 degrees against 10. With the metal at temperature,
+slow_hot misses both Pout and drain efficiency (13.85 dBm and 23.5 %), and typical misses drain efficiency
+(28.8 %), at V_main,max 0.978 V. Everything else of the specification is listed in `signoff/pending`.
 
 The acceleration study (`doc/charging_acceleration.rst`, `make acceleration-study` at a51af86) ran the
 reference's three topologies of the intermediary node on the power bench, each at the supply where its worst
