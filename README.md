@@ -85,7 +85,8 @@ On clean clones with an empty HOME, `bash .ci/run` with `CI=true`, held to two c
 with signoff's verdict OPEN, before and after the am bench went 30 dB of supply down, and after the choke's
 model came to count its whole PCell instance (a26f599, with the sizing's class-E search at the feed), and with
 the acceleration study's winding (7e5b69a, sharing the machine with a second clean-clone run on two other
-cores; the am times were not read):
+cores; the am times were not read), and with the metal at temperature, the loss split and make's own
+environment (8ce76be, which adds the fresh clone on the distribution's python3):
 
 | Commit | am steps | CI | pytest | signoff spec | signoff faults | am bench per corner |
 |---|---|---|---|---|---|---|
@@ -93,6 +94,7 @@ cores; the am times were not read):
 | 47c046c | 31 | 20 min 42 s | 3 min 26 s | 445 s | 192 s | 176 to 182 s |
 | a26f599 | 31 | 31 min 2 s | 7 min 47 s | 520 s | 168 s | 203 to 221 s |
 | 7e5b69a | 31 | 25 min 51 s | 6 min 14 s | 570 s | 131 s | |
+| 8ce76be | 31 | 41 min 58 s | 11 min 14 s | 1252 s | 297 s | |
 
 The spec check runs the power bench at three corners with its start-up windows, the k rows, 8 mismatch samples
 and the am bench at three corners. The am times come from the time stamps of its deck and waveform file in
