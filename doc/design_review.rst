@@ -8,7 +8,7 @@ fresh review of the sizing, which moved the plan's numbers, added R5-1 to R5-8, 
 schematics and power bench added R6-1 to R6-5. A mutation audit of the own measurement and LVS added R8-1 to
 R8-4, and a first run of the project as a new user, on a fresh clone with an empty HOME, added R9-1 to R9-6.
 Building the am bench and its study added R10-1 to R10-3, from their own runs (``doc/am.rst``); no separate
-reviewer read them. A mutation probe of the am measurement after it landed added R11-1 to R11-6, and a second probe of our own added R11-7. The choke's whole model and the choke study answer rows BR2 and CR1 to CR5 of the plan's design review, and their runs added R12-1 to R12-3. A fresh review of that work added R13-1 to R13-5, with its own runs and an assumed temperature coefficient of the metal. Rows R7-1 to R7-5 come from the reviewer who was given the plan's three later steps (the acceleration study, the driver layout and pa_core's layout), and the acceleration study and the benches' body nodesets answer three of them. A fresh review of the acceleration study and the sizing's changes for it added R14-1 to R14-8, from reading the code and its own short ngspice and PCell runs. Rows OR1 to OR5 are the plan's review of the operating point and the metal's temperature, and putting the metal at temperature added R15-1 and R15-2 from its own runs. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
+reviewer read them. A mutation probe of the am measurement after it landed added R11-1 to R11-6, and a second probe of our own added R11-7. The choke's whole model and the choke study answer rows BR2 and CR1 to CR5 of the plan's design review, and their runs added R12-1 to R12-3. A fresh review of that work added R13-1 to R13-5, with its own runs and an assumed temperature coefficient of the metal. Rows R7-1 to R7-5 come from the reviewer who was given the plan's three later steps (the acceleration study, the driver layout and pa_core's layout), and the acceleration study and the benches' body nodesets answer three of them. A fresh review of the acceleration study and the sizing's changes for it added R14-1 to R14-8, from reading the code and its own short ngspice and PCell runs. Rows OR1 to OR5 are the plan's review of the operating point and the metal's temperature, and putting the metal at temperature added R15-1 and R15-2 from its own runs. R16-1 names two port rules that the documents lacked. Each row names the fix and the test or run of this project that covers it. Where the part is not built yet, the row
 says so and names the step that builds it, and the rule it must follow is also on the pending list
 (``signoff/pending``).
 
@@ -833,3 +833,9 @@ description found.
      - misses a row
      - None here. The operating point is searched again in the next issue, as the plan asks (OR1, OR3).
      - ``signoff run`` at 0120212; the rows on ``signoff/pending``.
+   * - R16-1
+     - Enabled while supplies rise, or at ss and -40 C with vdd_drv a few per cent low, the stage
+       oscillates, overstressing M2.
+     - misleads the user
+     - Port rules on en and vdd_drv.
+     - None; the benches hold vdd_drv steady.

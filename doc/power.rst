@@ -52,7 +52,7 @@ that the post script ``python3 -m aquastack.measure power`` reads. The deck is:
 - ``kp`` and ``kn``, the K lines of the two transformers on ``l.xdut.xchoke_p.lw`` and ``l.xdut.xint_p.lw``
   (and the n pair), with ``k`` a parameter. Its default is the filament sum's 0.626 of the sized windings.
 - An idle start: vg_top and vdd_drv are on from the operating point, ``en`` is low, and vdd_main ramps from
-  0 at 0.2 ns to V_main,max (1.10 V) at 2.2 ns. ``en`` rises after ten carrier periods, at 4.17 ns, on a
+  0 at 0.2 ns to V_main,max (0.978 V) at 2.2 ns. ``en`` rises after ten carrier periods, at 4.17 ns, on a
   rising edge of ``in_p``.
 - ``in_p`` and ``in_n``: 2.4 GHz, rail to rail in the vdd_drv domain with 20 ps edges, against the chip's
   vss. ``in_n`` is the complement of ``in_p`` from t = 0, written from the same times so that their edges
@@ -464,16 +464,28 @@ entry of the patch aimed at the stress row.
 Port rules
 ----------
 
-Two sequences overstress M2 that the idle-start bench does not run (design review R6-1). Stopping the
-enable interrupts about 100 mA of vdd_main current in the bond wire, and the on-chip vdd_main rings up to
-1.4 V. A restart on that ring reaches 2.769 V at fast_cold and k = 0.6 with en low for 3 periods. A drive
-held for 5 periods while en is high leaves one M1 on, and its release reaches 2.681 V at typical and
-k = 0.626. So the block has two rules beside its port table:
+The block has four rules beside its port table, and outside them M2 is overstressed. On the benches vdd_drv
+and vg_top sit at their values from the operating point, vdd_drv at exactly 1.2 V, en rises after vdd_main's
+ramp has ended, and the drive runs throughout.
 
+- en must stay low until vdd_main, vdd_drv and vg_top have settled at their values, and must fall before
+  vdd_drv or vg_top falls. Enabled while they come up, the stage oscillates and M2 is overstressed.
+- vdd_drv must be held at 1.2 V. At ss and -40 C a driver supply a few per cent low lets the stage oscillate on
+  its own and overstress M2.
 - en must stay low for at least 12 periods (5 ns) before it rises again. At fast_cold and k = 0.6 a 12-period
   gap reads 2.299 V. In the review's runs (design review R6-1, not run again) gaps of 9 to 11 periods still
   reached 2.33 to 2.40 V, because the decoupling damps the ring poorly.
 - en must fall before the drive stops, and the drive must run before en rises.
+
+The first two rules guard against one loop. A driver on a partial supply leaves M1 in its active region,
+where the stage has gain, and the loop closes through the vss bond wire that the driver and M1's source share,
+near the resonance of the vdd_drv and vg_top networks. The low driver supply of the second rule opens the same
+loop.
+
+The last two come from sequences after steady state (design review R6-1). Stopping the enable interrupts about
+100 mA of vdd_main current in the bond wire, and the on-chip vdd_main rings up to 1.4 V. A restart on that ring
+reaches 2.769 V at fast_cold and k = 0.6 with en low for 3 periods. A drive held for 5 periods while en is high
+leaves one M1 on, and its release reaches 2.681 V at typical and k = 0.626.
 
 ``tests/cases/enable_sequence.toml`` holds the three cases, run by ``tests/test_benches.py``, which gave the
 figures above at a26f599 (``pytest -s -k enable_and_drive`` prints each case's worst pair).
