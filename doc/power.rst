@@ -464,9 +464,9 @@ entry of the patch aimed at the stress row.
 Port rules
 ----------
 
-The block has four rules beside its port table, and outside them M2 is overstressed. On the benches vdd_drv
-and vg_top sit at their values from the operating point, vdd_drv at exactly 1.2 V, en rises after vdd_main's
-ramp has ended, and the drive runs throughout.
+The block has four rules beside its port table. On the benches vdd_drv and vg_top sit at their values from the
+operating point, vdd_drv at exactly 1.2 V, en rises after vdd_main's ramp has ended, and the drive runs
+throughout.
 
 - en must stay low until vdd_main, vdd_drv and vg_top have settled at their values, and must fall before
   vdd_drv or vg_top falls. Enabled while they come up, the stage oscillates and M2 is overstressed.

@@ -124,7 +124,7 @@ It is never edited; `make lock` copies it again. To run signoff by hand, put the
 | class_e_pa | vdd_main vdd_drv vg_top vss en in_p in_n out_p out_n | pa_core and the four inductor2 windings (xchoke_p, xint_p, xchoke_n, xint_n) wired as `[wiring]` of the design description gives; schematic only |
 
 The finger counts, the DC current and the trunk widths of M1 and M2 come from the sizing (`doc/sizing.rst`).
-class_e_pa has four rules beside its ports, and M2 is overstressed when any of them is broken:
+class_e_pa has four rules beside its ports:
 
 - en must stay low until vdd_main, vdd_drv and vg_top have settled at their values, and must fall before
   vdd_drv or vg_top falls. Enabled while they come up, the stage oscillates and M2 is overstressed.
